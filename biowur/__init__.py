@@ -1,0 +1,1 @@
+"""Biowur wake-up receiver design tools."""
