@@ -24,7 +24,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {IB diode, wide so VSG stays low} 60 -60 0 0 0.2 0.2 {}
+T {IB diode, L=2 like every IB mirror} 60 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=IB}
@@ -43,7 +43,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {tail, mult=9 gives 9 x IB} 360 -60 0 0 0.2 0.2 {}
+T {tail, mult=9 gives 90 nA} 360 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=TAIL}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M1
 W=20
 L=5
-nf=1
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -62,15 +62,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {INP side, 1.6 x the W of M2 sets the 25 mV built-in offset} 660 -60 0 0 0.2 0.2 {}
+T {INP side, 20 units against 12 set the falling threshold} 660 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=OUTA}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M2
-W=12.5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M1X
+W=9
 L=5
-nf=1
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -81,14 +81,33 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {INN side, area set by the offset sigma target} 960 -60 0 0 0.2 0.2 {}
+T {switched in while OUT is low, 29 units against 12 set the rising threshold} 960 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=TAIL}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=INN}
-C {lab_pin.sym} 920 30 0 1 {name=l15 lab=OUTB}
+C {lab_pin.sym} 880 0 0 0 {name=l14 lab=INP}
+C {lab_pin.sym} 920 30 0 1 {name=l15 lab=SW}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=TAIL}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M3
-W=1.5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M2
+W=12
 L=5
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {INN side, 1 um units, area set by the offset sigma} 1260 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=TAIL}
+C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=INN}
+C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=OUTB}
+C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=TAIL}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3
+W=0.7
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -100,14 +119,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {diode load, regular Vt for low mismatch per area} 1260 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=OUTA}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=OUTA}
-C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M4
-W=1.5
-L=5
+T {mirror diode, long and narrow so its offset share stays small} 60 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 270 0 1 {name=l21 lab=OUTA}
+C {lab_pin.sym} -20 300 0 0 {name=l22 lab=OUTA}
+C {lab_pin.sym} 20 330 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 20 300 0 1 {name=l24 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M4
+W=0.7
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -119,52 +138,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {diode load, regular Vt for low mismatch per area} 1560 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=OUTB}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=OUTB}
-C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5
-W=1.75
-L=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {cross-coupled, W ratio to M3 sets the hysteresis} 60 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 270 0 1 {name=l25 lab=OUTB}
-C {lab_pin.sym} -20 300 0 0 {name=l26 lab=OUTA}
-C {lab_pin.sym} 20 330 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 20 300 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M6
-W=1.75
-L=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {cross-coupled, W ratio to M4 sets the hysteresis} 360 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 270 0 1 {name=l29 lab=OUTA}
-C {lab_pin.sym} 280 300 0 0 {name=l30 lab=OUTB}
-C {lab_pin.sym} 320 330 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 320 300 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M7
+T {mirror output, same as M3} 360 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 270 0 1 {name=l25 lab=OUTB}
+C {lab_pin.sym} 280 300 0 0 {name=l26 lab=OUTA}
+C {lab_pin.sym} 320 330 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 320 300 0 1 {name=l28 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MS
 W=0.42
-L=3
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -176,14 +157,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {second stage, about 0.3 x the tail current} 660 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 270 0 1 {name=l33 lab=NM}
-C {lab_pin.sym} 580 300 0 0 {name=l34 lab=OUTA}
-C {lab_pin.sym} 620 330 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 620 300 0 1 {name=l36 lab=VSS}
+T {hysteresis switch, opens as OUT2 falls past about 1.1 V} 660 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 270 0 1 {name=l29 lab=SW}
+C {lab_pin.sym} 580 300 0 0 {name=l30 lab=OUT2}
+C {lab_pin.sym} 620 330 0 1 {name=l31 lab=OUTA}
+C {lab_pin.sym} 620 300 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M8
 W=0.42
-L=3
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -195,13 +176,51 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {second stage pull-down, same size as M7} 960 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 270 0 1 {name=l37 lab=OUT2}
-C {lab_pin.sym} 880 300 0 0 {name=l38 lab=OUTB}
-C {lab_pin.sym} 920 330 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 920 300 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M9
-W=1
+T {second stage, small gate load on OUTB} 960 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 270 0 1 {name=l33 lab=OUT2}
+C {lab_pin.sym} 880 300 0 0 {name=l34 lab=OUTB}
+C {lab_pin.sym} 920 330 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 920 300 0 1 {name=l36 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MPL
+W=4
+L=2
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {second stage load, 20 nA, off at idle} 1260 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 270 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=IB}
+C {lab_pin.sym} 1220 330 0 1 {name=l39 lab=OUT2}
+C {lab_pin.sym} 1220 300 0 1 {name=l40 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPS
+W=8
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {caps the output stage current near 0.3 uA} 60 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 570 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} -20 600 0 0 {name=l42 lab=IB}
+C {lab_pin.sym} 20 630 0 1 {name=l43 lab=LIM}
+C {lab_pin.sym} 20 600 0 1 {name=l44 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MPO
+W=0.42
 L=1
 nf=1
 mult=1
@@ -214,50 +233,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {second stage mirror diode} 1260 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 270 0 1 {name=l41 lab=VDD}
-C {lab_pin.sym} 1180 300 0 0 {name=l42 lab=NM}
-C {lab_pin.sym} 1220 330 0 1 {name=l43 lab=NM}
-C {lab_pin.sym} 1220 300 0 1 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=M10
-W=1
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {second stage pull-up} 1560 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 270 0 1 {name=l45 lab=VDD}
-C {lab_pin.sym} 1480 300 0 0 {name=l46 lab=NM}
-C {lab_pin.sym} 1520 330 0 1 {name=l47 lab=OUT2}
-C {lab_pin.sym} 1520 300 0 1 {name=l48 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPO
-W=1
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {high-Vt pull-up limits the crowbar current} 60 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 570 0 1 {name=l49 lab=VDD}
-C {lab_pin.sym} -20 600 0 0 {name=l50 lab=OUT2}
-C {lab_pin.sym} 20 630 0 1 {name=l51 lab=OUT}
-C {lab_pin.sym} 20 600 0 1 {name=l52 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MNO
+T {output pull-up, current set by MPS} 360 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 570 0 1 {name=l45 lab=LIM}
+C {lab_pin.sym} 280 600 0 0 {name=l46 lab=OUT2}
+C {lab_pin.sym} 320 630 0 1 {name=l47 lab=OUT}
+C {lab_pin.sym} 320 600 0 1 {name=l48 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MNO
 W=0.42
 L=1
 nf=1
@@ -271,88 +252,88 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {minimum W pull-down, crowbar bounded} 360 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 570 0 1 {name=l53 lab=OUT}
-C {lab_pin.sym} 280 600 0 0 {name=l54 lab=OUT2}
-C {lab_pin.sym} 320 630 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 320 600 0 1 {name=l56 lab=VSS}
-C {capa.sym} 0 1000 0 0 {name=Cw_IB
+T {minimum pull-down, ample for 50 fF} 660 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 570 0 1 {name=l49 lab=OUT}
+C {lab_pin.sym} 580 600 0 0 {name=l50 lab=OUT2}
+C {lab_pin.sym} 620 630 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 620 600 0 1 {name=l52 lab=VSS}
+C {capa.sym} 0 1200 0 0 {name=Cw_IB
 m=1
-value=2.5f
+value=14f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load 2.5 fF} 20 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 970 0 1 {name=l57 lab=IB}
-C {lab_pin.sym} 0 1030 0 1 {name=l58 lab=VSS}
-C {capa.sym} 150 1000 0 0 {name=Cw_INN
+T {wire load} 20 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1170 0 1 {name=l53 lab=IB}
+C {lab_pin.sym} 0 1230 0 1 {name=l54 lab=VSS}
+C {capa.sym} 150 1200 0 0 {name=Cw_TAIL
 m=1
-value=1.5f
+value=15f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load 1.5 fF} 170 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 150 970 0 1 {name=l59 lab=INN}
-C {lab_pin.sym} 150 1030 0 1 {name=l60 lab=VSS}
-C {capa.sym} 300 1000 0 0 {name=Cw_INP
+T {wire load} 170 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 150 1170 0 1 {name=l55 lab=TAIL}
+C {lab_pin.sym} 150 1230 0 1 {name=l56 lab=VSS}
+C {capa.sym} 300 1200 0 0 {name=Cw_OUTA
 m=1
-value=1.5f
+value=5f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load 1.5 fF} 320 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 970 0 1 {name=l61 lab=INP}
-C {lab_pin.sym} 300 1030 0 1 {name=l62 lab=VSS}
-C {capa.sym} 450 1000 0 0 {name=Cw_NM
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-T {wire load 3 fF} 470 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 450 970 0 1 {name=l63 lab=NM}
-C {lab_pin.sym} 450 1030 0 1 {name=l64 lab=VSS}
-C {capa.sym} 600 1000 0 0 {name=Cw_OUT
+T {wire load} 320 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 1170 0 1 {name=l57 lab=OUTA}
+C {lab_pin.sym} 300 1230 0 1 {name=l58 lab=VSS}
+C {capa.sym} 450 1200 0 0 {name=Cw_INP
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load 2 fF} 620 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 970 0 1 {name=l65 lab=OUT}
-C {lab_pin.sym} 600 1030 0 1 {name=l66 lab=VSS}
-C {capa.sym} 750 1000 0 0 {name=Cw_OUT2
+T {wire load} 470 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 450 1170 0 1 {name=l59 lab=INP}
+C {lab_pin.sym} 450 1230 0 1 {name=l60 lab=VSS}
+C {capa.sym} 600 1200 0 0 {name=Cw_SW
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+T {wire load} 620 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 1170 0 1 {name=l61 lab=SW}
+C {lab_pin.sym} 600 1230 0 1 {name=l62 lab=VSS}
+C {capa.sym} 750 1200 0 0 {name=Cw_OUTB
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load 3 fF} 770 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 750 970 0 1 {name=l67 lab=OUT2}
-C {lab_pin.sym} 750 1030 0 1 {name=l68 lab=VSS}
-C {capa.sym} 900 1000 0 0 {name=Cw_OUTA
+T {wire load} 770 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 750 1170 0 1 {name=l63 lab=OUTB}
+C {lab_pin.sym} 750 1230 0 1 {name=l64 lab=VSS}
+C {capa.sym} 900 1200 0 0 {name=Cw_INN
 m=1
-value=4f
+value=2f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load 4 fF} 920 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 970 0 1 {name=l69 lab=OUTA}
-C {lab_pin.sym} 900 1030 0 1 {name=l70 lab=VSS}
-C {capa.sym} 1050 1000 0 0 {name=Cw_OUTB
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-T {wire load 4 fF} 1070 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1050 970 0 1 {name=l71 lab=OUTB}
-C {lab_pin.sym} 1050 1030 0 1 {name=l72 lab=VSS}
-C {capa.sym} 1200 1000 0 0 {name=Cw_TAIL
-m=1
-value=3.5f
-footprint=1206
-device="ceramic capacitor"}
-T {wire load 3.5 fF} 1220 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 970 0 1 {name=l73 lab=TAIL}
-C {lab_pin.sym} 1200 1030 0 1 {name=l74 lab=VSS}
-C {capa.sym} 1350 1000 0 0 {name=Cw_VDD
+T {wire load} 920 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 1170 0 1 {name=l65 lab=INN}
+C {lab_pin.sym} 900 1230 0 1 {name=l66 lab=VSS}
+C {capa.sym} 1050 1200 0 0 {name=Cw_OUT2
 m=1
 value=6f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load 6 fF} 1370 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1350 970 0 1 {name=l75 lab=VDD}
-C {lab_pin.sym} 1350 1030 0 1 {name=l76 lab=VSS}
+T {wire load} 1070 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1050 1170 0 1 {name=l67 lab=OUT2}
+C {lab_pin.sym} 1050 1230 0 1 {name=l68 lab=VSS}
+C {capa.sym} 1200 1200 0 0 {name=Cw_LIM
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+T {wire load} 1220 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 1170 0 1 {name=l69 lab=LIM}
+C {lab_pin.sym} 1200 1230 0 1 {name=l70 lab=VSS}
+C {capa.sym} 1350 1200 0 0 {name=Cw_OUT
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+T {wire load} 1370 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1350 1170 0 1 {name=l71 lab=OUT}
+C {lab_pin.sym} 1350 1230 0 1 {name=l72 lab=VSS}
