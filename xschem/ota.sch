@@ -12,7 +12,7 @@ C {opin.sym} -400 -240 0 0 {name=p5 lab=OUT}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=VBPO}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MT
 W=0.42
-L=8
+L=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -28,7 +28,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBPO}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {tail, 1/18 of the bias diode: 1.1 nA at trim 01} 40 -80 0 0 0.2 0.2 {}
+T {tail, about 1/20 of the bias diode: 1 nA at trim 01} 40 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 0 0 0 {name=M1
 W=2
 L=2

@@ -1,0 +1,73 @@
+* sensitivity from .noise and two weak transients
+.include ../spice/biquad.spice
+.include ../spice/biowur.spice
+
+.param pdbm=-52
+.param vsource={2*sqrt(100*1e-3*pwr(10, pdbm/10))}
+
+vdd vdd 0 {vdd}
+iref vdd iref 100n
+vtrim0 trim0 0 {vdd}
+vtrim1 trim1 0 0
+vtrim2 trim2 0 {vdd}
+vtrim3 trim3 0 0
+
+venvelope envelope 0 pwl(0 0 2u 0 2.01u 1 12u 1 12.01u 0)
+bcarrier carrier 0 v={vsource}*v(envelope)*sin(2*pi*2.45e9*time)
+vnoise source carrier dc 0 ac 1
+rsource source rfin 50
+cpad rfin 0 200f
+
+xdut vdd 0 rfin iref trim0 trim1 trim2 trim3 wake biowur
+cwake wake 0 50f
+
+* the mark current at -52 dBm is near 0.5 % of ID, so the solver is tightened
+.option reltol=1e-4
+.save v(xdut.bq_out)
+
+.control
+let tstep = 20e-12
+let half_step = 10e-12
+
+* noise at BQ_OUT over 1 to 90 kHz, no carrier
+noise v(xdut.bq_out) vnoise dec 20 1k 90k
+setplot const
+let noise = noise2.onoise_total
+
+* signal: highest BQ_OUT in the mark minus lowest in the space
+tran $&tstep 22u 0 $&tstep
+meas tran mark max v(xdut.bq_out) from=2u to=12u
+meas tran space min v(xdut.bq_out) from=12u to=22u
+setplot const
+let signal_weak = tran1.mark - tran1.space
+
+alterparam pdbm=-46
+reset
+tran $&tstep 22u 0 $&tstep
+meas tran mark max v(xdut.bq_out) from=2u to=12u
+meas tran space min v(xdut.bq_out) from=12u to=22u
+setplot const
+let signal_strong = tran2.mark - tran2.space
+
+alterparam pdbm=-52
+reset
+tran $&half_step 22u 0 $&half_step
+meas tran mark max v(xdut.bq_out) from=2u to=12u
+meas tran space min v(xdut.bq_out) from=12u to=22u
+setplot const
+let signal_half = tran3.mark - tran3.space
+
+let snr_weak_db = 20*log10(signal_weak/noise)
+let slope = 20*log10(signal_strong/signal_weak)/6
+let sens_dbm = -52 + (12 - snr_weak_db)/2
+let step_change_db = 20*log10(signal_half/signal_weak)
+let signal_weak_mv = signal_weak*1000
+let noise_uv = noise*1e6
+echo "sens_dbm = $&sens_dbm"
+echo "slope = $&slope"
+echo "step_change_db = $&step_change_db"
+echo "snr_weak_db = $&snr_weak_db"
+echo "noise_uv = $&noise_uv"
+echo "signal_weak_mv = $&signal_weak_mv"
+.endc
+.end

@@ -1,0 +1,34 @@
+* start-up from a 10 us supply ramp
+.include ../spice/biquad.spice
+.include ../spice/biowur.spice
+
+vdd vdd 0 pwl(0 0 10u {vdd})
+iref vdd iref 100n
+vtrim0 trim0 0 pwl(0 0 10u {vdd})
+vtrim1 trim1 0 0
+vtrim2 trim2 0 pwl(0 0 10u {vdd})
+vtrim3 trim3 0 0
+
+rsource rfin 0 50
+cpad rfin 0 200f
+xdut vdd 0 rfin iref trim0 trim1 trim2 trim3 wake biowur
+cwake wake 0 50f
+
+.save v(wake) v(xdut.det_out) v(xdut.vref) v(xdut.vg)
+.tran 2u 25m uic
+
+.control
+run
+* the loop holds DET_OUT within 20 mV of VREF, and WAKE is low
+* runs past 20 ms so that a start-up that never settles reads above the limit
+let half = {vdd}/2
+let error = abs(v(xdut.det_out) - v(xdut.vref))
+let unsettled = (error gt 0.02) or (v(wake) gt half)
+let settle_ms = vecmax(time*unsettled)*1000
+let vg_end = v(xdut.vg)[length(time)-1]
+let error_end_mv = error[length(time)-1]*1000
+echo "settle_ms = $&settle_ms"
+echo "vg_end = $&vg_end"
+echo "error_end_mv = $&error_end_mv"
+.endc
+.end
