@@ -1,37 +1,60 @@
-* comparator thresholds, hysteresis and supply current
+* comparator thresholds, hysteresis, supply current and power-up state
 .include ../build/xschem/comparator.spice
 
 .param vref=0.7
 .param ibias=10n
 .param vlo=-20m
-.param vhi=60m
+.param vhi=70m
+.param tramp=10u
 
-vsup vdd 0 {vdd}
-vref inn 0 {vref}
-vin src 0 pwl(0 {vref} 20u {vref} 40u {vref+vlo} 440u {vref+vhi} 840u {vref+vlo})
+* supply, reference and bias ramp up together, then INP sweeps slowly up and down
+vsup vdd 0 pwl(0 0 {tramp} {vdd})
+vref inn 0 pwl(0 0 {tramp} {vref})
+vin src 0 pwl(0 0 {tramp} {vref} 60u {vref} 1060u {vref+vhi} 2060u {vref+vlo})
 rin src inp 100k
-ibias ib 0 {ibias}
+* the sink loses its current near VSS, as the cascoded sink in the bias block does
+bbias ib 0 i = {ibias} * (1 - exp(-max(v(ib), 0) / 25m))
 cload out 0 50f
-bhalf half 0 v={vdd/2}
 x1 vdd 0 inp inn out ib comparator
 
-.tran 0.2u 840u
+.tran 0.5u 2060u
 .option method=gear
+.save v(vdd) v(inp) v(inn) v(out) v(src) i(vsup)
 
 .control
 run
-* idle current with INP = INN
-meas tran idd_avg avg i(vsup) from=10u to=20u
-meas tran v_rise find v(src) when v(out)=v(half) rise=1
-meas tran v_fall find v(src) when v(out)=v(half) fall=1
-meas tran v_ref find v(inn) at=20u
+meas tran vdd_final find v(vdd) at=60u
+let half = vdd_final / 2
+
+* state after power-up with INP = INN
+meas tran out_idle find v(out) at=60u
+meas tran idd_idle avg i(vsup) from=40u to=60u
+
+* thresholds from the slow sweep
+meas tran v_rise find v(inp) when v(out)=half rise=1 from=60u
+meas tran v_fall find v(inp) when v(out)=half fall=1 from=60u
+meas tran v_ref find v(inn) at=60u
+
+* output high level and supply current over the sweep
+meas tran out_high find v(out) at=1060u
+meas tran idd_high avg i(vsup) from=1040u to=1060u
+meas tran idd_min min i(vsup) from=60u to=2060u
+
 let rise_mv = (v_rise - v_ref) * 1000
 let fall_mv = (v_fall - v_ref) * 1000
 let hyst_mv = rise_mv - fall_mv
-let idd_na = -idd_avg * 1e9
+let idd_na = -idd_idle * 1e9
+let idd_high_na = -idd_high * 1e9
+let idd_peak_na = -idd_min * 1e9
+let powerup_margin_mv = (half - out_idle) * 1000
+let out_swing_pct = (out_high - out_idle) / vdd_final * 100
 echo "rise_mv = $&rise_mv"
 echo "fall_mv = $&fall_mv"
 echo "hyst_mv = $&hyst_mv"
 echo "idd_na = $&idd_na"
+echo "idd_high_na = $&idd_high_na"
+echo "idd_peak_na = $&idd_peak_na"
+echo "powerup_margin_mv = $&powerup_margin_mv"
+echo "out_swing_pct = $&out_swing_pct"
 .endc
 .end

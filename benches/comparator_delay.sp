@@ -1,28 +1,41 @@
-* comparator delay at 20 mV overdrive
+* comparator delay at 20 mV overdrive beyond each threshold
 .include ../build/xschem/comparator.spice
 
 .param vref=0.7
 .param ibias=10n
-.param vrise=35m
-.param vfall=15m
-.param vod=20m
+.param vlo=-20m
+.param vhi=70m
 
 vsup vdd 0 {vdd}
 vref inn 0 {vref}
-vin src 0 pwl(0 {vref} 20u {vref} 20.001u {vref+vrise+vod} 40u {vref+vrise+vod} 40.001u {vref+vfall-vod})
+vin src 0 pwl(0 {vref} 20u {vref} 1020u {vref+vhi} 2020u {vref+vlo})
 rin src inp 100k
 ibias ib 0 {ibias}
 cload out 0 50f
-bhalf half 0 v={vdd/2}
 x1 vdd 0 inp inn out ib comparator
 
-.tran 0.02u 60u
 .option method=gear
+.save v(vdd) v(inp) v(inn) v(out)
 
 .control
-run
-meas tran t_rise when v(out)=v(half) rise=1 from=20u
-meas tran t_fall when v(out)=v(half) fall=1 from=40u
+let overdrive = 20m
+
+* thresholds from a slow sweep
+tran 0.5u 2020u
+meas tran vdd_final find v(vdd) at=10u
+let half = vdd_final / 2
+set half = "$&half"
+meas tran v_rise find v(inp) when v(out)=$half rise=1 from=20u
+meas tran v_fall find v(inp) when v(out)=$half fall=1 from=20u
+meas tran vr find v(inn) at=10u
+
+* steps from idle to beyond the rising threshold, then below the falling one
+let v_high = v_rise + overdrive
+let v_low = v_fall - overdrive
+alter @vin[pwl] = [ 0 $&vr 20u $&vr 20.001u $&v_high 40u $&v_high 40.001u $&v_low 60u $&v_low ]
+tran 0.02u 60u
+meas tran t_rise when v(out)=$half rise=1 from=20u
+meas tran t_fall when v(out)=$half fall=1 from=40u
 let delay_rise_us = (t_rise - 20u) * 1e6
 let delay_fall_us = (t_fall - 40u) * 1e6
 echo "delay_rise_us = $&delay_rise_us"

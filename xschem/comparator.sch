@@ -24,12 +24,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {IB diode, L=2 like every IB mirror} 60 -60 0 0 0.2 0.2 {}
+T {IB diode, the unit for every mirror of IB} 60 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=IB}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPT
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MPT
 W=4
 L=2
 nf=1
@@ -43,12 +43,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {tail, mult=9 gives 90 nA} 360 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=VDD}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=IB}
-C {lab_pin.sym} 320 30 0 1 {name=l7 lab=TAIL}
-C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M1
+T {tail, mult=9 gives 90 nA} 960 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 -30 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 880 0 0 0 {name=l6 lab=IB}
+C {lab_pin.sym} 920 30 0 1 {name=l7 lab=TAIL}
+C {lab_pin.sym} 920 0 0 1 {name=l8 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M1
 W=20
 L=5
 nf=20
@@ -62,12 +62,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {INP side, 20 units against 12 set the falling threshold} 660 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=TAIL}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=INP}
-C {lab_pin.sym} 620 30 0 1 {name=l11 lab=OUTA}
-C {lab_pin.sym} 620 0 0 1 {name=l12 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M1X
+T {INP side, 20 units against 12 set the falling threshold} 1860 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 -30 0 1 {name=l9 lab=TAIL}
+C {lab_pin.sym} 1780 0 0 0 {name=l10 lab=INP}
+C {lab_pin.sym} 1820 30 0 1 {name=l11 lab=OUTA}
+C {lab_pin.sym} 1820 0 0 1 {name=l12 lab=TAIL}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 0 0 0 {name=M1X
 W=9
 L=5
 nf=9
@@ -81,12 +81,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {switched in while OUT is low, 29 units against 12 set the rising threshold} 960 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=TAIL}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=INP}
-C {lab_pin.sym} 920 30 0 1 {name=l15 lab=SW}
-C {lab_pin.sym} 920 0 0 1 {name=l16 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M2
+T {switched in while OUT is low, 29 units against 12 set the rising threshold} 2760 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 -30 0 1 {name=l13 lab=TAIL}
+C {lab_pin.sym} 2680 0 0 0 {name=l14 lab=INP}
+C {lab_pin.sym} 2720 30 0 1 {name=l15 lab=SW}
+C {lab_pin.sym} 2720 0 0 1 {name=l16 lab=TAIL}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 0 0 0 {name=M2
 W=12
 L=5
 nf=12
@@ -100,11 +100,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {INN side, 1 um units, area set by the offset sigma} 1260 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=TAIL}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=INN}
-C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=OUTB}
-C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=TAIL}
+T {INN side, 1 um units, area set by the offset sigma} 3660 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3620 -30 0 1 {name=l17 lab=TAIL}
+C {lab_pin.sym} 3580 0 0 0 {name=l18 lab=INN}
+C {lab_pin.sym} 3620 30 0 1 {name=l19 lab=OUTB}
+C {lab_pin.sym} 3620 0 0 1 {name=l20 lab=TAIL}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3
 W=0.7
 L=16
@@ -124,7 +124,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l21 lab=OUTA}
 C {lab_pin.sym} -20 300 0 0 {name=l22 lab=OUTA}
 C {lab_pin.sym} 20 330 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M4
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M4
 W=0.7
 L=16
 nf=1
@@ -138,12 +138,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {mirror output, same as M3} 360 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 270 0 1 {name=l25 lab=OUTB}
-C {lab_pin.sym} 280 300 0 0 {name=l26 lab=OUTA}
-C {lab_pin.sym} 320 330 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 320 300 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MS
+T {mirror output, same as M3} 960 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 270 0 1 {name=l25 lab=OUTB}
+C {lab_pin.sym} 880 300 0 0 {name=l26 lab=OUTA}
+C {lab_pin.sym} 920 330 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 920 300 0 1 {name=l28 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MS
 W=0.42
 L=0.5
 nf=1
@@ -157,12 +157,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {hysteresis switch, opens as OUT2 falls past about 1.1 V} 660 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 270 0 1 {name=l29 lab=SW}
-C {lab_pin.sym} 580 300 0 0 {name=l30 lab=OUT2}
-C {lab_pin.sym} 620 330 0 1 {name=l31 lab=OUTA}
-C {lab_pin.sym} 620 300 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M8
+T {hysteresis switch, minimum W, opens before the inverter trips} 1860 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 270 0 1 {name=l29 lab=SW}
+C {lab_pin.sym} 1780 300 0 0 {name=l30 lab=OUT2}
+C {lab_pin.sym} 1820 330 0 1 {name=l31 lab=OUTA}
+C {lab_pin.sym} 1820 300 0 1 {name=l32 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 300 0 0 {name=M8
 W=0.42
 L=1
 nf=1
@@ -176,12 +176,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {second stage, small gate load on OUTB} 960 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 270 0 1 {name=l33 lab=OUT2}
-C {lab_pin.sym} 880 300 0 0 {name=l34 lab=OUTB}
-C {lab_pin.sym} 920 330 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 920 300 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MPL
+T {second stage, small gate load on OUTB} 2760 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 270 0 1 {name=l33 lab=OUT2}
+C {lab_pin.sym} 2680 300 0 0 {name=l34 lab=OUTB}
+C {lab_pin.sym} 2720 330 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 2720 300 0 1 {name=l36 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 300 0 0 {name=MPL
 W=4
 L=2
 nf=1
@@ -195,11 +195,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {second stage load, 20 nA, off at idle} 1260 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 270 0 1 {name=l37 lab=VDD}
-C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=IB}
-C {lab_pin.sym} 1220 330 0 1 {name=l39 lab=OUT2}
-C {lab_pin.sym} 1220 300 0 1 {name=l40 lab=VDD}
+T {second stage load, 2 x IB, no current at idle} 3660 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3620 270 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 3580 300 0 0 {name=l38 lab=IB}
+C {lab_pin.sym} 3620 330 0 1 {name=l39 lab=OUT2}
+C {lab_pin.sym} 3620 300 0 1 {name=l40 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPS
 W=8
 L=0.5
@@ -214,12 +214,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {caps the output stage current near 0.3 uA} 60 540 0 0 0.2 0.2 {}
+T {limits the crowbar current to about 0.3 uA} 60 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 570 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} -20 600 0 0 {name=l42 lab=IB}
 C {lab_pin.sym} 20 630 0 1 {name=l43 lab=LIM}
 C {lab_pin.sym} 20 600 0 1 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MPO
+C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MPO
 W=0.42
 L=1
 nf=1
@@ -233,12 +233,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {output pull-up, current set by MPS} 360 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 570 0 1 {name=l45 lab=LIM}
-C {lab_pin.sym} 280 600 0 0 {name=l46 lab=OUT2}
-C {lab_pin.sym} 320 630 0 1 {name=l47 lab=OUT}
-C {lab_pin.sym} 320 600 0 1 {name=l48 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MNO
+T {output pull-up, current set by MPS} 960 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 570 0 1 {name=l45 lab=LIM}
+C {lab_pin.sym} 880 600 0 0 {name=l46 lab=OUT2}
+C {lab_pin.sym} 920 630 0 1 {name=l47 lab=OUT}
+C {lab_pin.sym} 920 600 0 1 {name=l48 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MNO
 W=0.42
 L=1
 nf=1
@@ -252,11 +252,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {minimum pull-down, ample for 50 fF} 660 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 570 0 1 {name=l49 lab=OUT}
-C {lab_pin.sym} 580 600 0 0 {name=l50 lab=OUT2}
-C {lab_pin.sym} 620 630 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 620 600 0 1 {name=l52 lab=VSS}
+T {minimum pull-down, ample for 50 fF} 1860 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 570 0 1 {name=l49 lab=OUT}
+C {lab_pin.sym} 1780 600 0 0 {name=l50 lab=OUT2}
+C {lab_pin.sym} 1820 630 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 1820 600 0 1 {name=l52 lab=VSS}
 C {capa.sym} 0 1200 0 0 {name=Cw_IB
 m=1
 value=14f
