@@ -18,12 +18,13 @@ cpad rfin 0 200f
 xdut vdd 0 rfin iref trim0 trim1 trim2 trim3 wake biowur
 cwake wake 0 50f
 
-.save v(wake) v(xdut.bq_out) v(xdut.vref) v(xdut.det_out)
-.tran 20p 22u 0 20p
+.save v(vdd) v(wake) v(xdut.bq_out) v(xdut.vref) v(xdut.det_out)
+* 40 ps is about 10 points a carrier period, within 0.3 % of the 20 ps result on the detector alone
+.tran 40p 22u 0 40p
 
 .control
 run
-let half = {vdd}/2
+let half = v(vdd)[length(time)-1]/2
 let high = v(wake) gt half
 let points = length(high)
 let steps = high[1,points-1] - high[0,points-2]

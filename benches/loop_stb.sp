@@ -3,6 +3,9 @@
 .include ../build/xschem/lmatch.spice
 .include ../build/xschem/detector.spice
 .include ../build/xschem/ota.spice
+.include ../build/xschem/gm.spice
+.include ../build/xschem/comparator.spice
+.include ../spice/biquad.spice
 
 vdd vdd 0 {vdd}
 iref vdd iref 100n
@@ -10,12 +13,7 @@ vtrim0 trim0 0 {vdd}
 vtrim1 trim1 0 0
 vtrim2 trim2 0 {vdd}
 vtrim3 trim3 0 0
-vcomparator ibc 0 {vdd/2}
-vbiquad1 ibq1 0 {vdd/2}
-vbiquad2 ibq2 0 {vdd/2}
-vbiquad3 ibq3 0 {vdd/2}
-vbiquad4 ibq4 0 {vdd/2}
-xbias vdd 0 iref trim0 trim1 trim2 trim3 vref vbnc vbpo ibd ibdc ibc ibq1 ibq2 ibq3 ibq4 bias
+xbias vdd 0 iref trim0 trim1 trim2 trim3 vref vbnc vbpo ibd ibdc ibc ibq1 ibq2 ibq3 ibq4 ibq5 bias
 
 rsource rfin 0 50
 cpad rfin 0 200f
@@ -27,7 +25,11 @@ lbreak det_out sense 1e6
 cinject sense inject 1
 vinject inject 0 dc 0 ac 1
 xota vdd 0 sense vref vg vbpo ota
-cnext det_out 0 50f
+
+* next stages
+xbiquad vdd 0 det_out vref bq_out ibq1 ibq2 ibq3 ibq4 ibq5 ibq5 ibq5 ibq5 biquad
+xcomparator vdd 0 bq_out vref wake ibc comparator
+cwake wake 0 50f
 
 .ac dec 40 1 10meg
 

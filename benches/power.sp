@@ -14,14 +14,15 @@ cpad rfin 0 200f
 xdut vdd 0 rfin iref trim0 trim1 trim2 trim3 wake biowur
 cwake wake 0 50f
 
-.save i(vdd) v(wake)
+.save i(vdd) v(vdd) v(wake)
 .tran 1u 1m
 
 .control
 run
 meas tran supply_current avg i(vdd) from=0.8m to=1m
 meas tran wake_max max v(wake) from=0.8m to=1m
-let power_uw = -supply_current*{vdd}*1e6
+meas tran supply_volts find v(vdd) at=1m
+let power_uw = -supply_current*supply_volts*1e6
 let supply_na = -supply_current*1e9
 echo "power_uw = $&power_uw"
 echo "supply_na = $&supply_na"

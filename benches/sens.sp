@@ -26,8 +26,8 @@ cwake wake 0 50f
 .save v(xdut.bq_out)
 
 .control
-let tstep = 20e-12
-let half_step = 10e-12
+let tstep = 40e-12
+let half_step = 20e-12
 
 * noise at BQ_OUT over 1 to 90 kHz, no carrier
 noise v(xdut.bq_out) vnoise dec 20 1k 90k

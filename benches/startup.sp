@@ -14,14 +14,14 @@ cpad rfin 0 200f
 xdut vdd 0 rfin iref trim0 trim1 trim2 trim3 wake biowur
 cwake wake 0 50f
 
-.save v(wake) v(xdut.det_out) v(xdut.vref) v(xdut.vg)
+.save v(vdd) v(wake) v(xdut.det_out) v(xdut.vref) v(xdut.vg)
 .tran 2u 25m uic
 
 .control
 run
 * the loop holds DET_OUT within 20 mV of VREF, and WAKE is low
 * runs past 20 ms so that a start-up that never settles reads above the limit
-let half = {vdd}/2
+let half = v(vdd)[length(time)-1]/2
 let error = abs(v(xdut.det_out) - v(xdut.vref))
 let unsettled = (error gt 0.02) or (v(wake) gt half)
 let settle_ms = vecmax(time*unsettled)*1000

@@ -21,6 +21,7 @@ C {iopin.sym} -400 120 0 0 {name=p14 lab=IBQ1}
 C {iopin.sym} -400 160 0 0 {name=p15 lab=IBQ2}
 C {iopin.sym} -400 200 0 0 {name=p16 lab=IBQ3}
 C {iopin.sym} -400 240 0 0 {name=p17 lab=IBQ4}
+C {iopin.sym} -400 280 0 0 {name=p18 lab=IBQ5}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNM
 W=1
 L=4
@@ -154,10 +155,10 @@ C {lab_pin.sym} -20 320 0 0 {name=l26 lab=V1}
 C {lab_pin.sym} 20 350 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 320 0 1 {name=l28 lab=VSS}
 T {VREF stack lower diode} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 320 0 0 {name=CVREF model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 320 0 0 {name=CVREF model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 290 0 1 {name=l29 lab=VREF}
 C {lab_pin.sym} 320 350 0 1 {name=l30 lab=VSS}
-T {VREF bypass, gates only} 360 240 0 0 0.2 0.2 {}
+T {VREF bypass, 20 pF holds the biquad and comparator gate kicks to a few mV} 360 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 320 0 0 {name=MPB
 W=1
 L=4
@@ -607,7 +608,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 960 1600 0 0 {name=MNQD
 W=1
 L=8
 nf=1
-mult=1
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -621,7 +622,7 @@ C {lab_pin.sym} 980 1570 0 1 {name=l127 lab=QN}
 C {lab_pin.sym} 940 1600 0 0 {name=l128 lab=QN}
 C {lab_pin.sym} 980 1630 0 1 {name=l129 lab=VSS}
 C {lab_pin.sym} 980 1600 0 1 {name=l130 lab=VSS}
-T {biquad output reference diode} 1000 1520 0 0 0.2 0.2 {}
+T {biquad output reference, 1 nA a unit} 1000 1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1600 0 0 {name=CQN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1570 0 1 {name=l131 lab=QN}
 C {lab_pin.sym} 1280 1630 0 1 {name=l132 lab=VSS}
@@ -630,7 +631,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=MNQO1
 W=1
 L=8
 nf=1
-mult=3
+mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -644,7 +645,7 @@ C {lab_pin.sym} 1620 1570 0 1 {name=l133 lab=QO1}
 C {lab_pin.sym} 1580 1600 0 0 {name=l134 lab=QN}
 C {lab_pin.sym} 1620 1630 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 1620 1600 0 1 {name=l136 lab=VSS}
-T {gm cell 1, 60 nA at trim 01} 1640 1520 0 0 0.2 0.2 {}
+T {biquad output 1, 7 nA at trim 01} 1640 1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1920 0 0 {name=MNQO1C
 W=1
 L=1
@@ -668,7 +669,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 320 1920 0 0 {name=MNQO2
 W=1
 L=8
 nf=1
-mult=3
+mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -682,7 +683,7 @@ C {lab_pin.sym} 340 1890 0 1 {name=l141 lab=QO2}
 C {lab_pin.sym} 300 1920 0 0 {name=l142 lab=QN}
 C {lab_pin.sym} 340 1950 0 1 {name=l143 lab=VSS}
 C {lab_pin.sym} 340 1920 0 1 {name=l144 lab=VSS}
-T {gm cell 2, 60 nA at trim 01} 360 1840 0 0 0.2 0.2 {}
+T {biquad output 2, 7 nA at trim 01} 360 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 1920 0 0 {name=MNQO2C
 W=1
 L=1
@@ -706,7 +707,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 960 1920 0 0 {name=MNQO3
 W=1
 L=8
 nf=1
-mult=3
+mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -720,7 +721,7 @@ C {lab_pin.sym} 980 1890 0 1 {name=l149 lab=QO3}
 C {lab_pin.sym} 940 1920 0 0 {name=l150 lab=QN}
 C {lab_pin.sym} 980 1950 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 980 1920 0 1 {name=l152 lab=VSS}
-T {gm cell 3, 60 nA at trim 01} 1000 1840 0 0 0.2 0.2 {}
+T {biquad output 3, 7 nA at trim 01} 1000 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 1920 0 0 {name=MNQO3C
 W=1
 L=1
@@ -744,7 +745,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1600 1920 0 0 {name=MNQO4
 W=1
 L=8
 nf=1
-mult=3
+mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -758,7 +759,7 @@ C {lab_pin.sym} 1620 1890 0 1 {name=l157 lab=QO4}
 C {lab_pin.sym} 1580 1920 0 0 {name=l158 lab=QN}
 C {lab_pin.sym} 1620 1950 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 1620 1920 0 1 {name=l160 lab=VSS}
-T {gm cell 4, 60 nA at trim 01} 1640 1840 0 0 0.2 0.2 {}
+T {biquad output 4, 7 nA at trim 01} 1640 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2240 0 0 {name=MNQO4C
 W=1
 L=1
@@ -778,251 +779,305 @@ C {lab_pin.sym} -20 2240 0 0 {name=l162 lab=VBNC}
 C {lab_pin.sym} 20 2270 0 1 {name=l163 lab=QO4}
 C {lab_pin.sym} 20 2240 0 1 {name=l164 lab=VSS}
 T {output cascode} 40 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 2240 0 0 {name=MNQO5
+W=1
+L=8
+nf=1
+mult=7
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 340 2210 0 1 {name=l165 lab=QO5}
+C {lab_pin.sym} 300 2240 0 0 {name=l166 lab=QN}
+C {lab_pin.sym} 340 2270 0 1 {name=l167 lab=VSS}
+C {lab_pin.sym} 340 2240 0 1 {name=l168 lab=VSS}
+T {biquad output 5, 7 nA at trim 01} 360 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 2240 0 0 {name=MNQO5C
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 660 2210 0 1 {name=l169 lab=IBQ5}
+C {lab_pin.sym} 620 2240 0 0 {name=l170 lab=VBNC}
+C {lab_pin.sym} 660 2270 0 1 {name=l171 lab=QO5}
+C {lab_pin.sym} 660 2240 0 1 {name=l172 lab=VSS}
+T {output cascode} 680 2160 0 0 0.2 0.2 {}
 C {capa.sym} 0 2880 0 0 {name=Cw_IBC
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 0 2850 0 1 {name=l165 lab=IBC}
-C {lab_pin.sym} 0 2910 0 1 {name=l166 lab=VSS}
+C {lab_pin.sym} 0 2850 0 1 {name=l173 lab=IBC}
+C {lab_pin.sym} 0 2910 0 1 {name=l174 lab=VSS}
 T {wire load} 20 2920 0 0 0.2 0.2 {}
 C {capa.sym} 160 2880 0 0 {name=Cw_IBD
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 160 2850 0 1 {name=l167 lab=IBD}
-C {lab_pin.sym} 160 2910 0 1 {name=l168 lab=VSS}
+C {lab_pin.sym} 160 2850 0 1 {name=l175 lab=IBD}
+C {lab_pin.sym} 160 2910 0 1 {name=l176 lab=VSS}
 T {wire load} 180 2920 0 0 0.2 0.2 {}
 C {capa.sym} 320 2880 0 0 {name=Cw_IBDC
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 320 2850 0 1 {name=l169 lab=IBDC}
-C {lab_pin.sym} 320 2910 0 1 {name=l170 lab=VSS}
+C {lab_pin.sym} 320 2850 0 1 {name=l177 lab=IBDC}
+C {lab_pin.sym} 320 2910 0 1 {name=l178 lab=VSS}
 T {wire load} 340 2920 0 0 0.2 0.2 {}
 C {capa.sym} 480 2880 0 0 {name=Cw_IBQ1
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 480 2850 0 1 {name=l171 lab=IBQ1}
-C {lab_pin.sym} 480 2910 0 1 {name=l172 lab=VSS}
+C {lab_pin.sym} 480 2850 0 1 {name=l179 lab=IBQ1}
+C {lab_pin.sym} 480 2910 0 1 {name=l180 lab=VSS}
 T {wire load} 500 2920 0 0 0.2 0.2 {}
 C {capa.sym} 640 2880 0 0 {name=Cw_IBQ2
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 640 2850 0 1 {name=l173 lab=IBQ2}
-C {lab_pin.sym} 640 2910 0 1 {name=l174 lab=VSS}
+C {lab_pin.sym} 640 2850 0 1 {name=l181 lab=IBQ2}
+C {lab_pin.sym} 640 2910 0 1 {name=l182 lab=VSS}
 T {wire load} 660 2920 0 0 0.2 0.2 {}
 C {capa.sym} 800 2880 0 0 {name=Cw_IBQ3
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 800 2850 0 1 {name=l175 lab=IBQ3}
-C {lab_pin.sym} 800 2910 0 1 {name=l176 lab=VSS}
+C {lab_pin.sym} 800 2850 0 1 {name=l183 lab=IBQ3}
+C {lab_pin.sym} 800 2910 0 1 {name=l184 lab=VSS}
 T {wire load} 820 2920 0 0 0.2 0.2 {}
 C {capa.sym} 960 2880 0 0 {name=Cw_IBQ4
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 960 2850 0 1 {name=l177 lab=IBQ4}
-C {lab_pin.sym} 960 2910 0 1 {name=l178 lab=VSS}
+C {lab_pin.sym} 960 2850 0 1 {name=l185 lab=IBQ4}
+C {lab_pin.sym} 960 2910 0 1 {name=l186 lab=VSS}
 T {wire load} 980 2920 0 0 0.2 0.2 {}
-C {capa.sym} 1120 2880 0 0 {name=Cw_IREF
+C {capa.sym} 1120 2880 0 0 {name=Cw_IBQ5
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1120 2850 0 1 {name=l187 lab=IBQ5}
+C {lab_pin.sym} 1120 2910 0 1 {name=l188 lab=VSS}
+T {wire load} 1140 2920 0 0 0.2 0.2 {}
+C {capa.sym} 1280 2880 0 0 {name=Cw_IREF
 m=1
 value=14f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1120 2850 0 1 {name=l179 lab=IREF}
-C {lab_pin.sym} 1120 2910 0 1 {name=l180 lab=VSS}
-T {wire load} 1140 2920 0 0 0.2 0.2 {}
-C {capa.sym} 1280 2880 0 0 {name=Cw_NM
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1280 2850 0 1 {name=l181 lab=NM}
-C {lab_pin.sym} 1280 2910 0 1 {name=l182 lab=VSS}
+C {lab_pin.sym} 1280 2850 0 1 {name=l189 lab=IREF}
+C {lab_pin.sym} 1280 2910 0 1 {name=l190 lab=VSS}
 T {wire load} 1300 2920 0 0 0.2 0.2 {}
-C {capa.sym} 1440 2880 0 0 {name=Cw_O1
+C {capa.sym} 1440 2880 0 0 {name=Cw_NM
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1440 2850 0 1 {name=l183 lab=O1}
-C {lab_pin.sym} 1440 2910 0 1 {name=l184 lab=VSS}
+C {lab_pin.sym} 1440 2850 0 1 {name=l191 lab=NM}
+C {lab_pin.sym} 1440 2910 0 1 {name=l192 lab=VSS}
 T {wire load} 1460 2920 0 0 0.2 0.2 {}
-C {capa.sym} 1600 2880 0 0 {name=Cw_O2
+C {capa.sym} 1600 2880 0 0 {name=Cw_O1
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 2850 0 1 {name=l185 lab=O2}
-C {lab_pin.sym} 1600 2910 0 1 {name=l186 lab=VSS}
+C {lab_pin.sym} 1600 2850 0 1 {name=l193 lab=O1}
+C {lab_pin.sym} 1600 2910 0 1 {name=l194 lab=VSS}
 T {wire load} 1620 2920 0 0 0.2 0.2 {}
-C {capa.sym} 1760 2880 0 0 {name=Cw_O3
+C {capa.sym} 1760 2880 0 0 {name=Cw_O2
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1760 2850 0 1 {name=l187 lab=O3}
-C {lab_pin.sym} 1760 2910 0 1 {name=l188 lab=VSS}
+C {lab_pin.sym} 1760 2850 0 1 {name=l195 lab=O2}
+C {lab_pin.sym} 1760 2910 0 1 {name=l196 lab=VSS}
 T {wire load} 1780 2920 0 0 0.2 0.2 {}
-C {capa.sym} 1920 2880 0 0 {name=Cw_PM
+C {capa.sym} 1920 2880 0 0 {name=Cw_O3
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1920 2850 0 1 {name=l197 lab=O3}
+C {lab_pin.sym} 1920 2910 0 1 {name=l198 lab=VSS}
+T {wire load} 1940 2920 0 0 0.2 0.2 {}
+C {capa.sym} 2080 2880 0 0 {name=Cw_PM
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1920 2850 0 1 {name=l189 lab=PM}
-C {lab_pin.sym} 1920 2910 0 1 {name=l190 lab=VSS}
-T {wire load} 1940 2920 0 0 0.2 0.2 {}
-C {capa.sym} 2080 2880 0 0 {name=Cw_Q1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2080 2850 0 1 {name=l191 lab=Q1}
-C {lab_pin.sym} 2080 2910 0 1 {name=l192 lab=VSS}
+C {lab_pin.sym} 2080 2850 0 1 {name=l199 lab=PM}
+C {lab_pin.sym} 2080 2910 0 1 {name=l200 lab=VSS}
 T {wire load} 2100 2920 0 0 0.2 0.2 {}
-C {capa.sym} 2240 2880 0 0 {name=Cw_Q2
+C {capa.sym} 2240 2880 0 0 {name=Cw_Q1
 m=1
-value=3f
+value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2240 2850 0 1 {name=l193 lab=Q2}
-C {lab_pin.sym} 2240 2910 0 1 {name=l194 lab=VSS}
+C {lab_pin.sym} 2240 2850 0 1 {name=l201 lab=Q1}
+C {lab_pin.sym} 2240 2910 0 1 {name=l202 lab=VSS}
 T {wire load} 2260 2920 0 0 0.2 0.2 {}
-C {capa.sym} 2400 2880 0 0 {name=Cw_QN
+C {capa.sym} 2400 2880 0 0 {name=Cw_Q2
 m=1
-value=8f
+value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 2850 0 1 {name=l195 lab=QN}
-C {lab_pin.sym} 2400 2910 0 1 {name=l196 lab=VSS}
+C {lab_pin.sym} 2400 2850 0 1 {name=l203 lab=Q2}
+C {lab_pin.sym} 2400 2910 0 1 {name=l204 lab=VSS}
 T {wire load} 2420 2920 0 0 0.2 0.2 {}
-C {capa.sym} 2560 2880 0 0 {name=Cw_QO1
+C {capa.sym} 2560 2880 0 0 {name=Cw_QN
 m=1
-value=2f
+value=9f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2560 2850 0 1 {name=l197 lab=QO1}
-C {lab_pin.sym} 2560 2910 0 1 {name=l198 lab=VSS}
+C {lab_pin.sym} 2560 2850 0 1 {name=l205 lab=QN}
+C {lab_pin.sym} 2560 2910 0 1 {name=l206 lab=VSS}
 T {wire load} 2580 2920 0 0 0.2 0.2 {}
-C {capa.sym} 2720 2880 0 0 {name=Cw_QO2
+C {capa.sym} 2720 2880 0 0 {name=Cw_QO1
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2720 2850 0 1 {name=l199 lab=QO2}
-C {lab_pin.sym} 2720 2910 0 1 {name=l200 lab=VSS}
+C {lab_pin.sym} 2720 2850 0 1 {name=l207 lab=QO1}
+C {lab_pin.sym} 2720 2910 0 1 {name=l208 lab=VSS}
 T {wire load} 2740 2920 0 0 0.2 0.2 {}
-C {capa.sym} 2880 2880 0 0 {name=Cw_QO3
+C {capa.sym} 2880 2880 0 0 {name=Cw_QO2
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2880 2850 0 1 {name=l201 lab=QO3}
-C {lab_pin.sym} 2880 2910 0 1 {name=l202 lab=VSS}
+C {lab_pin.sym} 2880 2850 0 1 {name=l209 lab=QO2}
+C {lab_pin.sym} 2880 2910 0 1 {name=l210 lab=VSS}
 T {wire load} 2900 2920 0 0 0.2 0.2 {}
-C {capa.sym} 3040 2880 0 0 {name=Cw_QO4
+C {capa.sym} 3040 2880 0 0 {name=Cw_QO3
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3040 2850 0 1 {name=l203 lab=QO4}
-C {lab_pin.sym} 3040 2910 0 1 {name=l204 lab=VSS}
+C {lab_pin.sym} 3040 2850 0 1 {name=l211 lab=QO3}
+C {lab_pin.sym} 3040 2910 0 1 {name=l212 lab=VSS}
 T {wire load} 3060 2920 0 0 0.2 0.2 {}
-C {capa.sym} 3200 2880 0 0 {name=Cw_QP
+C {capa.sym} 3200 2880 0 0 {name=Cw_QO4
 m=1
-value=6f
+value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3200 2850 0 1 {name=l205 lab=QP}
-C {lab_pin.sym} 3200 2910 0 1 {name=l206 lab=VSS}
+C {lab_pin.sym} 3200 2850 0 1 {name=l213 lab=QO4}
+C {lab_pin.sym} 3200 2910 0 1 {name=l214 lab=VSS}
 T {wire load} 3220 2920 0 0 0.2 0.2 {}
-C {capa.sym} 3360 2880 0 0 {name=Cw_T1
+C {capa.sym} 3360 2880 0 0 {name=Cw_QO5
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3360 2850 0 1 {name=l207 lab=T1}
-C {lab_pin.sym} 3360 2910 0 1 {name=l208 lab=VSS}
+C {lab_pin.sym} 3360 2850 0 1 {name=l215 lab=QO5}
+C {lab_pin.sym} 3360 2910 0 1 {name=l216 lab=VSS}
 T {wire load} 3380 2920 0 0 0.2 0.2 {}
-C {capa.sym} 3520 2880 0 0 {name=Cw_T2
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3520 2850 0 1 {name=l209 lab=T2}
-C {lab_pin.sym} 3520 2910 0 1 {name=l210 lab=VSS}
-T {wire load} 3540 2920 0 0 0.2 0.2 {}
-C {capa.sym} 3680 2880 0 0 {name=Cw_TRIM0
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3680 2850 0 1 {name=l211 lab=TRIM0}
-C {lab_pin.sym} 3680 2910 0 1 {name=l212 lab=VSS}
-T {wire load} 3700 2920 0 0 0.2 0.2 {}
-C {capa.sym} 3840 2880 0 0 {name=Cw_TRIM1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3840 2850 0 1 {name=l213 lab=TRIM1}
-C {lab_pin.sym} 3840 2910 0 1 {name=l214 lab=VSS}
-T {wire load} 3860 2920 0 0 0.2 0.2 {}
-C {capa.sym} 4000 2880 0 0 {name=Cw_TRIM2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 4000 2850 0 1 {name=l215 lab=TRIM2}
-C {lab_pin.sym} 4000 2910 0 1 {name=l216 lab=VSS}
-T {wire load} 4020 2920 0 0 0.2 0.2 {}
-C {capa.sym} 4160 2880 0 0 {name=Cw_TRIM3
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 4160 2850 0 1 {name=l217 lab=TRIM3}
-C {lab_pin.sym} 4160 2910 0 1 {name=l218 lab=VSS}
-T {wire load} 4180 2920 0 0 0.2 0.2 {}
-C {capa.sym} 4320 2880 0 0 {name=Cw_V1
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 4320 2850 0 1 {name=l219 lab=V1}
-C {lab_pin.sym} 4320 2910 0 1 {name=l220 lab=VSS}
-T {wire load} 4340 2920 0 0 0.2 0.2 {}
-C {capa.sym} 4480 2880 0 0 {name=Cw_VBNC
-m=1
-value=12f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 4480 2850 0 1 {name=l221 lab=VBNC}
-C {lab_pin.sym} 4480 2910 0 1 {name=l222 lab=VSS}
-T {wire load} 4500 2920 0 0 0.2 0.2 {}
-C {capa.sym} 4640 2880 0 0 {name=Cw_VBPO
+C {capa.sym} 3520 2880 0 0 {name=Cw_QP
 m=1
 value=6f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 4640 2850 0 1 {name=l223 lab=VBPO}
-C {lab_pin.sym} 4640 2910 0 1 {name=l224 lab=VSS}
+C {lab_pin.sym} 3520 2850 0 1 {name=l217 lab=QP}
+C {lab_pin.sym} 3520 2910 0 1 {name=l218 lab=VSS}
+T {wire load} 3540 2920 0 0 0.2 0.2 {}
+C {capa.sym} 3680 2880 0 0 {name=Cw_T1
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 3680 2850 0 1 {name=l219 lab=T1}
+C {lab_pin.sym} 3680 2910 0 1 {name=l220 lab=VSS}
+T {wire load} 3700 2920 0 0 0.2 0.2 {}
+C {capa.sym} 3840 2880 0 0 {name=Cw_T2
+m=1
+value=3f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 3840 2850 0 1 {name=l221 lab=T2}
+C {lab_pin.sym} 3840 2910 0 1 {name=l222 lab=VSS}
+T {wire load} 3860 2920 0 0 0.2 0.2 {}
+C {capa.sym} 4000 2880 0 0 {name=Cw_TRIM0
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 4000 2850 0 1 {name=l223 lab=TRIM0}
+C {lab_pin.sym} 4000 2910 0 1 {name=l224 lab=VSS}
+T {wire load} 4020 2920 0 0 0.2 0.2 {}
+C {capa.sym} 4160 2880 0 0 {name=Cw_TRIM1
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 4160 2850 0 1 {name=l225 lab=TRIM1}
+C {lab_pin.sym} 4160 2910 0 1 {name=l226 lab=VSS}
+T {wire load} 4180 2920 0 0 0.2 0.2 {}
+C {capa.sym} 4320 2880 0 0 {name=Cw_TRIM2
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 4320 2850 0 1 {name=l227 lab=TRIM2}
+C {lab_pin.sym} 4320 2910 0 1 {name=l228 lab=VSS}
+T {wire load} 4340 2920 0 0 0.2 0.2 {}
+C {capa.sym} 4480 2880 0 0 {name=Cw_TRIM3
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 4480 2850 0 1 {name=l229 lab=TRIM3}
+C {lab_pin.sym} 4480 2910 0 1 {name=l230 lab=VSS}
+T {wire load} 4500 2920 0 0 0.2 0.2 {}
+C {capa.sym} 4640 2880 0 0 {name=Cw_V1
+m=1
+value=3f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 4640 2850 0 1 {name=l231 lab=V1}
+C {lab_pin.sym} 4640 2910 0 1 {name=l232 lab=VSS}
 T {wire load} 4660 2920 0 0 0.2 0.2 {}
-C {capa.sym} 4800 2880 0 0 {name=Cw_VREF
+C {capa.sym} 4800 2880 0 0 {name=Cw_VBNC
+m=1
+value=13f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 4800 2850 0 1 {name=l233 lab=VBNC}
+C {lab_pin.sym} 4800 2910 0 1 {name=l234 lab=VSS}
+T {wire load} 4820 2920 0 0 0.2 0.2 {}
+C {capa.sym} 4960 2880 0 0 {name=Cw_VBPO
+m=1
+value=6f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 4960 2850 0 1 {name=l235 lab=VBPO}
+C {lab_pin.sym} 4960 2910 0 1 {name=l236 lab=VSS}
+T {wire load} 4980 2920 0 0 0.2 0.2 {}
+C {capa.sym} 5120 2880 0 0 {name=Cw_VREF
 m=1
 value=4f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 4800 2850 0 1 {name=l225 lab=VREF}
-C {lab_pin.sym} 4800 2910 0 1 {name=l226 lab=VSS}
-T {wire load} 4820 2920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5120 2850 0 1 {name=l237 lab=VREF}
+C {lab_pin.sym} 5120 2910 0 1 {name=l238 lab=VSS}
+T {wire load} 5140 2920 0 0 0.2 0.2 {}

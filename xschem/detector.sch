@@ -341,8 +341,8 @@ C {lab_pin.sym} 660 930 0 1 {name=l72 lab=VDD}
 C {lab_pin.sym} 620 960 0 0 {name=l73 lab=DET_OUT}
 C {lab_pin.sym} 660 990 0 1 {name=l74 lab=B1}
 C {lab_pin.sym} 660 960 0 1 {name=l75 lab=VSS}
-T {start-up boost, off over the normal DET_OUT range} 680 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 960 0 0 {name=MB2
+T {start-up boost follower, regular Vt so that it is off at DET_OUT - VG of 0.35 V} 680 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 960 0 0 {name=MB2
 W=0.42
 L=1
 nf=1
@@ -353,182 +353,155 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 980 930 0 1 {name=l76 lab=B1}
 C {lab_pin.sym} 940 960 0 0 {name=l77 lab=B1}
-C {lab_pin.sym} 980 990 0 1 {name=l78 lab=B2}
+C {lab_pin.sym} 980 990 0 1 {name=l78 lab=VG}
 C {lab_pin.sym} 980 960 0 1 {name=l79 lab=VSS}
-T {boost level shift} 1000 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 960 0 0 {name=MB3
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1300 930 0 1 {name=l80 lab=B2}
-C {lab_pin.sym} 1260 960 0 0 {name=l81 lab=B2}
-C {lab_pin.sym} 1300 990 0 1 {name=l82 lab=VG}
-C {lab_pin.sym} 1300 960 0 1 {name=l83 lab=VSS}
-T {boost level shift} 1320 880 0 0 0.2 0.2 {}
+T {boost level shift, conducts above about 0.9 V across the pair} 1000 880 0 0 0.2 0.2 {}
 C {capa.sym} 0 1600 0 0 {name=Cw_B1
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1570 0 1 {name=l84 lab=B1}
-C {lab_pin.sym} 0 1630 0 1 {name=l85 lab=VSS}
+C {lab_pin.sym} 0 1570 0 1 {name=l80 lab=B1}
+C {lab_pin.sym} 0 1630 0 1 {name=l81 lab=VSS}
 T {wire load} 20 1640 0 0 0.2 0.2 {}
-C {capa.sym} 160 1600 0 0 {name=Cw_B2
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 160 1570 0 1 {name=l86 lab=B2}
-C {lab_pin.sym} 160 1630 0 1 {name=l87 lab=VSS}
-T {wire load} 180 1640 0 0 0.2 0.2 {}
-C {capa.sym} 320 1600 0 0 {name=Cw_DET_OUT
+C {capa.sym} 160 1600 0 0 {name=Cw_DET_OUT
 m=1
 value=6f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 320 1570 0 1 {name=l88 lab=DET_OUT}
-C {lab_pin.sym} 320 1630 0 1 {name=l89 lab=VSS}
-T {wire load} 340 1640 0 0 0.2 0.2 {}
-C {capa.sym} 480 1600 0 0 {name=Cw_IBD
+C {lab_pin.sym} 160 1570 0 1 {name=l82 lab=DET_OUT}
+C {lab_pin.sym} 160 1630 0 1 {name=l83 lab=VSS}
+T {wire load} 180 1640 0 0 0.2 0.2 {}
+C {capa.sym} 320 1600 0 0 {name=Cw_IBD
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 480 1570 0 1 {name=l90 lab=IBD}
-C {lab_pin.sym} 480 1630 0 1 {name=l91 lab=VSS}
-T {wire load} 500 1640 0 0 0.2 0.2 {}
-C {capa.sym} 640 1600 0 0 {name=Cw_IBDC
+C {lab_pin.sym} 320 1570 0 1 {name=l84 lab=IBD}
+C {lab_pin.sym} 320 1630 0 1 {name=l85 lab=VSS}
+T {wire load} 340 1640 0 0 0.2 0.2 {}
+C {capa.sym} 480 1600 0 0 {name=Cw_IBDC
 m=1
 value=4f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 640 1570 0 1 {name=l92 lab=IBDC}
-C {lab_pin.sym} 640 1630 0 1 {name=l93 lab=VSS}
+C {lab_pin.sym} 480 1570 0 1 {name=l86 lab=IBDC}
+C {lab_pin.sym} 480 1630 0 1 {name=l87 lab=VSS}
+T {wire load} 500 1640 0 0 0.2 0.2 {}
+C {capa.sym} 640 1600 0 0 {name=Cw_N1
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 640 1570 0 1 {name=l88 lab=N1}
+C {lab_pin.sym} 640 1630 0 1 {name=l89 lab=VSS}
 T {wire load} 660 1640 0 0 0.2 0.2 {}
-C {capa.sym} 800 1600 0 0 {name=Cw_N1
+C {capa.sym} 800 1600 0 0 {name=Cw_N2
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 800 1570 0 1 {name=l94 lab=N1}
-C {lab_pin.sym} 800 1630 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 800 1570 0 1 {name=l90 lab=N2}
+C {lab_pin.sym} 800 1630 0 1 {name=l91 lab=VSS}
 T {wire load} 820 1640 0 0 0.2 0.2 {}
-C {capa.sym} 960 1600 0 0 {name=Cw_N2
+C {capa.sym} 960 1600 0 0 {name=Cw_R1
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 960 1570 0 1 {name=l96 lab=N2}
-C {lab_pin.sym} 960 1630 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 960 1570 0 1 {name=l92 lab=R1}
+C {lab_pin.sym} 960 1630 0 1 {name=l93 lab=VSS}
 T {wire load} 980 1640 0 0 0.2 0.2 {}
-C {capa.sym} 1120 1600 0 0 {name=Cw_R1
+C {capa.sym} 1120 1600 0 0 {name=Cw_R2
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1120 1570 0 1 {name=l98 lab=R1}
-C {lab_pin.sym} 1120 1630 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 1120 1570 0 1 {name=l94 lab=R2}
+C {lab_pin.sym} 1120 1630 0 1 {name=l95 lab=VSS}
 T {wire load} 1140 1640 0 0 0.2 0.2 {}
-C {capa.sym} 1280 1600 0 0 {name=Cw_R2
+C {capa.sym} 1280 1600 0 0 {name=Cw_R3
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1280 1570 0 1 {name=l100 lab=R2}
-C {lab_pin.sym} 1280 1630 0 1 {name=l101 lab=VSS}
+C {lab_pin.sym} 1280 1570 0 1 {name=l96 lab=R3}
+C {lab_pin.sym} 1280 1630 0 1 {name=l97 lab=VSS}
 T {wire load} 1300 1640 0 0 0.2 0.2 {}
-C {capa.sym} 1440 1600 0 0 {name=Cw_R3
+C {capa.sym} 1440 1600 0 0 {name=Cw_R4
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1440 1570 0 1 {name=l102 lab=R3}
-C {lab_pin.sym} 1440 1630 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 1440 1570 0 1 {name=l98 lab=R4}
+C {lab_pin.sym} 1440 1630 0 1 {name=l99 lab=VSS}
 T {wire load} 1460 1640 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1600 0 0 {name=Cw_R4
+C {capa.sym} 1600 1600 0 0 {name=Cw_R5
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 1570 0 1 {name=l104 lab=R4}
-C {lab_pin.sym} 1600 1630 0 1 {name=l105 lab=VSS}
+C {lab_pin.sym} 1600 1570 0 1 {name=l100 lab=R5}
+C {lab_pin.sym} 1600 1630 0 1 {name=l101 lab=VSS}
 T {wire load} 1620 1640 0 0 0.2 0.2 {}
-C {capa.sym} 1760 1600 0 0 {name=Cw_R5
+C {capa.sym} 1760 1600 0 0 {name=Cw_R6
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1760 1570 0 1 {name=l106 lab=R5}
-C {lab_pin.sym} 1760 1630 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 1760 1570 0 1 {name=l102 lab=R6}
+C {lab_pin.sym} 1760 1630 0 1 {name=l103 lab=VSS}
 T {wire load} 1780 1640 0 0 0.2 0.2 {}
-C {capa.sym} 1920 1600 0 0 {name=Cw_R6
+C {capa.sym} 1920 1600 0 0 {name=Cw_R7
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1920 1570 0 1 {name=l108 lab=R6}
-C {lab_pin.sym} 1920 1630 0 1 {name=l109 lab=VSS}
+C {lab_pin.sym} 1920 1570 0 1 {name=l104 lab=R7}
+C {lab_pin.sym} 1920 1630 0 1 {name=l105 lab=VSS}
 T {wire load} 1940 1640 0 0 0.2 0.2 {}
-C {capa.sym} 2080 1600 0 0 {name=Cw_R7
+C {capa.sym} 2080 1600 0 0 {name=Cw_SRC
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2080 1570 0 1 {name=l110 lab=R7}
-C {lab_pin.sym} 2080 1630 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 2080 1570 0 1 {name=l106 lab=SRC}
+C {lab_pin.sym} 2080 1630 0 1 {name=l107 lab=VSS}
 T {wire load} 2100 1640 0 0 0.2 0.2 {}
-C {capa.sym} 2240 1600 0 0 {name=Cw_SRC
+C {capa.sym} 2240 1600 0 0 {name=Cw_VBNC
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2240 1570 0 1 {name=l112 lab=SRC}
-C {lab_pin.sym} 2240 1630 0 1 {name=l113 lab=VSS}
+C {lab_pin.sym} 2240 1570 0 1 {name=l108 lab=VBNC}
+C {lab_pin.sym} 2240 1630 0 1 {name=l109 lab=VSS}
 T {wire load} 2260 1640 0 0 0.2 0.2 {}
-C {capa.sym} 2400 1600 0 0 {name=Cw_VBNC
+C {capa.sym} 2400 1600 0 0 {name=Cw_VBPF
 m=1
-value=2f
+value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 1570 0 1 {name=l114 lab=VBNC}
-C {lab_pin.sym} 2400 1630 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 2400 1570 0 1 {name=l110 lab=VBPF}
+C {lab_pin.sym} 2400 1630 0 1 {name=l111 lab=VSS}
 T {wire load} 2420 1640 0 0 0.2 0.2 {}
-C {capa.sym} 2560 1600 0 0 {name=Cw_VBPF
+C {capa.sym} 2560 1600 0 0 {name=Cw_VG
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2560 1570 0 1 {name=l116 lab=VBPF}
-C {lab_pin.sym} 2560 1630 0 1 {name=l117 lab=VSS}
+C {lab_pin.sym} 2560 1570 0 1 {name=l112 lab=VG}
+C {lab_pin.sym} 2560 1630 0 1 {name=l113 lab=VSS}
 T {wire load} 2580 1640 0 0 0.2 0.2 {}
-C {capa.sym} 2720 1600 0 0 {name=Cw_VG
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2720 1570 0 1 {name=l118 lab=VG}
-C {lab_pin.sym} 2720 1630 0 1 {name=l119 lab=VSS}
-T {wire load} 2740 1640 0 0 0.2 0.2 {}
-C {capa.sym} 2880 1600 0 0 {name=Cw_VREF
+C {capa.sym} 2720 1600 0 0 {name=Cw_VREF
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2880 1570 0 1 {name=l120 lab=VREF}
-C {lab_pin.sym} 2880 1630 0 1 {name=l121 lab=VSS}
-T {wire load} 2900 1640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 1570 0 1 {name=l114 lab=VREF}
+C {lab_pin.sym} 2720 1630 0 1 {name=l115 lab=VSS}
+T {wire load} 2740 1640 0 0 0.2 0.2 {}

@@ -1,0 +1,78 @@
+* biquad third harmonic at the centre frequency, 200 mV peak to peak at BQ_OUT
+.include ../build/xschem/gm.spice
+.include ../spice/biquad.spice
+
+.param vref=0.7
+.param trim=1
+.param ibias={7n*trim}
+.param ibias_a={1.75n*trim}
+.param fin=9k
+.param ampl=50m
+
+vsup vdd 0 {vdd}
+vref ref 0 {vref}
+vdet src 0 dc {vref} ac 1 sin({vref} {ampl} {fin})
+rdet src in 3.5meg
+cdet in 0 0.3p
+i1 ib1 0 {ibias}
+i2 ib2 0 {ibias}
+i3 ib3 0 {ibias}
+i4 ib4 0 {ibias}
+i5 ib5 0 {ibias_a}
+i6 ib6 0 {ibias_a}
+i7 ib7 0 {ibias_a}
+i8 ib8 0 {ibias_a}
+cload out 0 50f
+xbq vdd 0 in ref out ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 biquad
+
+.control
+* centre frequency and gain from a small-signal run
+ac dec 100 100 1meg
+let resp_db = db(v(out)/v(src))
+meas ac gain_db max resp_db
+let edge_db = gain_db - 3
+meas ac f_low when resp_db=edge_db rise=1
+meas ac f_high when resp_db=edge_db fall=1
+let f_centre = sqrt(f_low*f_high)
+let fc_khz = f_centre/1000
+let gain_fc = mag(v(out)/v(src))
+meas ac gain_at_fc find gain_fc at=f_centre
+let ampl_in = 0.1/gain_at_fc
+set f_centre = $&f_centre
+set ampl_in = $&ampl_in
+set fc_khz = $&fc_khz
+set gain_db = $&gain_db
+alterparam fin = $f_centre
+alterparam ampl = $ampl_in
+reset
+
+* 16 periods to settle past the low pole, the last 4 analysed
+let period = 1/$f_centre
+let t_stop = 20*period
+let t_step = period/400
+tran $&t_step $&t_stop 0 $&t_step
+linearize v(out)
+let period = 1/$f_centre
+let t_step = period/400
+let nt = length(time)
+let i_from = floor(16*period/t_step)
+let tw = time[i_from,nt-1]
+let vw = v(out)[i_from,nt-1]
+let wt = 2*pi*$f_centre*tw
+let a1 = mean(vw*sin(wt))
+let b1 = mean(vw*cos(wt))
+let a3 = mean(vw*sin(3*wt))
+let b3 = mean(vw*cos(3*wt))
+let h1 = 2*sqrt(a1*a1+b1*b1)
+let h3 = 2*sqrt(a3*a3+b3*b3)
+let hd3_dbc = 20*log10(h3/h1)
+let out_pp_mv = (vecmax(vw)-vecmin(vw))*1000
+let in_pp_mv = 2000*$ampl_in
+
+echo "hd3_dbc = $&hd3_dbc"
+echo "out_pp_mv = $&out_pp_mv"
+echo "in_pp_mv = $&in_pp_mv"
+echo "fc_khz = $fc_khz"
+echo "gain_db = $gain_db"
+.endc
+.end
