@@ -20,7 +20,7 @@ Xa2 VDD VSS OUT REF V2 IB6 gm $ gm_a copy 2
 Xa3 VDD VSS OUT REF V2 IB7 gm $ gm_a copy 3
 Xa4 VDD VSS OUT REF V2 IB8 gm $ gm_a copy 4
 
-XC1 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 $ C1 about 0.29 pF, gm_q over C1 puts the upper edge near 55 kHz
+XC1 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1 $ C1 about 0.18 pF with the comparator input, gm_q over C1 puts the upper edge near 70 kHz
 XC2 V2 VSS sky130_fd_pr__cap_mim_m3_1 W=82 L=82 MF=1 $ C2 about 13.5 pF, with the low gm_a sets the centre near 9 kHz
 
 * wire load

@@ -283,7 +283,7 @@ C {lab_pin.sym} 300 1170 0 1 {name=l57 lab=OUTA}
 C {lab_pin.sym} 300 1230 0 1 {name=l58 lab=VSS}
 C {capa.sym} 450 1200 0 0 {name=Cw_INP
 m=1
-value=2f
+value=3f
 footprint=1206
 device="ceramic capacitor"}
 T {wire load} 470 1240 0 0 0.2 0.2 {}
@@ -337,3 +337,22 @@ device="ceramic capacitor"}
 T {wire load} 1370 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1350 1170 0 1 {name=l71 lab=OUT}
 C {lab_pin.sym} 1350 1230 0 1 {name=l72 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 0 0 0 {name=MCLI
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {input clamp near INN + 0.3 V, so that BQ_OUT recovers within the space after a strong mark} 4060 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4020 -30 0 1 {name=lclamp1 lab=INP}
+C {lab_pin.sym} 3980 0 0 0 {name=lclamp2 lab=INN}
+C {lab_pin.sym} 4020 30 0 1 {name=lclamp3 lab=VSS}
+C {lab_pin.sym} 4020 0 0 1 {name=lclamp4 lab=INP}
