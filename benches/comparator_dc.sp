@@ -4,7 +4,7 @@
 .param vref=0.7
 .param ibias=10n
 .param vlo=-20m
-.param vhi=70m
+.param vhi=120m
 .param tramp=10u
 
 * supply, reference and bias ramp up together, then INP sweeps slowly up and down

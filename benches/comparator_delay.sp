@@ -4,7 +4,7 @@
 .param vref=0.7
 .param ibias=10n
 .param vlo=-20m
-.param vhi=70m
+.param vhi=120m
 
 vsup vdd 0 {vdd}
 vref inn 0 {vref}

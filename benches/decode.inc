@@ -30,10 +30,10 @@ let points = length(high)
 let steps = high[1,points-1] - high[0,points-2]
 let crossings = mean(abs(steps))*(points-1)
 
-* sampling windows: from 7 us after each bit starts to its end
+* sampling windows: from 9 us after each bit starts to its end
 meas tran lead_max max v(wake) from=0 to=2u
-meas tran mark_min min v(wake) from=9u to=12u
-meas tran space_max max v(wake) from=19u to=22u
+meas tran mark_min min v(wake) from=11u to=12u
+meas tran space_max max v(wake) from=21u to=22u
 let decoded = (lead_max lt half) and (mark_min gt half) and (space_max lt half) and (crossings eq 2)
 
 let rise_time = vecmin(time + 1 - (high and (time ge 2u)))

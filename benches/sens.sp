@@ -23,7 +23,6 @@ cwake wake 0 50f
 
 * the mark current at -52 dBm is near 0.5 % of ID, so the solver is tightened
 .option reltol=1e-4
-.save v(xdut.bq_out)
 
 .control
 let tstep = 40e-12
@@ -35,6 +34,7 @@ setplot const
 let noise = noise2.onoise_total
 
 * signal: highest BQ_OUT in the mark minus lowest in the space
+save v(xdut.bq_out)
 tran $&tstep 22u 0 $&tstep
 meas tran mark max v(xdut.bq_out) from=2u to=12u
 meas tran space min v(xdut.bq_out) from=12u to=22u

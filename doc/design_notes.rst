@@ -91,9 +91,10 @@ Comparator delay and thresholds
    2.6 us of delay at 20 mV overdrive against the 2 us target. Its weak-inversion
    loads also carried their threshold mismatch to the input. It was replaced by
    a mirror-loaded pair whose input width is switched by the output, with a
-   long, narrow mirror. The thresholds were moved to about 46 and 26 mV above
-   VREF so that the falling one clears 3 sigma of the biquad's output offset
-   together with the comparator's own (see the design review). A PMOS on the
+   long, narrow mirror. The thresholds were first moved to about 46 and 26 mV
+   above VREF so that the falling one clears 3 sigma of the biquad's output
+   offset together with the comparator's own (see the design review), and
+   later to about 80 and 57 mV (see below). A PMOS on the
    output inverter's pull-up limits its crowbar current while the input moves
    slowly through a threshold.
 
@@ -125,7 +126,19 @@ Late WAKE fall after a mark
    the mark. The fix has two parts: a PMOS clamp at the comparator's input
    (gate on VREF) holds BQ_OUT below about +300 mV, and C1 is 9 by 9 um, which
    moves the biquad's upper edge from 53 to about 75 kHz. The same runs then
-   fall 4.8 and 5.7 us after the mark. Because a bandpass with a 75 kHz edge
-   still needs several time constants to fall from 300 mV to the 26 mV
-   threshold, the sampling window of each bit starts 7 us after the bit
-   starts, not at mid-bit.
+   fall 4.8 and 5.7 us after the mark.
+
+WAKE still high after the mark in the whole chain
+   With the clamp in place, the whole-chain decode at -36 dBm and tt still
+   kept WAKE high through the space, with BQ_OUT about 45 mV above VREF. The
+   RF transient shows VG creeping up by about 0.3 mV per microsecond while the
+   carrier is on (tt, 40 ps step, more with 20 ps), which leaves DET_OUT tens
+   of millivolts low after the mark, and the loop takes about 200 us to pull it
+   back. The same detector with ideal bias sources and no biquad shows no such
+   creep. Runs with the boost devices changed, with the OTA output removed and
+   with zero-volt sources in series with every element on VG did not isolate
+   the cause, so it is open. As a first step the comparator's thresholds were
+   raised to about 80 and 57 mV (M1 38 and M1X 20 fingers), which lets WAKE
+   fall 8.3 us after the mark at tt. The decode benches therefore hold the
+   sampling window from 9 us after each bit starts, and the mid-bit target
+   stands in the pending list.

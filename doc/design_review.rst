@@ -105,11 +105,12 @@ Second review
        edge nearly a whole bit late passes, and a mid-bit sampler would read
        a late space as a mark. The rule also cannot score repeated bits.
      - serious
-     - Each bit has one sampling window, from 7 us after the bit starts to
-       its end, in which WAKE must hold the bit's value. The port table states
-       it. A baseband run showed that a mid-bit window (5 us) cannot be held
-       after a strong mark with a 75 kHz biquad edge, so the window starts
-       later (see the design notes).
+     - Each bit has one sampling window in which WAKE must hold the bit's
+       value, and WAKE must cross exactly once per change of bit. The target
+       window starts at mid-bit (5 us). The first cut holds only a window
+       from 9 us after the bit starts to its end, because WAKE falls about
+       8.3 us after a -36 dBm mark ends at tt; the port table states that
+       window, and the mid-bit target stands open in the pending list.
      - ``decode_weak`` and ``decode_strong`` (windows, lead-in and exactly
        two crossings); the model's pattern rule is not built yet
    * - 2
@@ -118,7 +119,7 @@ Second review
        can stay high at idle after a faint mark.
      - serious
      - The biquad's output offset was measured (3.45 mV sigma, tt_mm seeds 1
-       to 12) and the comparator's thresholds moved to about 46 and 26 mV,
+       to 12) and the comparator's thresholds moved to about 80 and 57 mV,
        so that the falling threshold clears 3 sigma of the total
        (sqrt(1.9^2 + 3.45^2) = 3.9 mV sigma, 11.8 mV at 3 sigma).
      - own row ``idle_margin`` (falling threshold of each comparator mismatch

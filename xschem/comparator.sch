@@ -49,9 +49,9 @@ C {lab_pin.sym} 880 0 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 920 30 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 920 0 0 1 {name=l8 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M1
-W=20
+W=38
 L=5
-nf=20
+nf=38
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -68,9 +68,9 @@ C {lab_pin.sym} 1780 0 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 1820 30 0 1 {name=l11 lab=OUTA}
 C {lab_pin.sym} 1820 0 0 1 {name=l12 lab=TAIL}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 0 0 0 {name=M1X
-W=9
+W=20
 L=5
-nf=9
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

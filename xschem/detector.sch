@@ -47,11 +47,24 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=DET_OUT}
-C {lab_pin.sym} 300 0 0 0 {name=l6 lab=VBNC}
+C {lab_pin.sym} 300 0 0 0 {name=l6 lab=VBNCF}
 C {lab_pin.sym} 340 30 0 1 {name=l7 lab=N1}
 C {lab_pin.sym} 340 0 0 1 {name=l8 lab=VSS}
 T {cascode, holds MN1 drain near 0.12 V} 360 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=MP1
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 0 0 0 {name=RVB
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 640 -30 0 1 {name=l9 lab=VBNC}
+C {lab_pin.sym} 640 30 0 1 {name=l10 lab=VBNCF}
+C {lab_pin.sym} 620 0 0 0 {name=l11 lab=VSS}
+T {about 100 kohm, keeps the carrier on N1 out of the bias block} 680 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 0 0 0 {name=CVB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 960 -30 0 1 {name=l12 lab=VBNCF}
+C {lab_pin.sym} 960 30 0 1 {name=l13 lab=VSS}
+T {cascode gate bypass at the carrier, 0.8 pF} 1000 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=MP1
 W=7
 L=10
 nf=7
@@ -65,12 +78,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 660 30 0 1 {name=l9 lab=N2}
-C {lab_pin.sym} 620 0 0 0 {name=l10 lab=VBPF}
-C {lab_pin.sym} 660 -30 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} 660 0 0 1 {name=l12 lab=VDD}
-T {load, 7 x MPD, long channel in strong inversion for low noise} 680 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=MP2
+C {lab_pin.sym} 1300 30 0 1 {name=l14 lab=N2}
+C {lab_pin.sym} 1260 0 0 0 {name=l15 lab=VBPF}
+C {lab_pin.sym} 1300 -30 0 1 {name=l16 lab=VDD}
+C {lab_pin.sym} 1300 0 0 1 {name=l17 lab=VDD}
+T {load, 7 x MPD, long channel in strong inversion for low noise} 1320 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MP2
 W=10
 L=0.5
 nf=2
@@ -84,12 +97,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 980 30 0 1 {name=l13 lab=DET_OUT}
-C {lab_pin.sym} 940 0 0 0 {name=l14 lab=IBDC}
-C {lab_pin.sym} 980 -30 0 1 {name=l15 lab=N2}
-C {lab_pin.sym} 980 0 0 1 {name=l16 lab=VDD}
-T {load cascode, low VSG leaves MP1 0.5 V} 1000 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=MPD
+C {lab_pin.sym} 1620 30 0 1 {name=l18 lab=DET_OUT}
+C {lab_pin.sym} 1580 0 0 0 {name=l19 lab=IBDC}
+C {lab_pin.sym} 1620 -30 0 1 {name=l20 lab=N2}
+C {lab_pin.sym} 1620 0 0 1 {name=l21 lab=VDD}
+T {load cascode, low VSG leaves MP1 0.5 V} 1640 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=MPD
 W=1
 L=10
 nf=1
@@ -103,12 +116,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 30 0 1 {name=l17 lab=IBD}
-C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=IBD}
-C {lab_pin.sym} 1300 -30 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=VDD}
-T {load reference diode at 50 nA} 1320 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MR1
+C {lab_pin.sym} 20 350 0 1 {name=l22 lab=IBD}
+C {lab_pin.sym} -20 320 0 0 {name=l23 lab=IBD}
+C {lab_pin.sym} 20 290 0 1 {name=l24 lab=VDD}
+C {lab_pin.sym} 20 320 0 1 {name=l25 lab=VDD}
+T {load reference diode at 50 nA} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 320 0 0 {name=MR1
 W=0.42
 L=19
 nf=1
@@ -122,12 +135,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 -30 0 1 {name=l21 lab=IBD}
-C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=VDD}
-C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=R1}
-C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=VSS}
-T {triode chain, about 5 Mohm in all} 1640 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MR2
+C {lab_pin.sym} 340 290 0 1 {name=l26 lab=IBD}
+C {lab_pin.sym} 300 320 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 340 350 0 1 {name=l28 lab=R1}
+C {lab_pin.sym} 340 320 0 1 {name=l29 lab=VSS}
+T {triode chain, about 5 Mohm in all} 360 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 320 0 0 {name=MR2
 W=0.42
 L=19
 nf=1
@@ -141,50 +154,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 290 0 1 {name=l25 lab=R1}
-C {lab_pin.sym} -20 320 0 0 {name=l26 lab=VDD}
-C {lab_pin.sym} 20 350 0 1 {name=l27 lab=R2}
-C {lab_pin.sym} 20 320 0 1 {name=l28 lab=VSS}
-T {triode chain} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 320 0 0 {name=MR3
-W=0.42
-L=19
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 340 290 0 1 {name=l29 lab=R2}
-C {lab_pin.sym} 300 320 0 0 {name=l30 lab=VDD}
-C {lab_pin.sym} 340 350 0 1 {name=l31 lab=R3}
-C {lab_pin.sym} 340 320 0 1 {name=l32 lab=VSS}
-T {triode chain} 360 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 320 0 0 {name=MR4
-W=0.42
-L=19
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 660 290 0 1 {name=l33 lab=R3}
-C {lab_pin.sym} 620 320 0 0 {name=l34 lab=VDD}
-C {lab_pin.sym} 660 350 0 1 {name=l35 lab=R4}
-C {lab_pin.sym} 660 320 0 1 {name=l36 lab=VSS}
+C {lab_pin.sym} 660 290 0 1 {name=l30 lab=R1}
+C {lab_pin.sym} 620 320 0 0 {name=l31 lab=VDD}
+C {lab_pin.sym} 660 350 0 1 {name=l32 lab=R2}
+C {lab_pin.sym} 660 320 0 1 {name=l33 lab=VSS}
 T {triode chain} 680 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 320 0 0 {name=MR5
+C {sky130_fd_pr/nfet_01v8.sym} 960 320 0 0 {name=MR3
 W=0.42
 L=19
 nf=1
@@ -198,12 +173,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 980 290 0 1 {name=l37 lab=R4}
-C {lab_pin.sym} 940 320 0 0 {name=l38 lab=VDD}
-C {lab_pin.sym} 980 350 0 1 {name=l39 lab=R5}
-C {lab_pin.sym} 980 320 0 1 {name=l40 lab=VSS}
+C {lab_pin.sym} 980 290 0 1 {name=l34 lab=R2}
+C {lab_pin.sym} 940 320 0 0 {name=l35 lab=VDD}
+C {lab_pin.sym} 980 350 0 1 {name=l36 lab=R3}
+C {lab_pin.sym} 980 320 0 1 {name=l37 lab=VSS}
 T {triode chain} 1000 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 320 0 0 {name=MR6
+C {sky130_fd_pr/nfet_01v8.sym} 1280 320 0 0 {name=MR4
 W=0.42
 L=19
 nf=1
@@ -217,12 +192,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 290 0 1 {name=l41 lab=R5}
-C {lab_pin.sym} 1260 320 0 0 {name=l42 lab=VDD}
-C {lab_pin.sym} 1300 350 0 1 {name=l43 lab=R6}
-C {lab_pin.sym} 1300 320 0 1 {name=l44 lab=VSS}
+C {lab_pin.sym} 1300 290 0 1 {name=l38 lab=R3}
+C {lab_pin.sym} 1260 320 0 0 {name=l39 lab=VDD}
+C {lab_pin.sym} 1300 350 0 1 {name=l40 lab=R4}
+C {lab_pin.sym} 1300 320 0 1 {name=l41 lab=VSS}
 T {triode chain} 1320 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 320 0 0 {name=MR7
+C {sky130_fd_pr/nfet_01v8.sym} 1600 320 0 0 {name=MR5
 W=0.42
 L=19
 nf=1
@@ -236,12 +211,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 290 0 1 {name=l45 lab=R6}
-C {lab_pin.sym} 1580 320 0 0 {name=l46 lab=VDD}
-C {lab_pin.sym} 1620 350 0 1 {name=l47 lab=R7}
-C {lab_pin.sym} 1620 320 0 1 {name=l48 lab=VSS}
+C {lab_pin.sym} 1620 290 0 1 {name=l42 lab=R4}
+C {lab_pin.sym} 1580 320 0 0 {name=l43 lab=VDD}
+C {lab_pin.sym} 1620 350 0 1 {name=l44 lab=R5}
+C {lab_pin.sym} 1620 320 0 1 {name=l45 lab=VSS}
 T {triode chain} 1640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MR8
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MR6
 W=0.42
 L=19
 nf=1
@@ -255,16 +230,54 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 610 0 1 {name=l49 lab=R7}
-C {lab_pin.sym} -20 640 0 0 {name=l50 lab=VDD}
-C {lab_pin.sym} 20 670 0 1 {name=l51 lab=VBPF}
-C {lab_pin.sym} 20 640 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} 20 610 0 1 {name=l46 lab=R5}
+C {lab_pin.sym} -20 640 0 0 {name=l47 lab=VDD}
+C {lab_pin.sym} 20 670 0 1 {name=l48 lab=R6}
+C {lab_pin.sym} 20 640 0 1 {name=l49 lab=VSS}
 T {triode chain} 40 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 640 0 0 {name=CPF model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
-C {lab_pin.sym} 320 610 0 1 {name=l53 lab=VBPF}
-C {lab_pin.sym} 320 670 0 1 {name=l54 lab=VDD}
-T {filter corner near 2.5 kHz, keeps the 1:7 mirror noise out of band} 360 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 640 0 0 {name=MPC
+C {sky130_fd_pr/nfet_01v8.sym} 320 640 0 0 {name=MR7
+W=0.42
+L=19
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 340 610 0 1 {name=l50 lab=R6}
+C {lab_pin.sym} 300 640 0 0 {name=l51 lab=VDD}
+C {lab_pin.sym} 340 670 0 1 {name=l52 lab=R7}
+C {lab_pin.sym} 340 640 0 1 {name=l53 lab=VSS}
+T {triode chain} 360 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 640 0 0 {name=MR8
+W=0.42
+L=19
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 660 610 0 1 {name=l54 lab=R7}
+C {lab_pin.sym} 620 640 0 0 {name=l55 lab=VDD}
+C {lab_pin.sym} 660 670 0 1 {name=l56 lab=VBPF}
+C {lab_pin.sym} 660 640 0 1 {name=l57 lab=VSS}
+T {triode chain} 680 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 640 0 0 {name=CPF model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
+C {lab_pin.sym} 960 610 0 1 {name=l58 lab=VBPF}
+C {lab_pin.sym} 960 670 0 1 {name=l59 lab=VDD}
+T {filter corner near 2.5 kHz, keeps the 1:7 mirror noise out of band} 1000 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 640 0 0 {name=MPC
 W=0.42
 L=20
 nf=1
@@ -278,33 +291,33 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 660 670 0 1 {name=l55 lab=IBDC}
-C {lab_pin.sym} 620 640 0 0 {name=l56 lab=IBDC}
-C {lab_pin.sym} 660 610 0 1 {name=l57 lab=VDD}
-C {lab_pin.sym} 660 640 0 1 {name=l58 lab=VDD}
-T {cascode gate diode at 10 nA} 680 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 640 0 0 {name=CPC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 960 610 0 1 {name=l59 lab=IBDC}
-C {lab_pin.sym} 960 670 0 1 {name=l60 lab=VDD}
-T {cascode gate bypass} 1000 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 640 0 0 {name=CF model=cap_mim_m3_1 W=158 L=158 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1280 610 0 1 {name=l61 lab=VG}
-C {lab_pin.sym} 1280 670 0 1 {name=l62 lab=VSS}
-T {Cf 50 pF, fL 0.9 kHz with the OTA at 14 nS} 1320 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 640 0 0 {name=CL model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 610 0 1 {name=l63 lab=DET_OUT}
-C {lab_pin.sym} 1600 670 0 1 {name=l64 lab=VSS}
-T {CL with wiring and Rd, fH near 150 kHz} 1640 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 960 0 0 {name=RD
+C {lab_pin.sym} 1300 670 0 1 {name=l60 lab=IBDC}
+C {lab_pin.sym} 1260 640 0 0 {name=l61 lab=IBDC}
+C {lab_pin.sym} 1300 610 0 1 {name=l62 lab=VDD}
+C {lab_pin.sym} 1300 640 0 1 {name=l63 lab=VDD}
+T {cascode gate diode at 10 nA} 1320 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 640 0 0 {name=CPC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 610 0 1 {name=l64 lab=IBDC}
+C {lab_pin.sym} 1600 670 0 1 {name=l65 lab=VDD}
+T {cascode gate bypass} 1640 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 960 0 0 {name=CF model=cap_mim_m3_1 W=158 L=158 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 930 0 1 {name=l66 lab=VG}
+C {lab_pin.sym} 0 990 0 1 {name=l67 lab=VSS}
+T {Cf 50 pF, fL 0.9 kHz with the OTA at 14 nS} 40 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 960 0 0 {name=CL model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 320 930 0 1 {name=l68 lab=DET_OUT}
+C {lab_pin.sym} 320 990 0 1 {name=l69 lab=VSS}
+T {CL with wiring and Rd, fH near 150 kHz} 360 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 960 0 0 {name=RD
 L=4300
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 930 0 1 {name=l65 lab=DET_OUT}
-C {lab_pin.sym} 0 990 0 1 {name=l66 lab=VSS}
-C {lab_pin.sym} -20 960 0 0 {name=l67 lab=VSS}
-T {Rd 3.9 Mohm to VSS, ID Rd 0.74 V} 40 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 960 0 0 {name=MCL
+C {lab_pin.sym} 640 930 0 1 {name=l70 lab=DET_OUT}
+C {lab_pin.sym} 640 990 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 620 960 0 0 {name=l72 lab=VSS}
+T {Rd 3.9 Mohm to VSS, ID Rd 0.74 V} 680 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 960 0 0 {name=MCL
 W=8
 L=0.5
 nf=1
@@ -318,12 +331,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 340 930 0 1 {name=l68 lab=VDD}
-C {lab_pin.sym} 300 960 0 0 {name=l69 lab=VREF}
-C {lab_pin.sym} 340 990 0 1 {name=l70 lab=DET_OUT}
-C {lab_pin.sym} 340 960 0 1 {name=l71 lab=VSS}
-T {clamp, on only above -30 dBm} 360 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 960 0 0 {name=MB1
+C {lab_pin.sym} 980 930 0 1 {name=l73 lab=VDD}
+C {lab_pin.sym} 940 960 0 0 {name=l74 lab=VREF}
+C {lab_pin.sym} 980 990 0 1 {name=l75 lab=DET_OUT}
+C {lab_pin.sym} 980 960 0 1 {name=l76 lab=VSS}
+T {clamp, on only above -30 dBm} 1000 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 960 0 0 {name=MB1
 W=0.42
 L=1
 nf=1
@@ -337,12 +350,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 660 930 0 1 {name=l72 lab=VDD}
-C {lab_pin.sym} 620 960 0 0 {name=l73 lab=DET_OUT}
-C {lab_pin.sym} 660 990 0 1 {name=l74 lab=B1}
-C {lab_pin.sym} 660 960 0 1 {name=l75 lab=VSS}
-T {start-up boost follower, regular Vt so that it is off at DET_OUT - VG of 0.35 V} 680 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 960 0 0 {name=MB2
+C {lab_pin.sym} 1300 930 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 1260 960 0 0 {name=l78 lab=DET_OUT}
+C {lab_pin.sym} 1300 990 0 1 {name=l79 lab=B1}
+C {lab_pin.sym} 1300 960 0 1 {name=l80 lab=VSS}
+T {start-up boost follower, regular Vt so that it is off at DET_OUT - VG of 0.35 V} 1320 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 960 0 0 {name=MB2
 W=0.42
 L=1
 nf=1
@@ -356,152 +369,160 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 980 930 0 1 {name=l76 lab=B1}
-C {lab_pin.sym} 940 960 0 0 {name=l77 lab=B1}
-C {lab_pin.sym} 980 990 0 1 {name=l78 lab=VG}
-C {lab_pin.sym} 980 960 0 1 {name=l79 lab=VSS}
-T {boost level shift, conducts above about 0.9 V across the pair} 1000 880 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 930 0 1 {name=l81 lab=B1}
+C {lab_pin.sym} 1580 960 0 0 {name=l82 lab=B1}
+C {lab_pin.sym} 1620 990 0 1 {name=l83 lab=VG}
+C {lab_pin.sym} 1620 960 0 1 {name=l84 lab=VSS}
+T {boost level shift, conducts above about 0.9 V across the pair} 1640 880 0 0 0.2 0.2 {}
 C {capa.sym} 0 1600 0 0 {name=Cw_B1
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1570 0 1 {name=l80 lab=B1}
-C {lab_pin.sym} 0 1630 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 0 1570 0 1 {name=l85 lab=B1}
+C {lab_pin.sym} 0 1630 0 1 {name=l86 lab=VSS}
 T {wire load} 20 1640 0 0 0.2 0.2 {}
 C {capa.sym} 160 1600 0 0 {name=Cw_DET_OUT
 m=1
 value=6f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 160 1570 0 1 {name=l82 lab=DET_OUT}
-C {lab_pin.sym} 160 1630 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 160 1570 0 1 {name=l87 lab=DET_OUT}
+C {lab_pin.sym} 160 1630 0 1 {name=l88 lab=VSS}
 T {wire load} 180 1640 0 0 0.2 0.2 {}
 C {capa.sym} 320 1600 0 0 {name=Cw_IBD
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 320 1570 0 1 {name=l84 lab=IBD}
-C {lab_pin.sym} 320 1630 0 1 {name=l85 lab=VSS}
+C {lab_pin.sym} 320 1570 0 1 {name=l89 lab=IBD}
+C {lab_pin.sym} 320 1630 0 1 {name=l90 lab=VSS}
 T {wire load} 340 1640 0 0 0.2 0.2 {}
 C {capa.sym} 480 1600 0 0 {name=Cw_IBDC
 m=1
 value=4f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 480 1570 0 1 {name=l86 lab=IBDC}
-C {lab_pin.sym} 480 1630 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 480 1570 0 1 {name=l91 lab=IBDC}
+C {lab_pin.sym} 480 1630 0 1 {name=l92 lab=VSS}
 T {wire load} 500 1640 0 0 0.2 0.2 {}
 C {capa.sym} 640 1600 0 0 {name=Cw_N1
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 640 1570 0 1 {name=l88 lab=N1}
-C {lab_pin.sym} 640 1630 0 1 {name=l89 lab=VSS}
+C {lab_pin.sym} 640 1570 0 1 {name=l93 lab=N1}
+C {lab_pin.sym} 640 1630 0 1 {name=l94 lab=VSS}
 T {wire load} 660 1640 0 0 0.2 0.2 {}
 C {capa.sym} 800 1600 0 0 {name=Cw_N2
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 800 1570 0 1 {name=l90 lab=N2}
-C {lab_pin.sym} 800 1630 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 800 1570 0 1 {name=l95 lab=N2}
+C {lab_pin.sym} 800 1630 0 1 {name=l96 lab=VSS}
 T {wire load} 820 1640 0 0 0.2 0.2 {}
 C {capa.sym} 960 1600 0 0 {name=Cw_R1
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 960 1570 0 1 {name=l92 lab=R1}
-C {lab_pin.sym} 960 1630 0 1 {name=l93 lab=VSS}
+C {lab_pin.sym} 960 1570 0 1 {name=l97 lab=R1}
+C {lab_pin.sym} 960 1630 0 1 {name=l98 lab=VSS}
 T {wire load} 980 1640 0 0 0.2 0.2 {}
 C {capa.sym} 1120 1600 0 0 {name=Cw_R2
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1120 1570 0 1 {name=l94 lab=R2}
-C {lab_pin.sym} 1120 1630 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 1120 1570 0 1 {name=l99 lab=R2}
+C {lab_pin.sym} 1120 1630 0 1 {name=l100 lab=VSS}
 T {wire load} 1140 1640 0 0 0.2 0.2 {}
 C {capa.sym} 1280 1600 0 0 {name=Cw_R3
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1280 1570 0 1 {name=l96 lab=R3}
-C {lab_pin.sym} 1280 1630 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 1280 1570 0 1 {name=l101 lab=R3}
+C {lab_pin.sym} 1280 1630 0 1 {name=l102 lab=VSS}
 T {wire load} 1300 1640 0 0 0.2 0.2 {}
 C {capa.sym} 1440 1600 0 0 {name=Cw_R4
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1440 1570 0 1 {name=l98 lab=R4}
-C {lab_pin.sym} 1440 1630 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 1440 1570 0 1 {name=l103 lab=R4}
+C {lab_pin.sym} 1440 1630 0 1 {name=l104 lab=VSS}
 T {wire load} 1460 1640 0 0 0.2 0.2 {}
 C {capa.sym} 1600 1600 0 0 {name=Cw_R5
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 1570 0 1 {name=l100 lab=R5}
-C {lab_pin.sym} 1600 1630 0 1 {name=l101 lab=VSS}
+C {lab_pin.sym} 1600 1570 0 1 {name=l105 lab=R5}
+C {lab_pin.sym} 1600 1630 0 1 {name=l106 lab=VSS}
 T {wire load} 1620 1640 0 0 0.2 0.2 {}
 C {capa.sym} 1760 1600 0 0 {name=Cw_R6
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1760 1570 0 1 {name=l102 lab=R6}
-C {lab_pin.sym} 1760 1630 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 1760 1570 0 1 {name=l107 lab=R6}
+C {lab_pin.sym} 1760 1630 0 1 {name=l108 lab=VSS}
 T {wire load} 1780 1640 0 0 0.2 0.2 {}
 C {capa.sym} 1920 1600 0 0 {name=Cw_R7
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1920 1570 0 1 {name=l104 lab=R7}
-C {lab_pin.sym} 1920 1630 0 1 {name=l105 lab=VSS}
+C {lab_pin.sym} 1920 1570 0 1 {name=l109 lab=R7}
+C {lab_pin.sym} 1920 1630 0 1 {name=l110 lab=VSS}
 T {wire load} 1940 1640 0 0 0.2 0.2 {}
 C {capa.sym} 2080 1600 0 0 {name=Cw_SRC
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2080 1570 0 1 {name=l106 lab=SRC}
-C {lab_pin.sym} 2080 1630 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 2080 1570 0 1 {name=l111 lab=SRC}
+C {lab_pin.sym} 2080 1630 0 1 {name=l112 lab=VSS}
 T {wire load} 2100 1640 0 0 0.2 0.2 {}
 C {capa.sym} 2240 1600 0 0 {name=Cw_VBNC
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2240 1570 0 1 {name=l108 lab=VBNC}
-C {lab_pin.sym} 2240 1630 0 1 {name=l109 lab=VSS}
+C {lab_pin.sym} 2240 1570 0 1 {name=l113 lab=VBNC}
+C {lab_pin.sym} 2240 1630 0 1 {name=l114 lab=VSS}
 T {wire load} 2260 1640 0 0 0.2 0.2 {}
-C {capa.sym} 2400 1600 0 0 {name=Cw_VBPF
+C {capa.sym} 2400 1600 0 0 {name=Cw_VBNCF
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 1570 0 1 {name=l110 lab=VBPF}
-C {lab_pin.sym} 2400 1630 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 2400 1570 0 1 {name=l115 lab=VBNCF}
+C {lab_pin.sym} 2400 1630 0 1 {name=l116 lab=VSS}
 T {wire load} 2420 1640 0 0 0.2 0.2 {}
-C {capa.sym} 2560 1600 0 0 {name=Cw_VG
+C {capa.sym} 2560 1600 0 0 {name=Cw_VBPF
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2560 1570 0 1 {name=l112 lab=VG}
-C {lab_pin.sym} 2560 1630 0 1 {name=l113 lab=VSS}
+C {lab_pin.sym} 2560 1570 0 1 {name=l117 lab=VBPF}
+C {lab_pin.sym} 2560 1630 0 1 {name=l118 lab=VSS}
 T {wire load} 2580 1640 0 0 0.2 0.2 {}
-C {capa.sym} 2720 1600 0 0 {name=Cw_VREF
+C {capa.sym} 2720 1600 0 0 {name=Cw_VG
+m=1
+value=3f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 2720 1570 0 1 {name=l119 lab=VG}
+C {lab_pin.sym} 2720 1630 0 1 {name=l120 lab=VSS}
+T {wire load} 2740 1640 0 0 0.2 0.2 {}
+C {capa.sym} 2880 1600 0 0 {name=Cw_VREF
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2720 1570 0 1 {name=l114 lab=VREF}
-C {lab_pin.sym} 2720 1630 0 1 {name=l115 lab=VSS}
-T {wire load} 2740 1640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2880 1570 0 1 {name=l121 lab=VREF}
+C {lab_pin.sym} 2880 1630 0 1 {name=l122 lab=VSS}
+T {wire load} 2900 1640 0 0 0.2 0.2 {}
