@@ -8,7 +8,7 @@ L ?= 1
 W ?= 1
 FOM_OUT ?= build/fom
 
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists fom test pytest signoff pending clean
 
