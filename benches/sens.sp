@@ -28,35 +28,39 @@ cwake wake 0 50f
 let tstep = 40e-12
 let half_step = 20e-12
 
-* noise at BQ_OUT over 1 to 90 kHz, no carrier
+* vectors do not outlive their plot, so each result is kept as a string
 noise v(xdut.bq_out) vnoise dec 20 1k 90k
-setplot const
-let noise = noise2.onoise_total
+let noise_total = onoise_total
+set noise_text = "$&noise_total"
 
 * signal: highest BQ_OUT in the mark minus lowest in the space
 save v(xdut.bq_out)
 tran $&tstep 22u 0 $&tstep
 meas tran mark max v(xdut.bq_out) from=2u to=12u
 meas tran space min v(xdut.bq_out) from=12u to=22u
-setplot const
-let signal_weak = tran1.mark - tran1.space
+let signal = mark - space
+set weak_text = "$&signal"
 
 alterparam pdbm=-46
 reset
 tran $&tstep 22u 0 $&tstep
 meas tran mark max v(xdut.bq_out) from=2u to=12u
 meas tran space min v(xdut.bq_out) from=12u to=22u
-setplot const
-let signal_strong = tran2.mark - tran2.space
+let signal = mark - space
+set strong_text = "$&signal"
 
 alterparam pdbm=-52
 reset
 tran $&half_step 22u 0 $&half_step
 meas tran mark max v(xdut.bq_out) from=2u to=12u
 meas tran space min v(xdut.bq_out) from=12u to=22u
-setplot const
-let signal_half = tran3.mark - tran3.space
+let signal = mark - space
+set half_text = "$&signal"
 
+let noise = $noise_text
+let signal_weak = $weak_text
+let signal_strong = $strong_text
+let signal_half = $half_text
 let snr_weak_db = 20*log10(signal_weak/noise)
 let slope = 20*log10(signal_strong/signal_weak)/6
 let sens_dbm = -52 + (12 - snr_weak_db)/2
