@@ -1,0 +1,17 @@
+.include ../spice/biquad.spice
+
+vdd vdd 0 {vdd}
+iref vdd iref 100n
+vtrim0 trim0 0 {vdd}
+vtrim1 trim1 0 0
+vtrim2 trim2 0 {vdd}
+vtrim3 trim3 0 0
+xbias vdd 0 iref trim0 trim1 trim2 trim3 vref vbnc vbpo ibd ibdc ibc ibq1 ibq2 ibq3 ibq4 ibq5 bias
+
+rsource rfin 0 50
+cpad rfin 0 200f
+
+* next stages
+xbiquad vdd 0 det_out vref bq_out ibq1 ibq2 ibq3 ibq4 ibq5 ibq5 ibq5 ibq5 biquad
+xcomparator vdd 0 bq_out vref wake ibc comparator
+cwake wake 0 50f
