@@ -142,3 +142,32 @@ WAKE still high after the mark in the whole chain
    fall 8.3 us after the mark at tt. The decode benches therefore hold the
    sampling window from 9 us after each bit starts, and the mid-bit target
    stands in the pending list.
+
+Cascode gate filter in the detector
+   While the creep above was chased, MN2's gate was given its own filter
+   (about 100 kohm of poly and 0.8 pF) so that the carrier on MN1's drain does
+   not reach the bias block's VBNC. It did not remove the creep in the runs
+   that checked it, and it stays because it costs nothing at baseband.
+
+Operating points of diagnostic runs
+   Reduced decks (the detector and bias without the biquad, or with the boost
+   removed) converged to a dead operating point, with VREF near 0.1 V and VG
+   near 0 V, even with node sets. Their results were discarded. The whole
+   front end and every sign-off bench start from the live point.
+
+Sensitivity bench lost its figures
+   In the first whole CI run ``sens`` printed no sensitivity, because a vector
+   made in one analysis is gone after the next one. The bench now keeps each
+   result as a string variable between analyses. The corrected flow was run
+   on a shortened transient only.
+
+Fault patch out of date
+   The planted fault's patch was made before the detector gained the
+   cascode gate filter, so it no longer applied in CI. It was made again
+   against the current schematic and checked on a copy (``loop_stb`` at tt,
+   5.4 deg).
+
+Sign-off run on the limits file
+   ``make test`` first ran ``signoff run`` on every file in signoff/,
+   including the included limits file, which is not a configuration. It now
+   skips files named ``*.limits.toml``.
