@@ -1,13 +1,7 @@
-.include ../spice/biquad.spice
-.include ../spice/biowur.spice
+.include front_end.inc
 .param vsource={2*sqrt(100*1e-3*pwr(10, pdbm/10))}
 
 vdd vdd 0 {vdd}
-iref vdd iref 100n
-vtrim0 trim0 0 {vdd}
-vtrim1 trim1 0 0
-vtrim2 trim2 0 {vdd}
-vtrim3 trim3 0 0
 
 * 2 us lead-in, 10 us mark, 10 us space, 10 ns keying edges
 venvelope envelope 0 pwl(0 0 2u 0 2.01u 1 12u 1 12.01u 0)
@@ -15,11 +9,16 @@ bcarrier source 0 v={vsource}*v(envelope)*sin(2*pi*2.45e9*time)
 rsource source rfin 50
 cpad rfin 0 200f
 
-xdut vdd 0 rfin iref trim0 trim1 trim2 trim3 wake biowur
-cwake wake 0 50f
 
 .save v(vdd) v(wake) v(xdut.bq_out) v(xdut.vref) v(xdut.det_out)
-* 40 ps is about 10 points a carrier period, within 0.3 % of the 20 ps result on the detector alone
+* The solver's default reltol of 1e-3 lets each Newton solve leave a small
+* error that adds up over the carrier periods (VG crept up 0.3 mV/us during
+* the mark). reltol 1e-5 removes it; trtol 50 lets the 40 ps cap, about ten
+* points a carrier period, set the step instead of the truncation control,
+* which keeps the run time near that of reltol 1e-4. Whole chain at tt, 4 us
+* mark: DET_OUT's step within 0.1 % of the default-trtol result and within
+* 0.04 dB of a 20 ps cap. KLU gives the same figures as Sparse, faster.
+.option reltol=1e-5 trtol=50 klu
 .tran 40p 22u 0 40p
 
 .control
@@ -28,12 +27,14 @@ let half = v(vdd)[length(time)-1]/2
 let high = v(wake) gt half
 let points = length(high)
 let steps = high[1,points-1] - high[0,points-2]
-let crossings = mean(abs(steps))*(points-1)
+* the mean times the count is a whole number up to rounding, which
+* an exact comparison with 2 must not see
+let crossings = floor(mean(abs(steps))*(points-1) + 0.5)
 
-* sampling windows: from 9 us after each bit starts to its end
+* sampling windows: from mid-bit (5 us after each bit starts) to its end
 meas tran lead_max max v(wake) from=0 to=2u
-meas tran mark_min min v(wake) from=11u to=12u
-meas tran space_max max v(wake) from=21u to=22u
+meas tran mark_min min v(wake) from=7u to=12u
+meas tran space_max max v(wake) from=17u to=22u
 let decoded = (lead_max lt half) and (mark_min gt half) and (space_max lt half) and (crossings eq 2)
 
 let rise_time = vecmin(time + 1 - (high and (time ge 2u)))

@@ -1,18 +1,10 @@
 * start-up from a 10 us supply ramp
-.include ../spice/biquad.spice
-.include ../spice/biowur.spice
+.include front_end.inc
 
 vdd vdd 0 pwl(0 0 10u {vdd})
-iref vdd iref 100n
-vtrim0 trim0 0 pwl(0 0 10u {vdd})
-vtrim1 trim1 0 0
-vtrim2 trim2 0 pwl(0 0 10u {vdd})
-vtrim3 trim3 0 0
 
 rsource rfin 0 50
 cpad rfin 0 200f
-xdut vdd 0 rfin iref trim0 trim1 trim2 trim3 wake biowur
-cwake wake 0 50f
 
 .save v(vdd) v(wake) v(xdut.det_out) v(xdut.vref) v(xdut.vg)
 .tran 2u 25m uic

@@ -131,23 +131,58 @@ Late WAKE fall after a mark
 WAKE still high after the mark in the whole chain
    With the clamp in place, the whole-chain decode at -36 dBm and tt still
    kept WAKE high through the space, with BQ_OUT about 45 mV above VREF. The
-   RF transient shows VG creeping up by about 0.3 mV per microsecond while the
-   carrier is on (tt, 40 ps step, more with 20 ps), which leaves DET_OUT tens
-   of millivolts low after the mark, and the loop takes about 200 us to pull it
-   back. The same detector with ideal bias sources and no biquad shows no such
-   creep. Runs with the boost devices changed, with the OTA output removed and
-   with zero-volt sources in series with every element on VG did not isolate
-   the cause, so it is open. As a first step the comparator's thresholds were
-   raised to about 80 and 57 mV (M1 38 and M1X 20 fingers), which lets WAKE
-   fall 8.3 us after the mark at tt. The decode benches therefore hold the
-   sampling window from 9 us after each bit starts, and the mid-bit target
-   stands in the pending list.
+   RF transient showed VG creeping up by about 0.3 mV per microsecond while
+   the carrier was on, which left DET_OUT tens of millivolts low after the
+   mark for the loop's 200 us. As a first step the comparator's thresholds
+   were raised to about 80 and 57 mV (M1 38 and M1X 20 fingers) and the
+   decode benches held their sampling window from 9 us into each bit.
+
+   Cause: the solver, not the circuit. The decode benches ran at ngspice's
+   default reltol of 1e-3. Each Newton solve then stops with an error that
+   the next carrier period does not cancel, and over tens of thousands of
+   periods it adds up on VG's 50 pF. Short whole-chain runs of the schematic
+   at tt (the decode deck cut to 6 us with a 4 us mark at -36 dBm; VG's rise
+   over the mark and DET_OUT's level at its end) show it plainly:
+
+   ==========================  ============  ==============
+   solver                      VG over mark  DET_OUT in mark
+   ==========================  ============  ==============
+   reltol 1e-3, 40 ps          +1.14 mV      0.551 V
+   reltol 1e-3, 20 ps          +2.67 mV      0.468 V
+   reltol 1e-3, 40 ps, Gear 2  +0.95 mV      0.595 V
+   reltol 1e-4, 40 ps          +0.01 mV      0.603 V
+   reltol 1e-4, 20 ps          +0.05 mV      0.601 V
+   reltol 1e-5, 40 or 20 ps    -0.04 mV      0.606 V
+   ==========================  ============  ==============
+
+   The error grows as the step shrinks (more solves), which is why the 20 ps
+   runs were worse, and a zero-volt source in series with a node's elements
+   changed it, which is why those runs seemed to contradict each other. At
+   reltol 1e-5 the two steps agree to seven digits and VG falls slightly
+   during the mark, as the loop should make it. With the fix, VG moves in the
+   right direction and DET_OUT's mark step is 114.7 mV, not 170 mV.
+
+   Fix: every RF bench sets reltol 1e-5. At that setting the truncation
+   control alone picks steps below 20 ps and a run costs about twice as
+   much, so the benches also set trtol 50, which lets the 40 ps cap set the
+   step: DET_OUT's step then lands within 0.1 % of the default-trtol figure,
+   a 20 ps cap moves it by 0.04 dB, and the run costs about what reltol 1e-4
+   did (6 us runs: 370 s against 341 s). The decode benches use KLU, which
+   gives the same figures as Sparse in less time; ``sens`` stays on Sparse,
+   since ngspice's ``.noise`` does not run with KLU. The whole decode at
+   -36 dBm and tt (``signoff sim ... decode_weak --corner tt``, schematic,
+   reltol 1e-5) now lets WAKE rise 3.49 us and fall 4.22 us into its bits,
+   and fall 4.29 to 4.52 us over the four mismatch samples, so the decode
+   benches sample from mid-bit again. The comparator's thresholds stay at
+   about 80 and 57 mV, where the offset budget of the second review put
+   them.
 
 Cascode gate filter in the detector
    While the creep above was chased, MN2's gate was given its own filter
    (about 100 kohm of poly and 0.8 pF) so that the carrier on MN1's drain does
-   not reach the bias block's VBNC. It did not remove the creep in the runs
-   that checked it, and it stays because it costs nothing at baseband.
+   not reach the bias block's VBNC. The creep turned out to be the solver's
+   (above); the filter stays because it costs nothing at baseband and keeps
+   the carrier off a bias line that feeds every block.
 
 Operating points of diagnostic runs
    Reduced decks (the detector and bias without the biquad, or with the boost
@@ -171,3 +206,19 @@ Sign-off run on the limits file
    ``make test`` first ran ``signoff run`` on every file in signoff/,
    including the included limits file, which is not a configuration. It now
    skips files named ``*.limits.toml``.
+
+Crossing count off by rounding
+   In the first decode at reltol 1e-5 one tt mismatch sample printed
+   ``decoded = 0`` with every window held and ``crossings = 2`` printed.
+   The count was a mean times a length, a whole number only up to rounding,
+   and the bench compared it exactly with 2. It is now rounded to the
+   nearest whole number before the comparison.
+
+Sensitivity bench out of memory
+   The recorded CI run ended with ngspice killed (exit code -9) in ``sens``
+   at ff. The report gives only the exit code; the likeliest cause is
+   memory. After ``reset`` the bench's transients saved every node again: a
+   3 us cut of the bench reached 1.6 GB here, so the full 22 us runs at
+   three corners at once would need far more than the 24 GB that a machine
+   of this kind has. Each transient now saves BQ_OUT alone and its plot is
+   destroyed once measured; the same cut peaks at 0.16 GB.

@@ -74,8 +74,11 @@ First review
      - Transients near -55 to -61 dBm measure signals below the solver's
        tolerance.
      - moderate
-     - Transients at -52 and -46 dBm with reltol 1e-4, the square-law slope
-       printed, and the step-halving change printed.
+     - Transients at -52 and -46 dBm with reltol 1e-5 (1e-4 still moved
+       the signal by 0.19 dB when the step was halved), the square-law slope
+       printed, and the step-halving change printed. The decode benches run
+       at reltol 1e-5 too, since 1e-3 let a solver error build up on VG
+       (design notes).
      - ``sens`` prints ``slope`` and ``step_change_db``
    * - 9
      - Five mismatch samples at three corners exceed the CPU budget.
@@ -105,12 +108,13 @@ Second review
        edge nearly a whole bit late passes, and a mid-bit sampler would read
        a late space as a mark. The rule also cannot score repeated bits.
      - serious
-     - Each bit has one sampling window in which WAKE must hold the bit's
-       value, and WAKE must cross exactly once per change of bit. The target
-       window starts at mid-bit (5 us). The first cut holds only a window
-       from 9 us after the bit starts to its end, because WAKE falls about
-       8.3 us after a -36 dBm mark ends at tt; the port table states that
-       window, and the mid-bit target stands open in the pending list.
+     - Each bit has one sampling window, from mid-bit (5 us after the bit
+       starts) to its end, in which WAKE must hold the bit's value, and WAKE
+       must cross exactly once per change of bit. For a while the benches
+       held only a window from 9 us, while a solver error made WAKE fall
+       late (design notes); since that was fixed they hold the mid-bit
+       window. Where WAKE still falls after mid-bit (at -10 dBm) the decode
+       row stands open in the pending list with its fall time.
      - ``decode_weak`` and ``decode_strong`` (windows, lead-in and exactly
        two crossings); the model's pattern rule is not built yet
    * - 2

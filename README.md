@@ -59,11 +59,11 @@ Other figures of the same run: detector lower edge fL 0.85 / 1.51 / 0.67 kHz and
 | WAKE | output | CMOS, 50 fF load | high during a mark, low at idle |
 
 WAKE is defined bit by bit. At 100 kb/s a bit lasts 10 us, and WAKE holds the
-bit's value from 9 us after the bit starts to the bit's end. A decoder must
-sample WAKE inside that window, near the end of each bit. WAKE is low through
-any idle time before the first mark. The target is a window from 5 us (mid-bit
-sampling); it is not met yet, because WAKE falls about 8.3 us after a -36 dBm
-mark ends at tt (see `signoff/pending`).
+bit's value from mid-bit (5 us after the bit starts) to the bit's end, where a
+decoder samples it; WAKE crosses mid-supply once per change of bit and is low
+through any idle time before the first mark. The decode benches hold exactly
+this. It is met at -36 dBm at tt; at ss, and at -10 dBm, it is not met yet
+(see `signoff/pending`).
 
 The longest continuous mark and the lowest bit rate that WAKE supports are set
 by the two high-pass edges (the detector's lower edge near 0.7 to 1.5 kHz and
