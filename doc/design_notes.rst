@@ -116,6 +116,13 @@ Simulation time of the RF benches
    each two devices in series, which doubled their device count; they are now
    single devices of the same total length.
 
+   Since the solver fix (below) the RF benches run at reltol 1e-5, and the
+   CI run of commit 9589af0 took 85 min on 8 cores: ``sens`` 67 minutes a
+   corner, each decode 20 to 25 minutes. ``sens`` also ran out of memory
+   once (below). Its step-halving change is -0.12, -0.06 and -0.14 dB at
+   tt, ss and ff, just above the plan's 0.1 dB, and stands in the pending
+   list.
+
 Late WAKE fall after a mark
    In the first full decode at -36 dBm and tt, BQ_OUT rose to about +500 mV
    during the mark and WAKE stayed high through the whole space. A mark step
@@ -222,3 +229,52 @@ Sensitivity bench out of memory
    three corners at once would need far more than the 24 GB that a machine
    of this kind has. Each transient now saves BQ_OUT alone and its plot is
    destroyed once measured; the same cut peaks at 0.16 GB.
+
+Slow corner: no headroom in the gm cells (open)
+   With the solver fixed, the decode at -36 dBm and ss (1.62 V, 0 C)
+   still keeps WAKE high through the whole space, while tt meets the
+   mid-bit window. Baseband runs of the bias block, biquad and comparator
+   with a 100 mV, 10 us step at DET_OUT (an ideal source below VREF with a
+   1 us edge, in place of the detector) show where it comes from:
+
+   =========================  ============  ==============
+   process, supply, temp      BQ_OUT peak   WAKE falls after
+   =========================  ============  ==============
+   tt, 1.8 V, 27 C            209 mV        4.3 us
+   tt, 1.62 V, 27 C           211 mV        4.4 us
+   tt, 1.8 V, 0 C             224 mV        4.3 us
+   ss, 1.8 V, 0 C             242 mV        4.5 us
+   ss, 1.62 V, 27 C           238 mV        4.7 us
+   ss, 1.62 V, 0 C            383 mV        9.8 us
+   =========================  ============  ==============
+
+   Only the three together fail. The operating point at ss, 1.62 V and 0 C
+   shows why: VREF rises from 0.72 to 0.83 V (two lvt diodes), and each gm
+   cell's tail node sits one pair source-gate drop (0.36 V) and one diode
+   degeneration drop (0.38 V) above it, at 1.57 V, so the pfet tails have
+   50 mV across them against 0.6 V at tt and run in triode. The biquad's
+   small-signal loop (``biquad_stb``) barely moves, but its large-signal
+   range collapses, BQ_OUT runs up to the comparator's input clamp and
+   recovers slowly. The fix needs about 0.15 V more headroom at ss: a VREF
+   that does not rise at the slow cold corner, a gm cell with one source-gate
+   drop fewer in its stack, or both. Holding VREF at 0.65 V in the same ss
+   run (an ideal source on VREF, as a diagnostic only) brings the fall for
+   the 100 mV step back to 4.5 us, but a 150 mV step, near the mark's step
+   at ss, still falls 6.1 us after it ends, and a 300 mV step 7.1 us: a
+   large BQ_OUT swing also recovers slowly, which is what holds
+   ``decode_strong`` at tt as well. In the baseband run at tt with a 300 mV
+   step, BQ_OUT sits at the comparator's input clamp (about +330 mV) to the
+   end of the mark and then falls at about 80 mV/us, near a gm cell's output
+   current into C1, so the time to reach the falling threshold is set by
+   how high the clamp lets BQ_OUT go (about +500 mV at ss, 0 C).
+
+   The fast corner misses the other end of the window: there the mark step
+   is smallest, BQ_OUT swings about 159 mV, and WAKE rises 5.07 us into the
+   mark (5.1 to 5.7 us over the mismatch samples; ``decode_weak`` at ff in
+   the CI run of commit 9589af0), after mid-bit, against the 80 mV rising
+   threshold. The offset budget asks only that the falling
+   threshold clear 11.8 mV, so lower thresholds are open to the design, but
+   they speed the rise at ff at the cost of a later fall at tt and ss. The
+   fix has to take both ends together; it is not made yet, and the decode
+   rows stand in the pending list.
+

@@ -27,24 +27,27 @@ IREF --> bias: cascode mirrors, VREF, TRIM[3:0] --> every block
 
 ## Results
 
-Figures come from the CI run of `signoff run signoff/biowur.toml` on a clean clone (the run that this README records), on the schematic netlists of every block with the kit's models; no block is drawn yet, so no figure comes from an extracted layout, and no figure comes from the model, which is not built yet. Noise figures are estimates from `.noise`.
+Figures come from the CI run of `signoff run signoff/biowur.toml` on a clean clone (the run that this README records, commit 9589af0), on the schematic netlists of every block with the kit's models; no block is drawn yet, so no figure comes from an extracted layout, and no figure comes from the model, which is not built yet. Noise figures are estimates from `.noise`.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| sensitivity (sens.sens_dbm) | -38 dBm or better | -53.2 (computed from the bench's printed measures, see below) | -53.3 (same) | not obtained | not printed by the bench in the recorded run |
-| decode_tt (decode_weak.decoded) | 1 | 1 (WAKE rises 3.0 us, falls 8.3 us after its bit starts) | | | met |
-| decode_corners (decode_weak.decoded) | 1 | 1 | 0 (WAKE stays high through the space) | 1 | not met, pending |
-| decode_mismatch (4 samples a corner) | 1 | 3 of 4 | 0 of 4 | 4 of 4 | not met, pending |
-| decode_strong (-10 dBm) | 1 | 0 | 0 | 1 | not met, pending |
+| sensitivity (sens.sens_dbm) | -38 dBm or better | -52.2 | -52.5 | -51.6 | met on the schematic |
+| sensitivity_stretch (tt) | -44 dBm or better | -52.2 | | | met on the schematic |
+| decode_tt (decode_weak.decoded) | 1 | 1 (WAKE rises 3.49 us, falls 4.22 us after its bit starts) | | | met |
+| decode_corners (decode_weak.decoded) | 1 | 1 | 0 (WAKE does not fall in the space) | 0 (WAKE rises 5.07 us into the mark) | not met, pending |
+| decode_mismatch (4 samples a corner) | 1 | 4 of 4 | 0 of 4 | 0 of 4 (rise 5.1 to 5.7 us) | not met, pending |
+| decode_strong (-10 dBm) | 1 | 0 (WAKE falls 6.0 us after the mark) | 0 (does not fall) | 1 | not met, pending |
 | baseband_rejection (detector_ac.reject_db) | 10 dB or more | 18.6 | 23.6 | 16.6 | met on the schematic |
 | loop_phase_margin (loop_stb.pm_deg) | 55 deg or more | 89.4 | 89.0 | 90.1 | met on the schematic |
 | supply_power (power.power_uw) | 4 uW or less | 2.24 | | | met |
 | startup (startup.settle_ms) | 20 ms or less | 2.80 | 2.81 | 2.58 | met |
 | biquad_stability (biquad_stb.pm_deg) | 45 deg or more | 87.6 | 87.9 | 85.0 | met |
 | biquad_hd3 (stretch) | -35 dBc or less | -46.1 | -44.3 | -48.0 | met |
+| idle_margin (own row, 4 samples a corner) | 10.4 mV or more | | | | met, 52.5 to 63.5 mV |
+| comparator_delay_rise / _fall (own rows) | 2 us or less | 1.03 / 0.98 | 1.03 / 1.02 | 1.11 / 0.94 | met |
 | pattern_model, model_agreement | | | | | model not built, pending |
 
-Other figures of the same run: detector lower edge fL 0.85 / 1.51 / 0.67 kHz and upper edge fH 169 / 130 / 213 kHz (tt / ss / ff, `detector_ac`); biquad centre 10.8 / 10.2 / 13.8 kHz, Q 0.14 / 0.14 / 0.18, gain 6.0 / 6.0 / 6.4 dB (`biquad_stb`); comparator delay at 20 mV overdrive 0.94 to 1.11 us (`comparator_delay`); VREF's largest excursion during a decode 1.3 to 3.3 mV (`decode_weak`, `decode_strong`).
+Other figures of the same run: `sens` prints a square-law slope of 1.99 / 2.06 / 1.99 dB per dB between -52 and -46 dBm, a -52 dBm signal of 6.41 / 7.11 / 4.23 mV against 1.55 / 1.60 / 1.16 mV rms of noise from 1 to 90 kHz at BQ_OUT, and a change of -0.12 / -0.06 / -0.14 dB when the time step is halved, which is above the plan's 0.1 dB at tt and ff (pending entry `sens_step`); detector lower edge fL 0.85 / 1.51 / 0.67 kHz and upper edge fH 169 / 130 / 213 kHz (`detector_ac`); biquad centre 10.8 / 10.2 / 13.8 kHz, Q 0.14 / 0.14 / 0.18, gain 6.0 / 6.0 / 6.4 dB (`biquad_stb`); BQ_OUT swing at -36 dBm 303 / 374 / 159 mV and VREF's largest excursion during a decode 1.2 to 3.4 mV (`decode_weak`, `decode_strong`); all tt / ss / ff.
 
 ## Ports
 
@@ -62,7 +65,7 @@ WAKE is defined bit by bit. At 100 kb/s a bit lasts 10 us, and WAKE holds the
 bit's value from mid-bit (5 us after the bit starts) to the bit's end, where a
 decoder samples it; WAKE crosses mid-supply once per change of bit and is low
 through any idle time before the first mark. The decode benches hold exactly
-this. It is met at -36 dBm at tt; at ss, and at -10 dBm, it is not met yet
+this. It is met at -36 dBm at tt; at ss and ff, and at -10 dBm, it is not met yet
 (see `signoff/pending`).
 
 The longest continuous mark and the lowest bit rate that WAKE supports are set
@@ -86,24 +89,13 @@ Tests, the whole sign-off run and the pending list, as CI runs them:
 
     .ci/run
 
-The last recorded run of `.ci/run` on a clean clone, with an empty HOME on 8
-cores, took 52 min 39 s of wall time (326 min of CPU), most of it in the RF
-transients of `sens`, `decode_weak` and `decode_strong`. Its verdict was
-SIGNOFF FAIL for two faults of the project's own that were fixed after it and
-have not been through a whole run since:
-
-- `sens` lost its figures between analyses, because a vector made in one
-  analysis is gone after the next one, so the sensitivity row had no value.
-  The bench now carries each result across as a string. The corrected control
-  flow was run once on a shortened transient only. The tt and ss sensitivities
-  in the table were computed from the mark and space levels and the noise that
-  the bench did print (slope 1.73 and 1.88 dB per dB, step-halving change 0.19
-  and 0.46 dB, noise 1.55 and 1.60 mV rms from 1 to 90 kHz at BQ_OUT).
-- The planted fault's patch no longer applied to the detector schematic. It
-  was made again, applied to a copy, and there `loop_stb` at tt read 5.4 deg
-  against the 55 deg row.
-
-Every other row ran and was met or is on the pending list.
+The last recorded run of `.ci/run` on a clean clone (commit 9589af0), with an
+empty HOME on 8 cores, took 85 min 0 s of wall time (573 min of CPU) and ended
+SIGNOFF OPEN: every row that failed is on the pending list. Most of the time
+goes to the RF transients of `sens`, `decode_weak` and `decode_strong`, which
+run at reltol 1e-5 (see `doc/design_notes.rst`): `sens` took 67 minutes a
+corner and each decode 20 to 25 minutes, 18 of them queued on the 8 cores.
+That is above the plan's aim of 30 minutes and within its stop at 120.
 
 Other targets: `make fom DEV=nfet_01v8_lvt L=1` sweeps the kit device and
 writes its gm/ID, gms/ID, ID/(W/L) and (d2ID/dVS2)/ID table and plot into
