@@ -117,11 +117,11 @@ Simulation time of the RF benches
    single devices of the same total length.
 
    Since the solver fix (below) the RF benches run at reltol 1e-5, and the
-   CI run of commit 9589af0 took 85 min on 8 cores: ``sens`` 67 minutes a
-   corner, each decode 20 to 25 minutes. ``sens`` also ran out of memory
-   once (below). Its step-halving change is -0.12, -0.06 and -0.14 dB at
-   tt, ss and ff, just above the plan's 0.1 dB, and stands in the pending
-   list.
+   CI run of commit 9589af0 (schematic) took 85 min on 8 cores: ``sens``
+   67 minutes a corner, each decode 20 to 25 minutes. ``sens`` also ran out
+   of memory once (below). Its step-halving change is -0.12, -0.06 and
+   -0.14 dB at tt, ss and ff, just above the plan's 0.1 dB, and stands in
+   the pending list.
 
 Late WAKE fall after a mark
    In the first full decode at -36 dBm and tt, BQ_OUT rose to about +500 mV
@@ -180,9 +180,12 @@ WAKE still high after the mark in the whole chain
    -36 dBm and tt (``signoff sim ... decode_weak --corner tt``, schematic,
    reltol 1e-5) now lets WAKE rise 3.49 us and fall 4.22 us into its bits,
    and fall 4.29 to 4.52 us over the four mismatch samples, so the decode
-   benches sample from mid-bit again. The comparator's thresholds stay at
-   about 80 and 57 mV, where the offset budget of the second review put
-   them.
+   benches sample from mid-bit again. The comparator's thresholds are still
+   at about 80 and 57 mV, where the creep first pushed them. The offset
+   budget of the second review needs only that the falling one clear
+   11.8 mV, so they are a workaround left at the wrong depth: they are to
+   be set again, from the offset budget and the window at both ends, with
+   the corner fixes below.
 
 Cascode gate filter in the detector
    While the creep above was chased, MN2's gate was given its own filter
@@ -215,27 +218,31 @@ Sign-off run on the limits file
    skips files named ``*.limits.toml``.
 
 Crossing count off by rounding
-   In the first decode at reltol 1e-5 one tt mismatch sample printed
+   In the first decode at reltol 1e-5 (``signoff sim ... decode_weak
+   --corner tt``, schematic) one tt mismatch sample printed
    ``decoded = 0`` with every window held and ``crossings = 2`` printed.
    The count was a mean times a length, a whole number only up to rounding,
    and the bench compared it exactly with 2. It is now rounded to the
    nearest whole number before the comparison.
 
 Sensitivity bench out of memory
-   The recorded CI run ended with ngspice killed (exit code -9) in ``sens``
-   at ff. The report gives only the exit code; the likeliest cause is
-   memory. After ``reset`` the bench's transients saved every node again: a
-   3 us cut of the bench reached 1.6 GB here, so the full 22 us runs at
-   three corners at once would need far more than the 24 GB that a machine
-   of this kind has. Each transient now saves BQ_OUT alone and its plot is
-   destroyed once measured; the same cut peaks at 0.16 GB.
+   The CI run before commit 9589af0 ended with ngspice killed (exit code
+   -9) in ``sens`` at ff. The report gives only the exit code; the likeliest
+   cause is memory. After ``reset`` the bench's transients saved every node
+   again: a 3 us cut of the bench (schematic, tt, run as a plain ngspice
+   deck) reached 1.6 GB, so the full 22 us runs at three corners at once
+   would need far more than the 24 GB that a machine of this kind has. Each
+   transient now saves BQ_OUT alone and its plot is destroyed once measured;
+   the same cut peaks at 0.16 GB.
 
 Slow corner: no headroom in the gm cells (open)
    With the solver fixed, the decode at -36 dBm and ss (1.62 V, 0 C)
    still keeps WAKE high through the whole space, while tt meets the
-   mid-bit window. Baseband runs of the bias block, biquad and comparator
+   mid-bit window. Baseband runs of the schematic netlists of the bias
+   block, biquad and comparator, as plain ngspice decks,
    with a 100 mV, 10 us step at DET_OUT (an ideal source below VREF with a
-   1 us edge, in place of the detector) show where it comes from:
+   1 us edge, in place of the detector; the tt rows kept the ss deck's
+   high resistor and capacitor parameter files) show where it comes from:
 
    =========================  ============  ==============
    process, supply, temp      BQ_OUT peak   WAKE falls after
@@ -248,7 +255,8 @@ Slow corner: no headroom in the gm cells (open)
    ss, 1.62 V, 0 C            383 mV        9.8 us
    =========================  ============  ==============
 
-   Only the three together fail. The operating point at ss, 1.62 V and 0 C
+   Only the three together fail. The operating point of the same schematic
+   deck at ss, 1.62 V and 0 C
    shows why: VREF rises from 0.72 to 0.83 V (two lvt diodes), and each gm
    cell's tail node sits one pair source-gate drop (0.36 V) and one diode
    degeneration drop (0.38 V) above it, at 1.57 V, so the pfet tails have

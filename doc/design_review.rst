@@ -77,7 +77,7 @@ First review
      - Transients at -52 and -46 dBm with reltol 1e-5 (1e-4 still moved
        the signal by 0.19 dB when the step was halved), the square-law slope
        printed, and the step-halving change printed: 0.06 to 0.14 dB over
-       the corners, above the 0.1 dB aim at tt and ff (pending entry
+       the corners (CI run of commit 9589af0, schematic), above the 0.1 dB aim at tt and ff (pending entry
        ``sens_step``). The decode benches run at reltol 1e-5 too, since 1e-3
        let a solver error build up on VG (design notes).
      - ``sens`` prints ``slope`` and ``step_change_db``
