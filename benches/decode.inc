@@ -13,13 +13,12 @@ cpad rfin 0 200f
 .save v(vdd) v(wake) v(xdut.bq_out) v(xdut.vref) v(xdut.det_out)
 * The solver's default reltol of 1e-3 lets each Newton solve leave a small
 * error that adds up over the carrier periods (VG crept up 0.3 mV/us during
-* the mark). reltol 1e-5 removes it; trtol 50 lets the 40 ps cap, about ten
-* points a carrier period, set the step instead of the truncation control,
-* which keeps the run time near that of reltol 1e-4. Whole chain at tt, 4 us
-* mark: DET_OUT's step within 0.1 % of the default-trtol result and within
-* 0.04 dB of a 20 ps cap. KLU gives the same figures as Sparse, faster.
-.option reltol=1e-5 trtol=50 klu
-.tran 40p 22u 0 40p
+* the mark), so reltol is 1e-5. While the carrier is on, the truncation
+* control holds the step near 30 ps whatever the cap; the 1 ns cap only
+* lets the carrier-off time run fast, and trtol 200 halves the points at
+* under 0.1 dB on DET_OUT's step.
+.option reltol=1e-5 trtol=200 klu
+.tran 1n 22u 0 1n
 
 .control
 run

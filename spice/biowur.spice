@@ -1,6 +1,6 @@
 .subckt biowur VDD VSS RFIN IREF TRIM0 TRIM1 TRIM2 TRIM3 WAKE
 
-xbias VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 VREF VBNC VBPO IBD IBDC IBC IBQ1 IBQ2 IBQ3 IBQ4 IBQ5 bias
+xbias VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 VREF VTHR VTHF VBNC VBPO IBD IBDC IBC IBQ1 IBQ2 IBQ3 IBQ4 IBQ5 bias
 
 * coil return on VSS
 xmatch RFIN SRC VSS VSS lmatch
@@ -16,6 +16,8 @@ cw_src SRC VSS 2f
 cw_vg VG VSS 2f
 cw_det_out DET_OUT VSS 4f
 cw_vref VREF VSS 5f
+cw_vthr VTHR VSS 2f
+cw_vthf VTHF VSS 2f
 cw_vbnc VBNC VSS 3f
 cw_vbpo VBPO VSS 2f
 cw_ibd IBD VSS 2f

@@ -12,6 +12,8 @@ C {ipin.sym} -400 -240 0 0 {name=p5 lab=TRIM1}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=TRIM2}
 C {ipin.sym} -400 -160 0 0 {name=p7 lab=TRIM3}
 C {opin.sym} -400 -120 0 0 {name=p8 lab=VREF}
+C {opin.sym} -560 -120 0 0 {name=p19 lab=VTHR}
+C {opin.sym} -560 -80 0 0 {name=p20 lab=VTHF}
 C {opin.sym} -400 -80 0 0 {name=p9 lab=VBNC}
 C {opin.sym} -400 -40 0 0 {name=p10 lab=VBPO}
 C {iopin.sym} -400 0 0 0 {name=p11 lab=IBD}
@@ -102,7 +104,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=MPR
 W=1
 L=4
 nf=1
-mult=1
+mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -112,49 +114,38 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 30 0 1 {name=l17 lab=VREF}
+C {lab_pin.sym} 1300 30 0 1 {name=l17 lab=VTHR}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=PM}
 C {lab_pin.sym} 1300 -30 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=VDD}
-T {10 nA into the VREF stack} 1320 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=MNV1
-W=16
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+T {seven PM units, 100 nA down the reference ladder} 1320 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 0 0 0 {name=RREF
+L=5800
+model=res_high_po_0p35
 spiceprefix=X
-}
-C {lab_pin.sym} 1620 -30 0 1 {name=l21 lab=VREF}
-C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=VREF}
-C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=V1}
-C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=VSS}
-T {VREF stack upper diode, wide so VREF sits near 0.69 V} 1640 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=MNV2
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+mult=1}
+C {lab_pin.sym} 1600 -30 0 1 {name=l21 lab=VREF}
+C {lab_pin.sym} 1600 30 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 1580 0 0 0 {name=l24 lab=VSS}
+T {about 5.8 Mohm, VREF 0.58 V; poly so VREF does not rise at the slow cold corner} 1640 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 320 0 0 {name=RTHF
+L=200
+model=res_high_po_0p35
 spiceprefix=X
-}
-C {lab_pin.sym} 20 290 0 1 {name=l25 lab=V1}
-C {lab_pin.sym} -20 320 0 0 {name=l26 lab=V1}
-C {lab_pin.sym} 20 350 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 20 320 0 1 {name=l28 lab=VSS}
-T {VREF stack lower diode} 40 240 0 0 0.2 0.2 {}
+mult=1}
+C {lab_pin.sym} 0 290 0 1 {name=l25 lab=VTHF}
+C {lab_pin.sym} 0 350 0 1 {name=l26 lab=VREF}
+C {lab_pin.sym} -20 320 0 0 {name=l27 lab=VSS}
+T {falling threshold, 100 nA times 200 kohm above VREF} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 160 320 0 0 {name=RTHR
+L=160
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 160 290 0 1 {name=l28 lab=VTHR}
+C {lab_pin.sym} 160 350 0 1 {name=l239 lab=VTHF}
+C {lab_pin.sym} 140 320 0 0 {name=l240 lab=VSS}
+T {rising threshold step above the falling one} 200 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 320 0 0 {name=CVREF model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 290 0 1 {name=l29 lab=VREF}
 C {lab_pin.sym} 320 350 0 1 {name=l30 lab=VSS}
@@ -1049,14 +1040,22 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 4480 2850 0 1 {name=l229 lab=TRIM3}
 C {lab_pin.sym} 4480 2910 0 1 {name=l230 lab=VSS}
 T {wire load} 4500 2920 0 0 0.2 0.2 {}
-C {capa.sym} 4640 2880 0 0 {name=Cw_V1
+C {capa.sym} 4640 2880 0 0 {name=Cw_VTHR
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 4640 2850 0 1 {name=l231 lab=V1}
+C {lab_pin.sym} 4640 2850 0 1 {name=l231 lab=VTHR}
 C {lab_pin.sym} 4640 2910 0 1 {name=l232 lab=VSS}
 T {wire load} 4660 2920 0 0 0.2 0.2 {}
+C {capa.sym} 5280 2880 0 0 {name=Cw_VTHF
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 5280 2850 0 1 {name=l241 lab=VTHF}
+C {lab_pin.sym} 5280 2910 0 1 {name=l242 lab=VSS}
+T {wire load} 5300 2920 0 0 0.2 0.2 {}
 C {capa.sym} 4800 2880 0 0 {name=Cw_VBNC
 m=1
 value=13f

@@ -304,21 +304,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 960 0 0 {name=CF model=cap_mim_m3_1 W=158 L=
 C {lab_pin.sym} 0 930 0 1 {name=l66 lab=VG}
 C {lab_pin.sym} 0 990 0 1 {name=l67 lab=VSS}
 T {Cf 50 pF, fL 0.9 kHz with the OTA at 14 nS} 40 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 960 0 0 {name=CL model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 960 0 0 {name=CL model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 930 0 1 {name=l68 lab=DET_OUT}
 C {lab_pin.sym} 320 990 0 1 {name=l69 lab=VSS}
-T {CL with wiring and Rd, fH near 150 kHz} 360 880 0 0 0.2 0.2 {}
+T {CL with wiring and Rd, fH near 200 kHz at ss} 360 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 640 960 0 0 {name=RD
-L=4300
+L=3500
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 640 930 0 1 {name=l70 lab=DET_OUT}
 C {lab_pin.sym} 640 990 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 620 960 0 0 {name=l72 lab=VSS}
-T {Rd 3.9 Mohm to VSS, ID Rd 0.74 V} 680 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 960 0 0 {name=MCL
-W=8
+T {Rd 3.5 Mohm to VSS, Rd CL near 0.7 us} 680 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 960 0 0 {name=MCL
+W=20
 L=0.5
 nf=1
 mult=1
@@ -328,7 +328,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 980 930 0 1 {name=l73 lab=VDD}
