@@ -10,7 +10,7 @@ FOM_OUT ?= build/fom
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists fom test pytest signoff pending clean
+.PHONY: all netlists fom test pytest signoff pending crossings sens-check clean
 
 all: netlists
 
@@ -25,6 +25,13 @@ build/xschem/%.spice: xschem/%.sch
 
 fom:
 	$(PYTHON) -m biowur.fom --device $(DEV) --length $(L) --width $(W) --out $(FOM_OUT)
+
+# recorded runs outside CI: doc/crossings.rst and doc/sens_check.rst
+crossings: netlists
+	$(PYTHON) -m biowur.crossings
+
+sens-check: netlists
+	$(PYTHON) -m biowur.sens_check
 
 pytest:
 	$(PYTHON) -m pytest -q tests
