@@ -374,155 +374,3 @@ C {lab_pin.sym} 1580 960 0 0 {name=l82 lab=B1}
 C {lab_pin.sym} 1620 990 0 1 {name=l83 lab=VG}
 C {lab_pin.sym} 1620 960 0 1 {name=l84 lab=VSS}
 T {boost level shift, conducts above about 0.9 V across the pair} 1640 880 0 0 0.2 0.2 {}
-C {capa.sym} 0 1600 0 0 {name=Cw_B1
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 0 1570 0 1 {name=l85 lab=B1}
-C {lab_pin.sym} 0 1630 0 1 {name=l86 lab=VSS}
-T {wire load} 20 1640 0 0 0.2 0.2 {}
-C {capa.sym} 160 1600 0 0 {name=Cw_DET_OUT
-m=1
-value=6f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 160 1570 0 1 {name=l87 lab=DET_OUT}
-C {lab_pin.sym} 160 1630 0 1 {name=l88 lab=VSS}
-T {wire load} 180 1640 0 0 0.2 0.2 {}
-C {capa.sym} 320 1600 0 0 {name=Cw_IBD
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 320 1570 0 1 {name=l89 lab=IBD}
-C {lab_pin.sym} 320 1630 0 1 {name=l90 lab=VSS}
-T {wire load} 340 1640 0 0 0.2 0.2 {}
-C {capa.sym} 480 1600 0 0 {name=Cw_IBDC
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 480 1570 0 1 {name=l91 lab=IBDC}
-C {lab_pin.sym} 480 1630 0 1 {name=l92 lab=VSS}
-T {wire load} 500 1640 0 0 0.2 0.2 {}
-C {capa.sym} 640 1600 0 0 {name=Cw_N1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 640 1570 0 1 {name=l93 lab=N1}
-C {lab_pin.sym} 640 1630 0 1 {name=l94 lab=VSS}
-T {wire load} 660 1640 0 0 0.2 0.2 {}
-C {capa.sym} 800 1600 0 0 {name=Cw_N2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 800 1570 0 1 {name=l95 lab=N2}
-C {lab_pin.sym} 800 1630 0 1 {name=l96 lab=VSS}
-T {wire load} 820 1640 0 0 0.2 0.2 {}
-C {capa.sym} 960 1600 0 0 {name=Cw_R1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 960 1570 0 1 {name=l97 lab=R1}
-C {lab_pin.sym} 960 1630 0 1 {name=l98 lab=VSS}
-T {wire load} 980 1640 0 0 0.2 0.2 {}
-C {capa.sym} 1120 1600 0 0 {name=Cw_R2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1120 1570 0 1 {name=l99 lab=R2}
-C {lab_pin.sym} 1120 1630 0 1 {name=l100 lab=VSS}
-T {wire load} 1140 1640 0 0 0.2 0.2 {}
-C {capa.sym} 1280 1600 0 0 {name=Cw_R3
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1280 1570 0 1 {name=l101 lab=R3}
-C {lab_pin.sym} 1280 1630 0 1 {name=l102 lab=VSS}
-T {wire load} 1300 1640 0 0 0.2 0.2 {}
-C {capa.sym} 1440 1600 0 0 {name=Cw_R4
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1440 1570 0 1 {name=l103 lab=R4}
-C {lab_pin.sym} 1440 1630 0 1 {name=l104 lab=VSS}
-T {wire load} 1460 1640 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1600 0 0 {name=Cw_R5
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1600 1570 0 1 {name=l105 lab=R5}
-C {lab_pin.sym} 1600 1630 0 1 {name=l106 lab=VSS}
-T {wire load} 1620 1640 0 0 0.2 0.2 {}
-C {capa.sym} 1760 1600 0 0 {name=Cw_R6
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1760 1570 0 1 {name=l107 lab=R6}
-C {lab_pin.sym} 1760 1630 0 1 {name=l108 lab=VSS}
-T {wire load} 1780 1640 0 0 0.2 0.2 {}
-C {capa.sym} 1920 1600 0 0 {name=Cw_R7
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1920 1570 0 1 {name=l109 lab=R7}
-C {lab_pin.sym} 1920 1630 0 1 {name=l110 lab=VSS}
-T {wire load} 1940 1640 0 0 0.2 0.2 {}
-C {capa.sym} 2080 1600 0 0 {name=Cw_SRC
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2080 1570 0 1 {name=l111 lab=SRC}
-C {lab_pin.sym} 2080 1630 0 1 {name=l112 lab=VSS}
-T {wire load} 2100 1640 0 0 0.2 0.2 {}
-C {capa.sym} 2240 1600 0 0 {name=Cw_VBNC
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2240 1570 0 1 {name=l113 lab=VBNC}
-C {lab_pin.sym} 2240 1630 0 1 {name=l114 lab=VSS}
-T {wire load} 2260 1640 0 0 0.2 0.2 {}
-C {capa.sym} 2400 1600 0 0 {name=Cw_VBNCF
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2400 1570 0 1 {name=l115 lab=VBNCF}
-C {lab_pin.sym} 2400 1630 0 1 {name=l116 lab=VSS}
-T {wire load} 2420 1640 0 0 0.2 0.2 {}
-C {capa.sym} 2560 1600 0 0 {name=Cw_VBPF
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2560 1570 0 1 {name=l117 lab=VBPF}
-C {lab_pin.sym} 2560 1630 0 1 {name=l118 lab=VSS}
-T {wire load} 2580 1640 0 0 0.2 0.2 {}
-C {capa.sym} 2720 1600 0 0 {name=Cw_VG
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2720 1570 0 1 {name=l119 lab=VG}
-C {lab_pin.sym} 2720 1630 0 1 {name=l120 lab=VSS}
-T {wire load} 2740 1640 0 0 0.2 0.2 {}
-C {capa.sym} 2880 1600 0 0 {name=Cw_VREF
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2880 1570 0 1 {name=l121 lab=VREF}
-C {lab_pin.sym} 2880 1630 0 1 {name=l122 lab=VSS}
-T {wire load} 2900 1640 0 0 0.2 0.2 {}

@@ -105,51 +105,3 @@ C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=DA}
 C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=VSS}
 T {mirror} 1320 -80 0 0 0.2 0.2 {}
-C {capa.sym} 0 640 0 0 {name=Cw_DA
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 0 610 0 1 {name=l21 lab=DA}
-C {lab_pin.sym} 0 670 0 1 {name=l22 lab=VSS}
-T {wire load} 20 680 0 0 0.2 0.2 {}
-C {capa.sym} 160 640 0 0 {name=Cw_INN
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 160 610 0 1 {name=l23 lab=INN}
-C {lab_pin.sym} 160 670 0 1 {name=l24 lab=VSS}
-T {wire load} 180 680 0 0 0.2 0.2 {}
-C {capa.sym} 320 640 0 0 {name=Cw_INP
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 320 610 0 1 {name=l25 lab=INP}
-C {lab_pin.sym} 320 670 0 1 {name=l26 lab=VSS}
-T {wire load} 340 680 0 0 0.2 0.2 {}
-C {capa.sym} 480 640 0 0 {name=Cw_OUT
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 480 610 0 1 {name=l27 lab=OUT}
-C {lab_pin.sym} 480 670 0 1 {name=l28 lab=VSS}
-T {wire load} 500 680 0 0 0.2 0.2 {}
-C {capa.sym} 640 640 0 0 {name=Cw_TAIL
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 640 610 0 1 {name=l29 lab=TAIL}
-C {lab_pin.sym} 640 670 0 1 {name=l30 lab=VSS}
-T {wire load} 660 680 0 0 0.2 0.2 {}
-C {capa.sym} 800 640 0 0 {name=Cw_VBPO
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 800 610 0 1 {name=l31 lab=VBPO}
-C {lab_pin.sym} 800 670 0 1 {name=l32 lab=VSS}
-T {wire load} 820 680 0 0 0.2 0.2 {}
