@@ -1,5 +1,7 @@
 PYTHON ?= python3
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
@@ -10,7 +12,7 @@ FOM_OUT ?= build/fom
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists fom test pytest signoff pending clean
+.PHONY: all netlists layout extract layout-png fom test pytest signoff pending clean
 
 all: netlists
 
@@ -23,13 +25,28 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem $<
 	@test -s $@
 
+# Magic stops a script at its first error and still exits 0, so the GDS files are checked
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/*.gds build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl < /dev/null > magic.log 2>&1
+	@! grep -m1 '^Error' build/layout/magic.log
+	@test -s build/layout/detector.gds && test -s build/layout/ota.gds
+
+extract: netlists layout
+	signoff extract signoff/core.toml
+
+# doc/core_layout.png, drawn by layout/png.py with KLayout in batch mode
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/layout doc/core_layout.png
+
 fom:
 	$(PYTHON) -m biowur.fom --device $(DEV) --length $(L) --width $(W) --out $(FOM_OUT)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
