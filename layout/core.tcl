@@ -1,4 +1,4 @@
-# values still moving on the circuit side
+# circuit values still moving, kept equal to xschem/detector.sch and xschem/ota.sch
 set rd_length 4300
 set mt_length 12
 set mcl_device nfet_01v8
@@ -80,6 +80,9 @@ proc mos {name device x y w l {nf 1}} {
     set ::dev($name) [dict create x $x y $y w $w l $l nf $nf ring_x $ring_x ring_y $ring_y]
 }
 
+# The kit's generators put the stripes at a pitch of l + 0.29 and the gate
+# contacts 0.51 um inside the guard ring; these numbers follow from that.
+
 # source and drain stripes on metal1, counted from the left
 proc sd {name k} {
     dict with ::dev($name) {}
@@ -146,7 +149,9 @@ proc serpentine {name} {
     }
 }
 
-# MIM array; its bottom plates are joined into one sheet of metal3
+# MIM array; its bottom plates are joined into one sheet of metal3. The
+# generator spaces the units by 3.06 um across and 1.6 um down and puts each
+# bottom-plate strap on metal4 at the right side of its unit.
 proc mim {name x y w l {nx 1} {ny 1} {flip 0}} {
     place $name cap_mim_m3_1 $x $y w $w l $l nx $nx ny $ny
     if {$flip} {
@@ -211,8 +216,9 @@ set mcl_x [expr {188.55 + $mcl_fingers * 0.395 + 0.655}]
 mos mcl $mcl_device $mcl_x 6.5 [expr {double($mcl_width) / $mcl_fingers}] 0.5 $mcl_fingers
 set hub [expr {$mcl_x + [dict get $dev(mcl) ring_x] + 0.085}]
 
-# SRC from the bottom edge onto the middle stripe, N1 on the outer ones
-vbar metal2 [sd mn1 1] 0 6.3 1.2
+# SRC from the bottom edge onto the middle stripe, narrow where it crosses the gates; N1 on the outer ones
+vbar metal2 [sd mn1 1] 0 3.0 1.2
+vbar metal2 [sd mn1 1] 2.8 6.3 0.32
 via via1 [sd mn1 1] 5.2 0.26 1.8
 pin SRC metal2 [sd mn1 1] 0.3
 via via1 [sd mn1 0] 7.8 0.26 1.6
@@ -277,7 +283,6 @@ tie mb2 1 1
 via via1 [sd mb2 1] 15
 via via1 [sd mb1 0] 15
 hbar metal2 15 [sd mb2 1] [sd mb1 0] 0.32
-pin B1 metal2 183 15
 vbar metal2 $mb1_x 7.65 14.3 0.32
 via via1 $mb1_x 14.1
 rect metal1 [expr {$mb1_x - 0.15}] 14.0 [expr {$mb1_x + 0.15}] 14.55
@@ -399,6 +404,15 @@ vbar metal3 [sd mrb 0] 3.3 20 0.5
 stack [sd mrb 0] 3.3 1 3
 hbar metal1 3.3 [sd mrb 0] 242.2 0.4
 
+# their rings to VSS through the bottom plate of CL
+tap mra w
+tap mrb w
+set ring_west [expr {280.8 - [dict get $dev(mra) ring_x]}]
+vbar metal1 $ring_west 12.85 20.6 0.3
+hbar metal1 13 241.04 [expr {$ring_west + 0.15}] 0.32
+stack 241.2 13 1 3
+hbar metal3 13 216 241.45 0.5
+
 # MIM of the VBPF filter, VDD below and VBPF above
 mim cpf 276 74 20 20 4 4
 set bar [top_bar cpf -1]
@@ -466,13 +480,14 @@ for {set k 0} {$k < 6} {incr k} {
         }
     }
 }
+
+# DA: gates of both and the diode's drains
 hbar metal1 6.8 [expr {$centre - 1.5 * 5.9 - 0.15}] [expr {$centre + 1.5 * 5.9 + 0.15}] 0.3
 set da_x [expr {$centre - 1.5 * 5.9}]
 stack $da_x 6.8 1 3
 vbar metal3 $da_x 6.8 8.0 0.5
 
-# PMOS input pair, common centroid: M1 and M2 as two fingers each
-set roles {dummy m1 m2 m2 m1 dummy}
+# tracks: DA on metal3, OUT on metal2 and INP on metal1 below the pair, TAIL on metal2 and INN on metal1 above it
 hbar metal3 8.0 [expr {$da_x - 0.25}] [expr {$centre + 1.5 * 3.9 + 1.145 + 0.25}] 0.5
 hbar metal2 9.5 [expr {$centre - 0.5 * 3.9 + 1.145 - 0.16}] [expr {$centre + 1.5 * 5.9 + 2.145 + 0.16}] 0.3
 pin OUT metal2 [expr {$centre + 3}] 9.5
@@ -481,6 +496,9 @@ pin INP metal1 $centre 11.5
 hbar metal2 16 [expr {$centre - 2.5 * 3.9 - 1.4}] [expr {$centre + 2.5 * 3.9 + 1.3}] 0.4
 hbar metal1 17 [expr {$centre - 0.5 * 3.9 - 0.15}] [expr {$centre + 0.5 * 3.9 + 0.15}] 0.3
 pin INN metal1 $centre 17
+
+# PMOS input pair, common centroid: M1 and M2 as two fingers each
+set roles {dummy m1 m2 m2 m1 dummy}
 for {set k 0} {$k < 6} {incr k} {
     set name pair$k
     set x [expr {$centre + ($k - 2.5) * 3.9}]
