@@ -101,6 +101,14 @@ Other targets: `make fom DEV=nfet_01v8_lvt L=1` sweeps the kit device and
 writes its gm/ID, gms/ID, ID/(W/L) and (d2ID/dVS2)/ID table and plot into
 `build/fom`; `make netlists` writes the leaf netlists into `build/xschem`.
 
+The detector and the OTA are drawn. `make layout` runs `layout/core.tcl` in
+Magic and writes their GDS and .mag files into `build/layout`, and `make
+extract` writes the extracted netlists (capacitance only) into
+`build/extracted`. `signoff run signoff/core.toml` holds the two cells to DRC,
+LVS and the loop's phase margin on the extracted netlists. `make layout-png`
+renders `doc/core_layout.png` from the built layout with KLayout, through the
+Python in `$PYTHON_EXE`, which must have the klayout module.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -109,7 +117,8 @@ writes its gm/ID, gms/ID, ID/(W/L) and (d2ID/dVS2)/ID table and plot into
 | spice/ | biquad.spice, biowur.spice (levels above the leaves) |
 | benches/ | one ngspice deck per bench |
 | biowur/ | Python package: inversion-level sweep |
-| signoff/ | biowur.toml, the specification's limits, pending |
+| layout/ | Magic script of the drawn detector and OTA, renderer of its figure |
+| signoff/ | biowur.toml, core.toml (the drawn core), the specification's limits, pending |
 | tests/ | unit tests and planted faults |
 | doc/ | design notes and design review |
 
