@@ -1,9 +1,9 @@
 # circuit values still moving, kept equal to xschem/detector.sch and xschem/ota.sch
-set rd_length 4300
+set rd_length 3500
 set mt_length 12
-set mcl_device nfet_01v8
-set mcl_width 8
-set cl_side 7
+set mcl_device nfet_01v8_lvt
+set mcl_width 20
+set cl_side 4
 
 drc off
 snap internal
@@ -315,10 +315,12 @@ stack [expr {203.5 - [dict get $dev(rvb) ring_x]}] 30 1 3
 hbar metal3 30 198.8 [expr {203.5 - [dict get $dev(rvb) ring_x]}] 0.5
 
 # output load: CL, and the damping resistor to VSS
-mim cl 212 12 $cl_side $cl_side 1 1 1
-hbar metal3 17.5 198.5 210.25 1.0
-vbar metal3 210 [expr {12 + ($cl_side + 0.4) / 2.0 - 0.5}] 18.0 0.5
-hbar metal4 12 [expr {212 + ($cl_side + 1.86) / 2.0 - 1.0}] [expr {$det_x + 0.4}] 0.8
+set cl_x [expr {216.43 - ($cl_side + 1.86) / 2.0}]
+set cl_left [expr {$cl_x - ($cl_side + 1.86) / 2.0}]
+mim cl $cl_x 12 $cl_side $cl_side 1 1 1
+hbar metal3 17.5 198.5 [expr {$cl_left + 1.18}] 1.0
+vbar metal3 [expr {$cl_left + 0.93}] [expr {12 + ($cl_side + 0.4) / 2.0 - 0.5}] 18.0 0.5
+hbar metal4 12 [expr {$cl_x + ($cl_side + 1.86) / 2.0 - 1.0}] [expr {$det_x + 0.4}] 0.8
 set rd_segments [expr {2 * int(ceil($rd_length / 190.0))}]
 set rd_segment [expr {double($rd_length) / $rd_segments}]
 set rd_x [expr {$det_x - ($rd_segments - 1) * 0.415}]
