@@ -8,8 +8,8 @@ C {iopin.sym} -400 -400 0 0 {name=p1 lab=RFIN}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=SRC}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=LRET}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CS model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
-T {Cs about 0.28 pF, peaks V(SRC) at 2.45 GHz with the pad and MN1 loading} 40 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CS model=cap_mim_m3_1 W=11.2 L=11.2 MF=1 spiceprefix=X}
+T {Cs about 0.26 pF, peaks V(SRC) at 2.45 GHz with the pad and the extracted SRC} 40 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=RFIN}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=SRC}
 C {ind.sym} 320 0 0 0 {name=LP
