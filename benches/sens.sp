@@ -9,6 +9,9 @@ let noise_total = onoise_total
 set noise_text = "$&noise_total"
 destroy all
 
+* KLU once the noise analysis is done (about 10 % faster, same figures)
+option klu
+
 * signal: highest BQ_OUT in the mark minus lowest in the space
 save v(xdut.bq_out)
 tran 1n 22u 0 1n

@@ -8,6 +8,9 @@ let noise_total = onoise_total
 set noise_text = "$&noise_total"
 destroy all
 
+* KLU once the noise analysis is done, as in the sign-off deck
+option klu
+
 * the sign-off transient, and its mean step while the carrier is on
 save v(xdut.bq_out)
 tran 1n 22u 0 1n

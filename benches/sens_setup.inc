@@ -14,5 +14,6 @@ rsource source rfin 50
 cpad rfin 0 200f
 
 * reltol 1e-5 keeps the Newton error from adding up over the carrier periods
-* (see the decode benches); Sparse, since ngspice's .noise does not run with KLU
+* (see the decode benches); the decks start on Sparse, since ngspice's .noise
+* does not run with KLU, and turn KLU on after it
 .option reltol=1e-5 trtol=200
