@@ -34,8 +34,69 @@ the schematics. A net made in ``spice/biquad.spice`` or ``spice/biowur.spice``
 gets the same rule for the terminals at that level. Loads on cells that are
 drawn and extracted are removed when the extraction replaces the schematic.
 
+Reference ladder
+----------------
+
+VREF and the comparator's two threshold references come from one ladder of
+res_high_po_0p35: seven units of the PM mirror (about 100 nA) run down
+RTHR (L 160), RTHF (L 200) and RREF (L 5800) to VSS. VREF is the current
+times a poly resistance, so it does not rise at the slow cold corner as the
+first cut's two lvt diodes did (0.72, 0.83 and 0.58 V at tt, ss and ff), and
+each threshold sits a current times a poly resistance above VREF, which
+hardly moves with temperature and scales with the resistor corner. An
+operating point of the whole front end (plain ngspice study deck, schematic
+netlists) gives:
+
+==========  ========  ==============  ==============  ===========
+corner      VREF      VTHR - VREF     VTHF - VREF     ladder
+==========  ========  ==============  ==============  ===========
+tt, 27 C    0.593 V   37.0 mV         20.6 mV         103 nA
+ss, 0 C     0.651 V   40.6 mV         22.5 mV         104 nA
+ff, 70 C    0.523 V   32.6 mV         18.1 mV         100 nA
+==========  ========  ==============  ==============  ===========
+
+Rd returns to VSS, so the PMOS load supplies MN1's current plus VREF/Rd.
+Both VREF and Rd are the same poly, so VREF/Rd is a ratio of resistors times
+the ladder current, and MN1 runs at about 188 nA at every corner (187, 191
+and 188 nA in the same operating points).
+
+Detector retune
+---------------
+
+Rd is 3.5 Mohm (L 3500) and CL a 4 by 4 um MIM. The smaller Rd CL brings the
+upper edge to 308, 256 and 367 kHz at tt, ss and ff on the extracted core
+(``detector_ac``), so DET_OUT settles within 10 mV about 1.2 us after a
+-36 dBm mark and 2 us after a -10 dBm mark. The -36 dBm step at DET_OUT is
+94, 99 and 75 mV at tt, ss and ff (a study deck of the bias, match, detector
+and OTA with 40 fF in place of the biquad, schematic, 18 us transient). The
+lower edge is 0.67, 1.18 and 0.50 kHz, and the rejection at 100 Hz 16.6,
+21.5 and 14.2 dB (``detector_ac``, extracted core).
+
+Cs is 11.2 by 11.2 um. An AC sweep of the match with the extracted detector
+at 2.45 GHz put the largest V(SRC) at 11.0 to 11.2 um at tt (gain 5.0 from
+the matched 50 ohm voltage); ss prefers a smaller and ff a larger Cs, by
+about 0.3 dB at 11.2 um.
+
 Failures and fixes
 ------------------
+
+Strong-mark clamp
+   The plan clamps DET_OUT about 0.2 V below VREF at -10 dBm. Study runs of
+   the detector at -10 dBm (bias, match, detector, OTA, schematic) showed
+   that no clamp of sensible size can: on the negative source peaks MN1
+   runs in strong inversion and draws tens of microamperes on average, so
+   DET_OUT fell to about 0 V with the first cut's clamp (nfet_01v8, W 8,
+   gate on VREF) and to 0.01 V with an nfet_01v8_lvt of W 20. The lvt clamp
+   stays, because it lifts DET_OUT by 0.3 V within 0.2 us of the mark's end,
+   which gains about 0.2 us on the recovery, and it leaks under 1 nA at the
+   -36 dBm step. The recovery budget rests on Rd CL instead (see Detector
+   retune).
+
+CL too small for its neighbours
+   A 4 by 4 um CL at the drawn 7 by 7 um centre broke the MIM spacing rules
+   (capm.2b_a and capm.11) against the metal3 beside it. The CL is now placed
+   with its right edge where the 7 by 7 um one had it, and its bottom-plate
+   strap follows its left edge.
 
 Mirror gate filter
    The first cut filtered the load mirror gate (VBPF) with a PMOS
