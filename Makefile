@@ -6,6 +6,9 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 DEV ?= nfet_01v8_lvt
 L ?= 1
 W ?= 1
+CORNER ?= tt
+TEMP ?= 27
+DENSITY ?=
 FOM_OUT ?= build/fom
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -24,7 +27,8 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 fom:
-	$(PYTHON) -m biowur.fom --device $(DEV) --length $(L) --width $(W) --out $(FOM_OUT)
+	$(PYTHON) -m biowur.fom --device $(DEV) --length $(L) --width $(W) --corner $(CORNER) --temperature $(TEMP) \
+		$(if $(DENSITY),--density $(DENSITY)) --out $(FOM_OUT)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -280,6 +280,16 @@ def values_at_currents(figures, currents):
     return rows
 
 
+def values_at_density(figures, density):
+    part = rising_part(figures)
+    log_density = np.log10(figures.current_per_square[part])
+    if not (density > 0 and log_density[0] <= np.log10(density) <= log_density[-1]):
+        raise FomError(f"{density:g} A per square is outside the sweep "
+                       f"({10**log_density[0]:.3g} A to {10**log_density[-1]:.3g} A per square)")
+    return tuple(float(np.interp(np.log10(density), log_density, values[part]))
+                 for values in (figures.gm_over_id, figures.gms_over_id, figures.curvature_over_id))
+
+
 def plateaus(figures):
     return figures.gm_over_id.max(), figures.gms_over_id.max(), figures.curvature_over_id.max()
 
@@ -337,6 +347,17 @@ def write_plot(path, figures, title, width, length):
     plt.close(figure)
 
 
+def density_summary(figures, densities):
+    gm_plateau, gms_plateau, curvature_plateau = plateaus(figures)
+    lines = []
+    for density in densities:
+        gm, gms, curvature = values_at_density(figures, density)
+        lines.append(f"at {density * 1e9:.2f} nA per square: gm/ID {gm:.2f} 1/V ({gm / gm_plateau:.0%} of plateau), "
+                     f"gms/ID {gms:.2f} 1/V ({gms / gms_plateau:.0%}), "
+                     f"(d2ID/dVS2)/ID {curvature:.0f} 1/V^2 ({curvature / curvature_plateau:.0%})")
+    return lines
+
+
 def summary(figures):
     gm_plateau, gms_plateau, curvature_plateau = plateaus(figures)
     lines = [f"plateau: gm/ID {gm_plateau:.2f} 1/V, gms/ID {gms_plateau:.2f} 1/V, "
@@ -352,6 +373,16 @@ def summary(figures):
     return "\n".join(lines)
 
 
+def positive_float(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not value > 0 or not np.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive number")
+    return value
+
+
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m biowur.fom",
                                      description="gm/ID and source-curvature figures of merit of a SKY130 MOSFET")
@@ -360,6 +391,8 @@ def parse_arguments(argv):
     parser.add_argument("--width", type=float, default=1.0, help="channel width in um (default 1)")
     parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff", "sf", "fs"])
     parser.add_argument("--temperature", type=float, default=27.0, help="degrees C (default 27)")
+    parser.add_argument("--density", type=positive_float, nargs="+", default=[],
+                        help="also read the figures at these currents per square, in A")
     parser.add_argument("--out", type=Path, default=Path("build/fom"), help="output folder")
     return parser.parse_args(argv)
 
@@ -380,6 +413,7 @@ def main(argv=None):
         source_voltage = source_grid()
         current = read_sweep(output, gate_voltage, source_voltage, device.polarity)
         figures = figures_of_merit(gate_voltage, source_voltage, current, arguments.width, arguments.length)
+        density_lines = density_summary(figures, arguments.density)
     except FomError as error:
         print(f"fom: error: {error}", file=sys.stderr)
         return 1
@@ -388,7 +422,7 @@ def main(argv=None):
     title = (f"{device.name} W={arguments.width:g} L={arguments.length:g}, "
              f"{arguments.corner} {arguments.temperature:g} C, |VDS|={DRAIN_VOLTAGE:g} V")
     write_plot(arguments.out / f"{stem}.png", figures, title, arguments.width, arguments.length)
-    print(f"{title}\n{summary(figures)}")
+    print("\n".join([title, summary(figures), *density_lines]))
     print(f"wrote {arguments.out / stem}.csv and .png")
     return 0
 

@@ -9,19 +9,97 @@ kit's combined models unless a line says otherwise.
 Inversion level of the detector
 -------------------------------
 
-``make fom DEV=nfet_01v8_lvt L=1`` sweeps the kit device at tt, 27 C and
-VDS 0.9 V. Normalised to one square, it gives gm/ID of 26.8, 25.3 and 23.2 per
-volt at 10, 30 and 100 nA, against a weak-inversion plateau of 29.6 per volt,
-and gm/ID falls to 70 % of the plateau at about 300 nA per square.
+MN1 (nfet_01v8_lvt, W 10 um in two fingers, L 0.5 um) carries 187 to 191 nA
+at every corner, because the loop sets it to the load current less VREF/Rd.
+With 20 squares this is 9.4 to 9.6 nA per square. The currents are read from
+the operating point of the power bench (``signoff sim signoff/biowur.toml
+power`` with ``--corner tt``, ``ss`` and ``ff``) as the DC current of the
+match inductor, which feeds MN1's source alone.
 
-MN1 (W 10 um in two fingers, L 0.5 um) carries about 190 nA at tt, which is
-9.5 nA per square. That sits at about 90 % of the plateau, in weak inversion,
-where the second-derivative figure of merit (d2ID/dVS2)/ID is near its
-plateau of 1373 per square volt and the detector's conversion gain per unit
-current is highest. The operating point of MN1 in the loop (``loop_stb``
-circuit, tt) gives gm 4.9 uS at 190 nA, a gm/ID of 25.9 per volt. A higher
-current density would buy bandwidth that the 100 kb/s keying does not need and
-lose conversion gain per nanoampere.
+The figures of merit at that density are from the kit's device models, in a
+schematic-level sweep of one device at VDS 0.9 V by ``make fom
+DEV=nfet_01v8_lvt`` with the options given in each row. The first three rows
+sweep one 5 um finger of MN1, and the last two a 1 um wide device at L 0.5 and
+1 um for comparison. A plateau is the weak-inversion limit, the largest value
+over the sweep, and the share is the value at MN1's density as a fraction of
+it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``make fom`` options
+     - ID (nA)
+     - ID/(W/L) (nA)
+     - gm/ID (1/V)
+     - Plateau (1/V)
+     - Share
+     - (d2ID/dVS2)/ID (1/V^2)
+     - Plateau (1/V^2)
+     - Share
+   * - tt, 27 C
+     - ``L=0.5 W=5 DENSITY=9.37e-9``
+     - 187.3
+     - 9.37
+     - 26.1
+     - 28.5
+     - 92 %
+     - 950
+     - 1286
+     - 74 %
+   * - ss, 0 C
+     - ``L=0.5 W=5 CORNER=ss TEMP=0 DENSITY=9.57e-9``
+     - 191.3
+     - 9.57
+     - 28.5
+     - 31.4
+     - 91 %
+     - 1115
+     - 1545
+     - 72 %
+   * - ff, 70 C
+     - ``L=0.5 W=5 CORNER=ff TEMP=70 DENSITY=9.42e-9``
+     - 188.3
+     - 9.42
+     - 23.0
+     - 24.8
+     - 93 %
+     - 746
+     - 967
+     - 77 %
+   * - tt, 27 C
+     - ``L=0.5 DENSITY=9.37e-9``
+     - 187.3
+     - 9.37
+     - 25.7
+     - 28.3
+     - 91 %
+     - 916
+     - 1255
+     - 73 %
+   * - tt, 27 C
+     - ``L=1 DENSITY=9.37e-9``
+     - 187.3
+     - 9.37
+     - 26.9
+     - 29.6
+     - 91 %
+     - 1014
+     - 1373
+     - 74 %
+
+MN1 sits in weak inversion, at about 90 % of the gm/ID plateau at every
+corner. The second-derivative figure of merit (d2ID/dVS2)/ID is not near its
+plateau, at 72 to 77 % of it. The plateau of 1373 per square volt belongs to a
+1 um long, 1 um wide device, not to MN1, and even that device reads only 74 %
+of it at MN1's density. A plain ngspice ``.op`` of the power bench's circuit
+gives MN1 a gm/ID of 25.9, 28.1 and 22.8 per volt at tt, ss and ff, with VDS
+near 0.12 V, within 1.2 % of the 5 um sweeps.
+
+(d2ID/dVS2)/ID falls steadily as the current density rises, so the conversion
+gain per unit current is highest at a low density. A higher density would buy
+bandwidth that the 100 kb/s keying does not need and lose conversion gain per
+nanoampere.
 
 Wire loads
 ----------

@@ -1,5 +1,6 @@
 import csv
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -59,6 +60,23 @@ def test_square_law_device_gives_overdrive():
     assert figures.gms_over_id[strong] == pytest.approx(2 / overdrive, rel=0.02)
     assert figures.curvature_over_id[strong] == pytest.approx(2 / overdrive**2, rel=0.02)
     assert figures.current_per_square == pytest.approx(figures.drain_current / 2)
+
+
+def test_figures_are_read_at_a_current_per_square():
+    figures = fom.figures_of_merit(*sweep(square_law_device), width=4.0, length=1.0)
+    density = 5e-6
+    overdrive = np.sqrt(4 * density / 2e-4)
+    gm_over_id, gms_over_id, curvature_over_id = fom.values_at_density(figures, density)
+    assert gm_over_id == pytest.approx(2 / overdrive, rel=0.02)
+    assert gms_over_id == pytest.approx(2 / overdrive, rel=0.02)
+    assert curvature_over_id == pytest.approx(2 / overdrive**2, rel=0.02)
+
+
+@pytest.mark.parametrize("density", [0.0, -1e-9, np.nan, 1e-30, 1.0])
+def test_density_outside_the_sweep_is_reported(density):
+    figures = fom.figures_of_merit(*sweep(square_law_device), width=4.0, length=1.0)
+    with pytest.raises(fom.FomError, match="per square"):
+        fom.values_at_density(figures, density)
 
 
 def test_swapped_source_sign_is_caught():
@@ -131,6 +149,15 @@ def test_impossible_length_writes_nothing(tmp_path, capsys):
     assert not out.exists()
 
 
+@pytest.mark.parametrize("density", ["9.4n", "0", "-9.4e-9", "inf"])
+def test_garbled_density_writes_nothing(tmp_path, capsys, density):
+    out = tmp_path / "fom"
+    with pytest.raises(SystemExit):
+        fom.main(["--device", "nfet_01v8_lvt", "--length", "0.5", "--density", density, "--out", str(out)])
+    assert "--density" in capsys.readouterr().err
+    assert not out.exists()
+
+
 def test_missing_pdk_root_is_reported(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     out = tmp_path / "fom"
@@ -147,9 +174,12 @@ def test_kit_sweep_of_lvt_detector(tmp_path):
 
     out = tmp_path / "fom"
     result = subprocess.run([sys.executable, "-m", "biowur.fom", "--device", "nfet_01v8_lvt", "--length", "1",
-                             "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=120)
+                             "--density", "9.4e-9", "--out", str(out)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     assert "70%" in result.stdout
+    share = re.search(r"at 9\.40 nA per square: .*\(d2ID/dVS2\)/ID \d+ 1/V\^2 \((\d+)%\)", result.stdout)
+    assert share and 65 <= int(share.group(1)) <= 80
 
     stem = "nfet_01v8_lvt_l1_w1_tt"
     assert (out / f"{stem}.png").stat().st_size > 0
