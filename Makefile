@@ -8,6 +8,9 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 DEV ?= nfet_01v8_lvt
 L ?= 1
 W ?= 1
+CORNER ?= tt
+TEMP ?= 27
+DENSITY ?=
 FOM_OUT ?= build/fom
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -41,7 +44,8 @@ layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/layout doc/core_layout.png
 
 fom:
-	$(PYTHON) -m biowur.fom --device $(DEV) --length $(L) --width $(W) --out $(FOM_OUT)
+	$(PYTHON) -m biowur.fom --device $(DEV) --length $(L) --width $(W) --corner $(CORNER) --temperature $(TEMP) \
+		$(if $(DENSITY),--density $(DENSITY)) --out $(FOM_OUT)
 
 # recorded runs outside CI: doc/crossings.rst and doc/sens_check.rst
 crossings: netlists
