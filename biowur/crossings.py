@@ -50,13 +50,18 @@ def parse_output(text, bench):
     return figures, rows
 
 
-def run_case(bench, corner, at, config=CONFIG, defines=()):
+def sim_command(bench, corner, at, config=CONFIG, defines=(), out=None):
     command = ["signoff", "sim", config, bench, "--corner", corner]
     for setting in at:
         command += ["--at", setting]
     for define in defines:
         command += ["-D", define]
-    result = subprocess.run(command, capture_output=True, text=True)
+    if out:
+        command += ["--out", str(out)]
+    return command
+
+
+def read_case(bench, command, result):
     text = result.stdout + result.stderr
     try:
         figures, rows = parse_output(text, bench)
@@ -64,6 +69,12 @@ def run_case(bench, corner, at, config=CONFIG, defines=()):
     except ValueError as problem:
         figures, rows, error = [], [], f"{problem}; exit code {result.returncode}"
     return " ".join(command), figures, rows, error
+
+
+def run_case(bench, corner, at, config=CONFIG, defines=(), out=None):
+    command = sim_command(bench, corner, at, config, defines, out)
+    result = subprocess.run(command, capture_output=True, text=True)
+    return read_case(bench, command, result)
 
 
 def records_table(records):

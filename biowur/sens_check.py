@@ -5,7 +5,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from biowur.crossings import commit_name, records_table, run_case
+import subprocess
+
+from biowur.crossings import commit_name, read_case, records_table, sim_command
 
 CORNERS = ["tt", "ss", "ff"]
 
@@ -15,10 +17,19 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("doc/sens_check.rst"))
     parser.add_argument("--corner", action="append", choices=CORNERS)
     args = parser.parse_args(argv)
-    records = []
+    # the corners run side by side, one thread each, in folders of their own
+    running = []
     for corner in args.corner or CORNERS:
-        record = run_case("sens", corner, [], config="signoff/biowur.toml",
-                          defines=["sens_deck=sens_check"])
+        command = sim_command("sens", corner, [], config="signoff/biowur.toml",
+                              defines=["sens_deck=sens_check"],
+                              out=f"build/signoff/sens_check.{corner}")
+        running.append((corner, command, subprocess.Popen(
+            command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)))
+    records = []
+    for corner, command, process in running:
+        stdout, stderr = process.communicate()
+        result = subprocess.CompletedProcess(command, process.returncode, stdout, stderr)
+        record = read_case("sens", command, result)
         print("sens_check", corner, record[3] or "ran", flush=True)
         records.append(("sens_check", corner, [], record))
     lines = [
