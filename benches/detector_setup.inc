@@ -13,6 +13,6 @@ rsource rfin 0 50
 cpad rfin 0 200f
 
 * next stages
-xbiquad vdd 0 det_out vref bq_out ibq1 ibq2 ibq3 ibq4 ibq5 ibq5 ibq5 ibq5 biquad
-xcomparator vdd 0 bq_out vref wake ibc comparator
+xbiquad vdd 0 det_out vref bq_out ibq1 ibq2 ibq3 biquad
+xcomparator vdd 0 bq_out vthr vthf wake ibc comparator
 cwake wake 0 50f

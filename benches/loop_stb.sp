@@ -3,6 +3,8 @@
 .include ../build/xschem/lmatch.spice
 .include ../build/xschem/detector.spice
 .include ../build/xschem/ota.spice
+.include ../build/xschem/gm_in.spice
+.include ../build/xschem/gm_q.spice
 .include ../build/xschem/gm.spice
 .include ../build/xschem/comparator.spice
 .include detector_setup.inc

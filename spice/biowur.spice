@@ -7,9 +7,9 @@ xmatch RFIN SRC VSS VSS lmatch
 xdet VDD VSS SRC VG DET_OUT VREF VBNC IBD IBDC detector
 xota VDD VSS DET_OUT VREF VG VBPO ota
 
-* the four gm_a cells share one 7 nA output, so that each diode takes a quarter
-xbq VDD VSS DET_OUT VREF BQ_OUT IBQ1 IBQ2 IBQ3 IBQ4 IBQ5 IBQ5 IBQ5 IBQ5 biquad
-xcmp VDD VSS BQ_OUT VREF WAKE IBC comparator
+* the biquad takes IBQ1 to IBQ3 only, so IBQ4 and IBQ5 meet nothing here
+xbq VDD VSS DET_OUT VREF BQ_OUT IBQ1 IBQ2 IBQ3 biquad
+xcmp VDD VSS BQ_OUT VTHR VTHF WAKE IBC comparator
 
 * wire loads between blocks
 cw_src SRC VSS 2f
@@ -27,7 +27,7 @@ cw_ibq1 IBQ1 VSS 2f
 cw_ibq2 IBQ2 VSS 2f
 cw_ibq3 IBQ3 VSS 2f
 cw_ibq4 IBQ4 VSS 2f
-cw_ibq5 IBQ5 VSS 5f
+cw_ibq5 IBQ5 VSS 2f
 cw_bq_out BQ_OUT VSS 2f
 cw_wake WAKE VSS 2f
 .ends
