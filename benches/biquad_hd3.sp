@@ -1,47 +1,62 @@
 * biquad third harmonic at the centre frequency, 200 mV peak to peak at BQ_OUT
+.include ../build/xschem/bias.spice
+.include ../build/xschem/gm_in.spice
+.include ../build/xschem/gm_q.spice
 .include ../build/xschem/gm.spice
+.include ../build/xschem/comparator.spice
 .include ../spice/biquad.spice
 
-.param vref=0.7
-.param trim=1
-.param ibias={7n*trim}
-.param ibias_a={1.75n*trim}
-.param fin=9k
+* biquad currents at the interface value, 7 nA at code 01
+.param trim_bq=1
+.param ibias={3.5n*(trim_bq+1)}
+.param fin=10k
 .param ampl=50m
 
-vsup vdd 0 {vdd}
-vref ref 0 {vref}
-vdet src 0 dc {vref} ac 1 sin({vref} {ampl} {fin})
-rdet src in 3.5meg
-cdet in 0 0.3p
+* VREF and the comparator references from the bias block's ladder
+vdd vdd 0 {vdd}
+iref vdd iref 100n
+vtrim0 trim0 0 {vdd}
+vtrim1 trim1 0 0
+vtrim2 trim2 0 {vdd}
+vtrim3 trim3 0 0
+xbias vdd 0 iref trim0 trim1 trim2 trim3 vref vthr vthf vbnc vbpo ibd ibdc ibc ibq1 ibq2 ibq3 ibq4 ibq5 bias
+vibd ibd 0 1
+vibdc ibdc 0 1
+vibc ibc 0 1
+vibq1 ibq1 0 1
+vibq2 ibq2 0 1
+vibq3 ibq3 0 1
+vibq4 ibq4 0 1
+vibq5 ibq5 0 1
+
+* tone at IN around VREF
+vtone in vrefc dc 0 ac 1 sin(0 {ampl} {fin})
+eref vrefc 0 vref 0 1
 i1 ib1 0 {ibias}
 i2 ib2 0 {ibias}
 i3 ib3 0 {ibias}
-i4 ib4 0 {ibias}
-i5 ib5 0 {ibias_a}
-i6 ib6 0 {ibias_a}
-i7 ib7 0 {ibias_a}
-i8 ib8 0 {ibias_a}
-cload out 0 50f
-xbq vdd 0 in ref out ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 biquad
+xbq vdd 0 in vref out ib1 ib2 ib3 biquad
+xcmp vdd 0 out vthr vthf wake ibc1 comparator
+ibc1 ibc1 0 10n
+cwake wake 0 50f
 
 .control
 * centre frequency and gain from a small-signal run
 ac dec 100 100 1meg
-let resp_db = db(v(out)/v(src))
+let resp_db = db(v(out)/v(in,vrefc))
 meas ac gain_db max resp_db
 let edge_db = gain_db - 3
 meas ac f_low when resp_db=edge_db rise=1
 meas ac f_high when resp_db=edge_db fall=1
 let f_centre = sqrt(f_low*f_high)
 let fc_khz = f_centre/1000
-let gain_fc = mag(v(out)/v(src))
+let gain_fc = mag(v(out)/v(in,vrefc))
 meas ac gain_at_fc find gain_fc at=f_centre
 let ampl_in = 0.1/gain_at_fc
-set f_centre = $&f_centre
-set ampl_in = $&ampl_in
-set fc_khz = $&fc_khz
-set gain_db = $&gain_db
+set f_centre = "$&f_centre"
+set ampl_in = "$&ampl_in"
+set fc_khz = "$&fc_khz"
+set gain_db = "$&gain_db"
 alterparam fin = $f_centre
 alterparam ampl = $ampl_in
 reset

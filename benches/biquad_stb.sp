@@ -1,50 +1,61 @@
-* biquad integrator loop phase margin, centre frequency and midband gain
+* biquad integrator loop phase margin, band and midband gain
+.include ../build/xschem/bias.spice
+.include ../build/xschem/gm_in.spice
+.include ../build/xschem/gm_q.spice
 .include ../build/xschem/gm.spice
+.include ../build/xschem/comparator.spice
 .include ../spice/biquad.spice
 
-.param vref=0.7
-.param trim=1
-.param ibias={7n*trim}
-.param ibias_a={1.75n*trim}
+* biquad currents at the interface value, 7 nA at code 01
+.param trim_bq=1
+.param ibias={3.5n*(trim_bq+1)}
 
-vsup vdd 0 {vdd}
-vref ref 0 {vref}
+* VREF and the comparator references from the bias block's ladder
+vdd vdd 0 {vdd}
+iref vdd iref 100n
+vtrim0 trim0 0 {vdd}
+vtrim1 trim1 0 0
+vtrim2 trim2 0 {vdd}
+vtrim3 trim3 0 0
+xbias vdd 0 iref trim0 trim1 trim2 trim3 vref vthr vthf vbnc vbpo ibd ibdc ibc ibq1 ibq2 ibq3 ibq4 ibq5 bias
+vibd ibd 0 1
+vibdc ibdc 0 1
+vibc ibc 0 1
+vibq1 ibq1 0 1
+vibq2 ibq2 0 1
+vibq3 ibq3 0 1
+vibq4 ibq4 0 1
+vibq5 ibq5 0 1
+eref vrefb 0 vref 0 1
 
-* open loop: voltage injected in series with the gate of gm_b
-vdet src 0 {vref}
-rdet src in 3.5meg
-cdet in 0 0.3p
+* open loop: voltage injected in series with the V2 input of gm_q
 vinj v2b v2 dc 0 ac 1
 i1 ib1 0 {ibias}
 i2 ib2 0 {ibias}
 i3 ib3 0 {ibias}
-i4 ib4 0 {ibias}
-i5 ib5 0 {ibias_a}
-i6 ib6 0 {ibias_a}
-i7 ib7 0 {ibias_a}
-i8 ib8 0 {ibias_a}
-cload out 0 50f
-xopen vdd 0 in ref out v2 v2b ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 biquad_open
+xopen vdd 0 vrefb vref out v2 v2b ib1 ib2 ib3 biquad_open
+xcmp vdd 0 out vthr vthf wake ibc1 comparator
+ibc1 ibc1 0 10n
+cwake wake 0 50f
 
-* closed loop copy for the response
-vdet2 src2 0 {vref} ac 1
-rdet2 src2 in2 3.5meg
-cdet2 in2 0 0.3p
+* closed loop copy, driven at IN
+vac in2 vrefc dc 0 ac 1
+eref2 vrefc 0 vref 0 1
 i21 ib21 0 {ibias}
 i22 ib22 0 {ibias}
 i23 ib23 0 {ibias}
-i24 ib24 0 {ibias}
-i25 ib25 0 {ibias_a}
-i26 ib26 0 {ibias_a}
-i27 ib27 0 {ibias_a}
-i28 ib28 0 {ibias_a}
-cload2 out2 0 50f
-xclosed vdd 0 in2 ref out2 ib21 ib22 ib23 ib24 ib25 ib26 ib27 ib28 biquad
+xclosed vdd 0 in2 vref out2 ib21 ib22 ib23 biquad
+xcmp2 vdd 0 out2 vthr vthf wake2 ibc2 comparator
+ibc2 ibc2 0 10n
+cwake2 wake2 0 50f
 
 .control
+op
+let vref_v = v(vref)
+set vref_v = "$&vref_v"
 ac dec 100 10 10meg
 
-* loop gain seen at the gm_b gate
+* loop gain seen at the V2 input of gm_q
 let loop = -v(v2)/v(v2b)
 let loop_db = db(loop)
 let loop_ph = cph(loop)*180/pi
@@ -53,8 +64,8 @@ meas ac ph_unity find loop_ph at=f_unity
 let pm_deg = 180 + ph_unity
 let fu_khz = f_unity/1000
 
-* bandpass response
-let resp_db = db(v(out2)/v(src2))
+* bandpass response from IN
+let resp_db = db(v(out2)/v(in2,vrefc))
 meas ac gain_db max resp_db
 let edge_db = gain_db - 3
 meas ac f_low when resp_db=edge_db rise=1
@@ -71,5 +82,6 @@ echo "gain_db = $&gain_db"
 echo "flo_khz = $&flo_khz"
 echo "fhi_khz = $&fhi_khz"
 echo "q = $&q"
+echo "vref_v = $vref_v"
 .endc
 .end

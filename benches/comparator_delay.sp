@@ -1,21 +1,27 @@
 * comparator delay at 20 mV overdrive beyond each threshold
 .include ../build/xschem/comparator.spice
 
-.param vref=0.7
+.param vref=0.6
 .param ibias=10n
 .param vlo=-20m
 .param vhi=120m
 
 vsup vdd 0 {vdd}
-vref inn 0 {vref}
+vref vref 0 {vref}
 vin src 0 pwl(0 {vref} 20u {vref} 1020u {vref+vhi} 2020u {vref+vlo})
 rin src inp 100k
+
+* the threshold taps as the bias block's ladder makes them (RTHR L 117, RTHF L 428)
+iladder 0 inr 100n
+xrthr inr inf 0 sky130_fd_pr__res_high_po_0p35 L=117 mult=1
+xrthf inf vref 0 sky130_fd_pr__res_high_po_0p35 L=428 mult=1
+
 ibias ib 0 {ibias}
 cload out 0 50f
-x1 vdd 0 inp inn out ib comparator
+x1 vdd 0 inp inr inf out ib comparator
 
 .option method=gear
-.save v(vdd) v(inp) v(inn) v(out)
+.save v(vdd) v(inp) v(vref) v(out)
 
 .control
 let overdrive = 20m
@@ -27,7 +33,7 @@ let half = vdd_final / 2
 set half = "$&half"
 meas tran v_rise find v(inp) when v(out)=$half rise=1 from=20u
 meas tran v_fall find v(inp) when v(out)=$half fall=1 from=20u
-meas tran vr find v(inn) at=10u
+meas tran vr find v(vref) at=10u
 
 * steps from idle to beyond the rising threshold, then below the falling one
 let v_high = v_rise + overdrive

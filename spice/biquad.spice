@@ -15,15 +15,17 @@ Xq VDD VSS V2B OUT OUT IB2 gm_q $ gm_q, sets the upper edge with C1
 * integrator
 Xa VDD VSS REF OUT V2 IB3 gm $ gm_a, sets the lower edge with C2; its offset is that of BQ_OUT
 
-* C1 is the gate of a regular PMOS near threshold. Its capacitance falls at ss
-* and rises at ff, against the MIM and poly capacitance at OUT, which keeps the
-* upper edge within 186 to 199 kHz over the corners.
-XC1 VDD OUT VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+* C1 is a MIM in parallel with the gate of a regular PMOS near threshold. The
+* gate's capacitance falls at the slow corner and rises at the fast one, against
+* the MIM and the poly resistors' capacitance at OUT, so the upper edge stays
+* nearly flat over the corners.
+XC1 VDD OUT VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=3.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XC1M OUT VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 XC2 V2 VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 $ C2 about 5 pF, lower edge near 0.65 kHz with gm_a
 
 * wire load
-Cw_OUT OUT VSS 5f
+Cw_OUT OUT VSS 6f
 Cw_V2 V2 VSS 2f
 Cw_V2B V2B VSS 2f
 Cw_IN IN VSS 2f
