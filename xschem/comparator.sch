@@ -278,7 +278,7 @@ C {lab_pin.sym} 420 930 0 1 {name=l54 lab=INF}
 C {lab_pin.sym} 380 900 0 0 {name=l55 lab=OUT}
 C {lab_pin.sym} 420 900 0 1 {name=l56 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 900 0 0 {name=CX model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-T {about 100 fF holds INX within a few mV of the switch charge} 840 830 0 0 0.2 0.2 {}
+T {about 100 fF, holds INX to a few mV against the switch charge} 840 830 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 870 0 1 {name=l57 lab=INX}
 C {lab_pin.sym} 800 930 0 1 {name=l58 lab=VSS}
 C {capa.sym} 0 1300 0 0 {name=Cw_IB

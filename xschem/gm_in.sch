@@ -119,7 +119,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {mirror diode, small gate so MA recovers within 0.2 us of a strong mark} 60 530 0 0 0.2 0.2 {}
+T {mirror diode, small gate so MA follows DET_OUT back after a strong mark} 60 530 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 570 0 1 {name=l21 lab=MA}
 C {lab_pin.sym} 20 630 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} -20 600 0 0 {name=l23 lab=MA}

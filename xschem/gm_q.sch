@@ -53,7 +53,7 @@ L=4300
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {4.3 Mohm a leg, linear to the BQ_OUT clamp; body on TAIL} 40 230 0 0 0.2 0.2 {}
+T {4.3 Mohm a leg keeps gm_q linear to the BQ_OUT clamp, body on TAIL} 40 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 270 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 0 330 0 1 {name=l10 lab=SP}
 C {lab_pin.sym} -20 300 0 0 {name=l11 lab=TAIL}
