@@ -17,15 +17,13 @@ vtrim0 trim0 0 {vdd}
 vtrim1 trim1 0 0
 vtrim2 trim2 0 {vdd}
 vtrim3 trim3 0 0
-xbias vdd 0 iref trim0 trim1 trim2 trim3 vref vthr vthf vbnc vbpo ibd ibdc ibc ibq1 ibq2 ibq3 ibq4 ibq5 bias
+xbias vdd 0 iref trim0 trim1 trim2 trim3 vref vthr vthf vbnc vbpo ibd ibdc ibc ibq1 ibq2 ibq3 bias
 vibd ibd 0 1
 vibdc ibdc 0 1
 vibc ibc 0 1
 vibq1 ibq1 0 1
 vibq2 ibq2 0 1
 vibq3 ibq3 0 1
-vibq4 ibq4 0 1
-vibq5 ibq5 0 1
 eref vrefb 0 vref 0 1
 
 * open loop: voltage injected in series with the V2 input of gm_q

@@ -17,7 +17,7 @@ vtrim0 trim0 0 {vdd}
 vtrim1 trim1 0 0
 vtrim2 trim2 0 {vdd*(trim_bq-2*floor(trim_bq/2))}
 vtrim3 trim3 0 {vdd*floor(trim_bq/2)}
-xbias vdd 0 iref trim0 trim1 trim2 trim3 vref vthr vthf vbnc vbpo ibd ibdc ibc ibq1 ibq2 ibq3 ibq4 ibq5 bias
+xbias vdd 0 iref trim0 trim1 trim2 trim3 vref vthr vthf vbnc vbpo ibd ibdc ibc ibq1 ibq2 ibq3 bias
 vibd ibd 0 1
 vibdc ibdc 0 1
 

@@ -1,13 +1,12 @@
 .subckt biowur VDD VSS RFIN IREF TRIM0 TRIM1 TRIM2 TRIM3 WAKE
 
-xbias VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 VREF VTHR VTHF VBNC VBPO IBD IBDC IBC IBQ1 IBQ2 IBQ3 IBQ4 IBQ5 bias
+xbias VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 VREF VTHR VTHF VBNC VBPO IBD IBDC IBC IBQ1 IBQ2 IBQ3 bias
 
 * coil return on VSS
 xmatch RFIN SRC VSS VSS lmatch
 xdet VDD VSS SRC VG DET_OUT VREF VBNC IBD IBDC detector
 xota VDD VSS DET_OUT VREF VG VBPO ota
 
-* the biquad takes IBQ1 to IBQ3 only, so IBQ4 and IBQ5 meet nothing here
 xbq VDD VSS DET_OUT VREF BQ_OUT IBQ1 IBQ2 IBQ3 biquad
 xcmp VDD VSS BQ_OUT VTHR VTHF WAKE IBC comparator
 
@@ -26,8 +25,6 @@ cw_ibc IBC VSS 2f
 cw_ibq1 IBQ1 VSS 2f
 cw_ibq2 IBQ2 VSS 2f
 cw_ibq3 IBQ3 VSS 2f
-cw_ibq4 IBQ4 VSS 2f
-cw_ibq5 IBQ5 VSS 2f
 cw_bq_out BQ_OUT VSS 2f
 cw_wake WAKE VSS 2f
 .ends

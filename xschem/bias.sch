@@ -22,8 +22,6 @@ C {iopin.sym} -400 80 0 0 {name=p13 lab=IBC}
 C {iopin.sym} -400 120 0 0 {name=p14 lab=IBQ1}
 C {iopin.sym} -400 160 0 0 {name=p15 lab=IBQ2}
 C {iopin.sym} -400 200 0 0 {name=p16 lab=IBQ3}
-C {iopin.sym} -400 240 0 0 {name=p17 lab=IBQ4}
-C {iopin.sym} -400 280 0 0 {name=p18 lab=IBQ5}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNM
 W=1
 L=4
@@ -129,23 +127,23 @@ C {lab_pin.sym} 1600 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1580 0 0 0 {name=l24 lab=VSS}
 T {about 5.8 Mohm, VREF 0.58 V; poly so VREF does not rise at the slow cold corner} 1640 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 320 0 0 {name=RTHF
-L=200
+L=428
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 290 0 1 {name=l25 lab=VTHF}
 C {lab_pin.sym} 0 350 0 1 {name=l26 lab=VREF}
 C {lab_pin.sym} -20 320 0 0 {name=l27 lab=VSS}
-T {falling threshold, 100 nA times 200 kohm above VREF} 40 240 0 0 0.2 0.2 {}
+T {falling threshold, 100 nA times 428 kohm above VREF, clears 3 sigma of offset} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 160 320 0 0 {name=RTHR
-L=160
+L=117
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 160 290 0 1 {name=l28 lab=VTHR}
 C {lab_pin.sym} 160 350 0 1 {name=l239 lab=VTHF}
 C {lab_pin.sym} 140 320 0 0 {name=l240 lab=VSS}
-T {rising threshold step above the falling one} 200 240 0 0 0.2 0.2 {}
+T {rising threshold, 12 mV of hysteresis above the falling one} 200 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 320 0 0 {name=CVREF model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 290 0 1 {name=l29 lab=VREF}
 C {lab_pin.sym} 320 350 0 1 {name=l30 lab=VSS}
@@ -269,7 +267,7 @@ C {lab_pin.sym} 660 670 0 1 {name=l55 lab=O2}
 C {lab_pin.sym} 660 640 0 1 {name=l56 lab=VSS}
 T {output cascode} 680 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 640 0 0 {name=MNO3
-W=1
+W=0.72
 L=20
 nf=1
 mult=1
@@ -286,7 +284,7 @@ C {lab_pin.sym} 980 610 0 1 {name=l57 lab=O3}
 C {lab_pin.sym} 940 640 0 0 {name=l58 lab=IREF}
 C {lab_pin.sym} 980 670 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 980 640 0 1 {name=l60 lab=VSS}
-T {comparator, 10 nA} 1000 560 0 0 0.2 0.2 {}
+T {comparator, 10 nA; W 0.72, since the L 20 legs carry more than their W/L share} 1000 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 640 0 0 {name=MNO3C
 W=1
 L=1
@@ -622,7 +620,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=MNQO1
 W=1
 L=8
 nf=1
-mult=7
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -636,7 +634,7 @@ C {lab_pin.sym} 1620 1570 0 1 {name=l133 lab=QO1}
 C {lab_pin.sym} 1580 1600 0 0 {name=l134 lab=QN}
 C {lab_pin.sym} 1620 1630 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 1620 1600 0 1 {name=l136 lab=VSS}
-T {biquad output 1, 7 nA at trim 01} 1640 1520 0 0 0.2 0.2 {}
+T {biquad output 1, five units for 7 nA at trim 01} 1640 1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1920 0 0 {name=MNQO1C
 W=1
 L=1
@@ -660,7 +658,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 320 1920 0 0 {name=MNQO2
 W=1
 L=8
 nf=1
-mult=7
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -674,7 +672,7 @@ C {lab_pin.sym} 340 1890 0 1 {name=l141 lab=QO2}
 C {lab_pin.sym} 300 1920 0 0 {name=l142 lab=QN}
 C {lab_pin.sym} 340 1950 0 1 {name=l143 lab=VSS}
 C {lab_pin.sym} 340 1920 0 1 {name=l144 lab=VSS}
-T {biquad output 2, 7 nA at trim 01} 360 1840 0 0 0.2 0.2 {}
+T {biquad output 2, five units for 7 nA at trim 01} 360 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 1920 0 0 {name=MNQO2C
 W=1
 L=1
@@ -698,7 +696,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 960 1920 0 0 {name=MNQO3
 W=1
 L=8
 nf=1
-mult=7
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -712,7 +710,7 @@ C {lab_pin.sym} 980 1890 0 1 {name=l149 lab=QO3}
 C {lab_pin.sym} 940 1920 0 0 {name=l150 lab=QN}
 C {lab_pin.sym} 980 1950 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 980 1920 0 1 {name=l152 lab=VSS}
-T {biquad output 3, 7 nA at trim 01} 1000 1840 0 0 0.2 0.2 {}
+T {biquad output 3, five units for 7 nA at trim 01} 1000 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 1920 0 0 {name=MNQO3C
 W=1
 L=1
@@ -732,82 +730,6 @@ C {lab_pin.sym} 1260 1920 0 0 {name=l154 lab=VBNC}
 C {lab_pin.sym} 1300 1950 0 1 {name=l155 lab=QO3}
 C {lab_pin.sym} 1300 1920 0 1 {name=l156 lab=VSS}
 T {output cascode} 1320 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1920 0 0 {name=MNQO4
-W=1
-L=8
-nf=1
-mult=7
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 1890 0 1 {name=l157 lab=QO4}
-C {lab_pin.sym} 1580 1920 0 0 {name=l158 lab=QN}
-C {lab_pin.sym} 1620 1950 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 1620 1920 0 1 {name=l160 lab=VSS}
-T {biquad output 4, 7 nA at trim 01} 1640 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2240 0 0 {name=MNQO4C
-W=1
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 20 2210 0 1 {name=l161 lab=IBQ4}
-C {lab_pin.sym} -20 2240 0 0 {name=l162 lab=VBNC}
-C {lab_pin.sym} 20 2270 0 1 {name=l163 lab=QO4}
-C {lab_pin.sym} 20 2240 0 1 {name=l164 lab=VSS}
-T {output cascode} 40 2160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 2240 0 0 {name=MNQO5
-W=1
-L=8
-nf=1
-mult=7
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 340 2210 0 1 {name=l165 lab=QO5}
-C {lab_pin.sym} 300 2240 0 0 {name=l166 lab=QN}
-C {lab_pin.sym} 340 2270 0 1 {name=l167 lab=VSS}
-C {lab_pin.sym} 340 2240 0 1 {name=l168 lab=VSS}
-T {biquad output 5, 7 nA at trim 01} 360 2160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 2240 0 0 {name=MNQO5C
-W=1
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 660 2210 0 1 {name=l169 lab=IBQ5}
-C {lab_pin.sym} 620 2240 0 0 {name=l170 lab=VBNC}
-C {lab_pin.sym} 660 2270 0 1 {name=l171 lab=QO5}
-C {lab_pin.sym} 660 2240 0 1 {name=l172 lab=VSS}
-T {output cascode} 680 2160 0 0 0.2 0.2 {}
 C {capa.sym} 0 2880 0 0 {name=Cw_IBC
 m=1
 value=2f
@@ -856,22 +778,6 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 800 2850 0 1 {name=l183 lab=IBQ3}
 C {lab_pin.sym} 800 2910 0 1 {name=l184 lab=VSS}
 T {wire load} 820 2920 0 0 0.2 0.2 {}
-C {capa.sym} 960 2880 0 0 {name=Cw_IBQ4
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 960 2850 0 1 {name=l185 lab=IBQ4}
-C {lab_pin.sym} 960 2910 0 1 {name=l186 lab=VSS}
-T {wire load} 980 2920 0 0 0.2 0.2 {}
-C {capa.sym} 1120 2880 0 0 {name=Cw_IBQ5
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1120 2850 0 1 {name=l187 lab=IBQ5}
-C {lab_pin.sym} 1120 2910 0 1 {name=l188 lab=VSS}
-T {wire load} 1140 2920 0 0 0.2 0.2 {}
 C {capa.sym} 1280 2880 0 0 {name=Cw_IREF
 m=1
 value=14f
@@ -968,22 +874,6 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 3040 2850 0 1 {name=l211 lab=QO3}
 C {lab_pin.sym} 3040 2910 0 1 {name=l212 lab=VSS}
 T {wire load} 3060 2920 0 0 0.2 0.2 {}
-C {capa.sym} 3200 2880 0 0 {name=Cw_QO4
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3200 2850 0 1 {name=l213 lab=QO4}
-C {lab_pin.sym} 3200 2910 0 1 {name=l214 lab=VSS}
-T {wire load} 3220 2920 0 0 0.2 0.2 {}
-C {capa.sym} 3360 2880 0 0 {name=Cw_QO5
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3360 2850 0 1 {name=l215 lab=QO5}
-C {lab_pin.sym} 3360 2910 0 1 {name=l216 lab=VSS}
-T {wire load} 3380 2920 0 0 0.2 0.2 {}
 C {capa.sym} 3520 2880 0 0 {name=Cw_QP
 m=1
 value=6f
