@@ -117,21 +117,21 @@ Reference ladder
 
 VREF and the comparator's two threshold references come from one ladder of
 res_high_po_0p35: seven units of the PM mirror (about 100 nA) run down
-RTHR (L 160), RTHF (L 200) and RREF (L 5800) to VSS. VREF is the current
+RTHR (L 117), RTHF (L 428) and RREF (L 5800) to VSS. VREF is the current
 times a poly resistance, so it does not rise at the slow cold corner as the
 first cut's two lvt diodes did (0.72, 0.83 and 0.58 V at tt, ss and ff), and
 each threshold sits a current times a poly resistance above VREF, which
-hardly moves with temperature and scales with the resistor corner. An
-operating point of the whole front end (plain ngspice study deck, schematic
-netlists) gives:
+hardly moves with temperature and scales with the resistor corner. The
+operating point that ``pattern_baseband`` reads at its start (schematic)
+gives:
 
-==========  ========  ==============  ==============  ===========
-corner      VREF      VTHR - VREF     VTHF - VREF     ladder
-==========  ========  ==============  ==============  ===========
-tt, 27 C    0.593 V   37.0 mV         20.6 mV         103 nA
-ss, 0 C     0.651 V   40.6 mV         22.5 mV         104 nA
-ff, 70 C    0.523 V   32.6 mV         18.1 mV         100 nA
-==========  ========  ==============  ==============  ===========
+==========  ========  ==============  ==============
+corner      VREF      VTHR - VREF     VTHF - VREF
+==========  ========  ==============  ==============
+tt, 27 C    0.593 V   55.9 mV         43.9 mV
+ss, 0 C     0.650 V   61.3 mV         48.1 mV
+ff, 70 C    0.523 V   49.3 mV         38.7 mV
+==========  ========  ==============  ==============
 
 Rd returns to VSS, so the PMOS load supplies MN1's current plus VREF/Rd.
 Both VREF and Rd are the same poly, so VREF/Rd is a ratio of resistors times
@@ -374,7 +374,7 @@ Sensitivity bench out of memory
    transient now saves BQ_OUT alone and its plot is destroyed once measured;
    the same cut peaks at 0.16 GB.
 
-Slow corner: no headroom in the gm cells (open)
+Slow corner: no headroom in the gm cells
    With the solver fixed, the decode at -36 dBm and ss (1.62 V, 0 C)
    still keeps WAKE high through the whole space, while tt meets the
    mid-bit window. Baseband runs of the schematic netlists of the bias
@@ -421,9 +421,15 @@ Slow corner: no headroom in the gm cells (open)
    the CI run of commit 9589af0), after mid-bit, against the 80 mV rising
    threshold. The offset budget asks only that the falling
    threshold clear 11.8 mV, so lower thresholds are open to the design, but
-   they speed the rise at ff at the cost of a later fall at tt and ss. The
-   fix has to take both ends together; it is not made yet, and the decode
-   rows stand in the pending list.
+   they speed the rise at ff at the cost of a later fall at tt and ss.
+
+   Fix: the reference ladder keeps VREF at 0.65 V at ss, 0 C, and the
+   second cut of the biquad has one source-gate drop fewer in every cell,
+   so the least gm tail voltage at ss, 0 C and 1.62 V is 242 mV with VREF
+   held at 0.70 V (own row ``gm_headroom``). The thresholds come from the
+   ladder, and the smaller Rd CL and the biquad's faster upper edge move
+   both ends of the window (see the sections on the ladder, the detector
+   retune and the second cut).
 
 
 Biquad and comparator, second cut
@@ -484,11 +490,9 @@ Thresholds and offsets
    stage's balance point, and the taps are chosen with it in place.
 
 The figures below come from ``biquad_stb``, ``biquad_hd3``, ``headroom``,
-``comparator_delay`` and ``comparator_dc`` (schematic, interface currents of
-7 and 10 nA), and from ``mark_baseband`` and ``pattern_baseband`` run as
-plain ngspice decks with the bias block's biquad and comparator legs set to
-the interface currents and its threshold taps to L 428 and 117 (a local
-patch of the bias netlist, not committed).
+``comparator_delay`` and ``comparator_dc``, and from ``mark_baseband`` and
+``pattern_baseband`` (``signoff sim`` at each corner, schematic, the bias
+block with the 7 and 10 nA legs and the L 428 and 117 taps).
 
 ========================================  ================  ================  ================
 figure                                    tt                ss                ff
@@ -563,6 +567,10 @@ Failures met in the second cut
    those currents and the chosen taps the clamp reaches 4.5 to 5.1 times the
    rising tap. With the committed ladder taps of 37 and 21 mV as well, the
    strong mark falls 4.71, 5.46 and 3.96 us after its end at tt, ss and ff
-   (``mark_baseband``), and ``pattern_baseband`` misses one bit at ss. For the same reason TRIM[3:2]
+   (``mark_baseband``), and ``pattern_baseband`` misses one bit at ss. The
+   output legs are now five units (QO1 to QO3) and the comparator's leg
+   W 0.72 (MNO3), the taps L 428 and 117, and the unused IBQ4 and IBQ5 legs
+   are gone; ``mark_baseband`` and ``pattern_baseband`` on the committed
+   bias block then give the figures of the table above. For the same reason TRIM[3:2]
    now moves the gain (4.4 dB at code 00, 10.3 dB at code 11, tt) and the
    lower edge (0.46 to 1.19 kHz) more than the upper edge (133 to 188 kHz).
