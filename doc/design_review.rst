@@ -140,3 +140,102 @@ Second review
        is covered. The longest mark and lowest rate are to be stated from the
        model at the worst corner and offset.
      - not built yet (pending entry ``long_marks``)
+
+Review of the first cut
+-----------------------
+
+The first cut's netlists, benches, design notes and pending list were read
+and worked by hand, with a few study runs of the decode deck, the poly
+resistor and the device sweep. Ten findings came back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - CI took 573 CPU minutes; 24 whole-chain RF runs at about 20 ps a
+       step during the carrier do not fit the 120-minute stop on a 2-core
+       machine.
+     - serious
+     - A 1 ns step cap and trtol 200 (the carrier-on steps stay near 30 ps),
+       one transient in the sensitivity bench, KLU after its noise
+       analysis, and a biquad and comparator of 34 transistors instead of
+       about 150. A 22 us decode at tt went from 8 to 4.4 CPU minutes on
+       the schematic, and is 4.5 on the extracted core.
+     - the CPU minutes of the last whole CI run in the README;
+       ``make sens-check`` (doc/sens_check.rst)
+   * - 2
+     - The -36 dBm swing at BQ_OUT spreads 2.35 times from ff to ss, so no
+       ID Rd keeps the ss step inside the biquad's 150 mV input while ff
+       stays above 80 mV.
+     - serious
+     - Most of the spread was the biquad losing its headroom at ss; the
+       DET_OUT step itself spreads only 1.3 times (94, 99 and 75 mV). VREF
+       now comes from a poly ladder, Rd is 3.5 Mohm, and the second biquad
+       has one source-gate drop fewer and takes the largest step without
+       losing a node.
+     - ``decode_corners``, ``decode_mismatch``, own rows ``gm_headroom``
+       and ``pattern_baseband``
+   * - 3
+     - In 10011101 the mark after the run of three follows a -62 mV
+       undershoot and reaches only 27 mV by 3.3 us at ff, against a PTAT
+       rising threshold near 91 mV there.
+     - serious
+     - Biquad edges 0.59 to 0.75 and 181 to 194 kHz; both thresholds are
+       the ladder current times a poly resistance above VREF, which does
+       not rise with temperature.
+     - own row ``pattern_baseband`` (steps of 62 to 116 mV, references at
+       their value and 3 sigma either side); ``pattern_model`` waits for
+       the model
+   * - 4
+     - After -10 dBm, hold, slew and comparator delay add to 4.3 us at best
+       with Rd CL of 1.3 us and a 0.35 V DET_OUT clamp.
+     - serious
+     - Rd CL is now about 0.5 us and the input gm cell never carries the
+       output, so it has nothing to recover. A 0.2 V DET_OUT clamp was
+       found not to be possible: MN1 draws tens of microamperes on the
+       negative source peaks (design notes, strong-mark clamp).
+     - ``decode_strong``; own row ``baseband_strong_fall``
+   * - 5
+     - A model without the comparator's delay and the BQ_OUT clamp misses
+       the timing at ff and the clipping at tt and ss.
+     - serious
+     - Not built yet; the model is to carry both.
+     - ``model_agreement`` and its timing row (pending)
+   * - 6
+     - Start-up rests on the boost alone, and the bench runs code 01 only.
+     - moderate
+     - ``startup`` runs at code 00 in the crossings run.
+     - doc/crossings.rst
+   * - 7
+     - The biquad's offset sigma came from 12 seeds.
+     - moderate
+     - Sigma from 120 seeds of the ``offset`` bench (4.2 mV for the
+       falling trip above BQ_OUT's idle level), and the falling tap set
+       from it.
+     - own rows ``offset_sigma`` (100 samples) and ``idle_margin``
+   * - 8
+     - 60 fF on SRC costs 2.8 dB on the mark step.
+     - moderate
+     - The drawn SRC carries 2.6 fF of wiring, and Cs was tuned again
+       against the extracted SRC (11.2 um).
+     - ``sens`` on the extracted core
+   * - 9
+     - The notes put MN1 near the plateau of (d2ID/dVS2)/ID, and quote Rd at
+       3.9 Mohm.
+     - minor
+     - The inversion level is stated at L 0.5 and at each corner (72 to 77
+       % of that plateau); Rd is now 3.48 Mohm at tt in the kit's model.
+     - design notes, inversion level
+   * - 10
+     - The xschem leaves are grids of devices joined by labels, so the
+       topology cannot be read from the drawing.
+     - moderate
+     - Not done yet; the redraw keeps each netlist and is planned with the
+       datasheet.
+     - none yet
