@@ -56,9 +56,12 @@ set ampl_in = "$&ampl_in"
 set fc_khz = "$&fc_khz"
 set gain_db = "$&gain_db"
 alterparam fin = $f_centre
+
+* the first pass sets the input from the small-signal gain; the second
+* scales it so that BQ_OUT swings the full 200 mV despite compression
+repeat 2
 alterparam ampl = $ampl_in
 reset
-
 * 16 periods to settle past the low pole, the last 4 analysed
 let period = 1/$f_centre
 let t_stop = 20*period
@@ -81,6 +84,9 @@ let h3 = 2*sqrt(a3*a3+b3*b3)
 let hd3_dbc = 20*log10(h3/h1)
 let out_pp_mv = (vecmax(vw)-vecmin(vw))*1000
 let in_pp_mv = 2000*$ampl_in
+let ampl_next = $ampl_in*200/out_pp_mv
+set ampl_in = "$&ampl_next"
+end
 
 echo "hd3_dbc = $&hd3_dbc"
 echo "out_pp_mv = $&out_pp_mv"
