@@ -1,0 +1,325 @@
+Crossings
+=========
+
+Each block's shortest bench at the crossings of the specification's ranges,
+run by ``make crossings`` on commit 2c597db with the schematic netlists
+(``signoff sim`` on crossings/crossings.toml, which adds these corners to the
+sign-off configuration). Figures and row verdicts are as signoff printed them;
+a case that failed to run says so.
+
+=====================  ===================  ==========================
+crossing               corner               process, supply, temp, RC
+=====================  ===================  ==========================
+slow, cold, high VDD   ss_cold_high_vdd     ss, 1.98 V, 0 C, high
+fast, hot, low VDD     ff_hot_low_vdd       ff, 1.62 V, 70 C, low
+slow, low passives     ss_low_rc            ss, 1.62 V, 0 C, low
+fast, high passives    ff_high_rc           ff, 1.98 V, 70 C, high
+=====================  ===================  ==========================
+
+Trim codes 00 and 11 run beside the nominal 01 wherever the bench's block
+has trim, and ``startup`` runs at code 00 on both trims, since start-up
+rests on the boost alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Settings
+     - Figures
+     - Rows
+   * - detector_ac
+     - ss_cold_high_vdd
+     - trim_ota=1
+     - at_100hz = 5.6463, at_20khz = 27.261, peak_db = 27.263..27.263, fl_hz = 1207.7, fh_hz = 2.5507e+05, reject_db = 21.615, fl_khz = 1.2077, fh_khz = 255.07
+     - baseband_rejection, met on the schematic: 21.6146 dB (at least 10) at ss_cold_high_vdd trim_ota=1.0
+   * - detector_ac
+     - ss_cold_high_vdd
+     - trim_ota=0
+     - at_100hz = 11.373, at_20khz = 27.242, peak_db = 27.255..27.255, fl_hz = 615.8, fh_hz = 2.5319e+05, reject_db = 15.869, fl_khz = 0.6158, fh_khz = 253.19
+     - baseband_rejection, met on the schematic: 15.8689 dB (at least 10) at ss_cold_high_vdd trim_ota=0.0
+   * - detector_ac
+     - ss_cold_high_vdd
+     - trim_ota=3
+     - at_100hz = 0.18678, at_20khz = 27.265, peak_db = 27.27..27.27, fl_hz = 2272.3, fh_hz = 2.5744e+05, reject_db = 27.078, fl_khz = 2.2723, fh_khz = 257.44
+     - baseband_rejection, met on the schematic: 27.0782 dB (at least 10) at ss_cold_high_vdd trim_ota=3.0
+   * - loop_stb
+     - ss_cold_high_vdd
+     - trim_ota=1
+     - fc_hz = 1183.9, phase_deg = -90.425, pm_deg = 89.575, fc_khz = 1.1839
+     - loop_phase_margin, met on the schematic: 89.5753 deg (at least 55) at ss_cold_high_vdd trim_ota=1.0
+   * - loop_stb
+     - ss_cold_high_vdd
+     - trim_ota=0
+     - fc_hz = 607.75, phase_deg = -90.449, pm_deg = 89.551, fc_khz = 0.60775
+     - loop_phase_margin, met on the schematic: 89.5507 deg (at least 55) at ss_cold_high_vdd trim_ota=0.0
+   * - loop_stb
+     - ss_cold_high_vdd
+     - trim_ota=3
+     - fc_hz = 2228.5, phase_deg = -90.398, pm_deg = 89.602, fc_khz = 2.2285
+     - loop_phase_margin, met on the schematic: 89.6024 deg (at least 55) at ss_cold_high_vdd trim_ota=3.0
+   * - headroom
+     - ss_cold_high_vdd
+     - trim_bq=1
+     - tail_mv = 598.15, tail_in_mv = 781.5, tail_q_mv = 598.15, tail_a_mv = 741.69, sat_mv = 430.08, out_low_mv = -103.33, out_high_mv = 228.13
+     - gm_headroom, met on the schematic: 598.154 mV (at least 150) at ss_cold_high_vdd trim_bq=1.0
+   * - headroom
+     - ss_cold_high_vdd
+     - trim_bq=0
+     - tail_mv = 733.67, tail_in_mv = 813.03, tail_q_mv = 733.67, tail_a_mv = 779.13, sat_mv = 419.49, out_low_mv = -74.612, out_high_mv = 145.82
+     - gm_headroom, met on the schematic: 733.672 mV (at least 150) at ss_cold_high_vdd trim_bq=0.0
+   * - headroom
+     - ss_cold_high_vdd
+     - trim_bq=3
+     - tail_mv = 365.35, tail_in_mv = 748.12, tail_q_mv = 365.35, tail_a_mv = 703.61, sat_mv = 420.81, out_low_mv = -154, out_high_mv = 382.73
+     - gm_headroom, met on the schematic: 365.349 mV (at least 150) at ss_cold_high_vdd trim_bq=3.0
+   * - biquad_stb
+     - ss_cold_high_vdd
+     - trim_bq=1
+     - f_unity = 585.27, ph_unity = -90.309, gain_db = 7.3256..7.3256, f_low = 596.52, f_high = 1.6011e+05, pm_deg = 89.691, unity_khz = 0.58527, fc_khz = 9.7729, flo_khz = 0.59652, fhi_khz = 160.11, q = 0.061267, vref_v = 0.67319
+     - biquad_stability, met on the schematic: 89.6908 deg (at least 45) at ss_cold_high_vdd trim_bq=1.0
+   * - biquad_stb
+     - ss_cold_high_vdd
+     - trim_bq=0
+     - f_unity = 312.23, ph_unity = -90.336, gain_db = 4.8404..4.8404, f_low = 387.15, f_high = 1.2581e+05, pm_deg = 89.664, unity_khz = 0.31223, fc_khz = 6.9791, flo_khz = 0.38715, fhi_khz = 125.81, q = 0.055644, vref_v = 0.67319
+     - biquad_stability, met on the schematic: 89.6637 deg (at least 45) at ss_cold_high_vdd trim_bq=0.0
+   * - biquad_stb
+     - ss_cold_high_vdd
+     - trim_bq=3
+     - f_unity = 1081.6, ph_unity = -90.193, gain_db = 11.151..11.151, f_low = 1089.2, f_high = 1.5684e+05, pm_deg = 89.807, unity_khz = 1.0816, fc_khz = 13.07, flo_khz = 1.0892, fhi_khz = 156.84, q = 0.083919, vref_v = 0.67319
+     - biquad_stability, met on the schematic: 89.8066 deg (at least 45) at ss_cold_high_vdd trim_bq=3.0
+   * - comparator_delay
+     - ss_cold_high_vdd
+     - code 01
+     - vdd_final = 1.98, v_rise = 0.66344, v_fall = 0.64997, vr = 0.6, t_rise = 2.1183e-05, t_fall = 4.051e-05, delay_rise_us = 1.1834, delay_fall_us = 0.51047
+     - comparator_delay_rise, met on the schematic: 1.18337 us (at most 2) at ss_cold_high_vdd; comparator_delay_fall, met on the schematic: 0.51047 us (at most 2) at ss_cold_high_vdd
+   * - detector_ac
+     - ff_hot_low_vdd
+     - trim_ota=1
+     - at_100hz = 10.713, at_20khz = 24.758, peak_db = 24.765..24.766, fl_hz = 494.7, fh_hz = 3.7112e+05, reject_db = 14.046, fl_khz = 0.4947, fh_khz = 371.12
+     - baseband_rejection, met on the schematic: 14.0455 dB (at least 10) at ff_hot_low_vdd trim_ota=1.0
+   * - detector_ac
+     - ff_hot_low_vdd
+     - trim_ota=0
+     - at_100hz = 15.738, at_20khz = 24.733, peak_db = 24.753..24.753, fl_hz = 264.3, fh_hz = 3.7004e+05, reject_db = 8.9954, fl_khz = 0.2643, fh_khz = 370.04
+     - baseband_rejection, missed on the schematic: 8.99535 dB (at least 10) at ff_hot_low_vdd trim_ota=0.0
+   * - detector_ac
+     - ff_hot_low_vdd
+     - trim_ota=3
+     - at_100hz = 5.3062, at_20khz = 24.777, peak_db = 24.778, fl_hz = 937.95, fh_hz = 3.7306e+05, reject_db = 19.471, fl_khz = 0.93795, fh_khz = 373.06
+     - baseband_rejection, met on the schematic: 19.471 dB (at least 10) at ff_hot_low_vdd trim_ota=3.0
+   * - loop_stb
+     - ff_hot_low_vdd
+     - trim_ota=1
+     - fc_hz = 487.56, phase_deg = -90.037, pm_deg = 89.963, fc_khz = 0.48756
+     - loop_phase_margin, met on the schematic: 89.9631 deg (at least 55) at ff_hot_low_vdd trim_ota=1.0
+   * - loop_stb
+     - ff_hot_low_vdd
+     - trim_ota=0
+     - fc_hz = 259.37, phase_deg = -89.653, pm_deg = 90.347, fc_khz = 0.25937
+     - loop_phase_margin, met on the schematic: 90.3467 deg (at least 55) at ff_hot_low_vdd trim_ota=0.0
+   * - loop_stb
+     - ff_hot_low_vdd
+     - trim_ota=3
+     - fc_hz = 923.22, phase_deg = -90.255, pm_deg = 89.745, fc_khz = 0.92322
+     - loop_phase_margin, met on the schematic: 89.7451 deg (at least 55) at ff_hot_low_vdd trim_ota=3.0
+   * - headroom
+     - ff_hot_low_vdd
+     - trim_bq=1
+     - tail_mv = 602.19, tail_in_mv = 738.15, tail_q_mv = 602.19, tail_a_mv = 696.76, sat_mv = 116.83, out_low_mv = -101.35, out_high_mv = 196.05
+     - gm_headroom, met on the schematic: 602.191 mV (at least 150) at ff_hot_low_vdd trim_bq=1.0
+   * - headroom
+     - ff_hot_low_vdd
+     - trim_bq=0
+     - tail_mv = 721.81, tail_in_mv = 773.7, tail_q_mv = 721.81, tail_a_mv = 740.89, sat_mv = 95.258, out_low_mv = -80.654, out_high_mv = 121.88
+     - gm_headroom, met on the schematic: 721.81 mV (at least 150) at ff_hot_low_vdd trim_bq=0.0
+   * - headroom
+     - ff_hot_low_vdd
+     - trim_bq=3
+     - tail_mv = 404.21, tail_in_mv = 700.99, tail_q_mv = 404.21, tail_a_mv = 651.84, sat_mv = 123.7, out_low_mv = -142.34, out_high_mv = 326.55
+     - gm_headroom, met on the schematic: 404.213 mV (at least 150) at ff_hot_low_vdd trim_bq=3.0
+   * - biquad_stb
+     - ff_hot_low_vdd
+     - trim_bq=1
+     - f_unity = 679.88, ph_unity = -90.265, gain_db = 5.7931..5.7931, f_low = 746.16, f_high = 1.9862e+05, pm_deg = 89.735, unity_khz = 0.67988, fc_khz = 12.174, flo_khz = 0.74616, fhi_khz = 198.62, q = 0.061523, vref_v = 0.50822
+     - biquad_stability, met on the schematic: 89.7349 deg (at least 45) at ff_hot_low_vdd trim_bq=1.0
+   * - biquad_stb
+     - ff_hot_low_vdd
+     - trim_bq=0
+     - f_unity = 361.92, ph_unity = -89.835, gain_db = 3.7213..3.7213, f_low = 534.68, f_high = 1.3846e+05, pm_deg = 90.165, unity_khz = 0.36192, fc_khz = 8.604, flo_khz = 0.53468, fhi_khz = 138.46, q = 0.062384, vref_v = 0.50822
+     - biquad_stability, met on the schematic: 90.1648 deg (at least 45) at ff_hot_low_vdd trim_bq=0.0
+   * - biquad_stb
+     - ff_hot_low_vdd
+     - trim_bq=3
+     - f_unity = 1246.6, ph_unity = -90.296, gain_db = 9.2108..9.2108, f_low = 1269.6, f_high = 2.2512e+05, pm_deg = 89.704, unity_khz = 1.2466, fc_khz = 16.906, flo_khz = 1.2696, fhi_khz = 225.12, q = 0.075523, vref_v = 0.50822
+     - biquad_stability, met on the schematic: 89.7039 deg (at least 45) at ff_hot_low_vdd trim_bq=3.0
+   * - comparator_delay
+     - ff_hot_low_vdd
+     - code 01
+     - vdd_final = 1.62, v_rise = 0.65601, v_fall = 0.64468, vr = 0.6, t_rise = 2.1267e-05, t_fall = 4.0438e-05, delay_rise_us = 1.2674, delay_fall_us = 0.43784
+     - comparator_delay_rise, met on the schematic: 1.26742 us (at most 2) at ff_hot_low_vdd; comparator_delay_fall, met on the schematic: 0.43784 us (at most 2) at ff_hot_low_vdd
+   * - detector_ac
+     - ss_low_rc
+     - trim_ota=1
+     - at_100hz = 3.9647, at_20khz = 24.946, peak_db = 24.946, fl_hz = 1117.4, fh_hz = 4.0767e+05, reject_db = 20.981, fl_khz = 1.1175, fh_khz = 407.67
+     - baseband_rejection, met on the schematic: 20.9812 dB (at least 10) at ss_low_rc trim_ota=1.0
+   * - detector_ac
+     - ss_low_rc
+     - trim_ota=0
+     - at_100hz = 9.6943, at_20khz = 24.931, peak_db = 24.935..24.935, fl_hz = 570.01, fh_hz = 4.0536e+05, reject_db = 15.236, fl_khz = 0.57001, fh_khz = 405.36
+     - baseband_rejection, met on the schematic: 15.2364 dB (at least 10) at ss_low_rc trim_ota=0.0
+   * - detector_ac
+     - ss_low_rc
+     - trim_ota=3
+     - at_100hz = -1.5168, at_20khz = 24.943, peak_db = 24.957..24.957, fl_hz = 2113.5, fh_hz = 4.1121e+05, reject_db = 26.46, fl_khz = 2.1135, fh_khz = 411.21
+     - baseband_rejection, met on the schematic: 26.4599 dB (at least 10) at ss_low_rc trim_ota=3.0
+   * - loop_stb
+     - ss_low_rc
+     - trim_ota=1
+     - fc_hz = 1103.5, phase_deg = -90.419, pm_deg = 89.581, fc_khz = 1.1035
+     - loop_phase_margin, met on the schematic: 89.5813 deg (at least 55) at ss_low_rc trim_ota=1.0
+   * - loop_stb
+     - ss_low_rc
+     - trim_ota=0
+     - fc_hz = 564.38, phase_deg = -90.348, pm_deg = 89.652, fc_khz = 0.56439
+     - loop_phase_margin, met on the schematic: 89.6524 deg (at least 55) at ss_low_rc trim_ota=0.0
+   * - loop_stb
+     - ss_low_rc
+     - trim_ota=3
+     - fc_hz = 2080.2, phase_deg = -90.403, pm_deg = 89.597, fc_khz = 2.0802
+     - loop_phase_margin, met on the schematic: 89.5974 deg (at least 55) at ss_low_rc trim_ota=3.0
+   * - headroom
+     - ss_low_rc
+     - trim_bq=1
+     - tail_mv = 291.44, tail_in_mv = 422.18, tail_q_mv = 291.44, tail_a_mv = 383.08, sat_mv = 444.15, out_low_mv = -85.882, out_high_mv = 188.01
+     - gm_headroom, met on the schematic: 291.435 mV (at least 150) at ss_low_rc trim_bq=1.0
+   * - headroom
+     - ss_low_rc
+     - trim_bq=0
+     - tail_mv = 401.28, tail_in_mv = 453.72, tail_q_mv = 401.28, tail_a_mv = 421.19, sat_mv = 426.66, out_low_mv = -64.528, out_high_mv = 125.08
+     - gm_headroom, met on the schematic: 401.284 mV (at least 150) at ss_low_rc trim_bq=0.0
+   * - headroom
+     - ss_low_rc
+     - trim_bq=3
+     - tail_mv = 110.95, tail_in_mv = 388.78, tail_q_mv = 110.95, tail_a_mv = 344.48, sat_mv = 447.02, out_low_mv = -124.75, out_high_mv = 308.11
+     - gm_headroom, missed on the schematic: 110.954 mV (at least 150) at ss_low_rc trim_bq=3.0
+   * - biquad_stb
+     - ss_low_rc
+     - trim_bq=1
+     - f_unity = 728.89, ph_unity = -90.546, gain_db = 5.4657..5.4657, f_low = 745.28, f_high = 2.0571e+05, pm_deg = 89.454, unity_khz = 0.72889, fc_khz = 12.382, flo_khz = 0.74528, fhi_khz = 205.71, q = 0.06041, vref_v = 0.48939
+     - biquad_stability, met on the schematic: 89.454 deg (at least 45) at ss_low_rc trim_bq=1.0
+   * - biquad_stb
+     - ss_low_rc
+     - trim_bq=0
+     - f_unity = 387.06, ph_unity = -90.519, gain_db = 3.2669..3.2669, f_low = 478.38, f_high = 1.5142e+05, pm_deg = 89.481, unity_khz = 0.38706, fc_khz = 8.511, flo_khz = 0.47838, fhi_khz = 151.42, q = 0.056386, vref_v = 0.48939
+     - biquad_stability, met on the schematic: 89.481 deg (at least 45) at ss_low_rc trim_bq=0.0
+   * - biquad_stb
+     - ss_low_rc
+     - trim_bq=3
+     - f_unity = 1354.6, ph_unity = -90.497, gain_db = 9.1294..9.1294, f_low = 1375.6, f_high = 2.1728e+05, pm_deg = 89.503, unity_khz = 1.3546, fc_khz = 17.289, flo_khz = 1.3757, fhi_khz = 217.28, q = 0.080076, vref_v = 0.48939
+     - biquad_stability, met on the schematic: 89.5027 deg (at least 45) at ss_low_rc trim_bq=3.0
+   * - comparator_delay
+     - ss_low_rc
+     - code 01
+     - vdd_final = 1.62, v_rise = 0.64882, v_fall = 0.63853, vr = 0.6, t_rise = 2.0999e-05, t_fall = 4.0502e-05, delay_rise_us = 0.99894, delay_fall_us = 0.50246
+     - comparator_delay_rise, met on the schematic: 0.99894 us (at most 2) at ss_low_rc; comparator_delay_fall, met on the schematic: 0.50246 us (at most 2) at ss_low_rc
+   * - detector_ac
+     - ff_high_rc
+     - trim_ota=1
+     - at_100hz = 12.239, at_20khz = 27.165, peak_db = 27.183..27.183, fl_hz = 550.88, fh_hz = 2.3386e+05, reject_db = 14.926, fl_khz = 0.55088, fh_khz = 233.86
+     - baseband_rejection, met on the schematic: 14.9256 dB (at least 10) at ff_high_rc trim_ota=1.0
+   * - detector_ac
+     - ff_high_rc
+     - trim_ota=0
+     - at_100hz = 17.184, at_20khz = 27.164, peak_db = 27.195..27.195, fl_hz = 300.74, fh_hz = 2.3358e+05, reject_db = 9.9804, fl_khz = 0.30073, fh_khz = 233.58
+     - baseband_rejection, missed on the schematic: 9.98042 dB (at least 10) at ff_high_rc trim_ota=0.0
+   * - detector_ac
+     - ff_high_rc
+     - trim_ota=3
+     - at_100hz = 6.9152, at_20khz = 27.174, peak_db = 27.179..27.179, fl_hz = 1031.8, fh_hz = 2.3509e+05, reject_db = 20.258, fl_khz = 1.0318, fh_khz = 235.09
+     - baseband_rejection, met on the schematic: 20.2584 dB (at least 10) at ff_high_rc trim_ota=3.0
+   * - loop_stb
+     - ff_high_rc
+     - trim_ota=1
+     - fc_hz = 524.38, phase_deg = -88.282, pm_deg = 91.718, fc_khz = 0.52438
+     - loop_phase_margin, met on the schematic: 91.7184 deg (at least 55) at ff_high_rc trim_ota=1.0
+   * - loop_stb
+     - ff_high_rc
+     - trim_ota=0
+     - fc_hz = 278.1, phase_deg = -86.311, pm_deg = 93.689, fc_khz = 0.2781
+     - loop_phase_margin, met on the schematic: 93.6885 deg (at least 55) at ff_high_rc trim_ota=0.0
+   * - loop_stb
+     - ff_high_rc
+     - trim_ota=3
+     - fc_hz = 993.17, phase_deg = -89.297, pm_deg = 90.703, fc_khz = 0.99317
+     - loop_phase_margin, met on the schematic: 90.7031 deg (at least 55) at ff_high_rc trim_ota=3.0
+   * - headroom
+     - ff_high_rc
+     - trim_bq=1
+     - tail_mv = 906.22, tail_in_mv = 1097.6, tail_q_mv = 906.22, tail_a_mv = 1055.2, sat_mv = 102.48, out_low_mv = -119.79, out_high_mv = 239.13
+     - gm_headroom, met on the schematic: 906.215 mV (at least 150) at ff_high_rc trim_bq=1.0
+   * - headroom
+     - ff_high_rc
+     - trim_bq=0
+     - tail_mv = 1052.9, tail_in_mv = 1133.1, tail_q_mv = 1052.9, tail_a_mv = 1098.4, sat_mv = 88.132, out_low_mv = -90.883, out_high_mv = 144.34
+     - gm_headroom, met on the schematic: 1052.89 mV (at least 150) at ff_high_rc trim_bq=0.0
+   * - headroom
+     - ff_high_rc
+     - trim_bq=3
+     - tail_mv = 656.5, tail_in_mv = 1060.4, tail_q_mv = 656.5, tail_a_mv = 1011, sat_mv = 97.874, out_low_mv = -173.9, out_high_mv = 408.38
+     - gm_headroom, met on the schematic: 656.499 mV (at least 150) at ff_high_rc trim_bq=3.0
+   * - biquad_stb
+     - ff_high_rc
+     - trim_bq=1
+     - f_unity = 556.93, ph_unity = -89.975, gain_db = 7.4256..7.4256, f_low = 582.77, f_high = 1.4645e+05, pm_deg = 90.025, unity_khz = 0.55693, fc_khz = 9.2383, flo_khz = 0.58277, fhi_khz = 146.45, q = 0.063334, vref_v = 0.69502
+     - biquad_stability, met on the schematic: 90.0249 deg (at least 45) at ff_high_rc trim_bq=1.0
+   * - biquad_stb
+     - ff_high_rc
+     - trim_bq=0
+     - f_unity = 297.44, ph_unity = -89.409, gain_db = 5.1527..5.1527, f_low = 426.31, f_high = 1.0732e+05, pm_deg = 90.591, unity_khz = 0.29744, fc_khz = 6.764, flo_khz = 0.42631, fhi_khz = 107.32, q = 0.063278, vref_v = 0.69502
+     - biquad_stability, met on the schematic: 90.5912 deg (at least 45) at ff_high_rc trim_bq=0.0
+   * - biquad_stb
+     - ff_high_rc
+     - trim_bq=3
+     - f_unity = 1013.6, ph_unity = -90.061, gain_db = 11.22, f_low = 1026.4, f_high = 1.4899e+05, pm_deg = 89.939, unity_khz = 1.0136, fc_khz = 12.366, flo_khz = 1.0264, fhi_khz = 148.99, q = 0.083576, vref_v = 0.69502
+     - biquad_stability, met on the schematic: 89.9392 deg (at least 45) at ff_high_rc trim_bq=3.0
+   * - comparator_delay
+     - ff_high_rc
+     - code 01
+     - vdd_final = 1.98, v_rise = 0.67234, v_fall = 0.65728, vr = 0.6, t_rise = 2.1523e-05, t_fall = 4.0451e-05, delay_rise_us = 1.5229, delay_fall_us = 0.45109
+     - comparator_delay_rise, met on the schematic: 1.52288 us (at most 2) at ff_high_rc; comparator_delay_fall, met on the schematic: 0.45109 us (at most 2) at ff_high_rc
+   * - startup
+     - tt
+     - trim_ota=0 trim_bq=0
+     - settle_ms = 8.1587, vg_end = 0.37763, error_end_mv = 1.2378
+     - startup, met on the schematic: 8.15874 ms (at most 20) at tt trim_bq=0.0 trim_ota=0.0
+   * - startup
+     - ss
+     - trim_ota=0 trim_bq=0
+     - settle_ms = 8.6645, vg_end = 0.42926, error_end_mv = 0.57017
+     - startup, met on the schematic: 8.66447 ms (at most 20) at ss trim_bq=0.0 trim_ota=0.0
+   * - startup
+     - ff
+     - trim_ota=0 trim_bq=0
+     - settle_ms = 5.5175, vg_end = 0.31062, error_end_mv = 1.6744
+     - startup, met on the schematic: 5.51749 ms (at most 20) at ff trim_bq=0.0 trim_ota=0.0
+   * - startup
+     - ss_cold_high_vdd
+     - trim_ota=0 trim_bq=0
+     - settle_ms = 8.1934, vg_end = 0.4282, error_end_mv = 0.50502
+     - startup, met on the schematic: 8.19339 ms (at most 20) at ss_cold_high_vdd trim_bq=0.0 trim_ota=0.0
+   * - startup
+     - ff_hot_low_vdd
+     - trim_ota=0 trim_bq=0
+     - settle_ms = 5.5887, vg_end = 0.31151, error_end_mv = 2.0641
+     - startup, met on the schematic: 5.58867 ms (at most 20) at ff_hot_low_vdd trim_bq=0.0 trim_ota=0.0
+   * - startup
+     - ss_low_rc
+     - trim_ota=0 trim_bq=0
+     - settle_ms = 17.11, vg_end = 0.42915, error_end_mv = 0.58721
+     - startup, met on the schematic: 17.1102 ms (at most 20) at ss_low_rc trim_bq=0.0 trim_ota=0.0
+   * - startup
+     - ff_high_rc
+     - trim_ota=0 trim_bq=0
+     - settle_ms = 3.365, vg_end = 0.311, error_end_mv = 3.4997
+     - startup, met on the schematic: 3.36499 ms (at most 20) at ff_high_rc trim_bq=0.0 trim_ota=0.0
