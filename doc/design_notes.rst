@@ -262,6 +262,36 @@ Simulation time of the RF benches
    -0.14 dB at tt, ss and ff, just above the plan's 0.1 dB, and stands in
    the pending list.
 
+Simulation budget
+   CI must fit 200 CPU minutes, and about 21 whole-chain RF transients
+   carry most of it. While the carrier is on, the truncation control at
+   reltol 1e-5 holds the step near 30 ps whatever the cap, so the RF
+   benches now cap the step at 1 ns (the carrier-off time runs fast) with
+   trtol 200. A study of the detector alone at -36 dBm and tt (bias,
+   match, detector and OTA, schematic, 18 us) gave DET_OUT's step and the
+   run time for five settings:
+
+   ==================  ============  ========
+   reltol, trtol       DET_OUT step  run time
+   ==================  ============  ========
+   1e-5, 50            100.6 mV      4.1 min
+   1e-5, 200           102.5 mV      2.1 min
+   1e-5, 400           102.0 mV      1.7 min
+   1e-4, 100           94.2 mV       1.3 min
+   1e-4, 200           29.1 mV       0.6 min
+   ==================  ============  ========
+
+   reltol 1e-4 is not safe at any trtol that saves time, so every RF bench
+   stays at 1e-5 with trtol 200, which ``make sens-check`` holds to the
+   step-halving check. The second cut of the biquad and comparator (34
+   transistors against about 150) took the 22 us ``decode_weak`` at tt from
+   8.0 to 4.4 CPU minutes on the schematic; the extracted core adds its
+   fingers and dummies (43 transistors against 22) and 4.5 minutes is the
+   figure on it. ``sens`` runs one transient after its noise analysis and
+   turns KLU on in between, which was 9 % faster on a 4 us cut with the same
+   figures. ``decode_strong`` costs about 7.5 minutes, since the -10 dBm
+   carrier needs more Newton iterations.
+
 Late WAKE fall after a mark
    In the first full decode at -36 dBm and tt, BQ_OUT rose to about +500 mV
    during the mark and WAKE stayed high through the whole space. A mark step

@@ -61,7 +61,7 @@ First review
    * - 6
      - Rd made as a transconductor clips below the -36 dBm mark current.
      - serious (if chosen)
-     - Rd is a kit poly resistor (res_high_po_0p35, 3.9 Mohm at tt).
+     - Rd is a kit poly resistor (res_high_po_0p35, 3.48 Mohm at tt, L 3500).
      - ``decode_weak``
    * - 7
      - A 1:3 load mirror multiplies the reference branch's noise by 9.
@@ -89,7 +89,7 @@ First review
    * - 10
      - Rd of 1.5 Mohm makes noise near 8 % of the detector's.
      - minor
-     - Rd is 3.9 Mohm at tt (3.4 to 4.5 Mohm over the resistor corners).
+     - Rd is 3.48 Mohm at tt (3.15 to 3.79 Mohm at ff and ss).
      - ``sens``
 
 Second review

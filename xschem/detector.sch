@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=N1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VG}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=SRC}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {common gate, 190 nA at 9.5 nA per square: gm/ID 26, weak inversion} 40 -80 0 0 0.2 0.2 {}
+T {common gate, 188 nA at 9.4 nA per square: gm/ID 26, 92 % of its plateau} 40 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 0 0 0 {name=MN2
 W=4
 L=0.5
@@ -303,11 +303,11 @@ T {cascode gate bypass} 1640 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 960 0 0 {name=CF model=cap_mim_m3_1 W=158 L=158 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 930 0 1 {name=l66 lab=VG}
 C {lab_pin.sym} 0 990 0 1 {name=l67 lab=VSS}
-T {Cf 50 pF, fL 0.9 kHz with the OTA at 14 nS} 40 880 0 0 0.2 0.2 {}
+T {Cf 50 pF, fL 0.5 to 1.2 kHz over the corners} 40 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 960 0 0 {name=CL model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 930 0 1 {name=l68 lab=DET_OUT}
 C {lab_pin.sym} 320 990 0 1 {name=l69 lab=VSS}
-T {CL with wiring and Rd, fH near 200 kHz at ss} 360 880 0 0 0.2 0.2 {}
+T {CL with wiring and Rd, fH 256 to 367 kHz} 360 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 640 960 0 0 {name=RD
 L=3500
 model=res_high_po_0p35
@@ -316,7 +316,7 @@ mult=1}
 C {lab_pin.sym} 640 930 0 1 {name=l70 lab=DET_OUT}
 C {lab_pin.sym} 640 990 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 620 960 0 0 {name=l72 lab=VSS}
-T {Rd 3.5 Mohm to VSS, Rd CL near 0.7 us} 680 880 0 0 0.2 0.2 {}
+T {Rd 3.48 Mohm to VSS, Rd CL near 0.5 us} 680 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 960 0 0 {name=MCL
 W=20
 L=0.5
@@ -335,7 +335,7 @@ C {lab_pin.sym} 980 930 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 940 960 0 0 {name=l74 lab=VREF}
 C {lab_pin.sym} 980 990 0 1 {name=l75 lab=DET_OUT}
 C {lab_pin.sym} 980 960 0 1 {name=l76 lab=VSS}
-T {clamp, on only above -30 dBm} 1000 880 0 0 0.2 0.2 {}
+T {clamp, lvt, lifts DET_OUT within 0.2 us after a strong mark, under 1 nA at -36 dBm} 1000 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 960 0 0 {name=MB1
 W=0.42
 L=1

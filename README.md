@@ -2,14 +2,16 @@
 
 Biowur is a 2.45 GHz on-off-keying wake-up receiver front end for an always-on
 IoT radio, in SKY130 at 1.8 V. It turns an on-off-keyed carrier from a 50 ohm
-antenna into a wake bit (WAKE) on about 2.2 uW. An L-match drives the source of
+antenna into a wake bit (WAKE) on about 1.8 uW. An L-match drives the source of
 a cascoded common-gate envelope detector on nfet_01v8_lvt in weak inversion. A
 five-transistor OTA integrates the difference between the detector output and
 a reference onto the detector's gate capacitor, which turns the detector's
 baseband response into a bandpass and removes flicker noise below the band. A
-gm-C biquad shapes the band, and a comparator with hysteresis, whose thresholds
-sit above the idle level, slices it. Every current is mirrored from one
-reference current taken at a pin.
+gm-C biquad of three transconductors shapes the band, and a comparator with
+hysteresis slices it against two thresholds that sit above the idle level.
+Every current is mirrored from one reference current taken at a pin, and VREF
+and both thresholds come from one poly resistor ladder fed from it. The
+detector and its OTA are drawn in Magic and signed off extracted.
 
 ```
           200 fF pad (bench)
@@ -21,8 +23,8 @@ RFIN --+---||-------+-------- SRC                               VDD
                                |               |           |     |     |                                  ^
                                +---------------+-----------+    Rd,CL  clamp                              |
                                                |   OTA: VG = gm_f (DET_OUT - VREF)/(s Cf)                 |
-                                              VSS                            VREF (gates only) -----------+
-IREF --> bias: cascode mirrors, VREF, TRIM[3:0] --> every block
+                                              VSS                       VTHR, VTHF (gates only) ----------+
+IREF --> bias: cascode mirrors, ladder (VREF, VTHF, VTHR), TRIM[3:0] --> every block
 ```
 
 ## Results
@@ -58,21 +60,22 @@ Other figures of the same run: `sens` prints a square-law slope of 1.99 / 2.06 /
 | RFIN | input | 50 ohm | antenna, 2.45 GHz on-off keying at 100 kb/s |
 | IREF | input | 100 nA sunk, about 0.56 V | reference current from a source tied to VDD |
 | TRIM[1:0] | input | CMOS | OTA tail current: 0.5, 1, 1.5 or 2 times nominal for codes 00 to 11 (01 nominal), which sets the detector's lower band edge |
-| TRIM[3:2] | input | CMOS | biquad currents, scaled the same way (01 nominal), which set its band |
+| TRIM[3:2] | input | CMOS | biquad currents, scaled the same way (01 nominal); they move its gain (4.4 dB at 00 to 10.3 dB at 11, tt) and lower edge (0.46 to 1.19 kHz) more than its upper edge (133 to 188 kHz) |
 | WAKE | output | CMOS, 50 fF load | high during a mark, low at idle |
 
 WAKE is defined bit by bit. At 100 kb/s a bit lasts 10 us, and WAKE holds the
 bit's value from mid-bit (5 us after the bit starts) to the bit's end, where a
 decoder samples it; WAKE crosses mid-supply once per change of bit and is low
 through any idle time before the first mark. The decode benches hold exactly
-this. It is met at -36 dBm at tt; at ss and ff, and at -10 dBm, it is not met yet
-(see `signoff/pending`).
+this. It is met at -36 and -10 dBm at every corner, and at -36 dBm over the
+mismatch samples, with WAKE rising and falling about 1.3 to 3.4 us after each
+bit edge in the runs below.
 
 The longest continuous mark and the lowest bit rate that WAKE supports are set
-by the two high-pass edges (the detector's lower edge near 0.7 to 1.5 kHz and
-the biquad's near 1.4 to 2.3 kHz). They are to be stated from the Python model
+by the two high-pass edges (the detector's lower edge near 0.5 to 1.2 kHz and
+the biquad's near 0.6 to 0.75 kHz). They are to be stated from the Python model
 at the worst corner and offset, which is not built yet. Until then only runs of
-at most three marks at 100 kb/s are covered.
+at most three marks at 100 kb/s are covered (``pattern_baseband``).
 
 ## Running it
 
@@ -97,9 +100,15 @@ run at reltol 1e-5 (see `doc/design_notes.rst`): `sens` took 67 minutes a
 corner and each decode 20 to 25 minutes, 18 of them queued on the 8 cores.
 That is above the plan's aim of 30 minutes and within its stop at 120.
 
-Other targets: `make fom DEV=nfet_01v8_lvt L=1` sweeps the kit device and
-writes its gm/ID, gms/ID, ID/(W/L) and (d2ID/dVS2)/ID table and plot into
-`build/fom`; `make netlists` writes the leaf netlists into `build/xschem`.
+Other targets: `make fom DEV=nfet_01v8_lvt L=0.5 W=5` sweeps the kit device
+(CORNER, TEMP and DENSITY select a corner and read values at a current per
+square) and writes its gm/ID, gms/ID, ID/(W/L) and (d2ID/dVS2)/ID table and
+plot into `build/fom`; `make netlists` writes the leaf netlists into
+`build/xschem`. Two recorded runs sit outside CI: `make crossings` runs each
+block's shortest bench at the crossings of the specification's ranges and at
+trim codes 00 and 11 into `doc/crossings.rst`, and `make sens-check` holds the
+sensitivity bench's solver settings to a step-halving run and its square law
+to a run 6 dB higher, into `doc/sens_check.rst`.
 
 The detector and the OTA are drawn. `make layout` runs `layout/core.tcl` in
 Magic and writes their GDS and .mag files into `build/layout`, and `make
@@ -116,9 +125,10 @@ Python in `$PYTHON_EXE`, which must have the klayout module.
 | xschem/ | leaf schematics: lmatch, detector, ota, bias, gm, comparator |
 | spice/ | biquad.spice, biowur.spice (levels above the leaves) |
 | benches/ | one ngspice deck per bench |
-| biowur/ | Python package: inversion-level sweep |
+| biowur/ | Python package: inversion-level sweep, the crossings and sensitivity-check records |
 | layout/ | Magic script of the drawn detector and OTA, renderer of its figure |
 | signoff/ | biowur.toml, core.toml (the drawn core), the specification's limits, pending |
+| crossings/ | configuration that adds the crossing corners, for make crossings |
 | tests/ | unit tests and planted faults |
 | doc/ | design notes and design review |
 
