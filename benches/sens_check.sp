@@ -19,7 +19,7 @@ meas tran space min v(xdut.bq_out) from=12u to=22u
 let signal = mark - space
 set signal_text = "$&signal"
 let in_mark = (time ge 2u) and (time le 12u)
-let mark_step = 10u/sum(in_mark)
+let mark_step = 10u/(mean(in_mark)*length(in_mark))
 let half_step = mark_step/2
 set half_text = "$&half_step"
 set mark_step_text = "$&mark_step"
