@@ -381,6 +381,17 @@ Fault patch out of date
    against the current schematic and checked on a copy (``loop_stb`` at tt,
    5.4 deg).
 
+Circuit fault lost with the drawn detector
+   The planted circuit fault left Rd's far end open in the detector's
+   schematic. Once the detector is simulated from its extracted layout, a
+   schematic slip there no longer reaches any bench, and the patch no
+   longer applied either. The circuit fault is now in the bias block,
+   which stays schematic: the two threshold resistors of the ladder have
+   their lengths swapped, so the falling threshold sits about 12 mV above
+   VREF. On a copy, ``pattern_baseband`` then missed 1 and 5 bits at tt and
+   ss (0 at ff), and the row fails. The drawn core has its own fault, a
+   missing via on MN2's source that LVS catches.
+
 Sign-off run on the limits file
    ``make test`` first ran ``signoff run`` on every file in signoff/,
    including the included limits file, which is not a configuration. It now

@@ -84,7 +84,7 @@ First review
    * - 9
      - Five mismatch samples at three corners exceed the CPU budget.
      - moderate
-     - Four samples at each corner, faults aimed at AC rows only.
+     - Four samples at each corner, faults aimed at AC, LVS and baseband rows only.
      - CI wall time in the README
    * - 10
      - Rd of 1.5 Mohm makes noise near 8 % of the detector's.
