@@ -568,6 +568,26 @@ mismatch switch on and seeds 1 to 4) all decode, with WAKE rising 1.24 to
 tt took 4.4 CPU minutes, a mismatch sample 4.6 to 5.1, and ``decode_strong``
 at tt 7.5.
 
+Recovery after a strong mark
+   WAKE's fall after a -10 dBm mark is the sum of three terms: the hold,
+   until DET_OUT is back within 80 mV of VREF and gm_in leaves
+   saturation; BQ_OUT's fall from its clamp to the falling reference; and
+   the comparator's delay. From ``decode_strong`` at each corner (the
+   sign-off decks with the extracted detector and OTA, run as plain ngspice
+   with DET_OUT, BQ_OUT, VTHF and WAKE written out):
+
+   ======  ============  ======  ===============  ==========  =====
+   corner  BQ_OUT clamp  hold    BQ_OUT to VTHF   comparator  total
+   ======  ============  ======  ===============  ==========  =====
+   tt      215 mV        0.70    2.03             0.43        3.15
+   ss      219 mV        0.93    1.97             0.44        3.34
+   ff      205 mV        0.45    1.98             0.38        2.81
+   ======  ============  ======  ===============  ==========  =====
+
+   Times are in us after the mark's end, against 4.5 us at mid-bit. The
+   hold scales with Rd CL, and the fall from the clamp with the upper edge
+   of the biquad and the clamp's height over VTHF.
+
 Failures met in the second cut
    With L 1 input devices, gm_in's two drains at different voltages (VSS and
    the mirror diode) left a 12 % current imbalance, which parked V2 25 mV
