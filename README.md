@@ -29,27 +29,53 @@ IREF --> bias: cascode mirrors, ladder (VREF, VTHF, VTHR), TRIM[3:0] --> every b
 
 ## Results
 
-Figures come from the CI run of `signoff run signoff/biowur.toml` on a clean clone (the run that this README records, commit 9589af0), on the schematic netlists of every block with the kit's models; no block is drawn yet, so no figure comes from an extracted layout, and no figure comes from the model, which is not built yet. Noise figures are estimates from `.noise`.
+Figures come from the CI run of `signoff run signoff/biowur.toml` on a clean
+clone of commit 381cc6e (the run that this README records). The detector and
+the OTA are simulated from their extracted layout (capacitance only) and every
+other block from its schematic, with junction areas and estimated wire loads,
+on the kit's models; signoff's tables label such a mixed netlist schematic. No
+figure comes from the model, which is not built yet. Noise figures are
+estimates from `.noise`.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| sensitivity (sens.sens_dbm) | -38 dBm or better | -52.2 | -52.5 | -51.6 | met on the schematic |
-| sensitivity_stretch (tt) | -44 dBm or better | -52.2 | | | met on the schematic |
-| decode_tt (decode_weak.decoded) | 1 | 1 (WAKE rises 3.49 us, falls 4.22 us after its bit starts) | | | met |
-| decode_corners (decode_weak.decoded) | 1 | 1 | 0 (WAKE does not fall in the space) | 0 (WAKE rises 5.07 us into the mark) | not met, pending |
-| decode_mismatch (4 samples a corner) | 1 | 4 of 4 | 0 of 4 | 0 of 4 (rise 5.1 to 5.7 us) | not met, pending |
-| decode_strong (-10 dBm) | 1 | 0 (WAKE falls 6.0 us after the mark) | 0 (does not fall) | 1 | not met, pending |
-| baseband_rejection (detector_ac.reject_db) | 10 dB or more | 18.6 | 23.6 | 16.6 | met on the schematic |
-| loop_phase_margin (loop_stb.pm_deg) | 55 deg or more | 89.4 | 89.0 | 90.1 | met on the schematic |
-| supply_power (power.power_uw) | 4 uW or less | 2.24 | | | met |
-| startup (startup.settle_ms) | 20 ms or less | 2.80 | 2.81 | 2.58 | met |
-| biquad_stability (biquad_stb.pm_deg) | 45 deg or more | 87.6 | 87.9 | 85.0 | met |
-| biquad_hd3 (stretch) | -35 dBc or less | -46.1 | -44.3 | -48.0 | met |
-| idle_margin (own row, 4 samples a corner) | 10.4 mV or more | | | | met, 52.5 to 63.5 mV |
-| comparator_delay_rise / _fall (own rows) | 2 us or less | 1.03 / 0.98 | 1.03 / 1.02 | 1.11 / 0.94 | met |
+| sensitivity (sens.sens_dbm) | -38 dBm or better | -51.9 | -52.1 | -51.1 | met, extracted core |
+| sensitivity_stretch (tt) | -44 dBm or better | -51.9 | | | met, extracted core |
+| decode_tt, decode_corners (decode_weak.decoded) | 1 | 1 | 1 | 1 | met |
+| decode_mismatch (4 samples a corner) | 1 | 4 of 4 | 4 of 4 | 4 of 4 | met |
+| decode_strong (-10 dBm) | 1 | 1 | 1 | 1 | met |
+| baseband_rejection (detector_ac.reject_db) | 10 dB or more | 16.6 | 21.5 | 14.2 | met, extracted core |
+| loop_phase_margin (loop_stb.pm_deg) | 55 deg or more | 89.6 | 89.6 | 90.0 | met, extracted core |
+| supply_power (power.power_uw) | 4 uW or less | 1.84 | | | met |
+| startup (startup.settle_ms) | 20 ms or less | 5.30 | 5.79 | 3.81 | met |
+| biquad_stability (biquad_stb.pm_deg) | 45 deg or more | 89.6 | 89.7 | 89.7 | met |
+| biquad_hd3 (stretch, 200 mV peak to peak) | -35 dBc or less | -34.7 | -35.1 | -34.2 | missed at tt and ff (stretch, gates nothing) |
 | pattern_model, model_agreement | | | | | model not built, pending |
 
-Other figures of the same run: `sens` prints a square-law slope of 1.99 / 2.06 / 1.99 dB per dB between -52 and -46 dBm, a -52 dBm signal of 6.41 / 7.11 / 4.23 mV against 1.55 / 1.60 / 1.16 mV rms of noise from 1 to 90 kHz at BQ_OUT, and a change of -0.12 / -0.06 / -0.14 dB when the time step is halved, which is above the plan's 0.1 dB at tt and ff (pending entry `sens_step`); detector lower edge fL 0.85 / 1.51 / 0.67 kHz and upper edge fH 169 / 130 / 213 kHz (`detector_ac`); biquad centre 10.8 / 10.2 / 13.8 kHz, Q 0.14 / 0.14 / 0.18, gain 6.0 / 6.0 / 6.4 dB (`biquad_stb`); BQ_OUT swing at -36 dBm 303 / 374 / 159 mV and VREF's largest excursion during a decode 1.2 to 3.4 mV (`decode_weak`, `decode_strong`); all tt / ss / ff.
+Own rows of the same run: `gm_headroom` (least gm tail voltage with VREF
+held at 0.70 V, at least 150 mV) 585 / 242 / 960 mV; `pattern_baseband`
+(10011101 through the biquad and comparator, steps of 62 to 116 mV, the
+references at their value and 3 sigma either side) 0 bit errors at every
+corner; `baseband_strong_fall` (WAKE's fall after a 0.3 V DET_OUT mark, at
+most 4.5 us) 4.01 / 4.46 / 3.46 us; `idle_margin` (falling trip above VREF,
+at least 10.8 mV, 4 samples a corner) 42.1 to 51.1 mV; `offset_sigma` (100
+samples at tt, at most 14.6 mV) 4.31 mV; `comparator_delay_rise` and `_fall`
+(at most 2 us) 1.20 / 1.03 / 1.49 and 0.48 / 0.52 / 0.44 us; `bq_clamp`
+(2 to 3 times the rising tap) 3.79 / 3.54 / 4.08, not met and pending.
+
+Other figures of the same run: after its bit starts WAKE rises 2.07 / 1.95 /
+2.47 us and falls 2.50 / 2.61 / 2.04 us at -36 dBm (1.88 to 3.49 us and 1.68
+to 2.86 us over the twelve mismatch samples), and rises 1.41 / 1.30 / 1.56 us
+and falls 3.15 / 3.34 / 2.81 us at -10 dBm; the BQ_OUT swing at -36 dBm is
+182 / 200 / 139 mV (92 to 225 mV over the samples) and VREF moves by at most
+1.7 mV during a decode; `sens` prints a -52 dBm signal of 6.04 / 7.00 / 4.13
+mV against 1.55 / 1.71 / 1.29 mV rms of noise from 1 to 90 kHz at BQ_OUT;
+the detector's lower edge is 0.67 / 1.19 / 0.50 kHz and its upper edge 304 /
+254 / 373 kHz (`detector_ac`); the biquad's edges are 0.66 / 0.59 / 0.74 kHz
+and 182 / 181 / 194 kHz with a gain of 6.6 / 7.2 / 5.8 dB (`biquad_stb`); all
+tt / ss / ff. The drawn core passes DRC, LVS and its phase-margin row
+(`signoff run signoff/core.toml`, SIGNOFF PASS, 89.4 to 90.0 deg), and SRC
+carries 2.6 fF of drawn wiring.
 
 ## Ports
 
@@ -68,8 +94,8 @@ bit's value from mid-bit (5 us after the bit starts) to the bit's end, where a
 decoder samples it; WAKE crosses mid-supply once per change of bit and is low
 through any idle time before the first mark. The decode benches hold exactly
 this. It is met at -36 and -10 dBm at every corner, and at -36 dBm over the
-mismatch samples, with WAKE rising and falling about 1.3 to 3.4 us after each
-bit edge in the runs below.
+mismatch samples, with WAKE rising and falling 1.3 to 3.5 us after each
+bit edge in the CI run above.
 
 The longest continuous mark and the lowest bit rate that WAKE supports are set
 by the two high-pass edges (the detector's lower edge near 0.5 to 1.2 kHz and
@@ -92,13 +118,14 @@ Tests, the whole sign-off run and the pending list, as CI runs them:
 
     .ci/run
 
-The last recorded run of `.ci/run` on a clean clone (commit 9589af0), with an
-empty HOME on 8 cores, took 85 min 0 s of wall time (573 min of CPU) and ended
-SIGNOFF OPEN: every row that failed is on the pending list. Most of the time
-goes to the RF transients of `sens`, `decode_weak` and `decode_strong`, which
-run at reltol 1e-5 (see `doc/design_notes.rst`): `sens` took 67 minutes a
-corner and each decode 20 to 25 minutes, 18 of them queued on the 8 cores.
-That is above the plan's aim of 30 minutes and within its stop at 120.
+The last recorded run of `.ci/run` on a clean clone (commit 381cc6e), with an
+empty HOME on 8 cores, took 20 min 9 s of wall time and 128 CPU minutes (the
+sum of the run times of the 167 simulations under build/signoff) and ended
+SIGNOFF OPEN for signoff/biowur.toml, where every row that failed is on the
+pending list, and SIGNOFF PASS for signoff/core.toml. The RF transients of
+`decode_weak` (15 runs, 82 minutes), `decode_strong` (3 runs, 26 minutes) and
+`sens` (3 runs, 17 minutes) carry nearly all of it. On a 2-core machine the
+same run needs about 65 minutes.
 
 Other targets: `make fom DEV=nfet_01v8_lvt L=0.5 W=5` sweeps the kit device
 (CORNER, TEMP and DENSITY select a corner and read values at a current per
