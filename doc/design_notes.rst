@@ -150,8 +150,9 @@ and OTA with 40 fF in place of the biquad, schematic, 18 us transient). The
 lower edge is 0.67, 1.18 and 0.50 kHz, and the rejection at 100 Hz 16.6,
 21.5 and 14.2 dB (``detector_ac``, extracted core).
 
-Cs is 11.2 by 11.2 um. An AC sweep of the match with the extracted detector
-at 2.45 GHz put the largest V(SRC) at 11.0 to 11.2 um at tt (gain 5.0 from
+Cs is 11.2 by 11.2 um. An AC sweep at 2.45 GHz of the match with the
+extracted detector and OTA and the schematic bias block (a plain ngspice
+study deck) put the largest V(SRC) at 11.0 to 11.2 um at tt (gain 5.0 from
 the matched 50 ohm voltage); ss prefers a smaller and ff a larger Cs, by
 about 0.3 dB at 11.2 um.
 
@@ -391,6 +392,19 @@ Circuit fault lost with the drawn detector
    VREF. On a copy, ``pattern_baseband`` then missed 1 and 5 bits at tt and
    ss (0 at ff), and the row fails. The drawn core has its own fault, a
    missing via on MN2's source that LVS catches.
+
+Solver check without its figures
+   The first ``make sens-check`` stopped after its first transient at
+   every corner, because ngspice's control language has no ``sum``
+   function and the half step came out empty ("TSTOP is invalid"). The
+   mark's point count is now the mean of the in-mark flags times their
+   number, checked on a small deck before the run was made again.
+
+Crossings recorded as not run
+   The first ``make crossings`` wrote "did not run" for three cases that
+   had run and missed a row, since signoff sim exits 1 on a missed row.
+   A case that prints its figures now counts as run, and the row lines
+   that signoff prints carry the miss.
 
 Sign-off run on the limits file
    ``make test`` first ran ``signoff run`` on every file in signoff/,
