@@ -615,6 +615,25 @@ Failures met in the second cut
    62 mV peak down by 20 to 30 %, so none is used: the clamp is gm_in's
    saturated current and stands at 3.5 to 4.1 times the rising tap.
 
+   Two more attempts at the clamp were run on the committed design with one
+   change each (``mark_baseband`` and ``pattern_baseband``, ``signoff sim``
+   at tt, ss and ff, schematic, neither kept):
+
+   =================================  ==================  ===================  ===================
+   attempt                            clamp over VTHR     62 mV peak over VTHR  strong fall, pattern
+   =================================  ==================  ===================  ===================
+   as committed                       3.79, 3.54, 4.08    2.06, 2.01, 2.11     4.01, 4.46, 3.46 us
+   gm_in tail and source 0.8 times    4.01, 4.05, 4.06    2.16, 2.25, 2.10     4.01, 4.61, 3.46 us
+   rising tap 69 mV (RTHR L 250)      3.05, 2.85, 3.28    1.65, 1.62, 1.70     latest rise 4.48,
+                                                                               4.34, 4.76 us
+   =================================  ==================  ===================  ===================
+
+   A smaller gm_in lowers gm_q's share of the swing as well and raises the
+   ratio, and a higher rising tap brings the clamp near 3 times only by
+   giving up the ff mark's margin and WAKE's rise within 4.5 us. With the
+   static model of a tap-referred clamp these are three recorded attempts,
+   and the clamp row stays open with the committed design.
+
    The poly legs of gm_q carry capacitance that makes its current lead, which
    acts as 27 to 55 fF at OUT from ff to ss and spread the upper edge over
    1.5 times. Their bodies on TAIL, a smaller pair and a C1 that is partly a
