@@ -2,9 +2,12 @@
 ranges and record what signoff prints in doc/crossings.rst."""
 
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
+
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 CONFIG = "crossings/crossings.toml"
 CROSSINGS = ["ss_cold_high_vdd", "ff_hot_low_vdd", "ss_low_rc", "ff_high_rc"]
@@ -39,10 +42,10 @@ def parse_output(text, bench):
         if line.startswith(bench + " ") and ": " in line:
             values = line.split(": ", 1)[1]
             for item in values.split(", "):
-                if "=" not in item:
+                name, equals, value = item.partition("=")
+                if not equals or not NAME.fullmatch(name) or not value or " " in value:
                     raise ValueError(f"unparsed figure {item!r} in {line!r}")
-                name, value = item.split("=", 1)
-                figures.append((name.strip(), value.strip()))
+                figures.append((name, value))
         elif line.startswith("row "):
             rows.append(line[4:].strip())
     if not figures:

@@ -27,3 +27,10 @@ def test_garbled_figure_fails():
 def test_missing_output_fails():
     with pytest.raises(ValueError):
         parse_output("", "detector_ac")
+
+
+def test_time_out_message_is_no_figure():
+    text = ("sens tt: ngspice had not finished after 30 minutes (patience = 3 triples "
+            "every time-out); see build/signoff/sens/tt/run.log\n")
+    with pytest.raises(ValueError):
+        parse_output(text, "sens")
