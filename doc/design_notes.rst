@@ -398,7 +398,12 @@ Solver check without its figures
    every corner, because ngspice's control language has no ``sum``
    function and the half step came out empty ("TSTOP is invalid"). The
    mark's point count is now the mean of the in-mark flags times their
-   number, checked on a small deck before the run was made again.
+   number, checked on a small deck before the run was made again. The
+   second run then timed out at the sensitivity entry's 30 minutes, since
+   its halved-step transient alone takes over 20 minutes, and the recording
+   script took signoff's time-out message for a figure. The entry now
+   allows 60 minutes (the sign-off deck takes about 6), and a figure must
+   be a name, an equals sign and a value without spaces.
 
 Crossings recorded as not run
    The first ``make crossings`` wrote "did not run" for three cases that
