@@ -2,10 +2,11 @@ Crossings
 =========
 
 Each block's shortest bench at the crossings of the specification's ranges,
-run by ``make crossings`` on commit 2c597db with the schematic netlists
-(``signoff sim`` on crossings/crossings.toml, which adds these corners to the
-sign-off configuration). Figures and row verdicts are as signoff printed them;
-a case that failed to run says so.
+run by ``make crossings`` on commit 86b0d10 (``signoff sim`` on
+crossings/crossings.toml, which adds these corners to the sign-off
+configuration), with the detector and OTA extracted from their layout and
+the other blocks schematic. Figures and row verdicts are as signoff printed
+them; a case that failed to run says so.
 
 =====================  ===================  ==========================
 crossing               corner               process, supply, temp, RC
