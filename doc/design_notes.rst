@@ -1,10 +1,10 @@
 Design notes
 ============
 
-These notes record the choices behind the first cut of Biowur and every design
-failure met on the way, with its cause and its fix. Figures name the run that
-made them. All figures here come from schematic simulations in ngspice with the
-kit's combined models unless a line says otherwise.
+These notes record the choices behind Biowur and every design failure met on
+the way, with its cause and its fix. Figures name the run that made them. All
+figures come from ngspice with the kit's combined models, on the schematic
+netlists unless a line names the extracted detector and OTA.
 
 Inversion level of the detector
 -------------------------------
