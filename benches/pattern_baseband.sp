@@ -9,7 +9,7 @@
 .param trim_bq=1
 .param sigma_mv=4.2
 .csparam sigma_mv={sigma_mv}
-.param step=0.062 shift=0
+.param step=0.060 shift=0
 .param vref0=0.6 vthr0=0.64 vthf0=0.63
 
 * bias block for the currents and the ladder's operating point
@@ -66,7 +66,7 @@ set bit_errors = 0
 set margin_mv = 1000
 set rise_us = 0
 set fall_us = 0
-foreach stepv 0.062 0.0755 0.089 0.1025 0.116
+foreach stepv 0.060 0.079 0.098 0.117 0.136
   foreach sigmas -3 0 3
     let shiftv = $sigmas*$sigma
     set shiftv = "$&shiftv"

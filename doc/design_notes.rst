@@ -569,8 +569,14 @@ WAKE falls after a 116 mV mark            3.16 us           3.46 us           2.
 WAKE falls after the 0.3 V mark           4.01 us           4.46 us           3.46 us
 BQ_OUT peak at 62 mV over the rising tap  2.06              2.01              2.11
 BQ_OUT clamp over the rising tap          3.79              3.54              4.08
-pattern: errors, latest rise and fall     0, 3.70, 3.50 us  0, 3.60, 3.84 us  0, 3.90, 3.04 us
+pattern: errors, latest rise and fall     0, 3.82, 3.64 us  0, 3.70, 4.00 us  0, 4.04, 3.20 us
 ========================================  ================  ================  ================
+
+The pattern row sweeps the step from 60 to 136 mV, 0.8 times the smallest
+and 1.25 times the largest -36 dBm step at DET_OUT in the whole chain with the
+extracted detector (102.2, 108.7 and 75.5 mV at tt, ss and ff, the sign-off
+``decode_weak`` decks run as plain ngspice with the step printed). Its
+smallest window margin is 41, 44 and 34 mV.
 
 V2 moves by 2 to 4 mV during a 10 us strong mark, the normal droop of the
 lower edge, and BQ_OUT leaves the clamp as soon as DET_OUT comes back within

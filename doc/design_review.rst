@@ -189,7 +189,7 @@ resistor and the device sweep. Ten findings came back.
      - Biquad edges 0.59 to 0.75 and 181 to 194 kHz; both thresholds are
        the ladder current times a poly resistance above VREF, which does
        not rise with temperature.
-     - own row ``pattern_baseband`` (steps of 62 to 116 mV, references at
+     - own row ``pattern_baseband`` (steps of 60 to 136 mV, references at
        their value and 3 sigma either side); ``pattern_model`` waits for
        the model
    * - 4

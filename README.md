@@ -54,7 +54,7 @@ estimates from `.noise`.
 
 Own rows of the same run: `gm_headroom` (least gm tail voltage with VREF
 held at 0.70 V, at least 150 mV) 585 / 242 / 960 mV; `pattern_baseband`
-(10011101 through the biquad and comparator, steps of 62 to 116 mV, the
+(10011101 through the biquad and comparator, steps of 60 to 136 mV, the
 references at their value and 3 sigma either side) 0 bit errors at every
 corner; `baseband_strong_fall` (WAKE's fall after a 0.3 V DET_OUT mark, at
 most 4.5 us) 4.01 / 4.46 / 3.46 us; `idle_margin` (falling trip above VREF,
