@@ -293,6 +293,18 @@ Simulation budget
    figures. ``decode_strong`` costs about 7.5 minutes, since the -10 dBm
    carrier needs more Newton iterations.
 
+Solver check of the sensitivity bench
+   ``make sens-check`` (doc/sens_check.rst) ran the sign-off transient,
+   the same 6 dB higher and the same with every step at most half of the
+   32.4 ps mean step that the sign-off setting takes while the carrier is
+   on. The square law holds (2.005, 2.000 and 2.007 dB per dB at tt, ss
+   and ff), but the halved step moves the -52 dBm signal by -0.39, -0.06
+   and -1.16 dB, against 0.1 dB. With trtol 50 and a 40 ps cap the first
+   cut moved by -0.12, -0.06 and -0.14 dB, so the looser trtol that brings
+   CI inside its budget reads the weak signal high by up to 1.2 dB, which
+   is up to 0.6 dB of sensitivity. It stays open in the pending list
+   (``sens_step``).
+
 Late WAKE fall after a mark
    In the first full decode at -36 dBm and tt, BQ_OUT rose to about +500 mV
    during the mark and WAKE stayed high through the whole space. A mark step
