@@ -30,7 +30,7 @@ IREF --> bias: cascode mirrors, ladder (VREF, VTHF, VTHR), TRIM[3:0] --> every b
 ## Results
 
 Figures come from the CI run of `signoff run signoff/biowur.toml` on a clean
-clone of commit 381cc6e (the run that this README records). The detector and
+clone of commit d38989c (the run that this README records). The detector and
 the OTA are simulated from their extracted layout (capacitance only) and every
 other block from its schematic, with junction areas and estimated wire loads,
 on the kit's models; signoff's tables label such a mixed netlist schematic. No
@@ -73,7 +73,10 @@ mV against 1.55 / 1.71 / 1.29 mV rms of noise from 1 to 90 kHz at BQ_OUT;
 the detector's lower edge is 0.67 / 1.19 / 0.50 kHz and its upper edge 304 /
 254 / 373 kHz (`detector_ac`); the biquad's edges are 0.66 / 0.59 / 0.74 kHz
 and 182 / 181 / 194 kHz with a gain of 6.6 / 7.2 / 5.8 dB (`biquad_stb`); all
-tt / ss / ff. The drawn core passes DRC, LVS and its phase-margin row
+tt / ss / ff. The recorded solver check (`make sens-check`, doc/sens_check.rst)
+finds the square law within 0.01 dB per dB, but halving the step moves the
+-52 dBm signal by -0.39 / -0.06 / -1.16 dB, so the sensitivity figures may
+read up to 0.6 dB optimistic (pending entry `sens_step`). The drawn core passes DRC, LVS and its phase-margin row
 (`signoff run signoff/core.toml`, SIGNOFF PASS, 89.4 to 90.0 deg), and SRC
 carries 2.6 fF of drawn wiring.
 
@@ -118,14 +121,14 @@ Tests, the whole sign-off run and the pending list, as CI runs them:
 
     .ci/run
 
-The last recorded run of `.ci/run` on a clean clone (commit 381cc6e), with an
-empty HOME on 8 cores, took 20 min 9 s of wall time and 128 CPU minutes (the
+The last recorded run of `.ci/run` on a clean clone (commit d38989c), with an
+empty HOME on 8 cores, took 16 min 4 s of wall time and 102 CPU minutes (the
 sum of the run times of the 167 simulations under build/signoff) and ended
 SIGNOFF OPEN for signoff/biowur.toml, where every row that failed is on the
 pending list, and SIGNOFF PASS for signoff/core.toml. The RF transients of
-`decode_weak` (15 runs, 82 minutes), `decode_strong` (3 runs, 26 minutes) and
-`sens` (3 runs, 17 minutes) carry nearly all of it. On a 2-core machine the
-same run needs about 65 minutes.
+`decode_weak` (15 runs, 65 minutes), `decode_strong` (3 runs, 20 minutes) and
+`sens` (3 runs, 14 minutes) carry nearly all of it. On a 2-core machine the
+same run needs about 55 minutes.
 
 Other targets: `make fom DEV=nfet_01v8_lvt L=0.5 W=5` sweeps the kit device
 (CORNER, TEMP and DENSITY select a corner and read values at a current per
