@@ -74,13 +74,14 @@ First review
      - Transients near -55 to -61 dBm measure signals below the solver's
        tolerance.
      - moderate
-     - Transients at -52 and -46 dBm with reltol 1e-5 (1e-4 still moved
-       the signal by 0.19 dB when the step was halved), the square-law slope
-       printed, and the step-halving change printed: 0.06 to 0.14 dB over
-       the corners (CI run of commit 9589af0, schematic), above the 0.1 dB aim at tt and ff (pending entry
+     - A transient at -52 dBm at reltol 1e-5, extrapolated to 12 dB along the
+       square law, which ``make sens-check`` shows with a run 6 dB higher
+       (2.000 to 2.007 dB per dB). Its step-halving run moves the signal by
+       -0.39, -0.06 and -1.16 dB at tt, ss and ff with the trtol of 200 that
+       the CI budget needs, above the 0.1 dB aim at tt and ff (pending entry
        ``sens_step``). The decode benches run at reltol 1e-5 too, since 1e-3
        let a solver error build up on VG (design notes).
-     - ``sens`` prints ``slope`` and ``step_change_db``
+     - ``make sens-check`` (doc/sens_check.rst)
    * - 9
      - Five mismatch samples at three corners exceed the CPU budget.
      - moderate
@@ -168,7 +169,8 @@ resistor and the device sweep. Ten findings came back.
        about 150. A 22 us decode at tt went from 8 to 4.4 CPU minutes on
        the schematic, and is 4.5 on the extracted core.
      - the CPU minutes of the last whole CI run in the README;
-       ``make sens-check`` (doc/sens_check.rst)
+       ``make sens-check`` (doc/sens_check.rst), whose step check stands
+       open as ``sens_step``
    * - 2
      - The -36 dBm swing at BQ_OUT spreads 2.35 times from ff to ss, so no
        ID Rd keeps the ss step inside the biquad's 150 mV input while ff
