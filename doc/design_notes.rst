@@ -142,13 +142,15 @@ Detector retune
 ---------------
 
 Rd is 3.5 Mohm (L 3500) and CL a 4 by 4 um MIM. The smaller Rd CL brings the
-upper edge to 308, 256 and 367 kHz at tt, ss and ff on the extracted core
-(``detector_ac``), so DET_OUT settles within 10 mV about 1.2 us after a
--36 dBm mark and 2 us after a -10 dBm mark. The -36 dBm step at DET_OUT is
-94, 99 and 75 mV at tt, ss and ff (a study deck of the bias, match, detector
-and OTA with 40 fF in place of the biquad, schematic, 18 us transient). The
-lower edge is 0.67, 1.18 and 0.50 kHz, and the rejection at 100 Hz 16.6,
-21.5 and 14.2 dB (``detector_ac``, extracted core).
+upper edge to 304, 254 and 373 kHz at tt, ss and ff, the lower edge is 0.67,
+1.19 and 0.50 kHz, and the rejection at 100 Hz 16.6, 21.5 and 14.2 dB
+(``detector_ac`` in the CI run that the README records, extracted core).
+In study decks of the bias, match, detector and OTA with 40 fF in place of
+the biquad (schematic, 18 us transients, CL 5 by 5 um) DET_OUT settled within
+10 mV about 1.2 us after a -36 dBm mark and 2 us after a -10 dBm mark, with a
+step of 94, 99 and 75 mV. In the whole chain with the extracted detector the
+-36 dBm step is 102.2, 108.7 and 75.5 mV (the sign-off ``decode_weak`` decks
+run as plain ngspice with the step printed).
 
 Cs is 11.2 by 11.2 um. An AC sweep at 2.45 GHz of the match with the
 extracted detector and OTA and the schematic bias block (a plain ngspice

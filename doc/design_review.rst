@@ -166,8 +166,9 @@ resistor and the device sweep. Ten findings came back.
      - A 1 ns step cap and trtol 200 (the carrier-on steps stay near 30 ps),
        one transient in the sensitivity bench, KLU after its noise
        analysis, and a biquad and comparator of 34 transistors instead of
-       about 150. A 22 us decode at tt went from 8 to 4.4 CPU minutes on
-       the schematic, and is 4.5 on the extracted core.
+       about 150. A 22 us ``decode_weak`` at tt went from 8.0 to 4.4 CPU
+       minutes (plain ngspice runs of the sign-off deck, schematic) and takes
+       about 4.4 on the extracted core in the CI run that the README records.
      - the CPU minutes of the last whole CI run in the README;
        ``make sens-check`` (doc/sens_check.rst), whose step check stands
        open as ``sens_step``
@@ -177,7 +178,8 @@ resistor and the device sweep. Ten findings came back.
        stays above 80 mV.
      - serious
      - Most of the spread was the biquad losing its headroom at ss; the
-       DET_OUT step itself spreads only 1.3 times (94, 99 and 75 mV). VREF
+       DET_OUT step itself spreads 1.44 times (102, 109 and 76 mV at tt, ss
+       and ff, ``decode_weak`` decks with the extracted core). VREF
        now comes from a poly ladder, Rd is 3.5 Mohm, and the second biquad
        has one source-gate drop fewer and takes the largest step without
        losing a node.
@@ -188,7 +190,8 @@ resistor and the device sweep. Ten findings came back.
        undershoot and reaches only 27 mV by 3.3 us at ff, against a PTAT
        rising threshold near 91 mV there.
      - serious
-     - Biquad edges 0.59 to 0.75 and 181 to 194 kHz; both thresholds are
+     - Biquad edges 0.59 to 0.74 and 181 to 194 kHz (``biquad_stb``, CI
+       run, schematic); both thresholds are
        the ladder current times a poly resistance above VREF, which does
        not rise with temperature.
      - own row ``pattern_baseband`` (steps of 60 to 136 mV, references at
@@ -224,8 +227,9 @@ resistor and the device sweep. Ten findings came back.
    * - 8
      - 60 fF on SRC costs 2.8 dB on the mark step.
      - moderate
-     - The drawn SRC carries 2.6 fF of wiring, and Cs was tuned again
-       against the extracted SRC (11.2 um).
+     - The drawn SRC carries 2.6 fF of wiring (``signoff extract``), and
+       Cs was tuned again against the extracted SRC (11.2 um, an AC study
+       deck with the extracted detector).
      - ``sens`` on the extracted core
    * - 9
      - The notes put MN1 near the plateau of (d2ID/dVS2)/ID, and quote Rd at

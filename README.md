@@ -128,7 +128,7 @@ SIGNOFF OPEN for signoff/biowur.toml, where every row that failed is on the
 pending list, and SIGNOFF PASS for signoff/core.toml. The RF transients of
 `decode_weak` (15 runs, 65 minutes), `decode_strong` (3 runs, 20 minutes) and
 `sens` (3 runs, 14 minutes) carry nearly all of it. On a 2-core machine the
-same run needs about 55 minutes.
+same run would need about 55 minutes, estimated from the CPU minutes.
 
 Other targets: `make fom DEV=nfet_01v8_lvt L=0.5 W=5` sweeps the kit device
 (CORNER, TEMP and DENSITY select a corner and read values at a current per
