@@ -30,7 +30,7 @@ IREF --> bias: cascode mirrors, ladder (VREF, VTHF, VTHR), TRIM[3:0] --> every b
 ## Results
 
 Figures come from the CI run of `signoff run signoff/biowur.toml` on a clean
-clone of commit d38989c (the run that this README records). The detector and
+clone of commit 5d4159b (the run that this README records). The detector and
 the OTA are simulated from their extracted layout (capacitance only) and every
 other block from its schematic, with junction areas and estimated wire loads,
 on the kit's models; signoff's tables label such a mixed netlist schematic. No
@@ -121,9 +121,10 @@ Tests, the whole sign-off run and the pending list, as CI runs them:
 
     .ci/run
 
-The last recorded run of `.ci/run` on a clean clone (commit d38989c), with an
-empty HOME on 8 cores, took 16 min 4 s of wall time and 102 CPU minutes (the
-sum of the run times of the 167 simulations under build/signoff) and ended
+The last recorded run of `.ci/run` on a clean clone (commit 5d4159b), with an
+empty HOME on 8 cores, took 16 min 0 s of wall time and 101 CPU minutes (the
+sum of the run times of the 164 simulations under build/signoff/*/spec, and
+about 1.5 more for the planted faults) and ended
 SIGNOFF OPEN for signoff/biowur.toml, where every row that failed is on the
 pending list, and SIGNOFF PASS for signoff/core.toml. The RF transients of
 `decode_weak` (15 runs, 65 minutes), `decode_strong` (3 runs, 20 minutes) and
