@@ -15,7 +15,7 @@ FOM_OUT ?= build/fom
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout extract layout-png fom test pytest signoff pending crossings sens-check clean
+.PHONY: all netlists layout extract layout-png fom test pytest signoff pending crossings sens-check pattern-transistors clean
 
 all: netlists
 
@@ -53,6 +53,23 @@ crossings: netlists
 
 sens-check: netlists
 	$(PYTHON) -m biowur.sens_check
+
+# recorded run outside CI: the pattern on the transistors at tt (detector and OTA
+# extracted), for the model's comparison; the figures are the deck's own lines
+pattern-transistors: extract
+	@rm -rf build/pattern_rf/tt
+	signoff sim pattern/pattern.toml pattern_rf --corner tt --out build/signoff/pattern_rf.tt
+	@run=build/signoff/pattern_rf.tt/spec/pattern_rf/tt; \
+	test -s $$run/pattern_rf.txt || { echo "error: no record $$run/pattern_rf.txt"; exit 1; }; \
+	grep -E '^[a-z][a-z0-9_]* = [-+.0-9eE]+$$' $$run/run.log > $$run/figures.txt; \
+	names="crossings lead_max bit_errors"; \
+	for k in 0 1 2 3 4 5 6 7 8; do names="$$names wake_min_$$k wake_max_$$k bq_margin_$${k}_mv"; done; \
+	for k in 0 1 3 6 7 8; do names="$$names edge_delay_$${k}_us"; done; \
+	for name in $$names; do \
+		test "$$(grep -c "^$$name = " $$run/figures.txt)" -eq 1 || { echo "error: figure $$name missing in $$run/run.log"; exit 1; }; \
+	done; \
+	mkdir -p build/pattern_rf/tt && cp $$run/pattern_rf.txt $$run/figures.txt build/pattern_rf/tt/; \
+	cat build/pattern_rf/tt/figures.txt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
