@@ -15,7 +15,7 @@ FOM_OUT ?= build/fom
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout extract layout-png fom test pytest signoff pending crossings sens-check clean
+.PHONY: all netlists layout extract layout-png fom test pytest signoff pending crossings sens-check datasheet-runs clean
 
 all: netlists
 
@@ -53,6 +53,10 @@ crossings: netlists
 
 sens-check: netlists
 	$(PYTHON) -m biowur.sens_check
+
+# recorded run outside CI: doc/datasheet_runs.rst and its plots
+datasheet-runs: netlists layout
+	$(PYTHON) -m biowur.datasheet_runs
 
 pytest:
 	$(PYTHON) -m pytest -q tests
