@@ -300,7 +300,9 @@ def plot_inversion(rows, path):
 # document
 
 def paragraph(text):
-    return textwrap.wrap(" ".join(text.split()), width=76) + [""]
+    """Wrapped text whose inline literals stay on one line."""
+    text = re.sub(r"``[^`]+``", lambda literal: literal.group(0).replace(" ", "\0"), " ".join(text.split()))
+    return [line.replace("\0", " ") for line in textwrap.wrap(text, width=76)] + [""]
 
 
 def value_row(label, values, digits):
@@ -526,8 +528,8 @@ def document(commit, corners, results, squares, rows):
         "",
     ] + paragraph(f"""
         Every figure on this page was written by ``make datasheet-runs`` on
-        commit {commit}, which runs ``signoff sim datasheet/datasheet.toml
-        BENCH --corner C`` for each bench at each sign-off corner. The
+        commit {commit}. For each bench and each sign-off corner it runs
+        ``signoff sim datasheet/datasheet.toml BENCH --corner C``. The
         configuration adds the datasheet's benches to the sign-off
         configuration, so the netlists are those of sign-off: {NETLIST_KIND},
         on the kit's models. No figure comes from the Python model. The
