@@ -15,7 +15,7 @@ FOM_OUT ?= build/fom
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout extract layout-png fom test pytest signoff pending crossings sens-check pattern-transistors clean
+.PHONY: all netlists layout extract layout-png fom test pytest signoff pending crossings sens-check pattern-transistors datasheet-runs clean
 
 all: netlists
 
@@ -70,6 +70,10 @@ pattern-transistors: extract
 	done; \
 	mkdir -p build/pattern_rf/tt && cp $$run/pattern_rf.txt $$run/figures.txt build/pattern_rf/tt/; \
 	cat build/pattern_rf/tt/figures.txt
+
+# recorded run outside CI: doc/datasheet_runs.rst and its plots
+datasheet-runs: netlists layout
+	$(PYTHON) -m biowur.datasheet_runs
 
 pytest:
 	$(PYTHON) -m pytest -q tests
