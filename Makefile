@@ -15,7 +15,7 @@ FOM_OUT ?= build/fom
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout extract layout-png fom test pytest signoff pending crossings sens-check pattern-transistors datasheet-runs clean
+.PHONY: all netlists layout extract layout-png fom test pytest signoff pending crossings sens-check pattern-transistors pattern-compare model-sweep datasheet-runs clean
 
 all: netlists
 
@@ -70,6 +70,18 @@ pattern-transistors: extract
 	done; \
 	mkdir -p build/pattern_rf/tt && cp $$run/pattern_rf.txt $$run/figures.txt build/pattern_rf/tt/; \
 	cat build/pattern_rf/tt/figures.txt
+
+# recorded runs outside CI: the model over power and modulating frequency
+# (doc/model_sweep.rst and two plots), and the model against the transistor
+# pattern of make pattern-transistors (doc/pattern_compare.rst)
+model-sweep: netlists layout
+	$(PYTHON) -m biowur.model.sweep
+
+pattern-compare: netlists layout
+	@test -s build/pattern_rf/tt/pattern_rf.txt || { echo "error: no record; run make pattern-transistors first"; exit 1; }
+	signoff sim signoff/biowur.toml model_pattern --corner tt --out build/signoff/pattern_compare.tt
+	$(PYTHON) -m biowur.model.compare build/pattern_rf/tt/pattern_rf.txt \
+		build/signoff/pattern_compare.tt/spec/model_pattern/tt/parameters.json
 
 # recorded run outside CI: doc/datasheet_runs.rst and its plots
 datasheet-runs: netlists layout

@@ -1,0 +1,65 @@
+"""The whole chain on transistors, for the model's agreement: a -40 dBm mark
+for the conversion gain, then a -36 dBm mark for WAKE's timing."""
+
+import numpy as np
+
+from .spice import ROOT, fill, need, read_table, run_deck
+
+LEAD_IN = 2e-6
+MARK = 10e-6
+# marks as (start, end, dBm); the carrier's amplitude is that of a 50 ohm
+# source delivering dBm into a matched load
+MARKS = [(2e-6, 12e-6, -40.0), (22e-6, 32e-6, -36.0)]
+END = 40e-6
+
+AGREEMENT = f"""
+.include {ROOT}/benches/front_end.inc
+vdd vdd 0 {{vdd}}
+
+venvelope envelope 0 pwl(@ENVELOPE@)
+bcarrier source 0 v=v(envelope)*sin(2*pi*2.45e9*time)
+rsource source rfin 50
+cpad rfin 0 200f
+
+.save v(vdd) v(wake) v(xdut.bq_out) v(xdut.det_out)
+* sign-off's solver settings for RF transients (decode benches)
+.option reltol=1e-5 trtol=200 klu
+.tran 1n @END@ 0 1n
+
+.control
+run
+if time[length(time)-1] < @END@ - 1n
+  echo "error: transient stopped early"
+  quit 1
+end
+meas tran gain_mark max v(xdut.bq_out) from=@MARK1_START@ to=@MARK1_END@
+meas tran gain_space min v(xdut.bq_out) from=@MARK1_END@ to=@MARK2_START@
+let gain_swing_mv = (gain_mark - gain_space)*1000
+echo "gain_swing_mv = $&gain_swing_mv"
+linearize v(wake) v(xdut.bq_out) v(xdut.det_out) v(vdd)
+set wr_singlescale
+wrdata agreement.txt v(wake) v(xdut.bq_out) v(xdut.det_out) v(vdd)
+.endc
+.end
+"""
+
+
+def envelope_points():
+    points = ["0 0"]
+    for start, end, pdbm in MARKS:
+        amplitude = 2 * np.sqrt(100 * 1e-3 * 10 ** (pdbm / 10))
+        points += [f"{start:g} 0", f"{start + 10e-9:g} {amplitude:.9g}",
+                   f"{end:g} {amplitude:.9g}", f"{end + 10e-9:g} 0"]
+    return " ".join(points)
+
+
+def run(setup):
+    """Returns the -40 dBm swing (V) and the record: time, WAKE, BQ_OUT,
+    DET_OUT and VDD."""
+    deck = fill(AGREEMENT, ENVELOPE=envelope_points(),
+                END=f"{END:g}", MARK1_START=f"{MARKS[0][0]:g}", MARK1_END=f"{MARKS[0][1]:g}",
+                MARK2_START=f"{MARKS[1][0]:g}")
+    figures = run_deck(setup, "agreement", deck)
+    swing = need(figures, ["gain_swing_mv"], "agreement")[0] * 1e-3
+    table = read_table(setup.folder / "agreement.txt", 5)
+    return swing, table

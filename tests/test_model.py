@@ -1,0 +1,174 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from biowur.model import bench, spice
+from biowur.model.decode import decode, read_case, sample_case
+from biowur.model.stages import Biquad, Comparator, Detector, DetectorOutput, band_poles
+
+CASES = Path(__file__).parent / "cases"
+UT = 0.026
+ID = 190e-9
+
+
+def exponential_detector(slope=UT):
+    source = np.arange(-0.4, 0.3001, 0.001)
+    drain = ID * np.exp(-source / slope)
+    amplitudes = np.array([0.005, 0.01, 0.02, 0.04])
+    rectified = ID * (np.i0(amplitudes / slope) - 1)
+    return Detector(ID, source, drain, amplitudes, rectified)
+
+
+def test_square_law_against_i0():
+    detector = exponential_detector()
+    assert detector.slope_voltage == pytest.approx(UT, rel=1e-6)
+    assert detector.gm2 == pytest.approx(ID / UT ** 2, rel=1e-3)
+    small = np.array([1e-3, 2e-3])
+    assert np.allclose(detector.rectified(small), ID * (small / UT) ** 2 / 4, rtol=1e-3)
+    assert np.allclose(detector.cycle_average(np.array([0.03])), ID * (np.i0(0.03 / UT) - 1), rtol=2e-3)
+
+
+def linear_output(low_edge=1e3, high_edge=1e6, resistance=3.5e6):
+    voltage = np.linspace(-0.2, 1.0, 601)
+    sink = (0.6 - voltage) / resistance
+    gain = 10e-9
+    ota_input = np.linspace(-0.5, 0.5, 101)
+    return DetectorOutput(sink, voltage, low_edge, high_edge, ota_input, gain * ota_input, 0.6)
+
+
+def test_high_pass_step_against_its_exponential():
+    output = linear_output()
+    low, high = band_poles(1e3, 1e6)
+    assert output.low_pole == pytest.approx(low) and output.high_pole == pytest.approx(high)
+    step = 50e-9
+    det_out, loop = np.array([0.6]), np.array([0.0])
+    times, values = [], []
+    current = 10e-9
+    for index in range(1, 12001):
+        det_out, loop = output.step(det_out, loop, current, 0.6, step)
+        times.append(index * step)
+        values.append(0.6 - det_out[0])
+    times, values = np.array(times), np.array(values)
+    expected = current * output.resistance * np.exp(-2 * np.pi * low * times)
+    settled = times > 40 * step
+    assert np.allclose(values[settled], expected[settled], rtol=0.02, atol=1e-5)
+
+
+def linear_cell(gain):
+    x = np.linspace(-2, 2, 401)
+    return x, gain * x
+
+
+def test_biquad_step_against_its_analytic_response():
+    cells = {"gm_in": linear_cell(300e-9), "gm_q": linear_cell(130e-9), "gm": linear_cell(22e-9)}
+    biquad = Biquad(cells, peak=2.2, low_edge=700.0, high_edge=180e3, ref=0.6, idle=0.6)
+    step = 2e-9
+    drop = 0.01
+    bq_out, v2 = 0.6, 0.6
+    times, values = [], []
+    for index in range(1, 20001):
+        bq_out, v2 = biquad.step(bq_out, v2, 0.6 - drop, step)
+        times.append(index * step)
+        values.append(bq_out - 0.6)
+    g_in, g_q, g_a = 300e-9, 130e-9, 22e-9
+    damping = (g_q + biquad.output_conductance) / biquad.c1
+    centre = g_q * g_a / (biquad.c1 * biquad.c2)
+    roots = np.roots([1.0, damping, centre])
+    first, second = roots.real
+    t = np.array(times)
+    expected = g_in * drop / biquad.c1 * (np.exp(first * t) - np.exp(second * t)) / (first - second)
+    assert np.max(np.abs(np.array(values) - expected)) < 0.01 * np.max(expected)
+    assert np.max(expected) / drop == pytest.approx(2.2, rel=0.1)
+
+
+def test_comparator_step_delay_and_hysteresis():
+    comparator = Comparator(0.06, 0.045, [0.005, 0.02, 0.1], [2e-6, 1e-6, 0.5e-6], [1e-6, 0.5e-6, 0.25e-6])
+    wake, progress = np.array([False]), np.array([0.0])
+    step = 1e-9
+    for index in range(1, 3000):
+        wake, progress = comparator.step(wake, progress, np.array([0.08]), step)
+        if wake[0]:
+            break
+    assert index * step == pytest.approx(1e-6, rel=0.01)
+    wake, progress = comparator.step(wake, progress, np.array([0.05]), step)
+    assert wake[0], "input between the trips keeps WAKE high"
+
+
+@pytest.mark.parametrize("offsets", [(3.0, -3.0, 0.0), (-3.0, 0.0, 3.0)])
+def test_worst_of_unequal_offsets_in_either_order(offsets):
+    errors = {3.0: 2, -3.0: 0, 0.0: 1}
+    margins = {3.0: -0.004, -3.0: 0.012, 0.0: 0.02}
+    worst = bench.worst([errors[o] for o in offsets], [margins[o] for o in offsets])
+    assert worst == (2, pytest.approx(-0.004))
+
+
+@pytest.mark.parametrize("corners", [("tt", "ss", "ff"), ("ff", "tt", "ss")])
+def test_longest_mark_takes_the_shortest_corner_in_either_order(corners):
+    longest = {"tt": 310e-6, "ss": 420e-6, "ff": 190e-6}
+    assert bench.shortest({corner: longest[corner] for corner in corners}) == ("ff", 190e-6)
+
+
+@pytest.mark.parametrize("case", sorted(CASES.glob("wake_*.txt")), ids=lambda path: path.stem)
+def test_decode_rule_on_hand_made_records(case):
+    header, rows = read_case(case)
+    bits = [int(bit) for bit in header["bits"]]
+    bit_time = float(header["bit_us"]) * 1e-6
+    lead_in = float(header["lead_us"]) * 1e-6
+    time, high = sample_case(rows, lead_in + (len(bits) + 1) * bit_time)
+    assert decode(time, high, bits, bit_time, lead_in).errors == int(header["errors"])
+
+
+def test_decode_refuses_a_short_record():
+    time = np.arange(0, 50e-6, 10e-9)
+    with pytest.raises(ValueError, match="does not cover"):
+        decode(time, np.zeros_like(time, dtype=bool), [1, 0], 10e-6, 2e-6 + 40e-6)
+
+
+def test_missing_simulation_output_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no simulation output"):
+        spice.read_figures(tmp_path / "absent.log")
+    with pytest.raises(spice.SimulationError, match="no simulation output"):
+        spice.read_table(tmp_path / "absent.txt", 2)
+
+
+def test_garbled_simulation_output_fails(tmp_path):
+    log = tmp_path / "deck.log"
+    log.write_text("id_na = 18x9\n")
+    with pytest.raises(spice.SimulationError, match="garbled figure"):
+        spice.read_figures(log)
+    log.write_text("vg = nan\n")
+    with pytest.raises(spice.SimulationError, match="not finite|is nan"):
+        spice.read_figures(log)
+    log.write_text("Error: measure t_fall when(WHEN) : out of interval\n")
+    with pytest.raises(spice.SimulationError, match="reported an error"):
+        spice.read_figures(log)
+    table = tmp_path / "sweep.txt"
+    table.write_text(" 0.0 1.0\n 0.1 oops\n")
+    with pytest.raises(spice.SimulationError, match="unparsed line 2"):
+        spice.read_table(table, 2)
+    table.write_text(" 0.0 1.0\n 0.1\n")
+    with pytest.raises(spice.SimulationError, match="columns"):
+        spice.read_table(table, 2)
+
+
+def test_a_figure_that_was_not_printed_fails():
+    with pytest.raises(spice.SimulationError, match="printed no vref"):
+        spice.need({"vg": 0.4}, ["vg", "vref"], "detector_loop")
+
+
+def test_not_run_by_signoff(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(spice.SimulationError, match="not run by signoff"):
+        spice.Setup.from_environment()
+
+
+def test_garbled_parameters_fail(tmp_path):
+    from biowur.model import characterise
+    path = tmp_path / "parameters.json"
+    path.write_text("{\"vref\": 0.59,")
+    with pytest.raises(spice.SimulationError, match="garbled model parameters"):
+        characterise.load(path)
