@@ -693,3 +693,82 @@ Failures met in the second cut
    bias block then give the figures of the table above. For the same reason TRIM[3:2]
    now moves the gain (4.4 dB at code 00, 10.3 dB at code 11, tt) and the
    lower edge (0.46 to 1.19 kHz) more than the upper edge (133 to 188 kHz).
+
+The Python model
+----------------
+
+``biowur/model`` carries the records that an RF transient cannot: the
+eight-bit pattern at every offset, every input power and modulating
+frequency. Its stages are the equations of the blocks, and every parameter is
+read at the corner from block simulations on the corner's header and cell
+netlist (``characterise.py``, the detector and OTA extracted):
+
+==================  ==============================================  =========================================
+stage               equation                                        block simulation
+==================  ==============================================  =========================================
+match               A = G Vm - abs(Z) I1(A)                         AC of the whole front end at the carrier
+                                                                    (G), AC impedance at SRC (Z)
+detector            ID (I0(A/U) - 1), U from the rectified current  carrier transients of MN1 with its gate
+                    of the smallest carrier run, the larger runs    and drain held, 10 to 320 mV; DC law of
+                    between their amplitudes                        MN1 against its source voltage
+DET_OUT             CL dV/dt = load(V) - (rectified - loop)         DET_OUT held and swept (Rd, load, clamp),
+                                                                    AC band edges for CL and the loop's pole
+loop                d(loop)/dt = -k f_ota(DET_OUT - VREF)           OTA's DC transfer, k from the lower edge
+biquad              C1 dBQ/dt = f_in + f_q - g_o (BQ - idle),       DC transfers of gm_in, gm_q and gm; AC of
+                    C2 dV2/dt = f_a                                 the biquad loaded by the comparator
+comparator          trips, delay against overdrive integrated as    slow ramp; steps of 5 to 200 mV
+                    1/delay from the crossing                       overdrive
+offset              3 sigma of the falling trip above BQ_OUT's      100 mismatch samples (seeds 1 to 100) of
+                    idle level, either sign                         the bias block, biquad and comparator
+noise               (S_w + S_f / f) abs(Z(f))^2 at BQ_OUT           ``.noise`` of the chain from its blocks
+==================  ==============================================  =========================================
+
+The clamps are not separate elements: DET_OUT's is the load curve, which runs
+to 400 uA drawn, and BQ_OUT's is gm_in's saturated current against gm_q.
+
+Failures met while building the model, each with its fix:
+
+False operating points of the block decks
+   With RFIN left floating the bias block settled with VREF at 0.34 V
+   instead of 0.59 V (tt), and with DET_OUT free and VG held the first point
+   of a current sweep settled with DET_OUT near 20 mV. Every deck that
+   builds the chain from its blocks now ends RFIN in 50 ohm, DET_OUT's load
+   is measured with DET_OUT held by a source and swept, and each deck prints
+   VREF, which must agree with the loop's operating point within 1 mV.
+
+The DC law misses part of the rectification
+   The cycle average of MN1's DC law gave a -40 dBm DET_OUT step 8 to 12 %
+   under the transistors'. Carrier transients of MN1 alone, gate and drain
+   held, rectify 2 % more than the DC law at 10 mV and 18 % more at 320 mV,
+   because N1 carries a carrier swing of its own. The detector stage now
+   takes the carrier runs.
+
+The comparator loads BQ_OUT
+   Fitted to the biquad's AC response without the comparator, the model's
+   BQ_OUT rose and fell ahead of the transistors'. The comparator's input
+   adds to C1, so the biquad's AC run now has the comparator on BQ_OUT (its
+   upper edge moves from 210 to 181 kHz at tt).
+
+A slow ramp makes the comparator chatter at ss
+   On a 0.12 mV/us ramp the comparator's output toggled three times within
+   1.2 us as it rose at ss (the rising edge of INX's switch settles slower
+   than the output), so the first falling crossing read as the rising trip.
+   The falling trip is read after the ramp has turned. BQ_OUT moves at tens
+   of mV/us through a threshold in every mark, where no chatter was seen in
+   the decode benches.
+
+Offset samples need their own VREF
+   The ladder's mismatch moves VREF by up to 50 mV between samples, so a
+   ramp from the nominal VREF started above the rising trip of some samples.
+   The offset deck's ramp now rides on the sample's VREF.
+
+Agreement
+   The agreement run (``model_gain``) reads the model 0.7, 0.1 and 1.5 dB
+   under the transistors on conversion gain at -40 dBm, and WAKE 0.13 to
+   0.30 us early (tt, ss, ff, study runs of the committed model on the
+   sign-off netlists). At ff the transient's SRC swings 16.1 mV against the
+   15.3 mV that the AC gain gives, and ``make sens-check`` found the
+   sign-off solver settings reading the ff signal 1.16 dB high against a
+   halved step (doc/sens_check.rst). Most of the ff difference is therefore
+   the transistor run's time step rather than the model; a finer step for
+   the agreement run does not fit its 8-minute budget.

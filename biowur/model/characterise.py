@@ -89,9 +89,10 @@ echo "match_gain = $&match_gain"
 .end
 """
 
-# MN1's drain current against its source voltage, gate and drain held at
-# their operating point, and DET_OUT against a current drawn from it
-DETECTOR_LAW = f"""
+# MN1's drain current against its source voltage, and the current that
+# DET_OUT's load gives against DET_OUT, gate and drain held at their
+# operating point so that the operating point is not in doubt
+DETECTOR_HELD = f"""
 .include {BENCHES}/bias_setup.inc
 vbaseband lret 0 dc 0
 * RFIN left floating lets the operating point settle with VREF near 0.34 V
@@ -109,6 +110,9 @@ echo "vref = $&vref"
 dc vbaseband -0.8 0.3 0.002
 let drain = -i(vhold)
 wrdata detector_law.txt drain
+destroy all
+dc vhold @LOW@ @HIGH@ 0.002
+wrdata detector_load.txt i(vhold)
 .endc
 .end
 """
@@ -124,6 +128,9 @@ vhold det_out 0 @DET_OUT@
 .option reltol=1e-5 abstol=1e-15
 
 .control
+op
+let vref = v(vref)
+echo "vref = $&vref"
 set amplitudes = ( 0 @AMPLITUDES@ )
 foreach mv $amplitudes
   let amplitude = $mv/1000
@@ -134,27 +141,6 @@ foreach mv $amplitudes
   echo "drain_$mv = $&drain_na"
   destroy all
 end
-.endc
-.end
-"""
-
-DETECTOR_LOAD = f"""
-.include {BENCHES}/bias_setup.inc
-vbaseband lret 0 dc 0
-* RFIN left floating lets the operating point settle with VREF near 0.34 V
-rsource rfin 0 50
-xmatch rfin src lret 0 lmatch
-xdut vdd 0 src vg det_out vref vbnc ibd ibdc detector
-vgate vg 0 @VG@
-vhold det_out 0 @DET_OUT@
-
-.control
-set wr_singlescale
-op
-let vref = v(vref)
-echo "vref = $&vref"
-dc vhold @LOW@ @HIGH@ 0.002
-wrdata detector_load.txt i(vhold)
 .endc
 .end
 """
@@ -345,23 +331,21 @@ def detector(setup, parameters):
     figures = run_deck(setup, "match", MATCH)
     parameters["match_gain"] = need(figures, ["match_gain"], "match")[0]
 
-    figures = run_deck(setup, "detector_law", fill(DETECTOR_LAW, VG=vg, DET_OUT=det_out))
-    same_point(figures, vref, "detector_law")
+    figures = run_deck(setup, "detector_held", fill(DETECTOR_HELD, VG=vg, DET_OUT=det_out,
+                                                    LOW=LOAD_RANGE[0], HIGH=LOAD_RANGE[1]))
+    same_point(figures, vref, "detector_held")
     source, drain = transfer(setup, "detector_law.txt")
     parameters.update(law_source=source.tolist(), law_drain=drain[:, 0].tolist())
 
     figures = run_deck(setup, "detector_rf", fill(
         DETECTOR_RF, VG=vg, DET_OUT=det_out, AMPLITUDES=" ".join(map(str, RF_AMPLITUDES_MV)),
         RF_START=f"{RF_WINDOW[0]:g}", RF_END=f"{RF_WINDOW[1]:g}"))
+    same_point(figures, vref, "detector_rf")
     drains = need(figures, [f"drain_{mv}" for mv in [0] + RF_AMPLITUDES_MV], "detector_rf")
     parameters.update(rf_amplitude=[mv * 1e-3 for mv in RF_AMPLITUDES_MV],
                       rf_rectified=[(value - drains[0]) * 1e-9 for value in drains[1:]])
 
-    # DET_OUT held and swept, so the operating point is not in doubt; the
-    # holding source takes the current that a sink would have to draw
-    figures = run_deck(setup, "detector_load", fill(DETECTOR_LOAD, VG=vg, DET_OUT=det_out,
-                                                    LOW=LOAD_RANGE[0], HIGH=LOAD_RANGE[1]))
-    same_point(figures, vref, "detector_load")
+    # the holding source takes the current that a sink would have to draw
     det, sink = transfer(setup, "detector_load.txt")
     if np.any(np.diff(sink[:, 0]) >= 0):
         raise SimulationError("the current drawn from DET_OUT does not fall steadily as it rises")

@@ -139,7 +139,22 @@ plot into `build/fom`; `make netlists` writes the leaf netlists into
 block's shortest bench at the crossings of the specification's ranges and at
 trim codes 00 and 11 into `doc/crossings.rst`, and `make sens-check` holds the
 sensitivity bench's solver settings to a step-halving run and its square law
-to a run 6 dB higher, into `doc/sens_check.rst`.
+to a run 6 dB higher, into `doc/sens_check.rst`. Four more recorded runs feed
+the datasheet (doc/datasheet.rst): `make datasheet-runs` runs the match, the
+noise by block, the baseband response and the power by block into
+`doc/datasheet_runs.rst`; `make model-sweep` runs the Python model over input
+power and modulating frequency at the three corners into `doc/model_sweep.rst`
+and two plots; `make pattern-transistors` runs 10011101 at -36 dBm through the
+whole chain at tt (a 92 us RF transient, about 20 CPU minutes), and `make
+pattern-compare` compares it with the model bit by bit into
+`doc/pattern_compare.rst`.
+
+The Python model (`biowur/model`) is two command benches of sign-off.
+`model_pattern` takes the model's parameters from block simulations at the
+corner (`python3 -m biowur.model pattern`) and decodes 10011101 at 100 kb/s and
+-36 dBm with an offset of 0 and 3 sigma of either sign; `model_gain` runs the
+same block simulations and a whole-chain transient (-40 dBm and then -36 dBm
+marks) and compares the two on conversion gain and WAKE's timing.
 
 The detector and the OTA are drawn. `make layout` runs `layout/core.tcl` in
 Magic and writes their GDS and .mag files into `build/layout`, and `make
@@ -156,12 +171,13 @@ Python in `$PYTHON_EXE`, which must have the klayout module.
 | xschem/ | leaf schematics: lmatch, detector, ota, bias, gm, comparator |
 | spice/ | biquad.spice, biowur.spice (levels above the leaves) |
 | benches/ | one ngspice deck per bench |
-| biowur/ | Python package: inversion-level sweep, the crossings and sensitivity-check records |
+| biowur/ | Python package: the model (biowur/model), inversion-level sweep, the recorded runs |
 | layout/ | Magic script of the drawn detector and OTA, renderer of its figure |
 | signoff/ | biowur.toml, core.toml (the drawn core), the specification's limits, pending |
 | crossings/ | configuration that adds the crossing corners, for make crossings |
-| tests/ | unit tests and planted faults |
-| doc/ | design notes and design review |
+| datasheet/, pattern/ | configurations that add the benches of make datasheet-runs and make pattern-transistors |
+| tests/ | unit tests, hand-made WAKE records (cases/) and planted faults |
+| doc/ | datasheet, design notes, design review, recorded runs and plots |
 
 The design notes (doc/design_notes.rst) give the reasons for the sizes and every
 design failure met. The design review table (doc/design_review.rst) lists each
