@@ -15,7 +15,7 @@ FOM_OUT ?= build/fom
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout extract layout-png fom test pytest signoff pending crossings sens-check clean
+.PHONY: all netlists layout extract layout-png schematic-png fom test pytest signoff pending crossings sens-check clean
 
 all: netlists
 
@@ -42,6 +42,21 @@ extract: netlists layout
 # doc/core_layout.png, drawn by layout/png.py with KLayout in batch mode
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/layout doc/core_layout.png
+
+# build/schematics/LEAF.png for every leaf, and doc/detector_schematic.png copied from the
+# detector's; xschem draws PNG only on a display, so it runs under xvfb-run (Debian package xvfb)
+schematic-png:
+	@command -v xvfb-run > /dev/null || { echo "schematic-png: xvfb-run not found (Debian package xvfb)"; exit 1; }
+	@mkdir -p build/schematics $(HOME)/.xschem
+	@for leaf in $(LEAVES); do \
+		rm -f build/schematics/$$leaf.png; \
+		echo "xschem png xschem/$$leaf.sch"; \
+		PNG_OUT=$(CURDIR)/build/schematics/$$leaf.png timeout 120 xvfb-run -a -s '-screen 0 1600x1200x24' \
+			xschem -q --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
+			--script $(CURDIR)/xschem/png.tcl xschem/$$leaf.sch > /dev/null || exit 1; \
+		test -s build/schematics/$$leaf.png || { echo "schematic-png: no PNG for $$leaf"; exit 1; }; \
+	done
+	cp build/schematics/detector.png doc/detector_schematic.png
 
 fom:
 	$(PYTHON) -m biowur.fom --device $(DEV) --length $(L) --width $(W) --corner $(CORNER) --temperature $(TEMP) \

@@ -4,14 +4,154 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -320 0 0 {name=p3 lab=INP}
-C {ipin.sym} -400 -280 0 0 {name=p4 lab=INR}
-C {ipin.sym} -400 -240 0 0 {name=p5 lab=INF}
-C {opin.sym} -400 -200 0 0 {name=p6 lab=OUT}
-C {iopin.sym} -400 -160 0 0 {name=p7 lab=IB}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPB
+N 200 -540 200 -470 {}
+N 200 -470 200 -440 {}
+N 380 -540 380 -470 {}
+N 380 -470 380 -440 {}
+N 240 -440 290 -440 {}
+N 290 -440 340 -440 {}
+N 200 -410 200 -380 {}
+N 200 -380 290 -380 {}
+N 290 -440 290 -380 {}
+N 80 -380 200 -380 {}
+N 380 -110 380 60 {}
+N 380 -140 380 -110 {}
+N 380 -410 380 -320 {}
+N 380 -320 380 -200 {}
+N 380 -200 380 -170 {}
+N 620 -110 620 -80 {}
+N 620 -80 620 60 {}
+N 620 -140 620 -110 {}
+N 420 -140 460 -140 {}
+N 460 -140 540 -140 {}
+N 540 -140 580 -140 {}
+N 460 -200 460 -140 {}
+N 380 -200 460 -200 {}
+N 620 -210 620 -170 {}
+N 620 -250 620 -210 {}
+N 860 -250 860 -210 {}
+N 620 -210 700 -210 {}
+N 700 -210 860 -210 {}
+N 620 -280 740 -280 {}
+N 740 -280 860 -280 {}
+N 740 -280 740 -80 {}
+N 620 -80 740 -80 {}
+N 80 -280 580 -280 {}
+N 620 -540 620 -470 {}
+N 620 -470 620 -440 {}
+N 860 -540 860 -470 {}
+N 860 -470 860 -440 {}
+N 660 -440 700 -440 {}
+N 700 -440 820 -440 {}
+N 620 -410 620 -380 {}
+N 620 -380 620 -340 {}
+N 620 -340 620 -310 {}
+N 700 -440 700 -380 {}
+N 620 -380 700 -380 {}
+N 860 -410 860 -360 {}
+N 860 -360 860 -310 {}
+N 1540 -540 1540 -470 {}
+N 1540 -470 1540 -440 {}
+N 1540 -110 1540 60 {}
+N 1540 -140 1540 -110 {}
+N 860 -360 1000 -360 {}
+N 1000 -360 1480 -360 {}
+N 1480 -440 1480 -360 {}
+N 1480 -440 1500 -440 {}
+N 1540 -410 1540 -380 {}
+N 1540 -380 1540 -290 {}
+N 1540 -290 1540 -170 {}
+N 540 -140 540 -60 {}
+N 540 -60 1480 -60 {}
+N 1480 -140 1480 -60 {}
+N 1480 -140 1500 -140 {}
+N 1740 -540 1740 -470 {}
+N 1740 -470 1740 -440 {}
+N 1740 -110 1740 60 {}
+N 1740 -140 1740 -110 {}
+N 1540 -290 1680 -290 {}
+N 1680 -440 1680 -290 {}
+N 1680 -440 1700 -440 {}
+N 1680 -290 1680 -140 {}
+N 1680 -140 1700 -140 {}
+N 1740 -410 1740 -290 {}
+N 1740 -290 1740 -250 {}
+N 1740 -250 1740 -170 {}
+N 1740 -290 1920 -290 {}
+N 1280 -330 1280 -300 {}
+N 1190 -345 1280 -345 {}
+N 1280 -345 1280 -330 {}
+N 1280 -170 1280 -130 {}
+N 1210 -130 1280 -130 {}
+N 1280 -270 1280 -250 {}
+N 1280 -250 1280 -230 {}
+N 940 -250 1000 -250 {}
+N 1000 -250 1100 -250 {}
+N 1100 -250 1280 -250 {}
+N 940 -280 940 -250 {}
+N 900 -280 940 -280 {}
+N 1320 -300 1340 -300 {}
+N 1340 -300 1340 -250 {}
+N 1340 -250 1340 -200 {}
+N 1320 -200 1340 -200 {}
+N 1340 -250 1740 -250 {}
+N 1130 -200 1280 -200 {}
+N 1130 -200 1130 -80 {}
+N 740 -80 1000 -80 {}
+N 1000 -80 1130 -80 {}
+N 1000 -250 1000 -220 {}
+N 1000 -160 1000 -80 {}
+N 2060 -140 2060 -90 {}
+N 2060 -30 2060 60 {}
+N 2150 -140 2150 -90 {}
+N 2150 -30 2150 60 {}
+N 2240 -140 2240 -90 {}
+N 2240 -30 2240 60 {}
+N 2330 -140 2330 -90 {}
+N 2330 -30 2330 60 {}
+N 2420 -140 2420 -90 {}
+N 2420 -30 2420 60 {}
+N 2510 -140 2510 -90 {}
+N 2510 -30 2510 60 {}
+N 2600 -140 2600 -90 {}
+N 2600 -30 2600 60 {}
+N 2690 -140 2690 -90 {}
+N 2690 -30 2690 60 {}
+N 2780 -140 2780 -90 {}
+N 2780 -30 2780 60 {}
+N 2870 -140 2870 -90 {}
+N 2870 -30 2870 60 {}
+N 2960 -140 2960 -90 {}
+N 2960 -30 2960 60 {}
+N 80 60 380 60 {}
+N 380 60 620 60 {}
+N 620 60 1540 60 {}
+N 1540 60 1740 60 {}
+N 1740 60 2060 60 {}
+N 2060 60 2150 60 {}
+N 2150 60 2240 60 {}
+N 2240 60 2330 60 {}
+N 2330 60 2420 60 {}
+N 2420 60 2510 60 {}
+N 2510 60 2600 60 {}
+N 2600 60 2690 60 {}
+N 2690 60 2780 60 {}
+N 2780 60 2870 60 {}
+N 2870 60 2960 60 {}
+N 80 -540 200 -540 {}
+N 200 -540 380 -540 {}
+N 380 -540 620 -540 {}
+N 620 -540 860 -540 {}
+N 860 -540 1540 -540 {}
+N 1540 -540 1740 -540 {}
+C {iopin.sym} 80 -540 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 80 60 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 80 -280 0 0 {name=p3 lab=INP}
+C {ipin.sym} 1190 -345 0 0 {name=p4 lab=INR}
+C {ipin.sym} 1210 -130 0 0 {name=p5 lab=INF}
+C {opin.sym} 1920 -290 0 0 {name=p6 lab=OUT}
+C {iopin.sym} 80 -380 0 1 {name=p7 lab=IB}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -440 0 1 {name=MPB
 W=1
 L=4
 nf=1
@@ -25,12 +165,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {IB diode, the 10 nA unit} 60 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=IB}
-C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IB}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPN
+C {sky130_fd_pr/pfet_01v8.sym} 360 -440 0 0 {name=MPN
 W=1
 L=4
 nf=1
@@ -44,12 +179,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {copies IB into the NMOS bias} 460 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 30 0 1 {name=l5 lab=NB}
-C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=VDD}
-C {lab_pin.sym} 380 0 0 0 {name=l7 lab=IB}
-C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MNB
+C {sky130_fd_pr/nfet_01v8.sym} 400 -140 0 1 {name=MNB
 W=1
 L=4
 nf=1
@@ -63,12 +193,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {NMOS bias diode} 860 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=NB}
-C {lab_pin.sym} 820 30 0 1 {name=l10 lab=VSS}
-C {lab_pin.sym} 780 0 0 0 {name=l11 lab=NB}
-C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNT
+C {sky130_fd_pr/nfet_01v8.sym} 600 -140 0 0 {name=MNT
 W=8
 L=4
 nf=8
@@ -82,12 +207,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {tail, 8 x IB sets the delay} 1260 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=TAIL}
-C {lab_pin.sym} 1220 30 0 1 {name=l14 lab=VSS}
-C {lab_pin.sym} 1180 0 0 0 {name=l15 lab=NB}
-C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -280 0 0 {name=M1
 W=2
 L=8
 nf=1
@@ -101,12 +221,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {input pair, area set by the offset budget, lvt for headroom at low VREF} 60 230 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 270 0 1 {name=l17 lab=DA}
-C {lab_pin.sym} 20 330 0 1 {name=l18 lab=TAIL}
-C {lab_pin.sym} -20 300 0 0 {name=l19 lab=INP}
-C {lab_pin.sym} 20 300 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 -280 0 1 {name=M2
 W=2
 L=8
 nf=1
@@ -120,12 +235,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {same as M1} 460 230 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 270 0 1 {name=l21 lab=Y}
-C {lab_pin.sym} 420 330 0 1 {name=l22 lab=TAIL}
-C {lab_pin.sym} 380 300 0 0 {name=l23 lab=INX}
-C {lab_pin.sym} 420 300 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MPA
+C {sky130_fd_pr/pfet_01v8.sym} 640 -440 0 1 {name=MPA
 W=0.42
 L=12.0
 nf=1
@@ -139,12 +249,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {mirror diode, long and narrow for a small offset share} 860 230 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 330 0 1 {name=l25 lab=DA}
-C {lab_pin.sym} 820 270 0 1 {name=l26 lab=VDD}
-C {lab_pin.sym} 780 300 0 0 {name=l27 lab=DA}
-C {lab_pin.sym} 820 300 0 1 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MPD
+C {sky130_fd_pr/pfet_01v8.sym} 840 -440 0 0 {name=MPD
 W=0.42
 L=12.0
 nf=1
@@ -158,12 +263,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {mirror output, same as MPA} 1260 230 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 330 0 1 {name=l29 lab=Y}
-C {lab_pin.sym} 1220 270 0 1 {name=l30 lab=VDD}
-C {lab_pin.sym} 1180 300 0 0 {name=l31 lab=DA}
-C {lab_pin.sym} 1220 300 0 1 {name=l32 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MCS
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1520 -440 0 0 {name=MCS
 W=0.42
 L=2.0
 nf=1
@@ -177,12 +277,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {second stage, lvt trips near VDD so OUT falls fast} 60 530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 630 0 1 {name=l33 lab=OUT2}
-C {lab_pin.sym} 20 570 0 1 {name=l34 lab=VDD}
-C {lab_pin.sym} -20 600 0 0 {name=l35 lab=Y}
-C {lab_pin.sym} 20 600 0 1 {name=l36 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MNS
+C {sky130_fd_pr/nfet_01v8.sym} 1520 -140 0 0 {name=MNS
 W=2
 L=4
 nf=2
@@ -196,12 +291,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {second stage load, 2 x IB} 460 530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 570 0 1 {name=l37 lab=OUT2}
-C {lab_pin.sym} 420 630 0 1 {name=l38 lab=VSS}
-C {lab_pin.sym} 380 600 0 0 {name=l39 lab=NB}
-C {lab_pin.sym} 420 600 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MI1
+C {sky130_fd_pr/pfet_01v8.sym} 1720 -440 0 0 {name=MI1
 W=0.42
 L=0.5
 nf=1
@@ -215,12 +305,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {output inverter, ample for 50 fF} 860 530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 630 0 1 {name=l41 lab=OUT}
-C {lab_pin.sym} 820 570 0 1 {name=l42 lab=VDD}
-C {lab_pin.sym} 780 600 0 0 {name=l43 lab=OUT2}
-C {lab_pin.sym} 820 600 0 1 {name=l44 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MI2
+C {sky130_fd_pr/nfet_01v8.sym} 1720 -140 0 0 {name=MI2
 W=0.42
 L=0.5
 nf=1
@@ -234,12 +319,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {output inverter} 1260 530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 570 0 1 {name=l45 lab=OUT}
-C {lab_pin.sym} 1220 630 0 1 {name=l46 lab=VSS}
-C {lab_pin.sym} 1180 600 0 0 {name=l47 lab=OUT2}
-C {lab_pin.sym} 1220 600 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=MSR
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -300 0 1 {name=MSR
 W=0.42
 L=0.35
 nf=1
@@ -253,12 +333,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {INR switch, on while OUT is low, bulk on INR keeps it on at low VREF} 60 830 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 930 0 1 {name=l49 lab=INX}
-C {lab_pin.sym} 20 870 0 1 {name=l50 lab=INR}
-C {lab_pin.sym} -20 900 0 0 {name=l51 lab=OUT}
-C {lab_pin.sym} 20 900 0 1 {name=l52 lab=INR}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 900 0 0 {name=MSF
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -200 0 1 {name=MSF
 W=0.42
 L=0.15
 nf=1
@@ -272,100 +347,110 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {INF switch, on while OUT is high, minimum size for little charge} 460 830 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 870 0 1 {name=l53 lab=INX}
-C {lab_pin.sym} 420 930 0 1 {name=l54 lab=INF}
-C {lab_pin.sym} 380 900 0 0 {name=l55 lab=OUT}
-C {lab_pin.sym} 420 900 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 900 0 0 {name=CX model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-T {about 100 fF, holds INX to a few mV against the switch charge} 840 830 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 870 0 1 {name=l57 lab=INX}
-C {lab_pin.sym} 800 930 0 1 {name=l58 lab=VSS}
-C {capa.sym} 0 1300 0 0 {name=Cw_IB
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -190 0 0 {name=CX model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {capa.sym} 2060 -60 0 0 {name=Cw_IB
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load} 20 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 1270 0 1 {name=l59 lab=IB}
-C {lab_pin.sym} 0 1330 0 1 {name=l60 lab=VSS}
-C {capa.sym} 150 1300 0 0 {name=Cw_NB
+C {capa.sym} 2150 -60 0 0 {name=Cw_NB
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load} 170 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 150 1270 0 1 {name=l61 lab=NB}
-C {lab_pin.sym} 150 1330 0 1 {name=l62 lab=VSS}
-C {capa.sym} 300 1300 0 0 {name=Cw_TAIL
+C {capa.sym} 2240 -60 0 0 {name=Cw_TAIL
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load} 320 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 1270 0 1 {name=l63 lab=TAIL}
-C {lab_pin.sym} 300 1330 0 1 {name=l64 lab=VSS}
-C {capa.sym} 450 1300 0 0 {name=Cw_INP
+C {capa.sym} 2330 -60 0 0 {name=Cw_INP
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load} 470 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 450 1270 0 1 {name=l65 lab=INP}
-C {lab_pin.sym} 450 1330 0 1 {name=l66 lab=VSS}
-C {capa.sym} 600 1300 0 0 {name=Cw_INX
+C {capa.sym} 2420 -60 0 0 {name=Cw_INX
 m=1
 value=4f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load} 620 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 1270 0 1 {name=l67 lab=INX}
-C {lab_pin.sym} 600 1330 0 1 {name=l68 lab=VSS}
-C {capa.sym} 750 1300 0 0 {name=Cw_DA
+C {capa.sym} 2510 -60 0 0 {name=Cw_DA
 m=1
 value=4f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load} 770 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 750 1270 0 1 {name=l69 lab=DA}
-C {lab_pin.sym} 750 1330 0 1 {name=l70 lab=VSS}
-C {capa.sym} 900 1300 0 0 {name=Cw_Y
+C {capa.sym} 2600 -60 0 0 {name=Cw_Y
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load} 920 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 1270 0 1 {name=l71 lab=Y}
-C {lab_pin.sym} 900 1330 0 1 {name=l72 lab=VSS}
-C {capa.sym} 1050 1300 0 0 {name=Cw_OUT2
+C {capa.sym} 2690 -60 0 0 {name=Cw_OUT2
 m=1
 value=4f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load} 1070 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1050 1270 0 1 {name=l73 lab=OUT2}
-C {lab_pin.sym} 1050 1330 0 1 {name=l74 lab=VSS}
-C {capa.sym} 1200 1300 0 0 {name=Cw_OUT
+C {capa.sym} 2780 -60 0 0 {name=Cw_OUT
 m=1
 value=4f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load} 1220 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 1270 0 1 {name=l75 lab=OUT}
-C {lab_pin.sym} 1200 1330 0 1 {name=l76 lab=VSS}
-C {capa.sym} 1350 1300 0 0 {name=Cw_INR
+C {capa.sym} 2870 -60 0 0 {name=Cw_INR
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load} 1370 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1350 1270 0 1 {name=l77 lab=INR}
-C {lab_pin.sym} 1350 1330 0 1 {name=l78 lab=VSS}
-C {capa.sym} 1500 1300 0 0 {name=Cw_INF
+C {capa.sym} 2960 -60 0 0 {name=Cw_INF
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load} 1520 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 1270 0 1 {name=l79 lab=INF}
-C {lab_pin.sym} 1500 1330 0 1 {name=l80 lab=VSS}
+C {lab_wire.sym} 380 -320 0 0 {name=l1 lab=NB}
+C {lab_wire.sym} 700 -210 0 0 {name=l2 lab=TAIL}
+C {lab_wire.sym} 620 -340 0 0 {name=l3 lab=DA}
+C {lab_wire.sym} 1000 -360 0 0 {name=l4 lab=Y}
+C {lab_wire.sym} 1540 -380 0 0 {name=l5 lab=OUT2}
+C {lab_wire.sym} 1100 -250 0 0 {name=l6 lab=INX}
+C {lab_pin.sym} 2060 -140 0 1 {name=l7 lab=IB}
+C {lab_pin.sym} 2150 -140 0 1 {name=l8 lab=NB}
+C {lab_pin.sym} 2240 -140 0 1 {name=l9 lab=TAIL}
+C {lab_pin.sym} 2330 -140 0 1 {name=l10 lab=INP}
+C {lab_pin.sym} 2420 -140 0 1 {name=l11 lab=INX}
+C {lab_pin.sym} 2510 -140 0 1 {name=l12 lab=DA}
+C {lab_pin.sym} 2600 -140 0 1 {name=l13 lab=Y}
+C {lab_pin.sym} 2690 -140 0 1 {name=l14 lab=OUT2}
+C {lab_pin.sym} 2780 -140 0 1 {name=l15 lab=OUT}
+C {lab_pin.sym} 2870 -140 0 1 {name=l16 lab=INR}
+C {lab_pin.sym} 2960 -140 0 1 {name=l17 lab=INF}
+T {estimated wire loads} 2040 -200 0 0 0.2 0.2 {}
+T {IB diode, the
+10 nA unit} 225 -532 0 0 0.2 0.2 {}
+T {copies IB into
+the NMOS bias} 395 -400 0 0 0.2 0.2 {}
+T {NMOS bias
+diode} 180 -150 0 0 0.2 0.2 {}
+T {tail, 8 x IB sets the delay} 630 -45 0 0 0.2 0.2 {}
+T {input pair, area set by
+the offset budget, lvt for
+headroom at low VREF} 395 -335 0 0 0.2 0.2 {}
+T {same as M1} 950 -305 0 0 0.2 0.2 {}
+T {mirror diode, long
+and narrow for a
+small offset share} 706 -412 0 0 0.2 0.2 {}
+T {mirror output,
+same as MPA} 975 -465 0 0 0.2 0.2 {}
+T {second stage, lvt trips near
+VDD so OUT falls fast} 1250 -470 0 0 0.2 0.2 {}
+T {second stage
+load, 2 x IB} 1550 -45 0 0 0.2 0.2 {}
+T {output inverter,
+ample for 50 fF} 1846 -470 0 0 0.2 0.2 {}
+T {output inverter} 1750 -45 0 0 0.2 0.2 {}
+T {INR switch, on while
+OUT is low, bulk on INR
+keeps it on at low VREF} 1355 -345 0 0 0.2 0.2 {}
+T {INF switch, on while
+OUT is high, minimum
+size for little charge} 1355 -235 0 0 0.2 0.2 {}
+T {about 100 fF,
+holds INX to a
+few mV against
+the switch charge} 1010 -150 0 0 0.2 0.2 {}

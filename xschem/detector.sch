@@ -4,16 +4,164 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -400 -320 0 0 {name=p3 lab=SRC}
-C {iopin.sym} -400 -280 0 0 {name=p4 lab=VG}
-C {opin.sym} -400 -240 0 0 {name=p5 lab=DET_OUT}
-C {ipin.sym} -400 -200 0 0 {name=p6 lab=VREF}
-C {ipin.sym} -400 -160 0 0 {name=p7 lab=VBNC}
-C {iopin.sym} -400 -120 0 0 {name=p8 lab=IBD}
-C {iopin.sym} -400 -80 0 0 {name=p9 lab=IBDC}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1
+N 40 -510 40 -220 {}
+N 40 -220 40 40 {}
+N 320 -830 320 -750 {}
+N 320 -750 320 -720 {}
+N 280 -720 280 -660 {}
+N 280 -660 320 -660 {}
+N 320 -690 320 -660 {}
+N 320 -660 320 -620 {}
+N 170 -620 320 -620 {}
+N 320 -620 450 -620 {}
+N 480 -830 480 -660 {}
+N 480 -620 480 -510 {}
+N 510 -620 545 -620 {}
+N 545 -620 550 -620 {}
+N 580 -830 580 -660 {}
+N 580 -620 580 -510 {}
+N 610 -620 645 -620 {}
+N 645 -620 650 -620 {}
+N 680 -830 680 -660 {}
+N 680 -620 680 -510 {}
+N 710 -620 745 -620 {}
+N 745 -620 750 -620 {}
+N 780 -830 780 -660 {}
+N 780 -620 780 -510 {}
+N 810 -620 845 -620 {}
+N 845 -620 850 -620 {}
+N 880 -830 880 -660 {}
+N 880 -620 880 -510 {}
+N 910 -620 945 -620 {}
+N 945 -620 950 -620 {}
+N 980 -830 980 -660 {}
+N 980 -620 980 -510 {}
+N 1010 -620 1045 -620 {}
+N 1045 -620 1050 -620 {}
+N 1080 -830 1080 -660 {}
+N 1080 -620 1080 -510 {}
+N 1110 -620 1145 -620 {}
+N 1145 -620 1150 -620 {}
+N 1180 -830 1180 -660 {}
+N 1180 -620 1180 -510 {}
+N 40 -510 480 -510 {}
+N 480 -510 580 -510 {}
+N 580 -510 680 -510 {}
+N 680 -510 780 -510 {}
+N 780 -510 880 -510 {}
+N 880 -510 980 -510 {}
+N 980 -510 1080 -510 {}
+N 1080 -510 1180 -510 {}
+N 1320 -830 1320 -750 {}
+N 1320 -750 1320 -720 {}
+N 1280 -720 1280 -660 {}
+N 1280 -660 1320 -660 {}
+N 1320 -690 1320 -670 {}
+N 1320 -670 1320 -660 {}
+N 1320 -660 1320 -460 {}
+N 1510 -830 1510 -750 {}
+N 1510 -690 1510 -670 {}
+N 1320 -670 1510 -670 {}
+N 1720 -830 1720 -750 {}
+N 1720 -690 1720 -620 {}
+N 1210 -620 1700 -620 {}
+N 1700 -620 1720 -620 {}
+N 1720 -620 1820 -620 {}
+N 1860 -830 1860 -680 {}
+N 1860 -680 1860 -650 {}
+N 1860 -650 1860 -620 {}
+N 170 -460 1320 -460 {}
+N 1320 -460 1820 -460 {}
+N 1860 -590 1860 -540 {}
+N 1860 -540 1860 -490 {}
+N 1860 -460 1990 -460 {}
+N 1990 -680 1990 -460 {}
+N 1860 -680 1990 -680 {}
+N 1860 -430 1860 -380 {}
+N 1860 -380 1860 -330 {}
+N 1860 -380 2200 -380 {}
+N 2200 -380 2580 -380 {}
+N 2580 -380 2800 -380 {}
+N 2800 -380 2940 -380 {}
+N 2940 -380 3120 -380 {}
+N 170 -300 470 -300 {}
+N 530 -300 900 -300 {}
+N 900 -300 1300 -300 {}
+N 1300 -300 1820 -300 {}
+N 500 -280 500 -220 {}
+N 900 -300 900 -280 {}
+N 1860 -270 1860 -230 {}
+N 1860 -230 1860 -190 {}
+N 1860 -130 1860 -90 {}
+N 170 -90 1860 -90 {}
+N 170 -160 1250 -160 {}
+N 1250 -160 1780 -160 {}
+N 1780 -160 1820 -160 {}
+N 40 -220 500 -220 {}
+N 500 -220 900 -220 {}
+N 900 -220 1250 -220 {}
+N 1860 -300 2010 -300 {}
+N 2010 -300 2010 -280 {}
+N 2010 -280 2010 -160 {}
+N 2010 -160 2010 -150 {}
+N 2010 -150 2010 40 {}
+N 1860 -160 2010 -160 {}
+N 2140 -830 2140 -310 {}
+N 2180 -280 2200 -280 {}
+N 2200 -380 2200 -280 {}
+N 2140 -250 2140 -215 {}
+N 2140 -215 2140 -200 {}
+N 2140 -200 2140 -180 {}
+N 2180 -150 2200 -150 {}
+N 2200 -200 2200 -150 {}
+N 2140 -200 2200 -200 {}
+N 2140 -120 2140 -30 {}
+N 1780 -30 2140 -30 {}
+N 1780 -160 1780 -30 {}
+N 2010 -280 2140 -280 {}
+N 2010 -150 2140 -150 {}
+N 2580 -380 2580 -330 {}
+N 2580 -270 2580 40 {}
+N 2800 -380 2800 -330 {}
+N 2800 -270 2800 -250 {}
+N 2800 -250 2800 40 {}
+N 2780 -300 2780 -250 {}
+N 2780 -250 2800 -250 {}
+N 2940 -830 2940 -500 {}
+N 2940 -440 2940 -380 {}
+N 2980 -470 3120 -470 {}
+N 2760 -470 2940 -470 {}
+N 2760 -470 2760 -340 {}
+N 2760 -340 2780 -340 {}
+N 2780 -340 2780 -300 {}
+N 170 -830 320 -830 {}
+N 320 -830 480 -830 {}
+N 480 -830 580 -830 {}
+N 580 -830 680 -830 {}
+N 680 -830 780 -830 {}
+N 780 -830 880 -830 {}
+N 880 -830 980 -830 {}
+N 980 -830 1080 -830 {}
+N 1080 -830 1180 -830 {}
+N 1180 -830 1320 -830 {}
+N 1320 -830 1510 -830 {}
+N 1510 -830 1720 -830 {}
+N 1720 -830 1860 -830 {}
+N 1860 -830 2140 -830 {}
+N 2140 -830 2940 -830 {}
+N 40 40 2010 40 {}
+N 2010 40 2580 40 {}
+N 2580 40 2800 40 {}
+C {iopin.sym} 170 -830 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 40 40 0 1 {name=p2 lab=VSS}
+C {iopin.sym} 170 -90 0 1 {name=p3 lab=SRC}
+C {iopin.sym} 170 -160 0 1 {name=p4 lab=VG}
+C {opin.sym} 3120 -380 0 0 {name=p5 lab=DET_OUT}
+C {ipin.sym} 3120 -470 0 1 {name=p6 lab=VREF}
+C {ipin.sym} 170 -300 0 0 {name=p7 lab=VBNC}
+C {iopin.sym} 170 -620 0 1 {name=p8 lab=IBD}
+C {iopin.sym} 170 -460 0 1 {name=p9 lab=IBDC}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1840 -160 0 0 {name=MN1
 W=10
 L=0.5
 nf=2
@@ -27,12 +175,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=N1}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VG}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=SRC}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {common gate, 188 nA at 9.4 nA per square: gm/ID 26, 92 % of its plateau} 40 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 0 0 0 {name=MN2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1840 -300 0 0 {name=MN2
 W=4
 L=0.5
 nf=1
@@ -46,25 +189,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=DET_OUT}
-C {lab_pin.sym} 300 0 0 0 {name=l6 lab=VBNCF}
-C {lab_pin.sym} 340 30 0 1 {name=l7 lab=N1}
-C {lab_pin.sym} 340 0 0 1 {name=l8 lab=VSS}
-T {cascode, holds MN1 drain near 0.12 V} 360 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 640 0 0 0 {name=RVB
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 -300 3 0 {name=RVB
 L=100
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 640 -30 0 1 {name=l9 lab=VBNC}
-C {lab_pin.sym} 640 30 0 1 {name=l10 lab=VBNCF}
-C {lab_pin.sym} 620 0 0 0 {name=l11 lab=VSS}
-T {about 100 kohm, keeps the carrier on N1 out of the bias block} 680 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 0 0 0 {name=CVB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 960 -30 0 1 {name=l12 lab=VBNCF}
-C {lab_pin.sym} 960 30 0 1 {name=l13 lab=VSS}
-T {cascode gate bypass at the carrier, 0.8 pF} 1000 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=MP1
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -250 0 0 {name=CVB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 -620 0 0 {name=MP1
 W=7
 L=10
 nf=7
@@ -78,12 +209,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 30 0 1 {name=l14 lab=N2}
-C {lab_pin.sym} 1260 0 0 0 {name=l15 lab=VBPF}
-C {lab_pin.sym} 1300 -30 0 1 {name=l16 lab=VDD}
-C {lab_pin.sym} 1300 0 0 1 {name=l17 lab=VDD}
-T {load, 7 x MPD, long channel in strong inversion for low noise} 1320 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MP2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 -460 0 0 {name=MP2
 W=10
 L=0.5
 nf=2
@@ -97,12 +223,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 30 0 1 {name=l18 lab=DET_OUT}
-C {lab_pin.sym} 1580 0 0 0 {name=l19 lab=IBDC}
-C {lab_pin.sym} 1620 -30 0 1 {name=l20 lab=N2}
-C {lab_pin.sym} 1620 0 0 1 {name=l21 lab=VDD}
-T {load cascode, low VSG leaves MP1 0.5 V} 1640 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=MPD
+C {sky130_fd_pr/pfet_01v8.sym} 300 -720 0 0 {name=MPD
 W=1
 L=10
 nf=1
@@ -116,12 +237,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 350 0 1 {name=l22 lab=IBD}
-C {lab_pin.sym} -20 320 0 0 {name=l23 lab=IBD}
-C {lab_pin.sym} 20 290 0 1 {name=l24 lab=VDD}
-C {lab_pin.sym} 20 320 0 1 {name=l25 lab=VDD}
-T {load reference diode at 50 nA} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 320 0 0 {name=MR1
+C {sky130_fd_pr/nfet_01v8.sym} 480 -640 3 1 {name=MR1
 W=0.42
 L=19
 nf=1
@@ -135,12 +251,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 340 290 0 1 {name=l26 lab=IBD}
-C {lab_pin.sym} 300 320 0 0 {name=l27 lab=VDD}
-C {lab_pin.sym} 340 350 0 1 {name=l28 lab=R1}
-C {lab_pin.sym} 340 320 0 1 {name=l29 lab=VSS}
-T {triode chain, about 5 Mohm in all} 360 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 320 0 0 {name=MR2
+C {sky130_fd_pr/nfet_01v8.sym} 580 -640 3 1 {name=MR2
 W=0.42
 L=19
 nf=1
@@ -154,12 +265,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 660 290 0 1 {name=l30 lab=R1}
-C {lab_pin.sym} 620 320 0 0 {name=l31 lab=VDD}
-C {lab_pin.sym} 660 350 0 1 {name=l32 lab=R2}
-C {lab_pin.sym} 660 320 0 1 {name=l33 lab=VSS}
-T {triode chain} 680 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 320 0 0 {name=MR3
+C {sky130_fd_pr/nfet_01v8.sym} 680 -640 3 1 {name=MR3
 W=0.42
 L=19
 nf=1
@@ -173,12 +279,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 980 290 0 1 {name=l34 lab=R2}
-C {lab_pin.sym} 940 320 0 0 {name=l35 lab=VDD}
-C {lab_pin.sym} 980 350 0 1 {name=l36 lab=R3}
-C {lab_pin.sym} 980 320 0 1 {name=l37 lab=VSS}
-T {triode chain} 1000 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 320 0 0 {name=MR4
+C {sky130_fd_pr/nfet_01v8.sym} 780 -640 3 1 {name=MR4
 W=0.42
 L=19
 nf=1
@@ -192,12 +293,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 290 0 1 {name=l38 lab=R3}
-C {lab_pin.sym} 1260 320 0 0 {name=l39 lab=VDD}
-C {lab_pin.sym} 1300 350 0 1 {name=l40 lab=R4}
-C {lab_pin.sym} 1300 320 0 1 {name=l41 lab=VSS}
-T {triode chain} 1320 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 320 0 0 {name=MR5
+C {sky130_fd_pr/nfet_01v8.sym} 880 -640 3 1 {name=MR5
 W=0.42
 L=19
 nf=1
@@ -211,12 +307,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 290 0 1 {name=l42 lab=R4}
-C {lab_pin.sym} 1580 320 0 0 {name=l43 lab=VDD}
-C {lab_pin.sym} 1620 350 0 1 {name=l44 lab=R5}
-C {lab_pin.sym} 1620 320 0 1 {name=l45 lab=VSS}
-T {triode chain} 1640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MR6
+C {sky130_fd_pr/nfet_01v8.sym} 980 -640 3 1 {name=MR6
 W=0.42
 L=19
 nf=1
@@ -230,12 +321,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 610 0 1 {name=l46 lab=R5}
-C {lab_pin.sym} -20 640 0 0 {name=l47 lab=VDD}
-C {lab_pin.sym} 20 670 0 1 {name=l48 lab=R6}
-C {lab_pin.sym} 20 640 0 1 {name=l49 lab=VSS}
-T {triode chain} 40 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 640 0 0 {name=MR7
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -640 3 1 {name=MR7
 W=0.42
 L=19
 nf=1
@@ -249,12 +335,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 340 610 0 1 {name=l50 lab=R6}
-C {lab_pin.sym} 300 640 0 0 {name=l51 lab=VDD}
-C {lab_pin.sym} 340 670 0 1 {name=l52 lab=R7}
-C {lab_pin.sym} 340 640 0 1 {name=l53 lab=VSS}
-T {triode chain} 360 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 640 0 0 {name=MR8
+C {sky130_fd_pr/nfet_01v8.sym} 1180 -640 3 1 {name=MR8
 W=0.42
 L=19
 nf=1
@@ -268,16 +349,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 660 610 0 1 {name=l54 lab=R7}
-C {lab_pin.sym} 620 640 0 0 {name=l55 lab=VDD}
-C {lab_pin.sym} 660 670 0 1 {name=l56 lab=VBPF}
-C {lab_pin.sym} 660 640 0 1 {name=l57 lab=VSS}
-T {triode chain} 680 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 640 0 0 {name=CPF model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
-C {lab_pin.sym} 960 610 0 1 {name=l58 lab=VBPF}
-C {lab_pin.sym} 960 670 0 1 {name=l59 lab=VDD}
-T {filter corner near 2.5 kHz, keeps the 1:7 mirror noise out of band} 1000 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 640 0 0 {name=MPC
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 -720 2 1 {name=CPF model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -720 0 0 {name=MPC
 W=0.42
 L=20
 nf=1
@@ -291,33 +364,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 670 0 1 {name=l60 lab=IBDC}
-C {lab_pin.sym} 1260 640 0 0 {name=l61 lab=IBDC}
-C {lab_pin.sym} 1300 610 0 1 {name=l62 lab=VDD}
-C {lab_pin.sym} 1300 640 0 1 {name=l63 lab=VDD}
-T {cascode gate diode at 10 nA} 1320 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 640 0 0 {name=CPC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 610 0 1 {name=l64 lab=IBDC}
-C {lab_pin.sym} 1600 670 0 1 {name=l65 lab=VDD}
-T {cascode gate bypass} 1640 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 960 0 0 {name=CF model=cap_mim_m3_1 W=158 L=158 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 930 0 1 {name=l66 lab=VG}
-C {lab_pin.sym} 0 990 0 1 {name=l67 lab=VSS}
-T {Cf 50 pF, fL 0.5 to 1.2 kHz over the corners} 40 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 960 0 0 {name=CL model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 320 930 0 1 {name=l68 lab=DET_OUT}
-C {lab_pin.sym} 320 990 0 1 {name=l69 lab=VSS}
-T {CL with wiring and Rd, fH 256 to 367 kHz} 360 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 640 960 0 0 {name=RD
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1510 -720 2 1 {name=CPC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -190 2 1 {name=CF model=cap_mim_m3_1 W=158 L=158 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 -300 0 0 {name=CL model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2800 -300 0 0 {name=RD
 L=3500
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 640 930 0 1 {name=l70 lab=DET_OUT}
-C {lab_pin.sym} 640 990 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 620 960 0 0 {name=l72 lab=VSS}
-T {Rd 3.48 Mohm to VSS, Rd CL near 0.5 us} 680 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 960 0 0 {name=MCL
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2960 -470 0 1 {name=MCL
 W=20
 L=0.5
 nf=1
@@ -331,12 +386,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 980 930 0 1 {name=l73 lab=VDD}
-C {lab_pin.sym} 940 960 0 0 {name=l74 lab=VREF}
-C {lab_pin.sym} 980 990 0 1 {name=l75 lab=DET_OUT}
-C {lab_pin.sym} 980 960 0 1 {name=l76 lab=VSS}
-T {clamp, lvt, lifts DET_OUT within 0.2 us after a strong mark, under 1 nA at -36 dBm} 1000 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 960 0 0 {name=MB1
+C {sky130_fd_pr/nfet_01v8.sym} 2160 -280 0 1 {name=MB1
 W=0.42
 L=1
 nf=1
@@ -350,12 +400,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 930 0 1 {name=l77 lab=VDD}
-C {lab_pin.sym} 1260 960 0 0 {name=l78 lab=DET_OUT}
-C {lab_pin.sym} 1300 990 0 1 {name=l79 lab=B1}
-C {lab_pin.sym} 1300 960 0 1 {name=l80 lab=VSS}
-T {start-up boost follower, regular Vt so that it is off at DET_OUT - VG of 0.35 V} 1320 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 960 0 0 {name=MB2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 -150 0 1 {name=MB2
 W=0.42
 L=1
 nf=1
@@ -369,8 +414,51 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 930 0 1 {name=l81 lab=B1}
-C {lab_pin.sym} 1580 960 0 0 {name=l82 lab=B1}
-C {lab_pin.sym} 1620 990 0 1 {name=l83 lab=VG}
-C {lab_pin.sym} 1620 960 0 1 {name=l84 lab=VSS}
-T {boost level shift, conducts above about 0.9 V across the pair} 1640 880 0 0 0.2 0.2 {}
+C {lab_wire.sym} 545 -620 0 0 {name=l1 lab=R1}
+C {lab_wire.sym} 645 -620 0 0 {name=l2 lab=R2}
+C {lab_wire.sym} 745 -620 0 0 {name=l3 lab=R3}
+C {lab_wire.sym} 845 -620 0 0 {name=l4 lab=R4}
+C {lab_wire.sym} 945 -620 0 0 {name=l5 lab=R5}
+C {lab_wire.sym} 1045 -620 0 0 {name=l6 lab=R6}
+C {lab_wire.sym} 1145 -620 0 0 {name=l7 lab=R7}
+C {lab_wire.sym} 1700 -620 0 0 {name=l8 lab=VBPF}
+C {lab_wire.sym} 1860 -540 0 0 {name=l9 lab=N2}
+C {lab_wire.sym} 1300 -300 0 0 {name=l10 lab=VBNCF}
+C {lab_wire.sym} 1860 -230 0 0 {name=l11 lab=N1}
+C {lab_wire.sym} 2140 -215 0 0 {name=l12 lab=B1}
+T {load reference
+diode, 50 nA} 250 -600 0 0 0.2 0.2 {}
+T {MR1 to MR8: triode chain, about 5 Mohm in all} 520 -502 0 0 0.2 0.2 {}
+T {cascode gate
+diode, 10 nA} 1335 -600 0 0 0.2 0.2 {}
+T {cascode gate
+bypass} 1490 -660 0 0 0.2 0.2 {}
+T {VBPF corner near 2.5 kHz keeps
+the 1:7 mirror noise out of band} 1550 -600 0 0 0.2 0.2 {}
+T {load, 7 x MPD, long channel in
+strong inversion for low noise} 1875 -810 0 0 0.2 0.2 {}
+T {load cascode,
+low VSG leaves
+MP1 0.5 V} 2005 -510 0 0 0.2 0.2 {}
+T {about 100 kohm, keeps the carrier
+on N1 out of the bias block} 560 -420 0 0 0.2 0.2 {}
+T {cascode gate bypass at
+the carrier, 0.8 pF} 1010 -280 0 0 0.2 0.2 {}
+T {cascode, holds MN1
+drain near 0.12 V} 1670 -345 0 0 0.2 0.2 {}
+T {50 pF, fL 0.5 to 1.2 kHz
+over the corners} 1260 -150 0 0 0.2 0.2 {}
+T {common gate, 188 nA at 9.4 nA
+per square: gm/ID 26, 92 % of
+its plateau} 1540 -215 0 0 0.2 0.2 {}
+T {start-up boost follower, regular Vt,
+off at DET_OUT - VG of 0.35 V} 2220 -300 0 0 0.2 0.2 {}
+T {boost level shift, conducts above
+about 0.9 V across the pair} 2220 -170 0 0 0.2 0.2 {}
+T {with wiring and Rd,
+fH 256 to 367 kHz} 2595 -255 0 0 0.2 0.2 {}
+T {3.48 Mohm,
+Rd CL near 0.5 us} 2815 -255 0 0 0.2 0.2 {}
+T {clamp, lifts DET_OUT within 0.2 us
+after a strong mark, under 1 nA
+at -36 dBm} 2700 -640 0 0 0.2 0.2 {}

@@ -4,13 +4,88 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -320 0 0 {name=p3 lab=INP}
-C {ipin.sym} -400 -280 0 0 {name=p4 lab=INN}
-C {opin.sym} -400 -240 0 0 {name=p5 lab=OUT}
-C {iopin.sym} -400 -200 0 0 {name=p6 lab=IB}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB
+N 240 -520 240 -470 {}
+N 240 -470 240 -440 {}
+N 460 -520 460 -470 {}
+N 460 -470 460 -440 {}
+N 280 -440 330 -440 {}
+N 330 -440 420 -440 {}
+N 240 -410 240 -380 {}
+N 240 -380 330 -380 {}
+N 330 -440 330 -380 {}
+N 80 -380 240 -380 {}
+N 460 -410 460 -330 {}
+N 460 -330 460 -320 {}
+N 320 -320 460 -320 {}
+N 460 -320 620 -320 {}
+N 320 -320 320 -280 {}
+N 620 -320 620 -280 {}
+N 320 -220 320 -188 {}
+N 320 -188 320 -180 {}
+N 620 -220 620 -188 {}
+N 620 -188 620 -180 {}
+N 460 -320 460 -250 {}
+N 460 -250 460 -150 {}
+N 340 -250 460 -250 {}
+N 460 -250 600 -250 {}
+N 320 -150 460 -150 {}
+N 460 -150 620 -150 {}
+N 80 -150 280 -150 {}
+N 80 -350 760 -350 {}
+N 760 -350 760 -150 {}
+N 660 -150 760 -150 {}
+N 320 30 320 100 {}
+N 320 0 320 30 {}
+N 620 30 620 100 {}
+N 620 0 620 30 {}
+N 360 0 460 0 {}
+N 460 0 580 0 {}
+N 320 -120 320 -80 {}
+N 320 -80 320 -50 {}
+N 320 -50 320 -30 {}
+N 360 -50 360 0 {}
+N 320 -50 360 -50 {}
+N 620 -120 620 -70 {}
+N 620 -70 620 -30 {}
+N 620 -70 960 -70 {}
+N 460 0 460 20 {}
+N 460 80 460 100 {}
+N 1090 -40 1090 10 {}
+N 1090 70 1090 100 {}
+N 1180 -40 1180 10 {}
+N 1180 70 1180 100 {}
+N 1270 -40 1270 10 {}
+N 1270 70 1270 100 {}
+N 1360 -40 1360 10 {}
+N 1360 70 1360 100 {}
+N 1450 -40 1450 10 {}
+N 1450 70 1450 100 {}
+N 1540 -40 1540 10 {}
+N 1540 70 1540 100 {}
+N 1630 -40 1630 10 {}
+N 1630 70 1630 100 {}
+N 1720 -40 1720 10 {}
+N 1720 70 1720 100 {}
+N 80 100 320 100 {}
+N 320 100 460 100 {}
+N 460 100 620 100 {}
+N 620 100 1090 100 {}
+N 1090 100 1180 100 {}
+N 1180 100 1270 100 {}
+N 1270 100 1360 100 {}
+N 1360 100 1450 100 {}
+N 1450 100 1540 100 {}
+N 1540 100 1630 100 {}
+N 1630 100 1720 100 {}
+N 80 -520 240 -520 {}
+N 240 -520 460 -520 {}
+C {iopin.sym} 80 -520 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 80 100 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 80 -150 0 0 {name=p3 lab=INP}
+C {ipin.sym} 80 -350 0 0 {name=p4 lab=INN}
+C {opin.sym} 960 -70 0 0 {name=p5 lab=OUT}
+C {iopin.sym} 80 -380 0 1 {name=p6 lab=IB}
+C {sky130_fd_pr/pfet_01v8.sym} 260 -440 0 1 {name=MB
 W=1
 L=4
 nf=1
@@ -24,12 +99,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {IB diode, one 1 um unit} 60 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=IB}
-C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IB}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MT
+C {sky130_fd_pr/pfet_01v8.sym} 440 -440 0 0 {name=MT
 W=6
 L=4
 nf=6
@@ -43,30 +113,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {tail, 6 units give 6 x IB} 460 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 30 0 1 {name=l5 lab=TAIL}
-C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=VDD}
-C {lab_pin.sym} 380 0 0 0 {name=l7 lab=IB}
-C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 300 0 0 {name=R1
+C {sky130_fd_pr/res_high_po_0p35.sym} 320 -250 0 1 {name=R1
 L=4300
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {4.3 Mohm a leg keeps gm_q linear to the BQ_OUT clamp, body on TAIL} 40 230 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 270 0 1 {name=l9 lab=TAIL}
-C {lab_pin.sym} 0 330 0 1 {name=l10 lab=SP}
-C {lab_pin.sym} -20 300 0 0 {name=l11 lab=TAIL}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 300 0 0 {name=R2
+C {sky130_fd_pr/res_high_po_0p35.sym} 620 -250 0 0 {name=R2
 L=4300
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {same as R1} 440 230 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 270 0 1 {name=l12 lab=TAIL}
-C {lab_pin.sym} 400 330 0 1 {name=l13 lab=SN}
-C {lab_pin.sym} 380 300 0 0 {name=l14 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=M1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -150 0 0 {name=M1
 W=2
 L=1
 nf=1
@@ -80,12 +137,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {small, the poly legs set gm} 60 530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 630 0 1 {name=l15 lab=MA}
-C {lab_pin.sym} 20 570 0 1 {name=l16 lab=SP}
-C {lab_pin.sym} -20 600 0 0 {name=l17 lab=INP}
-C {lab_pin.sym} 20 600 0 1 {name=l18 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -150 0 1 {name=M2
 W=2
 L=1
 nf=1
@@ -99,12 +151,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {same as M1} 460 530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 630 0 1 {name=l19 lab=OUT}
-C {lab_pin.sym} 420 570 0 1 {name=l20 lab=SN}
-C {lab_pin.sym} 380 600 0 0 {name=l21 lab=INN}
-C {lab_pin.sym} 420 600 0 1 {name=l22 lab=TAIL}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8.sym} 340 0 0 1 {name=M3
 W=1
 L=4
 nf=1
@@ -118,12 +165,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {mirror diode} 60 830 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 870 0 1 {name=l23 lab=MA}
-C {lab_pin.sym} 20 930 0 1 {name=l24 lab=VSS}
-C {lab_pin.sym} -20 900 0 0 {name=l25 lab=MA}
-C {lab_pin.sym} 20 900 0 1 {name=l26 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M4
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M4
 W=1
 L=4
 nf=1
@@ -137,76 +179,72 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {mirror output, same as M3} 460 830 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 870 0 1 {name=l27 lab=OUT}
-C {lab_pin.sym} 420 930 0 1 {name=l28 lab=VSS}
-C {lab_pin.sym} 380 900 0 0 {name=l29 lab=MA}
-C {lab_pin.sym} 420 900 0 1 {name=l30 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 900 0 0 {name=CMA model=cap_mim_m3_1 W=16.0 L=16.0 MF=1 spiceprefix=X}
-T {about 0.5 pF, delays the mirrored half of gm_q for a faster BQ_OUT step} 840 830 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 870 0 1 {name=l31 lab=MA}
-C {lab_pin.sym} 800 930 0 1 {name=l32 lab=VSS}
-C {capa.sym} 0 1300 0 0 {name=Cw_IB
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 50 0 0 {name=CMA model=cap_mim_m3_1 W=16.0 L=16.0 MF=1 spiceprefix=X}
+C {capa.sym} 1090 40 0 0 {name=Cw_IB
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load} 20 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 1270 0 1 {name=l33 lab=IB}
-C {lab_pin.sym} 0 1330 0 1 {name=l34 lab=VSS}
-C {capa.sym} 150 1300 0 0 {name=Cw_TAIL
+C {capa.sym} 1180 40 0 0 {name=Cw_TAIL
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load} 170 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 150 1270 0 1 {name=l35 lab=TAIL}
-C {lab_pin.sym} 150 1330 0 1 {name=l36 lab=VSS}
-C {capa.sym} 300 1300 0 0 {name=Cw_SP
+C {capa.sym} 1270 40 0 0 {name=Cw_SP
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load} 320 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 1270 0 1 {name=l37 lab=SP}
-C {lab_pin.sym} 300 1330 0 1 {name=l38 lab=VSS}
-C {capa.sym} 450 1300 0 0 {name=Cw_SN
+C {capa.sym} 1360 40 0 0 {name=Cw_SN
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load} 470 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 450 1270 0 1 {name=l39 lab=SN}
-C {lab_pin.sym} 450 1330 0 1 {name=l40 lab=VSS}
-C {capa.sym} 600 1300 0 0 {name=Cw_INP
+C {capa.sym} 1450 40 0 0 {name=Cw_INP
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load} 620 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 1270 0 1 {name=l41 lab=INP}
-C {lab_pin.sym} 600 1330 0 1 {name=l42 lab=VSS}
-C {capa.sym} 750 1300 0 0 {name=Cw_INN
+C {capa.sym} 1540 40 0 0 {name=Cw_INN
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load} 770 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 750 1270 0 1 {name=l43 lab=INN}
-C {lab_pin.sym} 750 1330 0 1 {name=l44 lab=VSS}
-C {capa.sym} 900 1300 0 0 {name=Cw_MA
+C {capa.sym} 1630 40 0 0 {name=Cw_MA
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load} 920 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 1270 0 1 {name=l45 lab=MA}
-C {lab_pin.sym} 900 1330 0 1 {name=l46 lab=VSS}
-C {capa.sym} 1050 1300 0 0 {name=Cw_OUT
+C {capa.sym} 1720 40 0 0 {name=Cw_OUT
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-T {wire load} 1070 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1050 1270 0 1 {name=l47 lab=OUT}
-C {lab_pin.sym} 1050 1330 0 1 {name=l48 lab=VSS}
+C {lab_wire.sym} 460 -330 0 0 {name=l1 lab=TAIL}
+C {lab_wire.sym} 320 -188 0 0 {name=l2 lab=SP}
+C {lab_wire.sym} 620 -188 0 0 {name=l3 lab=SN}
+C {lab_wire.sym} 320 -80 0 0 {name=l4 lab=MA}
+C {lab_pin.sym} 1090 -40 0 1 {name=l5 lab=IB}
+C {lab_pin.sym} 1180 -40 0 1 {name=l6 lab=TAIL}
+C {lab_pin.sym} 1270 -40 0 1 {name=l7 lab=SP}
+C {lab_pin.sym} 1360 -40 0 1 {name=l8 lab=SN}
+C {lab_pin.sym} 1450 -40 0 1 {name=l9 lab=INP}
+C {lab_pin.sym} 1540 -40 0 1 {name=l10 lab=INN}
+C {lab_pin.sym} 1630 -40 0 1 {name=l11 lab=MA}
+C {lab_pin.sym} 1720 -40 0 1 {name=l12 lab=OUT}
+T {estimated wire loads} 1070 -100 0 0 0.2 0.2 {}
+T {IB diode,
+one 1 um unit} 290 -515 0 0 0.2 0.2 {}
+T {tail, 6 units
+give 6 x IB} 570 -480 0 0 0.2 0.2 {}
+T {4.3 Mohm a leg keeps gm_q linear
+to the BQ_OUT clamp, body on TAIL} 95 -316 0 0 0.2 0.2 {}
+T {same as R1} 780 -270 0 0 0.2 0.2 {}
+T {small, the poly
+legs set gm} 100 -195 0 0 0.2 0.2 {}
+T {same as M1} 780 -160 0 0 0.2 0.2 {}
+T {mirror diode} 100 -20 0 0 0.2 0.2 {}
+T {mirror output,
+same as M3} 720 -20 0 0 0.2 0.2 {}
+T {about 0.5 pF, delays the mirrored half
+of gm_q for a faster BQ_OUT step} 640 40 0 0 0.2 0.2 {}

@@ -4,43 +4,54 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=RFIN}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=SRC}
-C {iopin.sym} -400 -320 0 0 {name=p3 lab=LRET}
-C {iopin.sym} -400 -280 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CS model=cap_mim_m3_1 W=11.2 L=11.2 MF=1 spiceprefix=X}
-T {Cs about 0.26 pF, peaks V(SRC) at 2.45 GHz with the pad and the extracted SRC} 40 -80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=RFIN}
-C {lab_pin.sym} 0 30 0 1 {name=l2 lab=SRC}
-C {ind.sym} 320 0 0 0 {name=LP
+N 80 -260 200 -260 {}
+N 200 -260 310 -260 {}
+N 370 -260 600 -260 {}
+N 600 -260 780 -260 {}
+N 780 -260 1060 -260 {}
+N 200 -260 200 -170 {}
+N 200 -110 200 60 {}
+N 600 -260 600 -170 {}
+N 600 -110 600 60 {}
+N 780 -260 780 -200 {}
+N 780 -140 780 -103 {}
+N 780 -103 780 -100 {}
+N 780 -40 780 -10 {}
+N 780 -10 1060 -10 {}
+N 80 60 200 60 {}
+N 200 60 600 60 {}
+C {iopin.sym} 80 -260 0 1 {name=p1 lab=RFIN}
+C {iopin.sym} 1060 -260 0 0 {name=p2 lab=SRC}
+C {iopin.sym} 1060 -10 0 0 {name=p3 lab=LRET}
+C {iopin.sym} 80 60 0 1 {name=p4 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -260 3 0 {name=CS model=cap_mim_m3_1 W=11.2 L=11.2 MF=1 spiceprefix=X}
+C {ind.sym} 780 -170 0 0 {name=LP
 m=1
 value=16n
 footprint=1206
 device=inductor}
-T {Lp 16 nH, lumped coil model (the kit has no inductor)} 360 -80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 -30 0 1 {name=l3 lab=SRC}
-C {lab_pin.sym} 320 30 0 1 {name=l4 lab=COIL}
-C {res.sym} 640 0 0 0 {name=RLP
+C {res.sym} 780 -70 0 0 {name=RLP
 value=49.3
 footprint=1206
 device=resistor
 m=1}
-T {coil loss, omega L / 5 for Q 5 at 2.45 GHz} 680 -80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 640 -30 0 1 {name=l5 lab=COIL}
-C {lab_pin.sym} 640 30 0 1 {name=l6 lab=LRET}
-C {capa.sym} 0 320 0 0 {name=Cw_RFIN
+C {capa.sym} 200 -140 0 0 {name=Cw_RFIN
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 0 290 0 1 {name=l7 lab=RFIN}
-C {lab_pin.sym} 0 350 0 1 {name=l8 lab=VSS}
-T {wire load} 20 360 0 0 0.2 0.2 {}
-C {capa.sym} 160 320 0 0 {name=Cw_SRC
+C {capa.sym} 600 -140 0 0 {name=Cw_SRC
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 160 290 0 1 {name=l9 lab=SRC}
-C {lab_pin.sym} 160 350 0 1 {name=l10 lab=VSS}
-T {wire load} 180 360 0 0 0.2 0.2 {}
+C {lab_wire.sym} 780 -103 0 0 {name=l1 lab=COIL}
+T {Cs about 0.26 pF, peaks
+V(SRC) at 2.45 GHz with the
+pad and the extracted SRC} 385 -225 0 0 0.2 0.2 {}
+T {Lp 16 nH, lumped coil model
+(the kit has no inductor)} 850 -200 0 0 0.2 0.2 {}
+T {coil loss, omega L / 5
+for Q 5 at 2.45 GHz} 850 -100 0 0 0.2 0.2 {}
+T {wire load} 220 -100 0 0 0.2 0.2 {}
+T {wire load} 620 -100 0 0 0.2 0.2 {}
