@@ -104,7 +104,10 @@ Results
 -------
 
 Every row of the specification and the project's own rows, with its limit and
-its figure at each corner. @RUN@
+its figure at each corner. Figures come from the CI run of ``signoff run
+signoff/biowur.toml`` on a clean clone of commit 86ea931 (recorded in the
+README). The model rows use the model's parameters from block simulations of
+the same run at each corner.
 
 =========================================  =================  ==========  ==========  ==========  ==========  ==========
 Row (figure)                               Limit              tt          ss          ff          Netlist     Status

@@ -772,3 +772,35 @@ Agreement
    halved step (doc/sens_check.rst). Most of the ff difference is therefore
    the transistor run's time step rather than the model; a finer step for
    the agreement run does not fit its 8-minute budget.
+
+Pattern on transistors against the model
+   ``make pattern-transistors`` runs 10011101 at -36 dBm through the whole
+   chain at tt (92 us, 20.5 CPU minutes, detector and OTA extracted), and
+   ``make pattern-compare`` runs the model on the parameters of
+   ``model_pattern`` at tt and compares the two (doc/pattern_compare.rst).
+   Both decode every bit and the trailing space. The model's window margins
+   on BQ_OUT lie 3.8 mV below to 0.1 mV above the transistors' (the smallest,
+   68.2 mV against 67.4 mV in the space after the first mark, bit 1), and its
+   WAKE edges come 0.22 to 0.27 us early. Through the run of three marks the
+   margin falls about 7 mV a bit (112.6, 105.5 and 98.2 mV on transistors),
+   which is the high-pass droop, and BQ_OUT undershoots its idle level
+   afterwards, so the space that follows has 97 mV of margin.
+
+Datasheet runs
+   ``make datasheet-runs`` (doc/datasheet_runs.rst, extracted) found the
+   match detuned at ss and ff: |S11| at 2.45 GHz is -19.0, -9.4 and
+   -11.0 dB, with peak gain at 2.508, 2.378 and 2.656 GHz, since Cs and the
+   pad-side capacitance move with the passive corner. The gain at 2.45 GHz
+   stays within 0.5 dB of tt, so nothing was changed; centring tt at
+   2.45 GHz would recover about 0.5 dB at the corners. The coil's loss takes
+   88 to 98 % of the available power and 0.66 to 0.76 % reaches the
+   detector, as a match that works by its resonant voltage gain must. MN1's
+   idle current from that run's transient is 189.1, 185.1 and 196.9 nA,
+   against 187 to 191 nA from the earlier operating points quoted above; the
+   figures of merit at those densities are unchanged (91 to 93 % and 72 to
+   77 % of their plateaus). The bias block is the largest noise source at
+   BQ_OUT (29 to 37 % of the noise power), its IBD output mirror ahead of
+   MN1, so that mirror is the first lever on sensitivity. While building the
+   runs, ngspice refused ``meas`` on a noise plot, so spot densities are read
+   from a data file, and the per-device noise summary is written to a file,
+   because signoff would read each of its lines as a figure.

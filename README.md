@@ -30,29 +30,52 @@ IREF --> bias: cascode mirrors, ladder (VREF, VTHF, VTHR), TRIM[3:0] --> every b
 ## Results
 
 Figures come from the CI run of `signoff run signoff/biowur.toml` on a clean
-clone of commit 5d4159b (the run that this README records). The detector and
-the OTA are simulated from their extracted layout (capacitance only) and every
-other block from its schematic, with junction areas and estimated wire loads,
-on the kit's models; signoff's tables label such a mixed netlist schematic. No
-figure comes from the model, which is not built yet. Noise figures are
-estimates from `.noise`.
+clone of commit 86ea931 (the run that this README records). *Extracted* rows
+simulate the detector and the OTA from their drawn layout (capacitance only)
+and every other block from its schematic, with junction areas and estimated
+wire loads, on the kit's models; signoff's tables label such a mixed netlist
+schematic. *Model* rows come from the Python model (`biowur/model`), whose
+parameters are block simulations of the same run at each corner. Noise
+figures are estimates from `.noise`. The datasheet (doc/datasheet.rst) opens
+its results with the same table.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| sensitivity (sens.sens_dbm) | -38 dBm or better | -51.9 | -52.1 | -51.1 | met, extracted core |
-| sensitivity_stretch (tt) | -44 dBm or better | -51.9 | | | met, extracted core |
-| decode_tt, decode_corners (decode_weak.decoded) | 1 | 1 | 1 | 1 | met |
-| decode_mismatch (4 samples a corner) | 1 | 4 of 4 | 4 of 4 | 4 of 4 | met |
-| decode_strong (-10 dBm) | 1 | 1 | 1 | 1 | met |
-| baseband_rejection (detector_ac.reject_db) | 10 dB or more | 16.6 | 21.5 | 14.2 | met, extracted core |
-| loop_phase_margin (loop_stb.pm_deg) | 55 deg or more | 89.6 | 89.6 | 90.0 | met, extracted core |
-| supply_power (power.power_uw) | 4 uW or less | 1.84 | | | met |
-| startup (startup.settle_ms) | 20 ms or less | 5.30 | 5.79 | 3.81 | met |
-| biquad_stability (biquad_stb.pm_deg) | 45 deg or more | 89.6 | 89.7 | 89.7 | met |
-| biquad_hd3 (stretch, 200 mV peak to peak) | -35 dBc or less | -34.7 | -35.1 | -34.2 | missed at tt and ff (stretch, gates nothing) |
-| pattern_model, model_agreement | | | | | model not built, pending |
+| Row (figure) | Limit | tt | ss | ff | Netlist | Status |
+|---|---|---|---|---|---|---|
+| sensitivity (sens.sens_dbm) | -38 dBm or better | -51.9 | -52.1 | -51.1 | extracted | met |
+| sensitivity_stretch (tt) | -44 dBm or better | -51.9 | | | extracted | met |
+| decode_tt, decode_corners | 1 | 1 | 1 | 1 | extracted | met |
+| decode_mismatch (4 samples a corner) | 1 | 4 of 4 | 4 of 4 | 4 of 4 | extracted | met |
+| decode_strong (-10 dBm) | 1 | 1 | 1 | 1 | extracted | met |
+| pattern_model (bit errors) | 0 | 0 | 0 | 0 | model | met |
+| baseband_rejection (dB) | 10 or more | 16.6 | 21.5 | 14.2 | extracted | met |
+| loop_phase_margin (deg) | 55 or more | 89.6 | 89.6 | 90.0 | extracted | met |
+| supply_power (uW) | 4 or less | 1.84 | | | extracted | met |
+| startup (ms) | 20 or less | 5.30 | 5.79 | 3.81 | extracted | met |
+| biquad_stability (deg) | 45 or more | 89.6 | 89.7 | 89.7 | schematic | met |
+| model_agreement (dB) | 1.5 or less | 0.70 | 0.11 | 1.45 | model | met |
+| biquad_hd3 (stretch, dBc) | -35 or less | -34.7 | -35.1 | -34.2 | schematic | missed at tt, ff (stretch, gates nothing) |
+| model_timing (own, us) | 0.5 or less | 0.26 | 0.26 | 0.27 | model | met |
+| gm_headroom (own, mV) | 150 or more | 585 | 242 | 960 | schematic | met |
+| pattern_baseband (own, bit errors) | 0 | 0 | 0 | 0 | schematic | met |
+| baseband_strong_fall (own, us) | 4.5 or less | 4.01 | 4.46 | 3.46 | schematic | met |
+| bq_clamp (own, times the rising tap) | 2 to 3 | 3.79 | 3.54 | 4.08 | schematic | not met, pending |
+| idle_margin (own, mV, 4 samples) | 10.8 or more | 42.1 to 51.1 | | | schematic | met |
+| offset_sigma (own, mV, 100 samples, tt) | 14.6 or less | 4.31 | | | schematic | met |
+| comparator_delay_rise (own, us) | 2 or less | 1.20 | 1.03 | 1.49 | schematic | met |
+| comparator_delay_fall (own, us) | 2 or less | 0.48 | 0.52 | 0.44 | schematic | met |
 
-Own rows of the same run: `gm_headroom` (least gm tail voltage with VREF
+In the model's pattern (`model_pattern`) the smallest window margin is 56.9 /
+65.5 / 30.6 mV over offsets of 0 and 3 sigma of either sign (sigma 5.34 / 5.66 /
+5.07 mV over 100 mismatch samples of the bias block, biquad and comparator).
+The model's conversion gain at -40 dBm is 28.5 / 30.1 / 24.7 dB against the
+transistors' 29.2 / 30.2 / 26.1 dB, and its WAKE edges come 0.13 to 0.27 us
+ahead of the transistors' (`model_gain`, detector and OTA extracted). At ff
+most of the 1.45 dB is the transistor run's time step (design notes, the
+Python model). On the whole pattern at tt the model's BQ_OUT window margins
+lie within 3.8 mV of the transistors' (`make pattern-compare`,
+doc/pattern_compare.rst).
+
+Own rows of the same run, in detail: `gm_headroom` (least gm tail voltage with VREF
 held at 0.70 V, at least 150 mV) 585 / 242 / 960 mV; `pattern_baseband`
 (10011101 through the biquad and comparator, steps of 60 to 136 mV, the
 references at their value and 3 sigma either side) 0 bit errors at every
@@ -100,11 +123,20 @@ this. It is met at -36 and -10 dBm at every corner, and at -36 dBm over the
 mismatch samples, with WAKE rising and falling 1.3 to 3.5 us after each
 bit edge in the CI run above.
 
-The longest continuous mark and the lowest bit rate that WAKE supports are set
-by the two high-pass edges (the detector's lower edge near 0.5 to 1.2 kHz and
-the biquad's near 0.6 to 0.75 kHz). They are to be stated from the Python model
-at the worst corner and offset, which is not built yet. Until then only runs of
-at most three marks at 100 kb/s are covered (``pattern_baseband``).
+The longest continuous mark and the lowest bit rate that WAKE supports come
+from the model at the worst corner (ff) and offset (`make model-sweep`,
+doc/model_sweep.rst, parameters from the extracted core):
+
+| Limit of use (model) | tt | ss | ff |
+|---|---|---|---|
+| Longest continuous mark at -36 dBm | 0.152 ms | 0.132 ms | 0.103 ms |
+| Lowest bit rate tried at which 10011101 decodes | 50 kb/s | 50 kb/s | 50 kb/s |
+| First bit rate tried that fails | 20 kb/s | 20 kb/s | 20 kb/s |
+
+A mark longer than 0.10 ms, or marks at a rate below 50 kb/s, can let WAKE
+fall before the mark ends, since both high-pass edges droop the comparator
+input through a long mark. The datasheet (doc/datasheet.rst) gives every
+characteristic with its run.
 
 ## Running it
 
@@ -121,15 +153,20 @@ Tests, the whole sign-off run and the pending list, as CI runs them:
 
     .ci/run
 
-The last recorded run of `.ci/run` on a clean clone (commit 5d4159b), with an
-empty HOME on 8 cores, took 16 min 0 s of wall time and 101 CPU minutes (the
-sum of the run times of the 164 simulations under build/signoff/*/spec, and
-about 1.5 more for the planted faults) and ended
-SIGNOFF OPEN for signoff/biowur.toml, where every row that failed is on the
-pending list, and SIGNOFF PASS for signoff/core.toml. The RF transients of
-`decode_weak` (15 runs, 65 minutes), `decode_strong` (3 runs, 20 minutes) and
-`sens` (3 runs, 14 minutes) carry nearly all of it. On a 2-core machine the
-same run would need about 55 minutes, estimated from the CPU minutes.
+The last recorded run of `.ci/run` on a clean clone (commit 86ea931), with an
+empty HOME and a read-only copy of the shared folder beside it, on 8 cores,
+took 34 min 34 s of wall time and about 188 CPU minutes: 174.2 for the 170
+simulations under build/signoff/biowur/spec (the sum of each run's time from
+its deck to the end of its log), 13.4 for the planted faults and under one for
+the core. It ended SIGNOFF OPEN for signoff/biowur.toml, where every row that
+failed is on the pending list, and SIGNOFF PASS for signoff/core.toml. The RF
+transients carry nearly all of it: `decode_weak` (15 runs, 75 minutes),
+`model_gain` (3 runs, 41 minutes, each block simulations and a 40 us
+whole-chain transient), `decode_strong` (3 runs, 27 minutes) and `sens` (3
+runs, 15 minutes); `model_pattern` takes 13 minutes and the C1 fault, which
+reruns it at every corner, another 13. On a 2-core machine the same run would
+need about 95 minutes, estimated from the CPU minutes, inside the 120-minute
+stop with little to spare.
 
 Other targets: `make fom DEV=nfet_01v8_lvt L=0.5 W=5` sweeps the kit device
 (CORNER, TEMP and DENSITY select a corner and read values at a current per
@@ -168,7 +205,7 @@ Python in `$PYTHON_EXE`, which must have the klayout module.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics: lmatch, detector, ota, bias, gm, comparator |
+| xschem/ | leaf schematics (lmatch, detector, ota, bias, gm_in, gm_q, gm, comparator), drawn with wires; make schematic-png renders them into build/schematics (needs xvfb-run) |
 | spice/ | biquad.spice, biowur.spice (levels above the leaves) |
 | benches/ | one ngspice deck per bench |
 | biowur/ | Python package: the model (biowur/model), inversion-level sweep, the recorded runs |
