@@ -104,9 +104,9 @@ Results
 -------
 
 Every row of the specification and the project's own rows, with its limit and
-its figure at each corner. Figures come from the CI run of ``signoff run
-signoff/biowur.toml`` on a clean clone of commit 86ea931 (recorded in the
-README). The model rows use the model's parameters from block simulations of
+its figure at each corner. Figures come from the CI runs of ``signoff run
+signoff/biowur.toml`` on clean clones of commits 86ea931 and f99c45a, which
+printed the same figures (recorded in the README). The model rows use the model's parameters from block simulations of
 the same run at each corner.
 
 =========================================  =================  ==========  ==========  ==========  ==========  ==========

@@ -763,15 +763,24 @@ Offset samples need their own VREF
    The offset deck's ramp now rides on the sample's VREF.
 
 Agreement
-   The agreement run (``model_gain``) reads the model 0.7, 0.1 and 1.5 dB
-   under the transistors on conversion gain at -40 dBm, and WAKE 0.13 to
-   0.30 us early (tt, ss, ff, study runs of the committed model on the
-   sign-off netlists). At ff the transient's SRC swings 16.1 mV against the
-   15.3 mV that the AC gain gives, and ``make sens-check`` found the
-   sign-off solver settings reading the ff signal 1.16 dB high against a
-   halved step (doc/sens_check.rst). Most of the ff difference is therefore
-   the transistor run's time step rather than the model; a finer step for
-   the agreement run does not fit its 8-minute budget.
+   In the CI run of 86ea931 (``model_gain``, detector and OTA extracted) the
+   model reads 0.70, 0.11 and 1.45 dB under the transistors on conversion
+   gain at -40 dBm, and WAKE 0.13 to 0.27 us early after the -36 dBm mark
+   (tt, ss, ff). At ff the transient's SRC swings 16.1 mV against the
+   15.3 mV that the AC gain gives (a 3 us study cut at -40 dBm with the
+   sign-off solver settings), and ``make sens-check`` found those settings
+   reading the ff signal 1.16 dB high against a halved step
+   (doc/sens_check.rst). Most of the ff difference is therefore the
+   transistor run's time step rather than the model.
+
+Agreement run over its budget
+   The agreement transient holds two 10 us marks, -40 dBm for the gain and
+   -36 dBm for WAKE's timing, because WAKE does not rise at -40 dBm at ff.
+   It took 11.4 to 13.5 CPU minutes a corner in CI (8 cores loaded) against the
+   plan's 8 minutes for a whole-chain RF run, though CI as a whole stayed
+   inside its 200 CPU minutes (174 to 188). It is on the pending list
+   (``model_gain_budget``); one mark near -38 dBm for both figures is the
+   next step.
 
 Pattern on transistors against the model
    ``make pattern-transistors`` runs 10011101 at -36 dBm through the whole

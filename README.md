@@ -29,8 +29,9 @@ IREF --> bias: cascode mirrors, ladder (VREF, VTHF, VTHR), TRIM[3:0] --> every b
 
 ## Results
 
-Figures come from the CI run of `signoff run signoff/biowur.toml` on a clean
-clone of commit 86ea931 (the run that this README records). *Extracted* rows
+Figures come from the CI runs of `signoff run signoff/biowur.toml` on clean
+clones of commits 86ea931 and f99c45a (the run that this README records),
+which printed the same figures. *Extracted* rows
 simulate the detector and the OTA from their drawn layout (capacitance only)
 and every other block from its schematic, with junction areas and estimated
 wire loads, on the kit's models; signoff's tables label such a mixed netlist
@@ -153,20 +154,21 @@ Tests, the whole sign-off run and the pending list, as CI runs them:
 
     .ci/run
 
-The last recorded run of `.ci/run` on a clean clone (commit 86ea931), with an
+The last recorded run of `.ci/run` on a clean clone (commit f99c45a), with an
 empty HOME and a read-only copy of the shared folder beside it, on 8 cores,
-took 34 min 34 s of wall time and about 188 CPU minutes: 174.2 for the 170
+took 31 min 52 s of wall time and about 174 CPU minutes: 160.5 for the 167
 simulations under build/signoff/biowur/spec (the sum of each run's time from
-its deck to the end of its log), 13.4 for the planted faults and under one for
+its deck to the end of its log), 13.1 for the planted faults and under one for
 the core. It ended SIGNOFF OPEN for signoff/biowur.toml, where every row that
-failed is on the pending list, and SIGNOFF PASS for signoff/core.toml. The RF
-transients carry nearly all of it: `decode_weak` (15 runs, 75 minutes),
-`model_gain` (3 runs, 41 minutes, each block simulations and a 40 us
-whole-chain transient), `decode_strong` (3 runs, 27 minutes) and `sens` (3
-runs, 15 minutes); `model_pattern` takes 13 minutes and the C1 fault, which
-reruns it at every corner, another 13. On a 2-core machine the same run would
-need about 95 minutes, estimated from the CPU minutes, inside the 120-minute
-stop with little to spare.
+failed is on the pending list, and SIGNOFF PASS for signoff/core.toml; pytest
+passed 62 tests. The run before it, of 86ea931, took 34 min 34 s and about 188
+CPU minutes. The RF transients carry nearly all of it: in the 86ea931 run
+`decode_weak` took 75 minutes (15 runs), `model_gain` 41 (3 runs, each block
+simulations and a 40 us whole-chain transient), `decode_strong` 27 and `sens`
+15; `model_pattern` takes 13 minutes and the C1 fault, which reruns it at
+every corner, another 13. On a 2-core machine the same run would need about
+90 to 95 minutes, estimated from the CPU minutes, inside the 120-minute stop
+with little to spare.
 
 Other targets: `make fom DEV=nfet_01v8_lvt L=0.5 W=5` sweeps the kit device
 (CORNER, TEMP and DENSITY select a corner and read values at a current per
