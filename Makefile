@@ -51,7 +51,7 @@ schematic-png:
 	@for leaf in $(LEAVES); do \
 		rm -f build/schematics/$$leaf.png; \
 		echo "xschem png xschem/$$leaf.sch"; \
-		PNG_OUT=$(CURDIR)/build/schematics/$$leaf.png timeout 120 xvfb-run -a -s '-screen 0 1600x1200x24' \
+		PNG_OUT=$(CURDIR)/build/schematics/$$leaf.png xvfb-run -a -s '-screen 0 1600x1200x24' \
 			xschem -q --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
 			--script $(CURDIR)/xschem/png.tcl xschem/$$leaf.sch > /dev/null || exit 1; \
 		test -s build/schematics/$$leaf.png || { echo "schematic-png: no PNG for $$leaf"; exit 1; }; \

@@ -224,7 +224,7 @@ Band edges from ``baseband_response`` (``make datasheet-runs``, extracted),
 thresholds from the ladder's operating point and the comparator's slow-ramp
 trip points (``model_pattern`` block simulations of ``make model-sweep``,
 extracted), the BQ_OUT clamp from ``mark_baseband`` (a 0.3 V DET_OUT step,
-CI run of 5d4159b, schematic):
+CI run of f99c45a, schematic):
 
 ==============================================  ==========  ==========  ==========
 Figure                                          tt          ss          ff
@@ -301,7 +301,7 @@ Power                      1.84 uW       1.67 uW       2.00 uW
 
 From a supply ramp the detector loop holds its output and WAKE is low and
 stays low after 5.30, 5.79 and 3.81 ms at tt, ss and ff (``startup``, CI run
-of 5d4159b, extracted).
+of f99c45a, extracted).
 
 Conversion gain
 ---------------

@@ -743,6 +743,16 @@ The DC law misses part of the rectification
    because N1 carries a carrier swing of its own. The detector stage now
    takes the carrier runs.
 
+A strong mark broke the first DET_OUT step
+   The first model stepped DET_OUT by one linearised implicit step per
+   10 ns, which at a -10 dBm keying edge overshot to about -2.3 V, and it
+   let MN1's rectified current grow without bound, since the match's gain
+   was a small-signal figure. DET_OUT now takes four Newton iterations of
+   backward Euler a step, and the match's gain is reduced by the drop that
+   MN1's own carrier current makes across the impedance at SRC (671 ohm at
+   tt). At -10 dBm the model's WAKE falls 2.83 us after the mark against
+   3.15 us on transistors (tt, study run against ``decode_strong``).
+
 The comparator loads BQ_OUT
    Fitted to the biquad's AC response without the comparator, the model's
    BQ_OUT rose and fell ahead of the transistors'. The comparator's input

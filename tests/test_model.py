@@ -154,6 +154,14 @@ def test_garbled_simulation_output_fails(tmp_path):
         spice.read_table(table, 2)
 
 
+def test_a_record_with_a_line_of_names(tmp_path):
+    table = tmp_path / "record.txt"
+    table.write_text(" time v(wake)\n 0.0 1.0\n 1e-8 1.8\n")
+    assert spice.read_table(table, 2, header_lines=1)[1, 1] == pytest.approx(1.8)
+    with pytest.raises(spice.SimulationError, match="unparsed line 1"):
+        spice.read_table(table, 2)
+
+
 def test_a_figure_that_was_not_printed_fails():
     with pytest.raises(spice.SimulationError, match="printed no vref"):
         spice.need({"vg": 0.4}, ["vg", "vref"], "detector_loop")

@@ -20,10 +20,7 @@ def read_record(path):
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"no transistor record {path}")
-    lines = path.read_text().splitlines()
-    body = path.with_suffix(".numbers")
-    body.write_text("\n".join(line for line in lines if not line.lstrip().startswith(("t", "T", "#"))))
-    table = read_table(body, len(COLUMNS))
+    table = read_table(path, len(COLUMNS), header_lines=1)
     return {name: table[:, index] for index, name in enumerate(COLUMNS)}
 
 

@@ -114,14 +114,15 @@ def need(figures, names, source):
     return [figures[name] for name in names]
 
 
-def read_table(path, columns):
-    """A wrdata file: one x column before every vector; all columns are kept."""
+def read_table(path, columns, header_lines=0):
+    """A wrdata file: one x column before every vector; all columns are kept.
+    header_lines lines of names at the top are skipped."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"no simulation output {path}")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
+        if number <= header_lines or not line.strip():
             continue
         try:
             rows.append([float(item) for item in line.split()])

@@ -104,11 +104,9 @@ def lowest_bit_rate(chain):
     lowest, failed = None, None
     for rate in BIT_RATES:
         bit_time = 1 / rate
-        marks = marks_of(bench.PATTERN, bit_time, bench.LEAD_IN)
-        grid = (lambda end, marks: time_grid(end, marks))
         offsets = offsets_of(chain)
         record = bench.pattern_record(chain, np.full(len(offsets), bench.PATTERN_DBM), offsets,
-                                      bit_time=bit_time, grid=grid)
+                                      bit_time=bit_time, grid=time_grid)
         errors, _ = bench.score(chain, record, bit_time=bit_time)
         if max(errors):
             failed = rate
