@@ -146,8 +146,8 @@ Review of the first cut
 -----------------------
 
 The first cut's netlists, benches, design notes and pending list were read
-and worked by hand, with a few study runs of the decode deck, the poly
-resistor and the device sweep. Ten findings came back.
+and their budgets worked through again, with a few study runs of the decode
+deck, the poly resistor and the device sweep. Ten findings came back.
 
 .. list-table::
    :header-rows: 1

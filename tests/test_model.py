@@ -112,7 +112,7 @@ def test_longest_mark_takes_the_shortest_corner_in_either_order(corners):
 
 
 @pytest.mark.parametrize("case", sorted(CASES.glob("wake_*.txt")), ids=lambda path: path.stem)
-def test_decode_rule_on_hand_made_records(case):
+def test_decode_rule_on_written_records(case):
     header, rows = read_case(case)
     bits = [int(bit) for bit in header["bits"]]
     bit_time = float(header["bit_us"]) * 1e-6

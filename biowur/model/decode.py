@@ -77,7 +77,7 @@ def window_margins(time, value, bits, bit_time, lead_in, rise_trip, fall_trip, t
 
 
 def read_case(path):
-    """A hand-made WAKE record: '# bits', '# bit_us', '# lead_us' and
+    """A WAKE record written as a test input: '# bits', '# bit_us', '# lead_us' and
     '# errors' lines, then rows of time (us) and level (0 or 1), each level
     holding until the next row."""
     path = Path(path)

@@ -215,7 +215,7 @@ Python in `$PYTHON_EXE`, which must have the klayout module.
 | signoff/ | biowur.toml, core.toml (the drawn core), the specification's limits, pending |
 | crossings/ | configuration that adds the crossing corners, for make crossings |
 | datasheet/, pattern/ | configurations that add the benches of make datasheet-runs and make pattern-transistors |
-| tests/ | unit tests, hand-made WAKE records (cases/) and planted faults |
+| tests/ | unit tests, WAKE records written as test inputs (cases/) and planted faults |
 | doc/ | datasheet, design notes, design review, recorded runs and plots |
 
 The design notes (doc/design_notes.rst) give the reasons for the sizes and every
