@@ -81,8 +81,8 @@ First bit rate tried that fails          20 kb/s     20 kb/s     20 kb/s
 A mark longer than 0.10 ms, or a run of marks at a rate below 50 kb/s, can let
 WAKE fall before the mark ends, because both high-pass edges (the detector's
 loop near 0.5 to 1.2 kHz and the biquad's near 0.6 to 0.76 kHz) droop the
-comparator input through a long mark. At 200 kb/s (a 100 kHz square wave) the
-comparator's delay of 1 to 2.5 us no longer fits in half a bit.
+comparator input through a long mark. At 200 kb/s (a 100 kHz square wave)
+WAKE's delay of 1.3 to 2.5 us after a bit edge no longer fits in half a bit.
 
 Operating conditions
 --------------------
@@ -105,8 +105,8 @@ Results
 
 Every row of the specification and the project's own rows, with its limit and
 its figure at each corner. Figures come from the CI runs of ``signoff run
-signoff/biowur.toml`` on clean clones of commits 86ea931 and f99c45a, which
-printed the same figures (recorded in the README). The model rows use the model's parameters from block simulations of
+signoff/biowur.toml`` on clean clones of commits 86ea931, f99c45a and
+f9e0220, which printed the same figures (recorded in the README). The model rows use the model's parameters from block simulations of
 the same run at each corner.
 
 =========================================  =================  ==========  ==========  ==========  ==========  ==========
@@ -224,7 +224,7 @@ Band edges from ``baseband_response`` (``make datasheet-runs``, extracted),
 thresholds from the ladder's operating point and the comparator's slow-ramp
 trip points (``model_pattern`` block simulations of ``make model-sweep``,
 extracted), the BQ_OUT clamp from ``mark_baseband`` (a 0.3 V DET_OUT step,
-CI run of f99c45a, schematic):
+CI run of f9e0220, schematic):
 
 ==============================================  ==========  ==========  ==========
 Figure                                          tt          ss          ff
@@ -301,7 +301,7 @@ Power                      1.84 uW       1.67 uW       2.00 uW
 
 From a supply ramp the detector loop holds its output and WAKE is low and
 stays low after 5.30, 5.79 and 3.81 ms at tt, ss and ff (``startup``, CI run
-of f99c45a, extracted).
+of f9e0220, extracted).
 
 Conversion gain
 ---------------

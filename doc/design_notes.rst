@@ -786,9 +786,9 @@ Agreement
 Agreement run over its budget
    The agreement transient holds two 10 us marks, -40 dBm for the gain and
    -36 dBm for WAKE's timing, because WAKE does not rise at -40 dBm at ff.
-   It took 11.4 to 13.5 CPU minutes a corner in CI (8 cores loaded) against the
+   It took 11.3 to 13.5 CPU minutes a corner in CI (8 cores loaded) against the
    plan's 8 minutes for a whole-chain RF run, though CI as a whole stayed
-   inside its 200 CPU minutes (174 to 188). It is on the pending list
+   inside its 200 CPU minutes (167 to 188). It is on the pending list
    (``model_gain_budget``); one mark near -38 dBm for both figures is the
    next step.
 

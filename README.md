@@ -30,8 +30,8 @@ IREF --> bias: cascode mirrors, ladder (VREF, VTHF, VTHR), TRIM[3:0] --> every b
 ## Results
 
 Figures come from the CI runs of `signoff run signoff/biowur.toml` on clean
-clones of commits 86ea931 and f99c45a (the run that this README records),
-which printed the same figures. *Extracted* rows
+clones of commits 86ea931, f99c45a and f9e0220 (the last is the run that this
+README records), which printed the same figures. *Extracted* rows
 simulate the detector and the OTA from their drawn layout (capacitance only)
 and every other block from its schematic, with junction areas and estimated
 wire loads, on the kit's models; signoff's tables label such a mixed netlist
@@ -154,20 +154,21 @@ Tests, the whole sign-off run and the pending list, as CI runs them:
 
     .ci/run
 
-The last recorded run of `.ci/run` on a clean clone (commit f99c45a), with an
+The last recorded run of `.ci/run` on a clean clone (commit f9e0220), with an
 empty HOME and a read-only copy of the shared folder beside it, on 8 cores,
-took 31 min 52 s of wall time and about 174 CPU minutes: 160.5 for the 167
-simulations under build/signoff/biowur/spec (the sum of each run's time from
-its deck to the end of its log), 13.1 for the planted faults and under one for
+took 30 min 13 s of wall time and about 167 CPU minutes: 156.7 for the 170
+simulations under build/signoff/*/spec (the sum of each run's time from its
+deck to the end of its log), 10.3 for the planted faults and under one for
 the core. It ended SIGNOFF OPEN for signoff/biowur.toml, where every row that
 failed is on the pending list, and SIGNOFF PASS for signoff/core.toml; pytest
-passed 62 tests. The run before it, of 86ea931, took 34 min 34 s and about 188
-CPU minutes. The RF transients carry nearly all of it: in the 86ea931 run
+passed 63 tests. The runs of f99c45a (31 min 52 s, about 174 CPU minutes)
+and 86ea931 (34 min 34 s, about 188 CPU minutes) gave the same figures. The
+RF transients carry nearly all of it: in the 86ea931 run
 `decode_weak` took 75 minutes (15 runs), `model_gain` 41 (3 runs, each block
 simulations and a 40 us whole-chain transient), `decode_strong` 27 and `sens`
 15; `model_pattern` takes 13 minutes and the C1 fault, which reruns it at
 every corner, another 13. On a 2-core machine the same run would need about
-90 to 95 minutes, estimated from the CPU minutes, inside the 120-minute stop
+85 to 95 minutes, estimated from the CPU minutes, inside the 120-minute stop
 with little to spare.
 
 Other targets: `make fom DEV=nfet_01v8_lvt L=0.5 W=5` sweeps the kit device
