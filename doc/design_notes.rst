@@ -823,3 +823,47 @@ Datasheet runs
    runs, ngspice refused ``meas`` on a noise plot, so spot densities are read
    from a data file, and the per-device noise summary is written to a file,
    because signoff would read each of its lines as a figure.
+
+Margins at three sigma: MN1's current
+   MN1's idle current is the load less VREF/Rd, so it carried the relative
+   error of both chains about twice over: 40 mismatch samples of the front
+   end's operating point (``id_spread``, schematic, ff) gave 195.8 nA with a
+   sigma of 15.8 nA (8.1 %), VREF 26.8 mV sigma and the OTA offset 8.5 mV.
+   The cause was device area in the mirrors, in weak and moderate inversion
+   (gm/ID 21 in the IREF mirror, 12.6 in the load): MNM and MNO1 were W 1
+   L 4, MNS was W 1 L 20 mirrored off the L 4 master, so that its ratio moved
+   with the corner, and MPD was a single W 1 L 10 finger. Three cuts were
+   run, each over the same 40 seeds:
+
+   1. IREF mirror, MNS and the VREF pair at W 4 L 16 (bias only): 4.3 % at
+      ff, VREF sigma 8.9 mV. The L 16 master moved every L 20 leg to 0.57
+      of its current, so those legs were widened to W 5 (W 3.97 for the
+      comparator leg) and MPB trimmed, which holds every bias output within
+      1 % of its old value at tt.
+   2. MPD and MP1 fingers at W 2 L 20 as well, redrawn: 3.0 % on the
+      schematic but 3.24 to 3.34 % with the detector extracted, where MP1 is
+      seven separately mismatched fingers. Lifting only the load fingers'
+      multiplier to 4 in that netlist took the figure to 2.6 %, so MPD's one
+      finger was the largest remaining term.
+   3. The master at eight units and MNO1 at eight (IBD 100 nA), MPD at two
+      fingers on either side of MP1's middle one, MNO1 W 4.12 to bring the
+      mean back to the old operating point: 2.56, 2.63 and 2.47 % at tt, ss
+      and ff with the detector and OTA extracted (means 193.1, 195.6 and
+      191.5 nA). What remains is the OTA offset (about 2.2 nA through Rd),
+      the load fingers and, in smaller part, VREF.
+
+   The supply power rose from 1.84 to 1.96 uW at tt (``power``, extracted),
+   mostly the second 50 nA of IBD. VREF no longer moves with the corner's
+   L 4 to L 20 mismatch, so it sits 29 mV higher at ff (545 against 516 mV)
+   and within 2 mV of its old value at tt. The detector stays DRC and LVS
+   clean with SRC unchanged (``signoff run signoff/core.toml``).
+
+A quieter chain: first attempt
+   The larger mirrors also cut the bias block's share of the noise power at
+   BQ_OUT from 36.4 to 10.9 % at tt (``noise_breakdown``, extracted), and
+   the total from 1546 to 1305 uV rms. MN1 and MN2 now make 26.6 % of it,
+   against the 50 % that the plan asks. The load (30.3 %) and the biquad
+   (30.3 %) are what is left. The load carries 1.9 times ID because Rd
+   returns to VSS, and its fingers sit at gm/ID 12.7, so their channel noise
+   alone is near MN1's. The next levers are poly degeneration of MPD and
+   MP1 and an Rd return that does not double the load current.

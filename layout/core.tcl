@@ -4,6 +4,9 @@ set mt_length 12
 set mcl_device nfet_01v8_lvt
 set mcl_width 20
 set cl_side 4
+set load_width 2
+set load_fingers 11
+set load_length 20
 
 drc off
 snap internal
@@ -270,7 +273,7 @@ stack 176.6 2.45 1 3
 hbar metal3 2.45 174.8 176.85 0.5
 
 # supply rail
-hbar metal2 1.15 187.5 350 1.5
+hbar metal2 1.15 187.5 [expr {max(350, 232 + ($load_length - 10) / 2.0 + ($load_fingers - 0.5) * ($load_length + 1.9))}] 1.5
 pin VDD metal2 300 1.15
 
 # boost pair, MB2 from VG and MB1 from DET_OUT
@@ -351,20 +354,25 @@ via mcon [expr {$mp2_x - 0.7}] [expr {6.5 - [dict get $dev(mp2) ring_y]}] 0.6 0.
 rect metal1 [expr {$mp2_x - 1.0}] 0.9 [expr {$mp2_x - 0.4}] [expr {6.5 - [dict get $dev(mp2) ring_y] + 0.145}]
 via via1 [expr {$mp2_x - 0.7}] 1.15
 
-# load mirror: MPD in the middle of MP1's seven fingers, a dummy at each end
-set roles {dummy mp1 mp1 mp1 mpd mp1 mp1 mp1 mp1 dummy}
-hbar metal2 10 222.8 [expr {232 + 8 * 11.9 + 5.3}] 0.6
-hbar metal1 3.3 242.0 [expr {232 + 8 * 11.9}] 0.4
-for {set k 0} {$k < 10} {incr k} {
+# load mirror: MPD's two fingers on either side of MP1's middle one, a dummy at each end
+set roles {dummy mp1 mp1 mp1 mpd mp1 mpd mp1 mp1 mp1 dummy}
+set load_pitch [expr {$load_length + 1.9}]
+set load_start [expr {232 + ($load_length - 10) / 2.0}]
+set load_end [expr {$load_start + ([llength $roles] - 2) * $load_pitch}]
+hbar metal2 10 222.8 [expr {$load_end + ($load_length + 0.29) / 2.0 + 0.16}] 0.6
+hbar metal1 3.3 242.0 $load_end 0.4
+for {set k 0} {$k < [llength $roles]} {incr k} {
     set name load$k
-    set x [expr {232 + $k * 11.9}]
+    set x [expr {$load_start + $k * $load_pitch}]
     set role [lindex $roles $k]
-    mos $name pfet_01v8 $x 6.5 1 10
-    via via1 [sd $name 0] 6.5 0.26 0.6
-    vbar metal2 [sd $name 0] 1.0 6.8 0.32
-    via mcon [expr {$x - 4.3}] 7.83 2.2 0.17
-    via via1 [expr {$x - 4.6}] 7.83
-    rect metal2 [expr {$x - 5.3}] 6.3 [expr {$x - 4.3}] 8.0
+    mos $name pfet_01v8 $x 6.5 $load_width $load_length
+    set source [sd $name 0]
+    set ring_top [expr {6.5 + [dict get $dev($name) ring_y]}]
+    via via1 $source 6.5 0.26 0.6
+    vbar metal2 $source 1.0 6.8 0.32
+    via mcon [expr {$source + 0.845}] $ring_top 2.2 0.17
+    via via1 [expr {$source + 0.545}] $ring_top
+    rect metal2 [expr {$source - 0.155}] 6.3 [expr {$source + 0.845}] [expr {$ring_top + 0.17}]
     switch $role {
         mp1 {
             via via1 [sd $name 1] 6.5 0.26 0.6
@@ -375,6 +383,7 @@ for {set k 0} {$k < 10} {incr k} {
             tie $name 1 1
             vbar metal1 $x [gate_y $name 1] 12.65 0.3
             via via1 $x 12.5
+            set mpd_x $x
         }
         dummy {
             via via1 [sd $name 1] 6.5 0.26 0.6
@@ -387,7 +396,7 @@ for {set k 0} {$k < 10} {incr k} {
 # triode chain from IBD to VBPF, in two rows of four fingers with gates on VDD
 mos mra nfet_01v8 280.8 15 0.42 19 4
 mos mrb nfet_01v8 280.8 20 0.42 19 4
-hbar metal2 12.5 [sd mra 0] 280.96 0.32
+hbar metal2 12.5 [sd mra 0] [expr {max(280.96, $mpd_x + 0.16)}] 0.32
 pin IBD metal2 262 12.5
 via via1 [sd mra 0] 15
 vbar metal2 [sd mra 0] 12.5 15 0.32

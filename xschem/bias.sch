@@ -390,10 +390,10 @@ C {iopin.sym} 4880 -460 0 0 {name=p14 lab=IBQ1}
 C {iopin.sym} 5140 -460 0 0 {name=p15 lab=IBQ2}
 C {iopin.sym} 5400 -460 0 0 {name=p16 lab=IBQ3}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=MNM
-W=1
-L=4
+W=4
+L=16
 nf=1
-mult=2
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -418,10 +418,10 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 560 -200 0 0 {name=MNS
-W=1
-L=20
+W=3.76
+L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -432,10 +432,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 560 -880 0 0 {name=MPM
-W=1
-L=4
+W=4
+L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -446,10 +446,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1080 -880 0 0 {name=MPR
-W=1
-L=4
+W=4
+L=16
 nf=1
-mult=7
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -476,8 +476,8 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -560 0 0 {name=CVREF model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 820 -880 0 0 {name=MPB
-W=1
-L=4
+W=4
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -505,10 +505,10 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 970 -260 0 0 {name=CVBNC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3680 -200 0 0 {name=MNO1
-W=1
-L=4
+W=4.12
+L=16
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -533,7 +533,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 3940 -200 0 0 {name=MNO2
-W=1
+W=5.1
 L=20
 nf=1
 mult=1
@@ -561,7 +561,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 4200 -200 0 0 {name=MNO3
-W=0.72
+W=3.97
 L=20
 nf=1
 mult=1
@@ -589,7 +589,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=MNT0
-W=1
+W=5
 L=20
 nf=1
 mult=1
@@ -603,7 +603,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1860 -200 0 0 {name=MNT1
-W=1
+W=5
 L=20
 nf=1
 mult=1
@@ -631,7 +631,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2120 -200 0 0 {name=MNT2A
-W=1
+W=5
 L=20
 nf=1
 mult=1
@@ -645,7 +645,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2380 -200 0 0 {name=MNT2B
-W=1
+W=5
 L=20
 nf=1
 mult=1
@@ -688,7 +688,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1770 -700 2 1 {name=CVBPO model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2640 -200 0 0 {name=MNQ0
-W=1
+W=5
 L=20
 nf=1
 mult=1
@@ -702,7 +702,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2900 -200 0 0 {name=MNQ1
-W=1
+W=5
 L=20
 nf=1
 mult=1
@@ -730,7 +730,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 3160 -200 0 0 {name=MNQ2A
-W=1
+W=5
 L=20
 nf=1
 mult=1
@@ -744,7 +744,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 3420 -200 0 0 {name=MNQ2B
-W=1
+W=5
 L=20
 nf=1
 mult=1
@@ -1092,24 +1092,25 @@ C {lab_pin.sym} 3160 20 0 1 {name=l41 lab=VTHF}
 C {lab_pin.sym} 3270 20 0 1 {name=l42 lab=VBNC}
 C {lab_pin.sym} 3380 20 0 1 {name=l43 lab=VBPO}
 C {lab_pin.sym} 3490 20 0 1 {name=l44 lab=VREF}
-T {master, two
-50 nA units} 330 -165 0 0 0.2 0.2 {}
+T {master, eight W 4 L 16
+units; the area holds
+the detector load to 1%} 330 -165 0 0 0.2 0.2 {}
 T {master cascode,
 same drain V as
 every output} 330 -342 0 0 0.2 0.2 {}
-T {10 nA, no
+T {25 nA, no
 cascode so
 VBNC starts} 590 -165 0 0 0.2 0.2 {}
 T {source mirror
 diode} 590 -845 0 0 0.2 0.2 {}
-T {10 nA into the
+T {13 nA into the
 cascode gate
 diode} 850 -845 0 0 0.2 0.2 {}
 T {VBNC near
 0.55 V} 850 -165 0 0 0.2 0.2 {}
 T {cascode gate
 bypass} 980 -230 0 0 0.2 0.2 {}
-T {seven PM units,
+T {four times MPM,
 100 nA down
 the ladder} 1205 -905 0 0 0.2 0.2 {}
 T {rising threshold, 12 mV of
@@ -1150,8 +1151,9 @@ first 10 nA} 3190 -165 0 0 0.2 0.2 {}
 T {trim switch} 3190 -342 0 0 0.2 0.2 {}
 T {TRIM3 leg,
 second 10 nA} 3450 -165 0 0 0.2 0.2 {}
-T {detector
-load, 50 nA} 3710 -165 0 0 0.2 0.2 {}
+T {detector load,
+100 nA, a copy
+of the master} 3710 -165 0 0 0.2 0.2 {}
 T {output
 cascode} 3710 -342 0 0 0.2 0.2 {}
 T {detector
@@ -1160,9 +1162,7 @@ cascode gate,
 T {output
 cascode} 3970 -342 0 0 0.2 0.2 {}
 T {comparator,
-10 nA; W 0.72,
-L 20 legs carry
-more than W/L} 4230 -165 0 0 0.2 0.2 {}
+10 nA} 4230 -165 0 0 0.2 0.2 {}
 T {output
 cascode} 4230 -342 0 0 0.2 0.2 {}
 T {biquad output 1,

@@ -196,8 +196,8 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -250 0 0 {name=CVB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1840 -620 0 0 {name=MP1
-W=7
-L=10
+W=14
+L=20
 nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -224,9 +224,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 300 -720 0 0 {name=MPD
-W=1
-L=10
-nf=1
+W=4
+L=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -427,19 +427,20 @@ C {lab_wire.sym} 1300 -300 0 0 {name=l10 lab=VBNCF}
 C {lab_wire.sym} 1860 -230 0 0 {name=l11 lab=N1}
 C {lab_wire.sym} 2140 -215 0 0 {name=l12 lab=B1}
 T {load reference
-diode, 50 nA} 250 -600 0 0 0.2 0.2 {}
+diode, two fingers,
+100 nA} 250 -600 0 0 0.2 0.2 {}
 T {MR1 to MR8: triode chain, about 5 Mohm in all} 520 -502 0 0 0.2 0.2 {}
 T {cascode gate
 diode, 10 nA} 1335 -600 0 0 0.2 0.2 {}
 T {cascode gate
 bypass} 1490 -660 0 0 0.2 0.2 {}
-T {VBPF corner near 2.5 kHz keeps
-the 1:7 mirror noise out of band} 1550 -600 0 0 0.2 0.2 {}
-T {load, 7 x MPD, long channel in
-strong inversion for low noise} 1875 -810 0 0 0.2 0.2 {}
+T {VBPF corner near 2.5 kHz; below it
+the mirror passes the reference noise} 1550 -600 0 0 0.2 0.2 {}
+T {load, 3.5 x MPD, gm/ID 12.7 at tt;
+L 20 fingers for 3% sigma of ID} 1875 -810 0 0 0.2 0.2 {}
 T {load cascode,
 low VSG leaves
-MP1 0.5 V} 2005 -510 0 0 0.2 0.2 {}
+MP1 0.6 V} 2005 -510 0 0 0.2 0.2 {}
 T {about 100 kohm, keeps the carrier
 on N1 out of the bias block} 560 -420 0 0 0.2 0.2 {}
 T {cascode gate bypass at
@@ -448,7 +449,7 @@ T {cascode, holds MN1
 drain near 0.12 V} 1670 -345 0 0 0.2 0.2 {}
 T {50 pF, fL 0.5 to 1.2 kHz
 over the corners} 1260 -150 0 0 0.2 0.2 {}
-T {common gate, 188 nA at 9.4 nA
+T {common gate, 192 nA at 9.6 nA
 per square: gm/ID 26, 92 % of
 its plateau} 1540 -215 0 0 0.2 0.2 {}
 T {start-up boost follower, regular Vt,
