@@ -17,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout extract layout-png schematic-png fom test pytest signoff pending crossings sens-check pattern-transistors pattern-compare model-sweep datasheet-runs clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
