@@ -15,13 +15,9 @@ Xq VDD VSS V2B OUT OUT IB2 gm_q $ gm_q, sets the upper edge with C1
 * integrator
 Xa VDD VSS REF OUT V2 IB3 gm $ gm_a, sets the lower edge with C2; its offset is that of BQ_OUT
 
-* C1 is a MIM in parallel with the gate of a regular PMOS near threshold. The
-* gate's capacitance falls at the slow corner and rises at the fast one, against
-* the MIM and the poly resistors' capacitance at OUT, so the upper edge stays
-* nearly flat over the corners.
-XC1 VDD OUT VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=3.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XC1M OUT VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+* C1 is a MIM to VSS alone. A gate capacitor on VDD here coupled supply steps
+* straight into BQ_OUT, and its capacitance moved with BQ_OUT's level.
+XC1 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=4.6 L=4.6 MF=1 $ C1 about 46 fF, upper edge near 190 kHz at ss, so the fall after a strong mark stays under 4.5 us
 XC2 V2 VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 $ C2 about 5 pF, lower edge near 0.65 kHz with gm_a
 
 * wire load

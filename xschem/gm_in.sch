@@ -23,10 +23,6 @@ N 960 -390 960 -330 {}
 N 960 -390 980 -390 {}
 N 320 -210 460 -210 {}
 N 460 -210 620 -210 {}
-N 320 -210 320 -170 {}
-N 320 -170 320 -140 {}
-N 620 -210 620 -170 {}
-N 620 -170 620 -140 {}
 N 80 -140 280 -140 {}
 N 80 -240 760 -240 {}
 N 760 -240 760 -140 {}
@@ -232,3 +228,23 @@ so MA follows DET_OUT
 back after a strong mark} 95 -30 0 0 0.2 0.2 {}
 T {mirror output,
 same as M3} 1120 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1950 40 0 0 {name=R1
+L=120
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2060 40 0 0 {name=R2
+L=120
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 320 -170 0 0 {name=l20 lab=SP}
+C {lab_pin.sym} 320 -140 0 0 {name=l21 lab=TAIL}
+C {lab_pin.sym} 620 -170 0 0 {name=l22 lab=SN}
+C {lab_pin.sym} 620 -140 0 0 {name=l23 lab=TAIL}
+C {lab_pin.sym} 1950 10 0 0 {name=l24 lab=TAIL}
+C {lab_pin.sym} 1950 70 0 0 {name=l25 lab=SP}
+C {lab_pin.sym} 1930 40 0 0 {name=l26 lab=TAIL}
+C {lab_pin.sym} 2060 10 0 0 {name=l27 lab=TAIL}
+C {lab_pin.sym} 2060 70 0 0 {name=l28 lab=SN}
+C {lab_pin.sym} 2040 40 0 0 {name=l29 lab=TAIL}
