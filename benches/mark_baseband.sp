@@ -70,6 +70,10 @@ foreach stepv 0.062 0.116 0.3
   let after_fall = (not high) and (time ge 12u)
   let rise_us = (vecmin(time + 1 - after_rise) - 2u)*1e6
   let fall_us = (vecmin(time + 1 - after_fall) - 12u)*1e6
+  * a WAKE that never rose has no fall, which must not read as a fast one
+  if rise_us > 1e5
+    let fall_us = 1e6
+  end
   let peak_mv = (vecmax(v(bq_out)) - $vref_v)*1000
   let clamp_ratio = peak_mv/$vthr_mv
   let v2_mv = (vecmin(v(xbq.v2)*(time ge 2u)*(time lt 12u) + 9*((time lt 2u) or (time ge 12u))) - v(xbq.v2)[0])*1000
