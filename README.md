@@ -166,8 +166,9 @@ and 86ea931 (34 min 34 s, about 188 CPU minutes) gave the same figures. The
 RF transients carry nearly all of it: in the 86ea931 run
 `decode_weak` took 75 minutes (15 runs), `model_gain` 41 (3 runs, each block
 simulations and a 40 us whole-chain transient), `decode_strong` 27 and `sens`
-15; `model_pattern` takes 13 minutes and the C1 fault, which reruns it at
-every corner, another 13. On a 2-core machine the same run would need about
+15; `model_pattern` takes 13 minutes and the C1 fault, which then reran it at
+every corner, another 13 (the fault now reruns `pattern_baseband`, about
+25 CPU seconds a corner). On a 2-core machine the same run would need about
 85 to 95 minutes, estimated from the CPU minutes, inside the 120-minute stop
 with little to spare.
 
