@@ -868,6 +868,7 @@ Supply step
    =======================================================  ==================
    as built                                                 14.6 mV
    chain replaced by an ideal 3 Mohm resistor               0.8 mV
+   chain replaced by res_high_po_0p35, L 4400, body on VDD   0.8 mV
    CPF doubled in area (113 by 113 um)                      7.6 mV
    CPF split in two, half at the chain's midpoint            13.9 mV
    a PMOS gate of 27 pF (W 160, L 20) beside CPF            6.7 mV
@@ -877,9 +878,12 @@ Supply step
    None of these brings the extracted detector under 10 mV at every corner
    at an area near today's. The mend is in the detector's load mirror, and
    is to be weighed with its noise: a gate filter whose resistor has no
-   charge to the substrate (a poly resistor over a well on VDD), or source
-   degeneration of MP1 and MPD, which lowers the mirror's sensitivity to its
-   gate voltage and its noise together. Both need the detector redrawn.
+   charge to the substrate, or source degeneration of MP1 and MPD, which
+   lowers the mirror's sensitivity to its gate voltage and its noise
+   together. The chain measures 4.35 Mohm at tt, so a high-resistance poly
+   of L 4400 um over an n-well on VDD keeps the filter's pole, and Magic's
+   extraction of that resistor takes the well as its third terminal. Both
+   mends need the detector redrawn and its RF rows run again.
 
 Third harmonic
    gm_in made nearly all of the biquad's HD3: with gm_in replaced by a
