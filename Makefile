@@ -15,7 +15,7 @@ FOM_OUT ?= build/fom
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout extract layout-png schematic-png fom test pytest signoff pending crossings sens-check pattern-transistors pattern-compare model-sweep datasheet-runs clean
+.PHONY: all netlists layout extract layout-png schematic-png fom test pytest signoff pending crossings crossings-chain sens-check pattern-transistors pattern-compare model-sweep datasheet-runs clean
 
 all: netlists
 
@@ -62,9 +62,16 @@ fom:
 	$(PYTHON) -m biowur.fom --device $(DEV) --length $(L) --width $(W) --corner $(CORNER) --temperature $(TEMP) \
 		$(if $(DENSITY),--density $(DENSITY)) --out $(FOM_OUT)
 
-# recorded runs outside CI: doc/crossings.rst and doc/sens_check.rst
-crossings: netlists
-	$(PYTHON) -m biowur.crossings
+# recorded runs outside CI: doc/crossings.rst and doc/sens_check.rst; the whole
+# chain's part of the crossings takes about 16 RF transients of 5 CPU minutes,
+# so CROSSINGS_PART=blocks or chain (make crossings-chain) runs one part alone
+CROSSINGS_PART ?= all
+
+crossings: netlists layout
+	$(PYTHON) -m biowur.crossings --part $(CROSSINGS_PART)
+
+crossings-chain: netlists layout
+	$(PYTHON) -m biowur.crossings --part chain
 
 sens-check: netlists
 	$(PYTHON) -m biowur.sens_check
