@@ -37,9 +37,10 @@ let half = vdd_final / 2
 meas tran out_idle find v(out) at=60u
 meas tran idd_idle avg i(vsup) from=40u to=60u
 
-* thresholds from the slow sweep
+* thresholds from the slow sweep; the output can chatter as it rises on so
+* slow a ramp, so the falling trip is read once the ramp has turned at 1060 us
 meas tran v_rise find v(inp) when v(out)=half rise=1 from=60u
-meas tran v_fall find v(inp) when v(out)=half fall=1 from=60u
+meas tran v_fall find v(inp) when v(out)=half fall=1 from=1060u
 meas tran v_ref find v(vref) at=60u
 meas tran v_inr find v(inr) at=60u
 meas tran v_inf find v(inf) at=60u

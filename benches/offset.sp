@@ -37,7 +37,7 @@ set bq_offset_mv = "$&bq_offset_mv"
 tran 0.2u 210u
 let half = v(vdd)[0]/2
 meas tran v_rise find v(inp) when v(out)=half rise=1
-meas tran v_fall find v(inp) when v(out)=half fall=1
+meas tran v_fall find v(inp) when v(out)=half fall=1 from=110u
 meas tran v_inr find v(inr) at=5u
 meas tran v_inf find v(inf) at=5u
 meas tran v_ref find v(vref) at=5u
