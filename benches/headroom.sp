@@ -1,4 +1,5 @@
 * gm cell tails and saturation margins over the input and output ranges, VREF at 0.70 V
+.include ../build/xschem/bias.spice
 .include ../build/xschem/gm_in.spice
 .include ../build/xschem/gm_q.spice
 .include ../build/xschem/gm.spice
@@ -8,19 +9,32 @@
 .param ibias={3.5n*(trim_bq+1)}
 .param vref=0.70
 
+* VREF is held at 0.70 V, the highest the ladder gives at any corner; with
+* vref_ladder=1 (the crossings run) it is the bias block's own ladder output
+* at the corner, which is lower at low supply and low passives
+.param vref_ladder=0
 vdd vdd 0 {vdd}
-vref ref 0 {vref}
+iref vdd iref 100n
+xbias vdd 0 iref 0 0 0 0 ladder vthr vthf vbnc vbpo ibd ibdc ibc ibq1 ibq2 ibq3 bias
+vibd ibd 0 1
+vibdc ibdc 0 1
+vibc ibc 0 1
+vibq1 ibq1 0 1
+vibq2 ibq2 0 1
+vibq3 ibq3 0 1
+eref ref 0 vol={vref_ladder}*v(ladder) + {(1 - vref_ladder)*vref}
+
 vin in 0 {vref}
 i1 ib1 0 {ibias}
 i2 ib2 0 {ibias}
 i3 ib3 0 {ibias}
 
 * V2 held at VREF, so the input sweep moves OUT from about VREF - 0.1 V to the clamp
-vv2 v2 0 {vref}
+ev2 v2 0 ref 0 1
 xbq vdd 0 in ref out v2 v2 ib1 ib2 ib3 biquad_open
 
 .control
-dc vin 0.3 0.8 0.005
+dc vin 0.1 0.8 0.005
 let vref = v(ref)[0]
 let from = vref - 0.3
 let to = vref + 0.05
@@ -62,6 +76,8 @@ let tail_mv = tail_mv - (tail_mv - tail_a_mv)*(tail_a_mv lt tail_mv)
 let out_low_mv = vecmin((v(out) - vref)*inrange + 10*(1-inrange))*1000
 let out_high_mv = vecmax((v(out) - vref)*inrange - 10*(1-inrange))*1000
 
+let vref_mv = vref*1000
+echo "vref_mv = $&vref_mv"
 echo "tail_mv = $&tail_mv"
 echo "tail_in_mv = $&tail_in_mv"
 echo "tail_q_mv = $&tail_q_mv"

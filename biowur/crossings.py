@@ -33,7 +33,12 @@ CHAIN = [
 CHAIN_FIGURES = ["decoded", "wake_rise_us", "wake_fall_us", "bq_swing_mv"]
 CHAIN_OUT = Path("build/crossings/chain")
 CHAIN_HEADING = "Whole chain"
-FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+.0-9eE]+|nan|inf)$")
+FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+
+
+# settings that a bench takes at every case of this run; the headroom bench
+# holds VREF at 0.70 V for its sign-off row and takes the ladder's VREF here
+SETTINGS = {"headroom": ["vref_ladder=1"]}
 
 
 def cases():
@@ -42,7 +47,10 @@ def cases():
             codes = [None] if trim is None else [1, 0, 3]
             for code in codes:
                 at = [] if code is None else [f"{trim}={code}"]
-                yield bench, corner, at
+                yield bench, corner, at + SETTINGS.get(bench, [])
+    for corner in CORNERS:
+        for code in [0, 3]:
+            yield "headroom", corner, [f"trim_bq={code}"] + SETTINGS["headroom"]
     for corner in CORNERS + CROSSINGS:
         yield "startup", corner, ["trim_ota=0", "trim_bq=0"]
 
@@ -245,7 +253,10 @@ def blocks_section(records, commit):
         "",
         "Trim codes 00 and 11 run beside the nominal 01 wherever the bench's block",
         "has trim, and ``startup`` runs at code 00 on both trims, since start-up",
-        "rests on the boost alone.",
+        "rests on the boost alone. ``headroom`` takes VREF from the bias block's",
+        "ladder at the corner (``vref_ladder=1``), where its sign-off row holds",
+        "VREF at 0.70 V, the highest the ladder gives at any corner. It also runs",
+        "at codes 00 and 11 at the sign-off corners, whose row covers code 01 alone.",
         "",
     ] + records_table(records) + [""]
     return lines
