@@ -155,7 +155,10 @@ nominal and every figure on this page is at code 01. The trim crossings are
 recorded by ``make crossings`` in doc/crossings.rst. At code 00 the detector's
 rejection falls to 9.0 dB at ff, 70 C and 1.62 V, below the 10 dB of the
 specification, so code 00 is not a supported setting (pending entry
-``crossing_rejection_code00``).
+``crossing_rejection_code00``). On the biquad, code 11 leaves gm_q's tail
+73.7 mV at ss with the ladder's VREF, against the 150 mV of the headroom row,
+so code 11 is not supported at the slow corner (``headroom``, schematic,
+branch crossings, pending entry ``crossing_headroom_code11``).
 
 Detector
 --------

@@ -763,7 +763,8 @@ A slow ramp makes the comparator chatter at ss
    On a 0.12 mV/us ramp the comparator's output toggled three times within
    1.2 us as it rose at ss (the rising edge of INX's switch settles slower
    than the output), so the first falling crossing read as the rising trip.
-   The falling trip is read after the ramp has turned. BQ_OUT moves at tens
+   The model's comparator deck, ``comparator_dc`` and ``offset`` read the
+   falling trip only after the ramp has turned. BQ_OUT moves at tens
    of mV/us through a threshold in every mark, where no chatter was seen in
    the decode benches.
 
@@ -823,3 +824,66 @@ Datasheet runs
    runs, ngspice refused ``meas`` on a noise plot, so spot densities are read
    from a data file, and the per-device noise summary is written to a file,
    because signoff would read each of its lines as a figure.
+
+
+Crossings of the chain and the trim codes
+-----------------------------------------
+
+The study figures below come from a scratch copy of the schematic netlists
+of branch crossings (``signoff sim`` on the crossings configuration with
+``--schematic``), edited one change at a time. None of those changes is in
+the design.
+
+Falling trip read on the rising ramp
+   ``comparator_dc`` took the first falling crossing after 60 us, which lies
+   on the rising ramp whenever the output chatters there. At ff, 70 C and
+   1.62 V its second mismatch sample chattered, and the bench read a falling
+   trip of 56.41 mV and 0.03 mV of hysteresis. The bench now reads the
+   falling trip after the ramp turns at 1060 us (45.07 mV and 11.37 mV for
+   that sample, schematic, branch crossings). At tt, ss and ff the four
+   samples read the same as before (at least 45.10, 48.20 and 42.14 mV).
+   ``offset`` reads its falling trip after its ramp turns at 110 us in the
+   same way, and its 100 samples at tt give the same 4.314 mV sigma.
+
+Headroom at code 11 and the ladder's VREF
+   ``headroom`` holds VREF at 0.70 V, the highest the ladder gives at any
+   corner, which is right for its sign-off row at code 01 but too pessimistic
+   at a crossing with low passives, where the ladder gives 0.489 V. With
+   ``vref_ladder=1`` the bench takes VREF from the bias block's ladder, and
+   the crossings run sets it. At ss with low passives, code 11, the least gm
+   tail rises from 111 to 308 mV (schematic). The same run at the sign-off
+   corners shows the real worst case: at ss with high passives the ladder
+   gives 0.650 V and gm_q's poly legs drop more, so code 11 keeps 73.7 mV
+   (50.7 mV with VREF at 0.70 V). The gm_q tail carries six times the trim
+   current, all of it through one 4300 um leg when BQ_OUT sits at the clamp.
+   Legs 3000 um long raise the tail to 175 mV but raise gm_q about 1.4 times
+   and pull the clamp from +389 to +295 mV, and a tail device twice as wide
+   doubles the tail current through its mirror (24 mV). The mend belongs to
+   gm_q and its trim currents. Until then code 11 is not a supported setting
+   at the slow corner (pending entry ``crossing_headroom_code11``).
+
+Rejection at code 00
+   At code 00 the OTA runs on one trim unit, half its nominal current, and
+   the loop's lower edge falls to 264 Hz at ff, 70 C and 1.62 V, so the
+   100 Hz response is only 9.0 dB below 20 kHz. Three changes were tried on
+   the schematic (rejection at ff, 70 C, 1.62 V and at ff with high passives,
+   code 00):
+
+   ========================================  ===============  ==============================
+   change                                    code 00          effect at codes 01 and 11
+   ========================================  ===============  ==============================
+   none                                      8.99, 10.01 dB
+   OTA tail 0.52 um wide (0.42 um)           9.39, 10.37 dB   crosses a model bin, fL at ss,
+                                                              0 C, 1.98 V halves
+   OTA tail 10 um long (12 um)               10.45, 11.43 dB  fL 12 to 20 % higher at 01,
+                                                              11 % at 11
+   trim units 1.3, 0.7, 2 (1, 1, 2)          11.20, 12.16 dB  at most 0.54 dB at 01, 0.26 dB
+                                                              at 11 (still 4 units)
+   ========================================  ===============  ==============================
+
+   The trim weights are the mend, since they raise code 00 alone: MNT0 1.3 um
+   wide and MNT1 0.7 um wide (both 20 um long) in the bias block, so that
+   code 00 gives 0.65 of code 01 and code 11 keeps its current. The bias
+   block's schematic is being changed in parallel, so the change is not
+   applied yet (pending entry ``crossing_rejection_code00``). The OTA's tail
+   and its layout are unchanged.

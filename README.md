@@ -177,7 +177,9 @@ square) and writes its gm/ID, gms/ID, ID/(W/L) and (d2ID/dVS2)/ID table and
 plot into `build/fom`; `make netlists` writes the leaf netlists into
 `build/xschem`. Two recorded runs sit outside CI: `make crossings` runs each
 block's shortest bench at the crossings of the specification's ranges and at
-trim codes 00 and 11 into `doc/crossings.rst`, and `make sens-check` holds the
+trim codes 00 and 11 and the whole chain's decode benches at four crossings
+into `doc/crossings.rst` (`make crossings-chain` runs the chain's 16 RF
+transients alone, `CROSSINGS_PART=blocks` the rest), and `make sens-check` holds the
 sensitivity bench's solver settings to a step-halving run and its square law
 to a run 6 dB higher, into `doc/sens_check.rst`. Four more recorded runs feed
 the datasheet (doc/datasheet.rst): `make datasheet-runs` runs the match, the
