@@ -2,7 +2,7 @@ Crossings
 =========
 
 Each block's shortest bench at the crossings of the specification's ranges,
-run by ``make crossings`` on commit 86b0d10 (``signoff sim`` on
+run by ``make crossings`` on commit 2e2a61e (``signoff sim`` on
 crossings/crossings.toml, which adds these corners to the sign-off
 configuration), with the detector and OTA extracted from their layout and
 the other blocks schematic. Figures and row verdicts are as signoff printed
@@ -19,7 +19,10 @@ fast, high passives    ff_high_rc           ff, 1.98 V, 70 C, high
 
 Trim codes 00 and 11 run beside the nominal 01 wherever the bench's block
 has trim, and ``startup`` runs at code 00 on both trims, since start-up
-rests on the boost alone.
+rests on the boost alone. ``headroom`` takes VREF from the bias block's
+ladder at the corner (``vref_ladder=1``), where its sign-off row holds
+VREF at 0.70 V, the highest the ladder gives at any corner. It also runs
+at codes 00 and 11 at the sign-off corners, whose row covers code 01 alone.
 
 .. list-table::
    :header-rows: 1
@@ -61,19 +64,19 @@ rests on the boost alone.
      - loop_phase_margin, met on the schematic: 89.6024 deg (at least 55) at ss_cold_high_vdd trim_ota=3.0
    * - headroom
      - ss_cold_high_vdd
-     - trim_bq=1
-     - tail_mv = 598.15, tail_in_mv = 781.5, tail_q_mv = 598.15, tail_a_mv = 741.69, sat_mv = 430.08, out_low_mv = -103.33, out_high_mv = 228.13
-     - gm_headroom, met on the schematic: 598.154 mV (at least 150) at ss_cold_high_vdd trim_bq=1.0
+     - trim_bq=1 vref_ladder=1
+     - vref_mv = 673.21, tail_mv = 623.86, tail_in_mv = 808.93, tail_q_mv = 623.86, tail_a_mv = 768.36, sat_mv = 437.54, out_low_mv = -94.747, out_high_mv = 229.66
+     - gm_headroom, met on the schematic: 623.862 mV (at least 150) at ss_cold_high_vdd trim_bq=1.0 vref_ladder=1.0
    * - headroom
      - ss_cold_high_vdd
-     - trim_bq=0
-     - tail_mv = 733.67, tail_in_mv = 813.03, tail_q_mv = 733.67, tail_a_mv = 779.13, sat_mv = 419.49, out_low_mv = -74.612, out_high_mv = 145.82
-     - gm_headroom, met on the schematic: 733.672 mV (at least 150) at ss_cold_high_vdd trim_bq=0.0
+     - trim_bq=0 vref_ladder=1
+     - vref_mv = 673.21, tail_mv = 759.55, tail_in_mv = 840.43, tail_q_mv = 759.55, tail_a_mv = 805.76, sat_mv = 424.42, out_low_mv = -68.504, out_high_mv = 147.1
+     - gm_headroom, met on the schematic: 759.552 mV (at least 150) at ss_cold_high_vdd trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ss_cold_high_vdd
-     - trim_bq=3
-     - tail_mv = 365.35, tail_in_mv = 748.12, tail_q_mv = 365.35, tail_a_mv = 703.61, sat_mv = 420.81, out_low_mv = -154, out_high_mv = 382.73
-     - gm_headroom, met on the schematic: 365.349 mV (at least 150) at ss_cold_high_vdd trim_bq=3.0
+     - trim_bq=3 vref_ladder=1
+     - vref_mv = 673.21, tail_mv = 390.78, tail_in_mv = 775.58, tail_q_mv = 390.78, tail_a_mv = 730.3, sat_mv = 432.84, out_low_mv = -141.18, out_high_mv = 384.6
+     - gm_headroom, met on the schematic: 390.777 mV (at least 150) at ss_cold_high_vdd trim_bq=3.0 vref_ladder=1.0
    * - biquad_stb
      - ss_cold_high_vdd
      - trim_bq=1
@@ -126,19 +129,19 @@ rests on the boost alone.
      - loop_phase_margin, met on the schematic: 89.7451 deg (at least 55) at ff_hot_low_vdd trim_ota=3.0
    * - headroom
      - ff_hot_low_vdd
-     - trim_bq=1
-     - tail_mv = 602.19, tail_in_mv = 738.15, tail_q_mv = 602.19, tail_a_mv = 696.76, sat_mv = 116.83, out_low_mv = -101.35, out_high_mv = 196.05
-     - gm_headroom, met on the schematic: 602.191 mV (at least 150) at ff_hot_low_vdd trim_bq=1.0
+     - trim_bq=1 vref_ladder=1
+     - vref_mv = 508.24, tail_mv = 785.32, tail_in_mv = 928.38, tail_q_mv = 785.32, tail_a_mv = 887.48, sat_mv = 135.28, out_low_mv = -78.424, out_high_mv = 207.31
+     - gm_headroom, met on the schematic: 785.316 mV (at least 150) at ff_hot_low_vdd trim_bq=1.0 vref_ladder=1.0
    * - headroom
      - ff_hot_low_vdd
-     - trim_bq=0
-     - tail_mv = 721.81, tail_in_mv = 773.7, tail_q_mv = 721.81, tail_a_mv = 740.89, sat_mv = 95.258, out_low_mv = -80.654, out_high_mv = 121.88
-     - gm_headroom, met on the schematic: 721.81 mV (at least 150) at ff_hot_low_vdd trim_bq=0.0
+     - trim_bq=0 vref_ladder=1
+     - vref_mv = 508.24, tail_mv = 905.31, tail_in_mv = 963.88, tail_q_mv = 905.31, tail_a_mv = 930.97, sat_mv = 109.5, out_low_mv = -61.881, out_high_mv = 132.18
+     - gm_headroom, met on the schematic: 905.314 mV (at least 150) at ff_hot_low_vdd trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ff_hot_low_vdd
-     - trim_bq=3
-     - tail_mv = 404.21, tail_in_mv = 700.99, tail_q_mv = 404.21, tail_a_mv = 651.84, sat_mv = 123.7, out_low_mv = -142.34, out_high_mv = 326.55
-     - gm_headroom, met on the schematic: 404.213 mV (at least 150) at ff_hot_low_vdd trim_bq=3.0
+     - trim_bq=3 vref_ladder=1
+     - vref_mv = 508.24, tail_mv = 586.49, tail_in_mv = 891.32, tail_q_mv = 586.49, tail_a_mv = 842.85, sat_mv = 149.47, out_low_mv = -112.16, out_high_mv = 339.23
+     - gm_headroom, met on the schematic: 586.49 mV (at least 150) at ff_hot_low_vdd trim_bq=3.0 vref_ladder=1.0
    * - biquad_stb
      - ff_hot_low_vdd
      - trim_bq=1
@@ -191,19 +194,19 @@ rests on the boost alone.
      - loop_phase_margin, met on the schematic: 89.5974 deg (at least 55) at ss_low_rc trim_ota=3.0
    * - headroom
      - ss_low_rc
-     - trim_bq=1
-     - tail_mv = 291.44, tail_in_mv = 422.18, tail_q_mv = 291.44, tail_a_mv = 383.08, sat_mv = 444.15, out_low_mv = -85.882, out_high_mv = 188.01
-     - gm_headroom, met on the schematic: 291.435 mV (at least 150) at ss_low_rc trim_bq=1.0
+     - trim_bq=1 vref_ladder=1
+     - vref_mv = 489.39, tail_mv = 493.9, tail_in_mv = 629.94, tail_q_mv = 493.9, tail_a_mv = 592.59, sat_mv = 399.68, out_low_mv = -69.468, out_high_mv = 199.15
+     - gm_headroom, met on the schematic: 493.904 mV (at least 150) at ss_low_rc trim_bq=1.0 vref_ladder=1.0
    * - headroom
      - ss_low_rc
-     - trim_bq=0
-     - tail_mv = 401.28, tail_in_mv = 453.72, tail_q_mv = 401.28, tail_a_mv = 421.19, sat_mv = 426.66, out_low_mv = -64.528, out_high_mv = 125.08
-     - gm_headroom, met on the schematic: 401.284 mV (at least 150) at ss_low_rc trim_bq=0.0
+     - trim_bq=0 vref_ladder=1
+     - vref_mv = 489.39, tail_mv = 604.82, tail_in_mv = 661.5, tail_q_mv = 604.82, tail_a_mv = 630.23, sat_mv = 386.69, out_low_mv = -51.093, out_high_mv = 134.9
+     - gm_headroom, met on the schematic: 604.82 mV (at least 150) at ss_low_rc trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ss_low_rc
-     - trim_bq=3
-     - tail_mv = 110.95, tail_in_mv = 388.78, tail_q_mv = 110.95, tail_a_mv = 344.48, sat_mv = 447.02, out_low_mv = -124.75, out_high_mv = 308.11
-     - gm_headroom, missed on the schematic: 110.954 mV (at least 150) at ss_low_rc trim_bq=3.0
+     - trim_bq=3 vref_ladder=1
+     - vref_mv = 489.39, tail_mv = 308.33, tail_in_mv = 596.61, tail_q_mv = 308.33, tail_a_mv = 554.23, sat_mv = 385.71, out_low_mv = -103.69, out_high_mv = 319.61
+     - gm_headroom, met on the schematic: 308.326 mV (at least 150) at ss_low_rc trim_bq=3.0 vref_ladder=1.0
    * - biquad_stb
      - ss_low_rc
      - trim_bq=1
@@ -256,19 +259,19 @@ rests on the boost alone.
      - loop_phase_margin, met on the schematic: 90.7031 deg (at least 55) at ff_high_rc trim_ota=3.0
    * - headroom
      - ff_high_rc
-     - trim_bq=1
-     - tail_mv = 906.22, tail_in_mv = 1097.6, tail_q_mv = 906.22, tail_a_mv = 1055.2, sat_mv = 102.48, out_low_mv = -119.79, out_high_mv = 239.13
-     - gm_headroom, met on the schematic: 906.215 mV (at least 150) at ff_high_rc trim_bq=1.0
+     - trim_bq=1 vref_ladder=1
+     - vref_mv = 695.05, tail_mv = 910.96, tail_in_mv = 1102.5, tail_q_mv = 910.96, tail_a_mv = 1060.1, sat_mv = 102.94, out_low_mv = -119.24, out_high_mv = 239.41
+     - gm_headroom, met on the schematic: 910.963 mV (at least 150) at ff_high_rc trim_bq=1.0 vref_ladder=1.0
    * - headroom
      - ff_high_rc
-     - trim_bq=0
-     - tail_mv = 1052.9, tail_in_mv = 1133.1, tail_q_mv = 1052.9, tail_a_mv = 1098.4, sat_mv = 88.132, out_low_mv = -90.883, out_high_mv = 144.34
-     - gm_headroom, met on the schematic: 1052.89 mV (at least 150) at ff_high_rc trim_bq=0.0
+     - trim_bq=0 vref_ladder=1
+     - vref_mv = 695.05, tail_mv = 1057.7, tail_in_mv = 1138, tail_q_mv = 1057.7, tail_a_mv = 1103.3, sat_mv = 88.468, out_low_mv = -90.456, out_high_mv = 144.58
+     - gm_headroom, met on the schematic: 1057.66 mV (at least 150) at ff_high_rc trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ff_high_rc
-     - trim_bq=3
-     - tail_mv = 656.5, tail_in_mv = 1060.4, tail_q_mv = 656.5, tail_a_mv = 1011, sat_mv = 97.874, out_low_mv = -173.9, out_high_mv = 408.38
-     - gm_headroom, met on the schematic: 656.499 mV (at least 150) at ff_high_rc trim_bq=3.0
+     - trim_bq=3 vref_ladder=1
+     - vref_mv = 695.05, tail_mv = 661.21, tail_in_mv = 1065.3, tail_q_mv = 661.21, tail_a_mv = 1016, sat_mv = 98.492, out_low_mv = -173.15, out_high_mv = 408.72
+     - gm_headroom, met on the schematic: 661.207 mV (at least 150) at ff_high_rc trim_bq=3.0 vref_ladder=1.0
    * - biquad_stb
      - ff_high_rc
      - trim_bq=1
@@ -289,6 +292,36 @@ rests on the boost alone.
      - code 01
      - vdd_final = 1.98, v_rise = 0.67234, v_fall = 0.65728, vr = 0.6, t_rise = 2.1523e-05, t_fall = 4.0451e-05, delay_rise_us = 1.5229, delay_fall_us = 0.45109
      - comparator_delay_rise, met on the schematic: 1.52288 us (at most 2) at ff_high_rc; comparator_delay_fall, met on the schematic: 0.45109 us (at most 2) at ff_high_rc
+   * - headroom
+     - tt
+     - trim_bq=0 vref_ladder=1
+     - vref_mv = 593.1, tail_mv = 815.33, tail_in_mv = 883.53, tail_q_mv = 815.33, tail_a_mv = 849.97, sat_mv = 283.25, out_low_mv = -63.88, out_high_mv = 145.47
+     - gm_headroom, met on the schematic: 815.331 mV (at least 150) at tt trim_bq=0.0 vref_ladder=1.0
+   * - headroom
+     - tt
+     - trim_bq=3 vref_ladder=1
+     - vref_mv = 593.1, tail_mv = 472.19, tail_in_mv = 815.9, tail_q_mv = 472.19, tail_a_mv = 769.63, sat_mv = 305.1, out_low_mv = -127.62, out_high_mv = 363.4
+     - gm_headroom, met on the schematic: 472.191 mV (at least 150) at tt trim_bq=3.0 vref_ladder=1.0
+   * - headroom
+     - ss
+     - trim_bq=0 vref_ladder=1
+     - vref_mv = 650.28, tail_mv = 423.89, tail_in_mv = 502.9, tail_q_mv = 423.89, tail_a_mv = 469.4, sat_mv = 422.41, out_low_mv = -70.134, out_high_mv = 146.91
+     - gm_headroom, met on the schematic: 423.895 mV (at least 150) at ss trim_bq=0.0 vref_ladder=1.0
+   * - headroom
+     - ss
+     - trim_bq=3 vref_ladder=1
+     - vref_mv = 650.28, tail_mv = 73.659, tail_in_mv = 437.98, tail_q_mv = 73.659, tail_a_mv = 393.95, sat_mv = 428.05, out_low_mv = -145.57, out_high_mv = 388.94
+     - gm_headroom, missed on the schematic: 73.6587 mV (at least 150) at ss trim_bq=3.0 vref_ladder=1.0
+   * - headroom
+     - ff
+     - trim_bq=0 vref_ladder=1
+     - vref_mv = 522.7, tail_mv = 1250.2, tail_in_mv = 1308.9, tail_q_mv = 1250.2, tail_a_mv = 1275.9, sat_mv = 108.48, out_low_mv = -64.126, out_high_mv = 132.16
+     - gm_headroom, met on the schematic: 1250.18 mV (at least 150) at ff trim_bq=0.0 vref_ladder=1.0
+   * - headroom
+     - ff
+     - trim_bq=3 vref_ladder=1
+     - vref_mv = 522.7, tail_mv = 929.32, tail_in_mv = 1236.4, tail_q_mv = 929.32, tail_a_mv = 1187.7, sat_mv = 146.74, out_low_mv = -116.21, out_high_mv = 340.76
+     - gm_headroom, met on the schematic: 929.32 mV (at least 150) at ff trim_bq=3.0 vref_ladder=1.0
    * - startup
      - tt
      - trim_ota=0 trim_bq=0
