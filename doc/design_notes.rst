@@ -908,7 +908,7 @@ Supply step
    current by about 0.5 %. The probes changed the schematic detector only
    and are not committed:
 
-   =======================================================  ===========
+   =======================================================  ==================
    probe (tt, schematic detector)                           BQ_OUT excursion
    =======================================================  ==================
    as built                                                 14.6 mV
@@ -972,7 +972,6 @@ The C1 fault
    bench change above. ``biquad_stability`` (82 degrees), ``biquad_hd3`` and
    ``gm_headroom`` stay met. The fault is aimed at ``pattern_baseband``,
    about 25 CPU seconds a corner, where it was aimed at ``pattern_model``.
-=======
 
 Crossings of the chain and the trim codes
 -----------------------------------------
