@@ -1,5 +1,6 @@
 # circuit values still moving, kept equal to xschem/detector.sch and xschem/ota.sch
 set rd_length 3500
+set rpf_length 4400
 set mt_length 12
 set mcl_device nfet_01v8_lvt
 set mcl_width 20
@@ -77,8 +78,8 @@ proc ring {name} {
     lrange [cellname list property [instance list celldef $name] FIXED_BBOX] 2 3
 }
 
-proc mos {name device x y w l {nf 1}} {
-    place $name $device $x $y w $w l $l nf $nf
+proc mos {name device x y w l {nf 1} args} {
+    place $name $device $x $y w $w l $l nf $nf {*}$args
     lassign [ring $name] ring_x ring_y
     set ::dev($name) [dict create x $x y $y w $w l $l nf $nf ring_x $ring_x ring_y $ring_y]
 }
@@ -127,8 +128,8 @@ proc tap {name side {inset 0.4}} {
     }
 }
 
-proc resistor {name x y l nx} {
-    place $name res_high_po_0p35 $x $y l $l nx $nx
+proc resistor {name x y l nx args} {
+    place $name res_high_po_0p35 $x $y l $l nx $nx {*}$args
     lassign [ring $name] ring_x ring_y
     set ::dev($name) [dict create x $x y $y l $l nx $nx ring_x $ring_x ring_y $ring_y]
 }
@@ -361,6 +362,10 @@ set load_start [expr {232 + ($load_length - 10) / 2.0}]
 set load_end [expr {$load_start + ([llength $roles] - 2) * $load_pitch}]
 hbar metal2 10 222.8 [expr {$load_end + ($load_length + 0.29) / 2.0 + 0.16}] 0.6
 hbar metal1 3.3 242.0 $load_end 0.4
+
+# the row's n-well carried under MP1's gate line, so that VBPF's wiring
+# couples to VDD and not to the substrate
+rect nwell 241.0 2.6 [expr {$load_end + 1.0}] 5.0
 for {set k 0} {$k < [llength $roles]} {incr k} {
     set name load$k
     set x [expr {$load_start + $k * $load_pitch}]
@@ -393,41 +398,59 @@ for {set k 0} {$k < [llength $roles]} {incr k} {
     }
 }
 
-# triode chain from IBD to VBPF, in two rows of four fingers with gates on VDD
-mos mra nfet_01v8 280.8 15 0.42 19 4
-mos mrb nfet_01v8 280.8 20 0.42 19 4
-hbar metal2 12.5 [sd mra 0] [expr {max(280.96, $mpd_x + 0.16)}] 0.32
+# gate filter resistor from IBD at its foot to VBPF at its head, in an
+# n-well on VDD so that its charge follows the supply
+resistor rpf 370 80 [expr {$rpf_length / 45.0}] 45 n_guard 1
+serpentine rpf
+set rpf_west [expr {370 - [dict get $dev(rpf) ring_x]}]
+hbar metal2 12.5 262 [expr {max([head_x rpf 0], $mpd_x) + 0.16}] 0.32
 pin IBD metal2 262 12.5
-via via1 [sd mra 0] 15
-vbar metal2 [sd mra 0] 12.5 15 0.32
-stack [sd mra 4] 15 1 3
-stack [sd mrb 4] 20 1 3
-vbar metal3 [sd mra 4] 15 20 0.5
-gate_bar mra 1
-gate_bar mrb 1
-foreach {name k} {mra 0 mra 3 mrb 1 mrb 2} {
-    set x [expr {([sd $name $k] + [sd $name [expr {$k + 1}]]) / 2.0}]
-    stack $x [gate_y $name 1] 1 3
-    vbar metal3 $x [gate_y $name 1] 32 0.5
-}
-stack [sd mrb 0] 20 1 4
-vbar metal3 [sd mrb 0] 3.3 20 0.5
-stack [sd mrb 0] 3.3 1 3
-hbar metal1 3.3 [sd mrb 0] 242.2 0.4
+via via1 [head_x rpf 0] [head_y rpf -1]
+vbar metal2 [head_x rpf 0] 12.5 [head_y rpf -1] 0.32
+tap rpf w
+stack $rpf_west 50 1 3
+hbar metal3 50 320 $rpf_west 0.5
 
-# their rings to VSS through the bottom plate of CL
-tap mra w
-tap mrb w
-set ring_west [expr {280.8 - [dict get $dev(mra) ring_x]}]
-vbar metal1 $ring_west 12.85 20.6 0.3
-hbar metal1 13 241.04 [expr {$ring_west + 0.15}] 0.32
-stack 241.2 13 1 3
-hbar metal3 13 216 241.45 0.5
+# VBPF to MP1's gates
+set vbpf_x 242.22
+stack $vbpf_x 20 1 4
+vbar metal3 $vbpf_x 3.3 20 0.5
+stack $vbpf_x 3.3 1 3
+hbar metal1 3.3 $vbpf_x 242.2 0.4
 
 # MIM of the VBPF filter, VDD below and VBPF above
 mim cpf 276 74 20 20 4 4
+
+# the VDD plate carried under VBPF's metal4 bars, as a shield from the substrate
+set sheet [dict get $dev(cpf) half_x]
+rect metal3 [expr {276 - $sheet}] [expr {74 - $sheet - 2.5}] [expr {276 + $sheet}] [expr {74 + $sheet + 2.5}]
+rect metal3 [expr {276 + $sheet - 1}] [expr {74 + $sheet + 0.5}] [expr {[head_x rpf 44] + 1.0}] [expr {74 + $sheet + 2.5}]
 set bar [top_bar cpf -1]
-vbar metal4 [sd mrb 0] 20 $bar 0.8
+vbar metal4 $vbpf_x 20 $bar 0.8
+# MOS gate under CPF in three rows, each within latch-up reach of its ring:
+# top gate contacts to VBPF, stripes and rings to VDD
+foreach {name y} {mcf0 44 mcf1 72 mcf2 100} {
+    mos $name pfet_01v8 276 $y 24 19 4 botc 0
+    gate_bar $name 1
+    via via1 [expr {[sd $name 4] - 1.0}] [gate_y $name 1]
+    set foot [expr {$y - [dict get $dev($name) ring_y]}]
+    tap $name s
+    for {set k 0} {$k <= 4} {incr k} {
+        vbar metal1 [sd $name $k] $foot [expr {$y - 11.5}] 0.3
+    }
+    via via1 250 $foot
+}
+vbar metal2 [expr {[sd mcf0 4] - 1.0}] [gate_y mcf0 1] [gate_y mcf2 1] 0.32
+vbar metal1 250 26.8 [expr {44 - [dict get $dev(mcf0) ring_y]}] 0.4
+vbar metal2 250 26.8 [expr {100 - [dict get $dev(mcf2) ring_y]}] 0.32
+stack 250 26.8 1 3
+set gate_top [gate_y mcf2 1]
+hbar metal2 $gate_top [expr {[sd mcf2 4] - 1.16}] [expr {[head_x rpf 44] + 0.16}] 0.32
+vbar metal2 [head_x rpf 44] $gate_top [head_y rpf 1] 0.32
+set top [top_bar cpf 1]
+hbar metal4 $top [expr {[plate_x cpf 3] + 0.5}] [head_x rpf 44] 1.0
+vbar metal4 [head_x rpf 44] [head_y rpf 1] $top 0.8
+stack [head_x rpf 44] [head_y rpf 1] 1 4
 stack 321 1.15 2 3
 vbar metal3 321 1.15 32 0.5
 

@@ -23,7 +23,7 @@ N 580 -1000 580 -910 {}
 N 580 -910 580 -880 {}
 N 580 -850 580 -820 {}
 N 580 -820 580 -700 {}
-N 580 -700 580 -270 {}
+N 580 -700 580 -330 {}
 N 580 -270 580 -230 {}
 N 540 -880 540 -820 {}
 N 540 -820 580 -820 {}
@@ -418,7 +418,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 560 -200 0 0 {name=MNS
-W=3.76
+W=4.16
 L=16
 nf=1
 mult=2
@@ -1098,9 +1098,10 @@ the detector load to 1%} 330 -165 0 0 0.2 0.2 {}
 T {master cascode,
 same drain V as
 every output} 330 -342 0 0 0.2 0.2 {}
-T {25 nA, no
-cascode so
-VBNC starts} 590 -165 0 0 0.2 0.2 {}
+T {25 nA; its cascode
+takes its gate from
+IREF, not VBNC, so
+VBNC still starts} 590 -165 0 0 0.2 0.2 {}
 T {source mirror
 diode} 590 -845 0 0 0.2 0.2 {}
 T {13 nA into the
@@ -1187,3 +1188,23 @@ reference,
 1 nA a unit} 4490 -165 0 0 0.2 0.2 {}
 T {bypass} 4685 -160 0 0 0.2 0.2 {}
 T {estimated wire loads} 120 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 -300 0 0 {name=MNSC
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 540 -300 0 0 {name=la_mnsc_g lab=IREF}
+C {lab_pin.sym} 580 -300 0 1 {name=la_mnsc_b lab=VSS}
+T {holds MNS at the
+master's drain voltage,
+so VREF stays put on
+a supply step} 600 -330 0 0 0.2 0.2 {}

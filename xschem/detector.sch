@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-N 40 -510 40 -220 {}
 N 40 -220 40 40 {}
 N 320 -830 320 -750 {}
 N 320 -750 320 -720 {}
@@ -14,44 +13,7 @@ N 320 -690 320 -660 {}
 N 320 -660 320 -620 {}
 N 170 -620 320 -620 {}
 N 320 -620 450 -620 {}
-N 480 -830 480 -660 {}
-N 480 -620 480 -510 {}
-N 510 -620 545 -620 {}
-N 545 -620 550 -620 {}
-N 580 -830 580 -660 {}
-N 580 -620 580 -510 {}
-N 610 -620 645 -620 {}
-N 645 -620 650 -620 {}
-N 680 -830 680 -660 {}
-N 680 -620 680 -510 {}
-N 710 -620 745 -620 {}
-N 745 -620 750 -620 {}
-N 780 -830 780 -660 {}
-N 780 -620 780 -510 {}
-N 810 -620 845 -620 {}
-N 845 -620 850 -620 {}
-N 880 -830 880 -660 {}
-N 880 -620 880 -510 {}
-N 910 -620 945 -620 {}
-N 945 -620 950 -620 {}
-N 980 -830 980 -660 {}
-N 980 -620 980 -510 {}
-N 1010 -620 1045 -620 {}
-N 1045 -620 1050 -620 {}
-N 1080 -830 1080 -660 {}
-N 1080 -620 1080 -510 {}
-N 1110 -620 1145 -620 {}
-N 1145 -620 1150 -620 {}
-N 1180 -830 1180 -660 {}
-N 1180 -620 1180 -510 {}
-N 40 -510 480 -510 {}
-N 480 -510 580 -510 {}
-N 580 -510 680 -510 {}
-N 680 -510 780 -510 {}
-N 780 -510 880 -510 {}
-N 880 -510 980 -510 {}
-N 980 -510 1080 -510 {}
-N 1080 -510 1180 -510 {}
+N 480 -830 480 -640 {}
 N 1320 -830 1320 -750 {}
 N 1320 -750 1320 -720 {}
 N 1280 -720 1280 -660 {}
@@ -64,7 +26,7 @@ N 1510 -690 1510 -670 {}
 N 1320 -670 1510 -670 {}
 N 1720 -830 1720 -750 {}
 N 1720 -690 1720 -620 {}
-N 1210 -620 1700 -620 {}
+N 510 -620 1700 -620 {}
 N 1700 -620 1720 -620 {}
 N 1720 -620 1820 -620 {}
 N 1860 -830 1860 -680 {}
@@ -194,6 +156,11 @@ L=100
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 480 -620 1 0 {name=RPF
+L=4400
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -250 0 0 {name=CVB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1840 -620 0 0 {name=MP1
 W=14
@@ -235,118 +202,6 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -640 3 1 {name=MR1
-W=0.42
-L=19
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 580 -640 3 1 {name=MR2
-W=0.42
-L=19
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 680 -640 3 1 {name=MR3
-W=0.42
-L=19
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 780 -640 3 1 {name=MR4
-W=0.42
-L=19
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -640 3 1 {name=MR5
-W=0.42
-L=19
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -640 3 1 {name=MR6
-W=0.42
-L=19
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 -640 3 1 {name=MR7
-W=0.42
-L=19
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 1180 -640 3 1 {name=MR8
-W=0.42
-L=19
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 -720 2 1 {name=CPF model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
@@ -414,13 +269,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_wire.sym} 545 -620 0 0 {name=l1 lab=R1}
-C {lab_wire.sym} 645 -620 0 0 {name=l2 lab=R2}
-C {lab_wire.sym} 745 -620 0 0 {name=l3 lab=R3}
-C {lab_wire.sym} 845 -620 0 0 {name=l4 lab=R4}
-C {lab_wire.sym} 945 -620 0 0 {name=l5 lab=R5}
-C {lab_wire.sym} 1045 -620 0 0 {name=l6 lab=R6}
-C {lab_wire.sym} 1145 -620 0 0 {name=l7 lab=R7}
 C {lab_wire.sym} 1700 -620 0 0 {name=l8 lab=VBPF}
 C {lab_wire.sym} 1860 -540 0 0 {name=l9 lab=N2}
 C {lab_wire.sym} 1300 -300 0 0 {name=l10 lab=VBNCF}
@@ -429,13 +277,15 @@ C {lab_wire.sym} 2140 -215 0 0 {name=l12 lab=B1}
 T {load reference
 diode, two fingers,
 100 nA} 250 -600 0 0 0.2 0.2 {}
-T {MR1 to MR8: triode chain, about 5 Mohm in all} 520 -502 0 0 0.2 0.2 {}
+T {poly over an n-well on VDD, 4.3 Mohm;
+no depletion charge to VSS on the gate filter} 520 -502 0 0 0.2 0.2 {}
 T {cascode gate
 diode, 10 nA} 1335 -600 0 0 0.2 0.2 {}
 T {cascode gate
 bypass} 1490 -660 0 0 0.2 0.2 {}
-T {VBPF corner near 2.5 kHz; below it
-the mirror passes the reference noise} 1550 -600 0 0 0.2 0.2 {}
+T {VBPF corner below 1 kHz with MCF;
+below it the mirror passes the
+reference noise} 1550 -600 0 0 0.2 0.2 {}
 T {load, 3.5 x MPD, gm/ID 12.7 at tt;
 L 20 fingers for 3% sigma of ID} 1875 -810 0 0 0.2 0.2 {}
 T {load cascode,
@@ -463,3 +313,24 @@ Rd CL near 0.5 us} 2815 -255 0 0 0.2 0.2 {}
 T {clamp, lifts DET_OUT within 0.2 us
 after a strong mark, under 1 nA
 at -36 dBm} 2700 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3420 -730 0 0 {name=MCF
+W=288
+L=19
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3440 -700 0 1 {name=la_mcf_d lab=VDD}
+C {lab_pin.sym} 3400 -730 0 0 {name=la_mcf_g lab=VBPF}
+C {lab_pin.sym} 3440 -760 0 1 {name=la_mcf_s lab=VDD}
+C {lab_pin.sym} 3440 -730 0 1 {name=la_mcf_b lab=VDD}
+T {gate under CPF, about 48 pF to VDD;
+outweighs VBPF's wiring to the
+substrate on a supply step} 3300 -860 0 0 0.2 0.2 {}

@@ -206,3 +206,11 @@ set by the offset
 budget} 100 -30 0 0 0.2 0.2 {}
 T {mirror output,
 same as M3} 720 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -370 0 0 {name=CIB
+model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X
+}
+C {lab_pin.sym} 1840 -400 0 1 {name=la_cib_c0 lab=IB}
+C {lab_pin.sym} 1840 -340 0 1 {name=la_cib_c1 lab=VDD}
+T {IB to VDD, 2 pF: the bias follows
+a supply step, whose charge through
+the wiring to VSS would move OUT} 1880 -390 0 0 0.2 0.2 {}

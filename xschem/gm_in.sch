@@ -248,3 +248,11 @@ C {lab_pin.sym} 1930 40 0 0 {name=l26 lab=TAIL}
 C {lab_pin.sym} 2060 10 0 0 {name=l27 lab=TAIL}
 C {lab_pin.sym} 2060 70 0 0 {name=l28 lab=SN}
 C {lab_pin.sym} 2040 40 0 0 {name=l29 lab=TAIL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 -370 0 0 {name=CIB
+model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X
+}
+C {lab_pin.sym} 2120 -400 0 1 {name=la_cib_c0 lab=IB}
+C {lab_pin.sym} 2120 -340 0 1 {name=la_cib_c1 lab=VDD}
+T {IB to VDD, 2 pF: the bias follows
+a supply step, whose charge through
+the wiring to VSS would move OUT} 2160 -390 0 0 0.2 0.2 {}

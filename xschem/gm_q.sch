@@ -248,3 +248,11 @@ T {mirror output,
 same as M3} 720 -20 0 0 0.2 0.2 {}
 T {about 0.5 pF, delays the mirrored half
 of gm_q for a faster BQ_OUT step} 640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 -420 0 0 {name=CIB
+model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X
+}
+C {lab_pin.sym} 2020 -450 0 1 {name=la_cib_c0 lab=IB}
+C {lab_pin.sym} 2020 -390 0 1 {name=la_cib_c1 lab=VDD}
+T {IB to VDD, 2 pF: the bias follows
+a supply step, whose charge through
+the wiring to VSS would move OUT} 2060 -440 0 0 0.2 0.2 {}
