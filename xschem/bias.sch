@@ -29,8 +29,8 @@ N 540 -880 540 -820 {}
 N 540 -820 580 -820 {}
 N 840 -1000 840 -910 {}
 N 840 -910 840 -880 {}
-N 840 -170 840 -60 {}
-N 840 -200 840 -170 {}
+N 840 -170 840 -140 {}
+N 840 -80 840 -60 {}
 N 840 -850 840 -600 {}
 N 840 -600 840 -290 {}
 N 840 -290 840 -250 {}
@@ -418,7 +418,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 560 -200 0 0 {name=MNS
-W=4.16
+W=4.09
 L=16
 nf=1
 mult=2
@@ -476,7 +476,7 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -560 0 0 {name=CVREF model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 820 -880 0 0 {name=MPB
-W=4
+W=2
 L=16
 nf=1
 mult=1
@@ -491,7 +491,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 820 -200 0 0 {name=MNB
 W=0.42
-L=8
+L=19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -1107,8 +1107,10 @@ diode} 590 -845 0 0 0.2 0.2 {}
 T {13 nA into the
 cascode gate
 diode} 850 -845 0 0 0.2 0.2 {}
-T {VBNC near
-0.55 V} 850 -165 0 0 0.2 0.2 {}
+T {two in series, VBNC
+near 0.61 V: every mirror
+leg at 140 mV, clear of
+weak-inversion triode} 850 -165 0 0 0.2 0.2 {}
 T {cascode gate
 bypass} 980 -230 0 0 0.2 0.2 {}
 T {four times MPM,
@@ -1189,7 +1191,7 @@ reference,
 T {bypass} 4685 -160 0 0 0.2 0.2 {}
 T {estimated wire loads} 120 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 -300 0 0 {name=MNSC
-W=1
+W=8
 L=1
 nf=1
 mult=1
@@ -1204,7 +1206,24 @@ spiceprefix=X
 }
 C {lab_pin.sym} 540 -300 0 0 {name=la_mnsc_g lab=IREF}
 C {lab_pin.sym} 580 -300 0 1 {name=la_mnsc_b lab=VSS}
-T {holds MNS at the
-master's drain voltage,
-so VREF stays put on
-a supply step} 600 -330 0 0 0.2 0.2 {}
+T {W 8 so MNS sits at the
+master's drain voltage
+(140 mV) and VREF stays
+put on a supply step} 600 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 -110 0 0 {name=MNB1
+W=0.42
+L=19
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 800 -110 0 0 {name=la_mnb1_g lab=VBNC}
+C {lab_pin.sym} 840 -110 0 1 {name=la_mnb1_b lab=VSS}
+C {lab_pin.sym} 840 -200 0 1 {name=la_mnb_b lab=VSS}
