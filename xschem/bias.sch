@@ -1121,7 +1121,7 @@ hysteresis above the falling one} 1230 -790 0 0 0.2 0.2 {}
 T {falling threshold, 100 nA x
 428 kohm above VREF, clears
 3 sigma of offset} 1230 -690 0 0 0.2 0.2 {}
-T {about 5.8 Mohm, VREF 0.58 V,
+T {about 5.3 Mohm, VREF 0.59 V,
 poly so VREF does not rise
 at the slow cold corner} 1120 -440 0 0 0.2 0.2 {}
 T {VREF bypass, 20 pF holds
@@ -1132,28 +1132,28 @@ T {OTA tail diode,
 T {tail gate
 bypass} 1780 -660 0 0 0.2 0.2 {}
 T {OTA base leg,
-10 nA} 1630 -165 0 0 0.2 0.2 {}
+14 nA} 1630 -165 0 0 0.2 0.2 {}
 T {TRIM0 leg,
-10 nA} 1890 -165 0 0 0.2 0.2 {}
+14 nA} 1890 -165 0 0 0.2 0.2 {}
 T {trim switch} 1890 -342 0 0 0.2 0.2 {}
 T {TRIM1 leg,
-first 10 nA} 2150 -165 0 0 0.2 0.2 {}
+first 14 nA} 2150 -165 0 0 0.2 0.2 {}
 T {trim switch} 2150 -342 0 0 0.2 0.2 {}
 T {TRIM1 leg,
-second 10 nA} 2410 -165 0 0 0.2 0.2 {}
+second 14 nA} 2410 -165 0 0 0.2 0.2 {}
 T {biquad group
-diode, 20 nA
+diode, 28 nA
 at trim 01} 2670 -845 0 0 0.2 0.2 {}
 T {biquad base
-leg, 10 nA} 2670 -165 0 0 0.2 0.2 {}
+leg, 14 nA} 2670 -165 0 0 0.2 0.2 {}
 T {TRIM2 leg,
-10 nA} 2930 -165 0 0 0.2 0.2 {}
+14 nA} 2930 -165 0 0 0.2 0.2 {}
 T {trim switch} 2930 -342 0 0 0.2 0.2 {}
 T {TRIM3 leg,
-first 10 nA} 3190 -165 0 0 0.2 0.2 {}
+first 14 nA} 3190 -165 0 0 0.2 0.2 {}
 T {trim switch} 3190 -342 0 0 0.2 0.2 {}
 T {TRIM3 leg,
-second 10 nA} 3450 -165 0 0 0.2 0.2 {}
+second 14 nA} 3450 -165 0 0 0.2 0.2 {}
 T {detector load,
 100 nA, a copy
 of the master} 3710 -165 0 0 0.2 0.2 {}
@@ -1161,7 +1161,7 @@ T {output
 cascode} 3710 -342 0 0 0.2 0.2 {}
 T {detector
 cascode gate,
-10 nA} 3970 -165 0 0 0.2 0.2 {}
+14 nA} 3970 -165 0 0 0.2 0.2 {}
 T {output
 cascode} 3970 -342 0 0 0.2 0.2 {}
 T {comparator,
@@ -1187,7 +1187,7 @@ T {turns the group
 current around} 4490 -845 0 0 0.2 0.2 {}
 T {biquad output
 reference,
-1 nA a unit} 4490 -165 0 0 0.2 0.2 {}
+1.4 nA a unit} 4490 -165 0 0 0.2 0.2 {}
 T {bypass} 4685 -160 0 0 0.2 0.2 {}
 T {estimated wire loads} 120 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 -300 0 0 {name=MNSC

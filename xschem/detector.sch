@@ -277,10 +277,10 @@ C {lab_wire.sym} 2140 -215 0 0 {name=l12 lab=B1}
 T {load reference
 diode, two fingers,
 100 nA} 250 -600 0 0 0.2 0.2 {}
-T {poly over an n-well on VDD, 4.3 Mohm;
+T {poly over an n-well on VDD, 4.0 Mohm;
 no depletion charge to VSS on the gate filter} 520 -502 0 0 0.2 0.2 {}
 T {cascode gate
-diode, 10 nA} 1335 -600 0 0 0.2 0.2 {}
+diode, 14 nA} 1335 -600 0 0 0.2 0.2 {}
 T {cascode gate
 bypass} 1490 -660 0 0 0.2 0.2 {}
 T {VBPF corner below 1 kHz with MCF;
@@ -296,7 +296,7 @@ on N1 out of the bias block} 560 -420 0 0 0.2 0.2 {}
 T {cascode gate bypass at
 the carrier, 0.8 pF} 1010 -280 0 0 0.2 0.2 {}
 T {cascode, holds MN1
-drain near 0.12 V} 1670 -345 0 0 0.2 0.2 {}
+drain near 0.17 V} 1670 -345 0 0 0.2 0.2 {}
 T {50 pF, fL 0.5 to 1.2 kHz
 over the corners} 1260 -150 0 0 0.2 0.2 {}
 T {common gate, 192 nA at 9.6 nA
@@ -331,6 +331,6 @@ C {lab_pin.sym} 3440 -700 0 1 {name=la_mcf_d lab=VDD}
 C {lab_pin.sym} 3400 -730 0 0 {name=la_mcf_g lab=VBPF}
 C {lab_pin.sym} 3440 -760 0 1 {name=la_mcf_s lab=VDD}
 C {lab_pin.sym} 3440 -730 0 1 {name=la_mcf_b lab=VDD}
-T {gate under CPF, about 48 pF to VDD;
+T {gate under CPF, about 31 pF to VDD;
 outweighs VBPF's wiring to the
 substrate on a supply step} 3300 -860 0 0 0.2 0.2 {}
