@@ -854,6 +854,27 @@ Margins at three sigma: MN1's current
       and ff with the detector and OTA extracted (means 193.1, 195.6 and
       191.5 nA). What remains is the OTA offset (about 2.2 nA through Rd),
       the load fingers and, in smaller part, VREF.
+   4. The cascode in the VREF leg (see "Supply steps and the biquad's
+      linearity") raised the figure to 3.06, 3.17 and 2.95 %. A fit of each
+      sample's current on its VREF and OTA offset left 2.2 to 2.3 %
+      unexplained. The operating point showed the cause. VBNC was 0.55 V,
+      so every cascoded leg's mirror device (MNM, MNO1 to MNO3, the biquad
+      legs) sat at only 82 mV of drain voltage, and MNS at 70 mV. In weak
+      inversion that is the edge of triode, where the current changes by
+      about 2.8 % per mV of the cascode's gate-source mismatch. VBNC now
+      comes from two L 19 diodes in series (MNB, MNB1), with MPB halved to
+      13 nA. It sits at 0.61 V and puts every leg at about 140 mV, where
+      the sensitivity is about 0.2 % per mV. MNSC is W 8 so that MNS sits
+      at the same 140 mV, and MNS is W 4.09 to hold VREF at 593 mV at tt.
+      L 20 for the diodes failed the operating point at ss, where it lies
+      on a model bin's edge. The figure is 2.69, 2.74 and 2.65 % at tt, ss
+      and ff, with means of 192.6, 192.5 and 192.7 nA (047479b, detector
+      and OTA extracted). The fit attributes 1.0 to 1.2 % to VREF (sigma
+      6.0 to 8.7 mV) and 1.5 to 1.8 % to the OTA offset (sigma 10.7 to
+      11.0 mV, or 3 nA through Rd), and leaves 1.5 to 1.8 %. The OTA's
+      input pair is now the largest single term. VREF runs 536, 593 and
+      643 mV at ff, tt and ss, where it was 545, 591 and 628 mV, because
+      MNS no longer gains current from its drain voltage at the fast corner.
 
    The supply power rose from 1.84 to 1.96 uW at tt (``power``, extracted),
    mostly the second 50 nA of IBD. VREF no longer moves with the corner's
@@ -861,15 +882,31 @@ Margins at three sigma: MN1's current
    and within 2 mV of its old value at tt. The detector stays DRC and LVS
    clean with SRC unchanged (``signoff run signoff/core.toml``).
 
-A quieter chain: first attempt
-   The larger mirrors also cut the bias block's share of the noise power at
-   BQ_OUT from 36.4 to 10.9 % at tt (``noise_breakdown``, extracted), and
-   the total from 1546 to 1305 uV rms. MN1 and MN2 now make 26.6 % of it,
-   against the 50 % that the plan asks. The load (30.3 %) and the biquad
-   (30.3 %) are what is left. The load carries 1.9 times ID because Rd
-   returns to VSS, and its fingers sit at gm/ID 12.7, so their channel noise
-   alone is near MN1's. The next levers are poly degeneration of MPD and
-   MP1 and an Rd return that does not double the load current.
+A quieter chain
+   The larger mirrors cut the bias block's share of the noise power at
+   BQ_OUT from 36.4 to 10.9 % at tt (``noise_breakdown``, extracted,
+   ee418e6), and the total from 1546 to 1305 uV rms. MN1 and MN2 then made
+   26.6 % of it, against the 50 % that the plan asks. The load (30.3 %) and
+   the biquad (30.3 %) made most of the rest. The load carries 1.9 times ID
+   because Rd returns to VSS, and its fingers sit at gm/ID 12.7, so their
+   channel noise alone is close to MN1's.
+
+   The gate filter's MOS gate (see "Supply steps and the biquad's
+   linearity") lowered the filter's corner from about 2.5 to 0.9 kHz. With
+   the bias legs deeper in saturation, the figures at tt became 1219 uV in
+   all, with the pair at 31.9 %, the load at 24.1 %, the bias block at
+   4.1 % and the biquad at 37.9 % (``noise_breakdown``, 047479b,
+   extracted). Most of the biquad's share comes from the NMOS mirrors M3
+   and M4 of gm_in and gm_q, from channel and flicker noise alike. A third
+   attempt, on the schematic only and not kept, lengthened those mirrors
+   four times (gm_in's to L 8, gm_q's to L 16). The pair's share rose to
+   36.1 % and the biquad's fell to 30.2 %. The total stayed at 1221 uV,
+   because the mirrors' slower pole raised the gain of the noise ahead of
+   them. The fall after a -10 dBm mark became 4.61 us at ss, against
+   4.5 us, and HD3 -35.3 dBc at ff. The next levers are source
+   degeneration of MP1 and MPD, and a biquad mirror whose gm falls without
+   a pole near the band. Both need the detector or the biquad redesigned,
+   which is not done yet (pending entry ``noise_pair_share``).
 
 Supply steps and the biquad's linearity
 ---------------------------------------
@@ -920,15 +957,51 @@ Supply step
    2 pF to VDD at the chain's first node                    12.4 mV
    =======================================================  ==================
 
-   None of these brings the extracted detector under 10 mV at every corner
-   at an area near today's. The mend is in the detector's load mirror, and
-   is to be weighed with its noise: a gate filter whose resistor has no
-   charge to the substrate, or source degeneration of MP1 and MPD, which
-   lowers the mirror's sensitivity to its gate voltage and its noise
-   together. The chain measures 4.35 Mohm at tt, so a high-resistance poly
-   of L 4400 um over an n-well on VDD keeps the filter's pole, and Magic's
-   extraction of that resistor takes the well as its third terminal. Both
-   mends need the detector redrawn and its RF rows run again.
+   None of these brought the extracted detector under 10 mV at every
+   corner at an area near the old one. The chain measured 4.35 Mohm at tt.
+
+   The mend went in four steps, each run on ``supply_step`` with the
+   detector and OTA extracted. A further probe deck gave every block its own
+   supply and stepped one at a time, which showed how much each block
+   contributes.
+
+   1. The chain is now a res_high_po_0p35 of L 4400 um (RPF, 4.0 Mohm) in
+      an n-well on VDD, drawn with the kit's n-well guard ring. The well
+      is its third terminal, so the resistor's charge follows the supply.
+      The result was 17.4 mV at tt. Extraction left 43.8 fF from VBPF to
+      the substrate, mostly MP1's 214 um gate line and the metal4 bars to
+      CPF's top plates. With that capacitance moved to VDD in the netlist,
+      the probe read 8.1 mV.
+   2. The row's n-well was carried under MP1's gate line, and CPF's VDD
+      plate was carried under the metal4 bars (29 fF left). A MOS gate
+      (MCF, pfet_01v8 W 288 L 19 in three rows) was drawn under CPF. It
+      adds 31 pF to VDD at tt, so VBPF's 29 fF to the substrate now moves
+      MP1's gate by about 0.07 mV on a 100 mV step. The filter's corner
+      moved from about 2.5 kHz to about 0.9 kHz. The three rows keep every
+      p-diffusion within the kit's 15 um latch-up reach of its n-tap ring.
+      One row 75 um tall failed LU.3.
+   3. With the detector mended, the split supplies left 7.2 mV from the
+      biquad and 5.8 mV from the bias block. In each gm cell the IB diode's
+      node has a few fF to VSS against its gates to VDD, so the tail and
+      MS, the source into OUT, follow the step late. The mirror from M1 to
+      OUT does not cancel this as fast as MS acts directly. A 2 pF MIM from
+      IB to VDD in each cell (CIB, 32 by 32 um) brought the biquad's share
+      to 1.9 mV. Removing MS's drain junction to its well changed it by
+      only 0.4 mV.
+   4. The bias block's share was VREF. MNS had no cascode, so its drain
+      sat on MPM's diode and took the step, and VREF moved 5.3 mV at tt.
+      MNS now has a cascode (MNSC, nfet_01v8_lvt W 8 L 1). Its gate is on
+      IREF and not on VBNC, because MNS is the path that starts VBNC at
+      power-up. A first version with MNSC at W 1 left MNS at 70 mV of drain
+      voltage, in weak-inversion triode, which raised id_spread to 3.06,
+      3.17 and 2.95 %. "Margins at three sigma: MN1's current" says how
+      that was mended.
+
+   ``supply_step`` now reads 3.86, 3.97 and 3.76 mV at tt, ss and ff, and
+   WAKE stays low. Startup takes 5.63, 6.30 and 3.74 ms. These figures come
+   from 047479b with the detector and OTA extracted. ``signoff run
+   signoff/core.toml`` passes DRC, LVS, SRC and the fault with the redrawn
+   detector.
 
 Third harmonic
    gm_in made nearly all of the biquad's HD3: with gm_in replaced by a
