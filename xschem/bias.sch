@@ -589,7 +589,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=MNT0
-W=5
+W=6.5
 L=20
 nf=1
 mult=1
@@ -603,7 +603,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1860 -200 0 0 {name=MNT1
-W=5
+W=3.5
 L=20
 nf=1
 mult=1

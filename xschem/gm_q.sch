@@ -114,12 +114,12 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_0p35.sym} 320 -250 0 1 {name=R1
-L=4300
+L=4350
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 620 -250 0 0 {name=R2
-L=4300
+L=4350
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -127,7 +127,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -150 0 0 {name=M1
 W=2
 L=1
 nf=1
-mult=1
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -141,7 +141,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -150 0 1 {name=M2
 W=2
 L=1
 nf=1
-mult=1
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -235,13 +235,13 @@ C {lab_pin.sym} 1720 -40 0 1 {name=l12 lab=OUT}
 T {estimated wire loads} 1070 -100 0 0 0.2 0.2 {}
 T {IB diode,
 one 1 um unit} 290 -515 0 0 0.2 0.2 {}
-T {tail, 6 units
-give 6 x IB} 570 -480 0 0 0.2 0.2 {}
-T {4.3 Mohm a leg keeps gm_q linear
+T {tail, 5 units
+give 5 x IB} 570 -480 0 0 0.2 0.2 {}
+T {4.35 Mohm a leg keeps gm_q linear
 to the BQ_OUT clamp, body on TAIL} 95 -316 0 0 0.2 0.2 {}
 T {same as R1} 780 -270 0 0 0.2 0.2 {}
-T {small, the poly
-legs set gm} 100 -195 0 0 0.2 0.2 {}
+T {three 2 um units for a low VSG
+at code 11, the poly legs set gm} 100 -195 0 0 0.2 0.2 {}
 T {same as M1} 780 -160 0 0 0.2 0.2 {}
 T {mirror diode} 100 -20 0 0 0.2 0.2 {}
 T {mirror output,
