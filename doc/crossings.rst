@@ -2,7 +2,7 @@ Crossings
 =========
 
 Each block's shortest bench at the crossings of the specification's ranges,
-run by ``make crossings`` on commit 2e2a61e (``signoff sim`` on
+run by ``make crossings`` on commit a7b50de (``signoff sim`` on
 crossings/crossings.toml, which adds these corners to the sign-off
 configuration), with the detector and OTA extracted from their layout and
 the other blocks schematic. Figures and row verdicts are as signoff printed
@@ -35,63 +35,63 @@ at codes 00 and 11 at the sign-off corners, whose row covers code 01 alone.
    * - detector_ac
      - ss_cold_high_vdd
      - trim_ota=1
-     - at_100hz = 5.6463, at_20khz = 27.261, peak_db = 27.263..27.263, fl_hz = 1207.7, fh_hz = 2.5507e+05, reject_db = 21.615, fl_khz = 1.2077, fh_khz = 255.07
-     - baseband_rejection, met on the schematic: 21.6146 dB (at least 10) at ss_cold_high_vdd trim_ota=1.0
+     - at_100hz = 5.5976, at_20khz = 27.788, peak_db = 27.789..27.789, fl_hz = 1290.6, fh_hz = 2.5427e+05, reject_db = 22.191, fl_khz = 1.2906, fh_khz = 254.27
+     - baseband_rejection, met on the schematic: 22.1906 dB (at least 10) at ss_cold_high_vdd trim_ota=1.0
    * - detector_ac
      - ss_cold_high_vdd
      - trim_ota=0
-     - at_100hz = 11.373, at_20khz = 27.242, peak_db = 27.255..27.255, fl_hz = 615.8, fh_hz = 2.5319e+05, reject_db = 15.869, fl_khz = 0.6158, fh_khz = 253.19
-     - baseband_rejection, met on the schematic: 15.8689 dB (at least 10) at ss_cold_high_vdd trim_ota=0.0
+     - at_100hz = 8.6913, at_20khz = 27.779, peak_db = 27.785..27.785, fl_hz = 898.61, fh_hz = 2.5314e+05, reject_db = 19.088, fl_khz = 0.89861, fh_khz = 253.14
+     - baseband_rejection, met on the schematic: 19.0878 dB (at least 10) at ss_cold_high_vdd trim_ota=0.0
    * - detector_ac
      - ss_cold_high_vdd
      - trim_ota=3
-     - at_100hz = 0.18678, at_20khz = 27.265, peak_db = 27.27..27.27, fl_hz = 2272.3, fh_hz = 2.5744e+05, reject_db = 27.078, fl_khz = 2.2723, fh_khz = 257.44
-     - baseband_rejection, met on the schematic: 27.0782 dB (at least 10) at ss_cold_high_vdd trim_ota=3.0
+     - at_100hz = 0.2406, at_20khz = 27.789, peak_db = 27.796..27.796, fl_hz = 2395.6, fh_hz = 2.5665e+05, reject_db = 27.548, fl_khz = 2.3956, fh_khz = 256.65
+     - baseband_rejection, met on the schematic: 27.5483 dB (at least 10) at ss_cold_high_vdd trim_ota=3.0
    * - loop_stb
      - ss_cold_high_vdd
      - trim_ota=1
-     - fc_hz = 1183.9, phase_deg = -90.425, pm_deg = 89.575, fc_khz = 1.1839
-     - loop_phase_margin, met on the schematic: 89.5753 deg (at least 55) at ss_cold_high_vdd trim_ota=1.0
+     - fc_hz = 1265.7, phase_deg = -90.451, pm_deg = 89.549, fc_khz = 1.2657
+     - loop_phase_margin, met on the schematic: 89.5491 deg (at least 55) at ss_cold_high_vdd trim_ota=1.0
    * - loop_stb
      - ss_cold_high_vdd
      - trim_ota=0
-     - fc_hz = 607.75, phase_deg = -90.449, pm_deg = 89.551, fc_khz = 0.60775
-     - loop_phase_margin, met on the schematic: 89.5507 deg (at least 55) at ss_cold_high_vdd trim_ota=0.0
+     - fc_hz = 884.15, phase_deg = -90.482, pm_deg = 89.518, fc_khz = 0.88415
+     - loop_phase_margin, met on the schematic: 89.5181 deg (at least 55) at ss_cold_high_vdd trim_ota=0.0
    * - loop_stb
      - ss_cold_high_vdd
      - trim_ota=3
-     - fc_hz = 2228.5, phase_deg = -90.398, pm_deg = 89.602, fc_khz = 2.2285
-     - loop_phase_margin, met on the schematic: 89.6024 deg (at least 55) at ss_cold_high_vdd trim_ota=3.0
+     - fc_hz = 2354.4, phase_deg = -90.465, pm_deg = 89.535, fc_khz = 2.3544
+     - loop_phase_margin, met on the schematic: 89.535 deg (at least 55) at ss_cold_high_vdd trim_ota=3.0
    * - headroom
      - ss_cold_high_vdd
      - trim_bq=1 vref_ladder=1
-     - vref_mv = 673.21, tail_mv = 623.86, tail_in_mv = 808.93, tail_q_mv = 623.86, tail_a_mv = 768.36, sat_mv = 437.54, out_low_mv = -94.747, out_high_mv = 229.66
-     - gm_headroom, met on the schematic: 623.862 mV (at least 150) at ss_cold_high_vdd trim_bq=1.0 vref_ladder=1.0
+     - vref_mv = 652.32, tail_mv = 719.74, tail_in_mv = 823.89, tail_q_mv = 719.74, tail_a_mv = 789.05, sat_mv = 441.01, out_low_mv = -90.714, out_high_mv = 248.26
+     - gm_headroom, met on the schematic: 719.741 mV (at least 150) at ss_cold_high_vdd trim_bq=1.0 vref_ladder=1.0
    * - headroom
      - ss_cold_high_vdd
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 673.21, tail_mv = 759.55, tail_in_mv = 840.43, tail_q_mv = 759.55, tail_a_mv = 805.76, sat_mv = 424.42, out_low_mv = -68.504, out_high_mv = 147.1
-     - gm_headroom, met on the schematic: 759.552 mV (at least 150) at ss_cold_high_vdd trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 652.32, tail_mv = 825.89, tail_in_mv = 858.02, tail_q_mv = 843.81, tail_a_mv = 825.89, sat_mv = 424.11, out_low_mv = -68.969, out_high_mv = 164.57
+     - gm_headroom, met on the schematic: 825.887 mV (at least 150) at ss_cold_high_vdd trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ss_cold_high_vdd
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 673.21, tail_mv = 390.78, tail_in_mv = 775.58, tail_q_mv = 390.78, tail_a_mv = 730.3, sat_mv = 432.84, out_low_mv = -141.18, out_high_mv = 384.6
-     - gm_headroom, met on the schematic: 390.777 mV (at least 150) at ss_cold_high_vdd trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 652.32, tail_mv = 506.75, tail_in_mv = 785.43, tail_q_mv = 506.75, tail_a_mv = 751.11, sat_mv = 447.57, out_low_mv = -125.12, out_high_mv = 405.76
+     - gm_headroom, met on the schematic: 506.749 mV (at least 150) at ss_cold_high_vdd trim_bq=3.0 vref_ladder=1.0
    * - biquad_stb
      - ss_cold_high_vdd
      - trim_bq=1
-     - f_unity = 585.27, ph_unity = -90.309, gain_db = 7.3256..7.3256, f_low = 596.52, f_high = 1.6011e+05, pm_deg = 89.691, unity_khz = 0.58527, fc_khz = 9.7729, flo_khz = 0.59652, fhi_khz = 160.11, q = 0.061267, vref_v = 0.67319
-     - biquad_stability, met on the schematic: 89.6908 deg (at least 45) at ss_cold_high_vdd trim_bq=1.0
+     - f_unity = 584.56, ph_unity = -90.265, gain_db = 7.0442..7.0442, f_low = 632.87, f_high = 1.8711e+05, pm_deg = 89.735, unity_khz = 0.58456, fc_khz = 10.882, flo_khz = 0.63287, fhi_khz = 187.11, q = 0.058355, vref_v = 0.6523
+     - biquad_stability, met on the schematic: 89.7348 deg (at least 45) at ss_cold_high_vdd trim_bq=1.0
    * - biquad_stb
      - ss_cold_high_vdd
      - trim_bq=0
-     - f_unity = 312.23, ph_unity = -90.336, gain_db = 4.8404..4.8404, f_low = 387.15, f_high = 1.2581e+05, pm_deg = 89.664, unity_khz = 0.31223, fc_khz = 6.9791, flo_khz = 0.38715, fhi_khz = 125.81, q = 0.055644, vref_v = 0.67319
-     - biquad_stability, met on the schematic: 89.6637 deg (at least 45) at ss_cold_high_vdd trim_bq=0.0
+     - f_unity = 311.89, ph_unity = -90.297, gain_db = 5.5084..5.5084, f_low = 488.77, f_high = 1.3492e+05, pm_deg = 89.703, unity_khz = 0.31189, fc_khz = 8.1205, flo_khz = 0.48877, fhi_khz = 134.92, q = 0.060408, vref_v = 0.6523
+     - biquad_stability, met on the schematic: 89.7034 deg (at least 45) at ss_cold_high_vdd trim_bq=0.0
    * - biquad_stb
      - ss_cold_high_vdd
      - trim_bq=3
-     - f_unity = 1081.6, ph_unity = -90.193, gain_db = 11.151..11.151, f_low = 1089.2, f_high = 1.5684e+05, pm_deg = 89.807, unity_khz = 1.0816, fc_khz = 13.07, flo_khz = 1.0892, fhi_khz = 156.84, q = 0.083919, vref_v = 0.67319
-     - biquad_stability, met on the schematic: 89.8066 deg (at least 45) at ss_cold_high_vdd trim_bq=3.0
+     - f_unity = 1078.6, ph_unity = -90.173, gain_db = 9.8826, f_low = 1089.6, f_high = 1.9557e+05, pm_deg = 89.828, unity_khz = 1.0786, fc_khz = 14.598, flo_khz = 1.0896, fhi_khz = 195.57, q = 0.075061, vref_v = 0.6523
+     - biquad_stability, met on the schematic: 89.8275 deg (at least 45) at ss_cold_high_vdd trim_bq=3.0
    * - comparator_delay
      - ss_cold_high_vdd
      - code 01
@@ -100,63 +100,63 @@ at codes 00 and 11 at the sign-off corners, whose row covers code 01 alone.
    * - detector_ac
      - ff_hot_low_vdd
      - trim_ota=1
-     - at_100hz = 10.713, at_20khz = 24.758, peak_db = 24.765..24.766, fl_hz = 494.7, fh_hz = 3.7112e+05, reject_db = 14.046, fl_khz = 0.4947, fh_khz = 371.12
-     - baseband_rejection, met on the schematic: 14.0455 dB (at least 10) at ff_hot_low_vdd trim_ota=1.0
+     - at_100hz = 10.456, at_20khz = 24.518, peak_db = 24.524..24.524, fl_hz = 495.61, fh_hz = 3.6934e+05, reject_db = 14.062, fl_khz = 0.49561, fh_khz = 369.34
+     - baseband_rejection, met on the schematic: 14.0621 dB (at least 10) at ff_hot_low_vdd trim_ota=1.0
    * - detector_ac
      - ff_hot_low_vdd
      - trim_ota=0
-     - at_100hz = 15.738, at_20khz = 24.733, peak_db = 24.753..24.753, fl_hz = 264.3, fh_hz = 3.7004e+05, reject_db = 8.9954, fl_khz = 0.2643, fh_khz = 370.04
-     - baseband_rejection, missed on the schematic: 8.99535 dB (at least 10) at ff_hot_low_vdd trim_ota=0.0
+     - at_100hz = 13.441, at_20khz = 24.506, peak_db = 24.518..24.518, fl_hz = 344.2, fh_hz = 3.6872e+05, reject_db = 11.065, fl_khz = 0.34419, fh_khz = 368.72
+     - baseband_rejection, met on the schematic: 11.0652 dB (at least 10) at ff_hot_low_vdd trim_ota=0.0
    * - detector_ac
      - ff_hot_low_vdd
      - trim_ota=3
-     - at_100hz = 5.3062, at_20khz = 24.777, peak_db = 24.778, fl_hz = 937.95, fh_hz = 3.7306e+05, reject_db = 19.471, fl_khz = 0.93795, fh_khz = 373.06
-     - baseband_rejection, met on the schematic: 19.471 dB (at least 10) at ff_hot_low_vdd trim_ota=3.0
+     - at_100hz = 5.0284, at_20khz = 24.535, peak_db = 24.535..24.535, fl_hz = 941.55, fh_hz = 3.7123e+05, reject_db = 19.506, fl_khz = 0.94155, fh_khz = 371.23
+     - baseband_rejection, met on the schematic: 19.5065 dB (at least 10) at ff_hot_low_vdd trim_ota=3.0
    * - loop_stb
      - ff_hot_low_vdd
      - trim_ota=1
-     - fc_hz = 487.56, phase_deg = -90.037, pm_deg = 89.963, fc_khz = 0.48756
-     - loop_phase_margin, met on the schematic: 89.9631 deg (at least 55) at ff_hot_low_vdd trim_ota=1.0
+     - fc_hz = 488.11, phase_deg = -89.969, pm_deg = 90.031, fc_khz = 0.48811
+     - loop_phase_margin, met on the schematic: 90.0313 deg (at least 55) at ff_hot_low_vdd trim_ota=1.0
    * - loop_stb
      - ff_hot_low_vdd
      - trim_ota=0
-     - fc_hz = 259.37, phase_deg = -89.653, pm_deg = 90.347, fc_khz = 0.25937
-     - loop_phase_margin, met on the schematic: 90.3467 deg (at least 55) at ff_hot_low_vdd trim_ota=0.0
+     - fc_hz = 338, phase_deg = -89.741, pm_deg = 90.26, fc_khz = 0.338
+     - loop_phase_margin, met on the schematic: 90.2595 deg (at least 55) at ff_hot_low_vdd trim_ota=0.0
    * - loop_stb
      - ff_hot_low_vdd
      - trim_ota=3
-     - fc_hz = 923.22, phase_deg = -90.255, pm_deg = 89.745, fc_khz = 0.92322
-     - loop_phase_margin, met on the schematic: 89.7451 deg (at least 55) at ff_hot_low_vdd trim_ota=3.0
+     - fc_hz = 926.7, phase_deg = -90.217, pm_deg = 89.783, fc_khz = 0.9267
+     - loop_phase_margin, met on the schematic: 89.7828 deg (at least 55) at ff_hot_low_vdd trim_ota=3.0
    * - headroom
      - ff_hot_low_vdd
      - trim_bq=1 vref_ladder=1
-     - vref_mv = 508.24, tail_mv = 785.32, tail_in_mv = 928.38, tail_q_mv = 785.32, tail_a_mv = 887.48, sat_mv = 135.28, out_low_mv = -78.424, out_high_mv = 207.31
-     - gm_headroom, met on the schematic: 785.316 mV (at least 150) at ff_hot_low_vdd trim_bq=1.0 vref_ladder=1.0
+     - vref_mv = 531.14, tail_mv = 842.01, tail_in_mv = 900.8, tail_q_mv = 842.01, tail_a_mv = 864.76, sat_mv = 128.49, out_low_mv = -87.146, out_high_mv = 203.49
+     - gm_headroom, met on the schematic: 842.009 mV (at least 150) at ff_hot_low_vdd trim_bq=1.0 vref_ladder=1.0
    * - headroom
      - ff_hot_low_vdd
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 508.24, tail_mv = 905.31, tail_in_mv = 963.88, tail_q_mv = 905.31, tail_a_mv = 930.97, sat_mv = 109.5, out_low_mv = -61.881, out_high_mv = 132.18
-     - gm_headroom, met on the schematic: 905.314 mV (at least 150) at ff_hot_low_vdd trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 531.14, tail_mv = 910.02, tail_in_mv = 938.45, tail_q_mv = 952.89, tail_a_mv = 910.02, sat_mv = 98.665, out_low_mv = -76.616, out_high_mv = 113.25
+     - gm_headroom, met on the schematic: 910.023 mV (at least 150) at ff_hot_low_vdd trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ff_hot_low_vdd
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 508.24, tail_mv = 586.49, tail_in_mv = 891.32, tail_q_mv = 586.49, tail_a_mv = 842.85, sat_mv = 149.47, out_low_mv = -112.16, out_high_mv = 339.23
-     - gm_headroom, met on the schematic: 586.49 mV (at least 150) at ff_hot_low_vdd trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 531.14, tail_mv = 659.59, tail_in_mv = 859.56, tail_q_mv = 659.59, tail_a_mv = 820.01, sat_mv = 148.8, out_low_mv = -112.92, out_high_mv = 348.38
+     - gm_headroom, met on the schematic: 659.593 mV (at least 150) at ff_hot_low_vdd trim_bq=3.0 vref_ladder=1.0
    * - biquad_stb
      - ff_hot_low_vdd
      - trim_bq=1
-     - f_unity = 679.88, ph_unity = -90.265, gain_db = 5.7931..5.7931, f_low = 746.16, f_high = 1.9862e+05, pm_deg = 89.735, unity_khz = 0.67988, fc_khz = 12.174, flo_khz = 0.74616, fhi_khz = 198.62, q = 0.061523, vref_v = 0.50822
-     - biquad_stability, met on the schematic: 89.7349 deg (at least 45) at ff_hot_low_vdd trim_bq=1.0
+     - f_unity = 671.09, ph_unity = -90.128, gain_db = 6.1929..6.1929, f_low = 899.17, f_high = 2.2171e+05, pm_deg = 89.872, unity_khz = 0.67109, fc_khz = 14.119, flo_khz = 0.89917, fhi_khz = 221.71, q = 0.063943, vref_v = 0.53113
+     - biquad_stability, met on the schematic: 89.8722 deg (at least 45) at ff_hot_low_vdd trim_bq=1.0
    * - biquad_stb
      - ff_hot_low_vdd
      - trim_bq=0
-     - f_unity = 361.92, ph_unity = -89.835, gain_db = 3.7213..3.7213, f_low = 534.68, f_high = 1.3846e+05, pm_deg = 90.165, unity_khz = 0.36192, fc_khz = 8.604, flo_khz = 0.53468, fhi_khz = 138.46, q = 0.062384, vref_v = 0.50822
-     - biquad_stability, met on the schematic: 90.1648 deg (at least 45) at ff_hot_low_vdd trim_bq=0.0
+     - f_unity = 358.11, ph_unity = -89.444, gain_db = 4.3887..4.3887, f_low = 802.43, f_high = 1.5257e+05, pm_deg = 90.556, unity_khz = 0.35811, fc_khz = 11.065, flo_khz = 0.80243, fhi_khz = 152.57, q = 0.072906, vref_v = 0.53113
+     - biquad_stability, met on the schematic: 90.5559 deg (at least 45) at ff_hot_low_vdd trim_bq=0.0
    * - biquad_stb
      - ff_hot_low_vdd
      - trim_bq=3
-     - f_unity = 1246.6, ph_unity = -90.296, gain_db = 9.2108..9.2108, f_low = 1269.6, f_high = 2.2512e+05, pm_deg = 89.704, unity_khz = 1.2466, fc_khz = 16.906, flo_khz = 1.2696, fhi_khz = 225.12, q = 0.075523, vref_v = 0.50822
-     - biquad_stability, met on the schematic: 89.7039 deg (at least 45) at ff_hot_low_vdd trim_bq=3.0
+     - f_unity = 1229.7, ph_unity = -90.207, gain_db = 8.3848..8.3848, f_low = 1257, f_high = 2.8463e+05, pm_deg = 89.793, unity_khz = 1.2297, fc_khz = 18.915, flo_khz = 1.257, fhi_khz = 284.63, q = 0.066751, vref_v = 0.53113
+     - biquad_stability, met on the schematic: 89.7925 deg (at least 45) at ff_hot_low_vdd trim_bq=3.0
    * - comparator_delay
      - ff_hot_low_vdd
      - code 01
@@ -165,63 +165,63 @@ at codes 00 and 11 at the sign-off corners, whose row covers code 01 alone.
    * - detector_ac
      - ss_low_rc
      - trim_ota=1
-     - at_100hz = 3.9647, at_20khz = 24.946, peak_db = 24.946, fl_hz = 1117.4, fh_hz = 4.0767e+05, reject_db = 20.981, fl_khz = 1.1175, fh_khz = 407.67
-     - baseband_rejection, met on the schematic: 20.9812 dB (at least 10) at ss_low_rc trim_ota=1.0
+     - at_100hz = 3.9963, at_20khz = 25.445, peak_db = 25.445..25.445, fl_hz = 1179.5, fh_hz = 4.0566e+05, reject_db = 21.449, fl_khz = 1.1795, fh_khz = 405.66
+     - baseband_rejection, met on the schematic: 21.4489 dB (at least 10) at ss_low_rc trim_ota=1.0
    * - detector_ac
      - ss_low_rc
      - trim_ota=0
-     - at_100hz = 9.6943, at_20khz = 24.931, peak_db = 24.935..24.935, fl_hz = 570.01, fh_hz = 4.0536e+05, reject_db = 15.236, fl_khz = 0.57001, fh_khz = 405.36
-     - baseband_rejection, met on the schematic: 15.2364 dB (at least 10) at ss_low_rc trim_ota=0.0
+     - at_100hz = 7.1071, at_20khz = 25.439, peak_db = 25.439..25.44, fl_hz = 820.38, fh_hz = 4.0425e+05, reject_db = 18.332, fl_khz = 0.82038, fh_khz = 404.25
+     - baseband_rejection, met on the schematic: 18.3316 dB (at least 10) at ss_low_rc trim_ota=0.0
    * - detector_ac
      - ss_low_rc
      - trim_ota=3
-     - at_100hz = -1.5168, at_20khz = 24.943, peak_db = 24.957..24.957, fl_hz = 2113.5, fh_hz = 4.1121e+05, reject_db = 26.46, fl_khz = 2.1135, fh_khz = 411.21
-     - baseband_rejection, met on the schematic: 26.4599 dB (at least 10) at ss_low_rc trim_ota=3.0
+     - at_100hz = -1.3771, at_20khz = 25.44, peak_db = 25.455..25.455, fl_hz = 2201.4, fh_hz = 4.0912e+05, reject_db = 26.817, fl_khz = 2.2014, fh_khz = 409.12
+     - baseband_rejection, met on the schematic: 26.8167 dB (at least 10) at ss_low_rc trim_ota=3.0
    * - loop_stb
      - ss_low_rc
      - trim_ota=1
-     - fc_hz = 1103.5, phase_deg = -90.419, pm_deg = 89.581, fc_khz = 1.1035
-     - loop_phase_margin, met on the schematic: 89.5813 deg (at least 55) at ss_low_rc trim_ota=1.0
+     - fc_hz = 1165.2, phase_deg = -90.444, pm_deg = 89.556, fc_khz = 1.1652
+     - loop_phase_margin, met on the schematic: 89.5563 deg (at least 55) at ss_low_rc trim_ota=1.0
    * - loop_stb
      - ss_low_rc
      - trim_ota=0
-     - fc_hz = 564.38, phase_deg = -90.348, pm_deg = 89.652, fc_khz = 0.56439
-     - loop_phase_margin, met on the schematic: 89.6524 deg (at least 55) at ss_low_rc trim_ota=0.0
+     - fc_hz = 811.62, phase_deg = -90.416, pm_deg = 89.584, fc_khz = 0.81162
+     - loop_phase_margin, met on the schematic: 89.5836 deg (at least 55) at ss_low_rc trim_ota=0.0
    * - loop_stb
      - ss_low_rc
      - trim_ota=3
-     - fc_hz = 2080.2, phase_deg = -90.403, pm_deg = 89.597, fc_khz = 2.0802
-     - loop_phase_margin, met on the schematic: 89.5974 deg (at least 55) at ss_low_rc trim_ota=3.0
+     - fc_hz = 2169.5, phase_deg = -90.453, pm_deg = 89.547, fc_khz = 2.1695
+     - loop_phase_margin, met on the schematic: 89.5467 deg (at least 55) at ss_low_rc trim_ota=3.0
    * - headroom
      - ss_low_rc
      - trim_bq=1 vref_ladder=1
-     - vref_mv = 489.39, tail_mv = 493.9, tail_in_mv = 629.94, tail_q_mv = 493.9, tail_a_mv = 592.59, sat_mv = 399.68, out_low_mv = -69.468, out_high_mv = 199.15
-     - gm_headroom, met on the schematic: 493.904 mV (at least 150) at ss_low_rc trim_bq=1.0 vref_ladder=1.0
+     - vref_mv = 472.04, tail_mv = 581.82, tail_in_mv = 643.83, tail_q_mv = 581.82, tail_a_mv = 609.62, sat_mv = 329.82, out_low_mv = -62.545, out_high_mv = 217.99
+     - gm_headroom, met on the schematic: 581.823 mV (at least 150) at ss_low_rc trim_bq=1.0 vref_ladder=1.0
    * - headroom
      - ss_low_rc
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 489.39, tail_mv = 604.82, tail_in_mv = 661.5, tail_q_mv = 604.82, tail_a_mv = 630.23, sat_mv = 386.69, out_low_mv = -51.093, out_high_mv = 134.9
-     - gm_headroom, met on the schematic: 604.82 mV (at least 150) at ss_low_rc trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 472.04, tail_mv = 646.6, tail_in_mv = 677.32, tail_q_mv = 683.34, tail_a_mv = 646.6, sat_mv = 320.38, out_low_mv = -48.463, out_high_mv = 153.06
+     - gm_headroom, met on the schematic: 646.604 mV (at least 150) at ss_low_rc trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ss_low_rc
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 489.39, tail_mv = 308.33, tail_in_mv = 596.61, tail_q_mv = 308.33, tail_a_mv = 554.23, sat_mv = 385.71, out_low_mv = -103.69, out_high_mv = 319.61
-     - gm_headroom, met on the schematic: 308.326 mV (at least 150) at ss_low_rc trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 472.04, tail_mv = 412.08, tail_in_mv = 606.67, tail_q_mv = 412.08, tail_a_mv = 571.5, sat_mv = 346.65, out_low_mv = -86.657, out_high_mv = 340.18
+     - gm_headroom, met on the schematic: 412.084 mV (at least 150) at ss_low_rc trim_bq=3.0 vref_ladder=1.0
    * - biquad_stb
      - ss_low_rc
      - trim_bq=1
-     - f_unity = 728.89, ph_unity = -90.546, gain_db = 5.4657..5.4657, f_low = 745.28, f_high = 2.0571e+05, pm_deg = 89.454, unity_khz = 0.72889, fc_khz = 12.382, flo_khz = 0.74528, fhi_khz = 205.71, q = 0.06041, vref_v = 0.48939
-     - biquad_stability, met on the schematic: 89.454 deg (at least 45) at ss_low_rc trim_bq=1.0
+     - f_unity = 726.03, ph_unity = -90.511, gain_db = 5.474..5.474, f_low = 794.74, f_high = 2.2146e+05, pm_deg = 89.489, unity_khz = 0.72603, fc_khz = 13.267, flo_khz = 0.79474, fhi_khz = 221.46, q = 0.060121, vref_v = 0.47203
+     - biquad_stability, met on the schematic: 89.4892 deg (at least 45) at ss_low_rc trim_bq=1.0
    * - biquad_stb
      - ss_low_rc
      - trim_bq=0
-     - f_unity = 387.06, ph_unity = -90.519, gain_db = 3.2669..3.2669, f_low = 478.38, f_high = 1.5142e+05, pm_deg = 89.481, unity_khz = 0.38706, fc_khz = 8.511, flo_khz = 0.47838, fhi_khz = 151.42, q = 0.056386, vref_v = 0.48939
-     - biquad_stability, met on the schematic: 89.481 deg (at least 45) at ss_low_rc trim_bq=0.0
+     - f_unity = 385.75, ph_unity = -90.485, gain_db = 3.9258..3.9258, f_low = 561.64, f_high = 1.5451e+05, pm_deg = 89.515, unity_khz = 0.38575, fc_khz = 9.3154, flo_khz = 0.56164, fhi_khz = 154.51, q = 0.060511, vref_v = 0.47203
+     - biquad_stability, met on the schematic: 89.5149 deg (at least 45) at ss_low_rc trim_bq=0.0
    * - biquad_stb
      - ss_low_rc
      - trim_bq=3
-     - f_unity = 1354.6, ph_unity = -90.497, gain_db = 9.1294..9.1294, f_low = 1375.6, f_high = 2.1728e+05, pm_deg = 89.503, unity_khz = 1.3546, fc_khz = 17.289, flo_khz = 1.3757, fhi_khz = 217.28, q = 0.080076, vref_v = 0.48939
-     - biquad_stability, met on the schematic: 89.5027 deg (at least 45) at ss_low_rc trim_bq=3.0
+     - f_unity = 1347.3, ph_unity = -90.485, gain_db = 8.2525..8.2525, f_low = 1371.5, f_high = 2.5079e+05, pm_deg = 89.515, unity_khz = 1.3473, fc_khz = 18.546, flo_khz = 1.3715, fhi_khz = 250.79, q = 0.074359, vref_v = 0.47203
+     - biquad_stability, met on the schematic: 89.5154 deg (at least 45) at ss_low_rc trim_bq=3.0
    * - comparator_delay
      - ss_low_rc
      - code 01
@@ -230,63 +230,63 @@ at codes 00 and 11 at the sign-off corners, whose row covers code 01 alone.
    * - detector_ac
      - ff_high_rc
      - trim_ota=1
-     - at_100hz = 12.239, at_20khz = 27.165, peak_db = 27.183..27.183, fl_hz = 550.88, fh_hz = 2.3386e+05, reject_db = 14.926, fl_khz = 0.55088, fh_khz = 233.86
-     - baseband_rejection, met on the schematic: 14.9256 dB (at least 10) at ff_high_rc trim_ota=1.0
+     - at_100hz = 11.81, at_20khz = 26.946, peak_db = 26.963..26.963, fl_hz = 564.47, fh_hz = 2.335e+05, reject_db = 15.137, fl_khz = 0.56447, fh_khz = 233.5
+     - baseband_rejection, met on the schematic: 15.1366 dB (at least 10) at ff_high_rc trim_ota=1.0
    * - detector_ac
      - ff_high_rc
      - trim_ota=0
-     - at_100hz = 17.184, at_20khz = 27.164, peak_db = 27.195..27.195, fl_hz = 300.74, fh_hz = 2.3358e+05, reject_db = 9.9804, fl_khz = 0.30073, fh_khz = 233.58
-     - baseband_rejection, missed on the schematic: 9.98042 dB (at least 10) at ff_high_rc trim_ota=0.0
+     - at_100hz = 14.7, at_20khz = 26.951, peak_db = 26.974..26.974, fl_hz = 398.85, fh_hz = 2.3328e+05, reject_db = 12.251, fl_khz = 0.39885, fh_khz = 233.28
+     - baseband_rejection, met on the schematic: 12.2511 dB (at least 10) at ff_high_rc trim_ota=0.0
    * - detector_ac
      - ff_high_rc
      - trim_ota=3
-     - at_100hz = 6.9152, at_20khz = 27.174, peak_db = 27.179..27.179, fl_hz = 1031.8, fh_hz = 2.3509e+05, reject_db = 20.258, fl_khz = 1.0318, fh_khz = 235.09
-     - baseband_rejection, met on the schematic: 20.2584 dB (at least 10) at ff_high_rc trim_ota=3.0
+     - at_100hz = 6.5115, at_20khz = 26.949, peak_db = 26.954..26.954, fl_hz = 1052.7, fh_hz = 2.3466e+05, reject_db = 20.437, fl_khz = 1.0527, fh_khz = 234.66
+     - baseband_rejection, met on the schematic: 20.4373 dB (at least 10) at ff_high_rc trim_ota=3.0
    * - loop_stb
      - ff_high_rc
      - trim_ota=1
-     - fc_hz = 524.38, phase_deg = -88.282, pm_deg = 91.718, fc_khz = 0.52438
-     - loop_phase_margin, met on the schematic: 91.7184 deg (at least 55) at ff_high_rc trim_ota=1.0
+     - fc_hz = 529.11, phase_deg = -87.329, pm_deg = 92.671, fc_khz = 0.52911
+     - loop_phase_margin, met on the schematic: 92.6713 deg (at least 55) at ff_high_rc trim_ota=1.0
    * - loop_stb
      - ff_high_rc
      - trim_ota=0
-     - fc_hz = 278.1, phase_deg = -86.311, pm_deg = 93.689, fc_khz = 0.2781
-     - loop_phase_margin, met on the schematic: 93.6885 deg (at least 55) at ff_high_rc trim_ota=0.0
+     - fc_hz = 366.33, phase_deg = -85.942, pm_deg = 94.058, fc_khz = 0.36633
+     - loop_phase_margin, met on the schematic: 94.0575 deg (at least 55) at ff_high_rc trim_ota=0.0
    * - loop_stb
      - ff_high_rc
      - trim_ota=3
-     - fc_hz = 993.17, phase_deg = -89.297, pm_deg = 90.703, fc_khz = 0.99317
-     - loop_phase_margin, met on the schematic: 90.7031 deg (at least 55) at ff_high_rc trim_ota=3.0
+     - fc_hz = 1005.7, phase_deg = -88.788, pm_deg = 91.212, fc_khz = 1.0057
+     - loop_phase_margin, met on the schematic: 91.2118 deg (at least 55) at ff_high_rc trim_ota=3.0
    * - headroom
      - ff_high_rc
      - trim_bq=1 vref_ladder=1
-     - vref_mv = 695.05, tail_mv = 910.96, tail_in_mv = 1102.5, tail_q_mv = 910.96, tail_a_mv = 1060.1, sat_mv = 102.94, out_low_mv = -119.24, out_high_mv = 239.41
-     - gm_headroom, met on the schematic: 910.963 mV (at least 150) at ff_high_rc trim_bq=1.0 vref_ladder=1.0
+     - vref_mv = 728.92, tail_mv = 962.64, tail_in_mv = 1064.5, tail_q_mv = 962.64, tail_a_mv = 1026.4, sat_mv = 105.56, out_low_mv = -115.95, out_high_mv = 235.78
+     - gm_headroom, met on the schematic: 962.641 mV (at least 150) at ff_high_rc trim_bq=1.0 vref_ladder=1.0
    * - headroom
      - ff_high_rc
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 695.05, tail_mv = 1057.7, tail_in_mv = 1138, tail_q_mv = 1057.7, tail_a_mv = 1103.3, sat_mv = 88.468, out_low_mv = -90.456, out_high_mv = 144.58
-     - gm_headroom, met on the schematic: 1057.66 mV (at least 150) at ff_high_rc trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 728.92, tail_mv = 1071, tail_in_mv = 1102.8, tail_q_mv = 1098, tail_a_mv = 1071, sat_mv = 82.731, out_low_mv = -97.888, out_high_mv = 125.64
+     - gm_headroom, met on the schematic: 1071.05 mV (at least 150) at ff_high_rc trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ff_high_rc
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 695.05, tail_mv = 661.21, tail_in_mv = 1065.3, tail_q_mv = 661.21, tail_a_mv = 1016, sat_mv = 98.492, out_low_mv = -173.15, out_high_mv = 408.72
-     - gm_headroom, met on the schematic: 661.207 mV (at least 150) at ff_high_rc trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 728.92, tail_mv = 733.72, tail_in_mv = 1021.9, tail_q_mv = 733.72, tail_a_mv = 982.21, sat_mv = 116.35, out_low_mv = -151.7, out_high_mv = 418.13
+     - gm_headroom, met on the schematic: 733.718 mV (at least 150) at ff_high_rc trim_bq=3.0 vref_ladder=1.0
    * - biquad_stb
      - ff_high_rc
      - trim_bq=1
-     - f_unity = 556.93, ph_unity = -89.975, gain_db = 7.4256..7.4256, f_low = 582.77, f_high = 1.4645e+05, pm_deg = 90.025, unity_khz = 0.55693, fc_khz = 9.2383, flo_khz = 0.58277, fhi_khz = 146.45, q = 0.063334, vref_v = 0.69502
-     - biquad_stability, met on the schematic: 90.0249 deg (at least 45) at ff_high_rc trim_bq=1.0
+     - f_unity = 556.67, ph_unity = -89.832, gain_db = 7.504..7.504, f_low = 678.85, f_high = 1.6418e+05, pm_deg = 90.168, unity_khz = 0.55667, fc_khz = 10.557, flo_khz = 0.67885, fhi_khz = 164.18, q = 0.064569, vref_v = 0.7289
+     - biquad_stability, met on the schematic: 90.1684 deg (at least 45) at ff_high_rc trim_bq=1.0
    * - biquad_stb
      - ff_high_rc
      - trim_bq=0
-     - f_unity = 297.44, ph_unity = -89.409, gain_db = 5.1527..5.1527, f_low = 426.31, f_high = 1.0732e+05, pm_deg = 90.591, unity_khz = 0.29744, fc_khz = 6.764, flo_khz = 0.42631, fhi_khz = 107.32, q = 0.063278, vref_v = 0.69502
-     - biquad_stability, met on the schematic: 90.5912 deg (at least 45) at ff_high_rc trim_bq=0.0
+     - f_unity = 296.55, ph_unity = -88.862, gain_db = 5.7444..5.7444, f_low = 622.19, f_high = 1.1632e+05, pm_deg = 91.138, unity_khz = 0.29655, fc_khz = 8.5071, flo_khz = 0.62219, fhi_khz = 116.32, q = 0.073531, vref_v = 0.7289
+     - biquad_stability, met on the schematic: 91.138 deg (at least 45) at ff_high_rc trim_bq=0.0
    * - biquad_stb
      - ff_high_rc
      - trim_bq=3
-     - f_unity = 1013.6, ph_unity = -90.061, gain_db = 11.22, f_low = 1026.4, f_high = 1.4899e+05, pm_deg = 89.939, unity_khz = 1.0136, fc_khz = 12.366, flo_khz = 1.0264, fhi_khz = 148.99, q = 0.083576, vref_v = 0.69502
-     - biquad_stability, met on the schematic: 89.9392 deg (at least 45) at ff_high_rc trim_bq=3.0
+     - f_unity = 1012.2, ph_unity = -89.998, gain_db = 10.032..10.032, f_low = 1030.2, f_high = 1.8792e+05, pm_deg = 90.002, unity_khz = 1.0122, fc_khz = 13.914, flo_khz = 1.0302, fhi_khz = 187.92, q = 0.074448, vref_v = 0.7289
+     - biquad_stability, met on the schematic: 90.0018 deg (at least 45) at ff_high_rc trim_bq=3.0
    * - comparator_delay
      - ff_high_rc
      - code 01
@@ -295,65 +295,65 @@ at codes 00 and 11 at the sign-off corners, whose row covers code 01 alone.
    * - headroom
      - tt
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 593.1, tail_mv = 815.33, tail_in_mv = 883.53, tail_q_mv = 815.33, tail_a_mv = 849.97, sat_mv = 283.25, out_low_mv = -63.88, out_high_mv = 145.47
-     - gm_headroom, met on the schematic: 815.331 mV (at least 150) at tt trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 592.82, tail_mv = 849.43, tail_in_mv = 881.23, tail_q_mv = 881.83, tail_a_mv = 849.43, sat_mv = 281.36, out_low_mv = -66.352, out_high_mv = 163.44
+     - gm_headroom, met on the schematic: 849.428 mV (at least 150) at tt trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - tt
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 593.1, tail_mv = 472.19, tail_in_mv = 815.9, tail_q_mv = 472.19, tail_a_mv = 769.63, sat_mv = 305.1, out_low_mv = -127.62, out_high_mv = 363.4
-     - gm_headroom, met on the schematic: 472.191 mV (at least 150) at tt trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 592.82, tail_mv = 567.25, tail_in_mv = 806.58, tail_q_mv = 567.25, tail_a_mv = 769.91, sat_mv = 315.1, out_low_mv = -116.28, out_high_mv = 384.88
+     - gm_headroom, met on the schematic: 567.253 mV (at least 150) at tt trim_bq=3.0 vref_ladder=1.0
    * - headroom
      - ss
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 650.28, tail_mv = 423.89, tail_in_mv = 502.9, tail_q_mv = 423.89, tail_a_mv = 469.4, sat_mv = 422.41, out_low_mv = -70.134, out_high_mv = 146.91
-     - gm_headroom, met on the schematic: 423.895 mV (at least 150) at ss trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 629.86, tail_mv = 489.06, tail_in_mv = 520.17, tail_q_mv = 507.51, tail_a_mv = 489.06, sat_mv = 422.46, out_low_mv = -70.146, out_high_mv = 164.43
+     - gm_headroom, met on the schematic: 489.057 mV (at least 150) at ss trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ss
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 650.28, tail_mv = 73.659, tail_in_mv = 437.98, tail_q_mv = 73.659, tail_a_mv = 393.95, sat_mv = 428.05, out_low_mv = -145.57, out_high_mv = 388.94
-     - gm_headroom, missed on the schematic: 73.6587 mV (at least 150) at ss trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 629.86, tail_mv = 174.01, tail_in_mv = 447.51, tail_q_mv = 174.01, tail_a_mv = 414.28, sat_mv = 444.29, out_low_mv = -127.96, out_high_mv = 404.17
+     - gm_headroom, met on the schematic: 174.013 mV (at least 150) at ss trim_bq=3.0 vref_ladder=1.0
    * - headroom
      - ff
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 522.7, tail_mv = 1250.2, tail_in_mv = 1308.9, tail_q_mv = 1250.2, tail_a_mv = 1275.9, sat_mv = 108.48, out_low_mv = -64.126, out_high_mv = 132.16
-     - gm_headroom, met on the schematic: 1250.18 mV (at least 150) at ff trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 546.25, tail_mv = 1254.3, tail_in_mv = 1283, tail_q_mv = 1297.5, tail_a_mv = 1254.3, sat_mv = 97.976, out_low_mv = -78.316, out_high_mv = 113.27
+     - gm_headroom, met on the schematic: 1254.33 mV (at least 150) at ff trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ff
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 522.7, tail_mv = 929.32, tail_in_mv = 1236.4, tail_q_mv = 929.32, tail_a_mv = 1187.7, sat_mv = 146.74, out_low_mv = -116.21, out_high_mv = 340.76
-     - gm_headroom, met on the schematic: 929.32 mV (at least 150) at ff trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 546.25, tail_mv = 1002.2, tail_in_mv = 1204.1, tail_q_mv = 1002.2, tail_a_mv = 1164.3, sat_mv = 147.33, out_low_mv = -115.45, out_high_mv = 349.96
+     - gm_headroom, met on the schematic: 1002.22 mV (at least 150) at ff trim_bq=3.0 vref_ladder=1.0
    * - startup
      - tt
      - trim_ota=0 trim_bq=0
-     - settle_ms = 8.1587, vg_end = 0.37763, error_end_mv = 1.2378
-     - startup, met on the schematic: 8.15874 ms (at most 20) at tt trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 6.2211, vg_end = 0.3788, error_end_mv = 0.9612
+     - startup, met on the schematic: 6.22112 ms (at most 20) at tt trim_bq=0.0 trim_ota=0.0
    * - startup
      - ss
      - trim_ota=0 trim_bq=0
-     - settle_ms = 8.6645, vg_end = 0.42926, error_end_mv = 0.57017
-     - startup, met on the schematic: 8.66447 ms (at most 20) at ss trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 7.0133, vg_end = 0.43161, error_end_mv = 0.3481
+     - startup, met on the schematic: 7.01331 ms (at most 20) at ss trim_bq=0.0 trim_ota=0.0
    * - startup
      - ff
      - trim_ota=0 trim_bq=0
-     - settle_ms = 5.5175, vg_end = 0.31062, error_end_mv = 1.6744
-     - startup, met on the schematic: 5.51749 ms (at most 20) at ff trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 4.2402, vg_end = 0.30967, error_end_mv = 0.9894
+     - startup, met on the schematic: 4.24017 ms (at most 20) at ff trim_bq=0.0 trim_ota=0.0
    * - startup
      - ss_cold_high_vdd
      - trim_ota=0 trim_bq=0
-     - settle_ms = 8.1934, vg_end = 0.4282, error_end_mv = 0.50502
-     - startup, met on the schematic: 8.19339 ms (at most 20) at ss_cold_high_vdd trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 6.5534, vg_end = 0.4308, error_end_mv = 0.28099
+     - startup, met on the schematic: 6.55343 ms (at most 20) at ss_cold_high_vdd trim_bq=0.0 trim_ota=0.0
    * - startup
      - ff_hot_low_vdd
      - trim_ota=0 trim_bq=0
-     - settle_ms = 5.5887, vg_end = 0.31151, error_end_mv = 2.0641
-     - startup, met on the schematic: 5.58867 ms (at most 20) at ff_hot_low_vdd trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 4.3485, vg_end = 0.31037, error_end_mv = 1.2692
+     - startup, met on the schematic: 4.34853 ms (at most 20) at ff_hot_low_vdd trim_bq=0.0 trim_ota=0.0
    * - startup
      - ss_low_rc
      - trim_ota=0 trim_bq=0
-     - settle_ms = 17.11, vg_end = 0.42915, error_end_mv = 0.58721
-     - startup, met on the schematic: 17.1102 ms (at most 20) at ss_low_rc trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 13.02, vg_end = 0.43166, error_end_mv = 0.35883
+     - startup, met on the schematic: 13.0196 ms (at most 20) at ss_low_rc trim_bq=0.0 trim_ota=0.0
    * - startup
      - ff_high_rc
      - trim_ota=0 trim_bq=0
-     - settle_ms = 3.365, vg_end = 0.311, error_end_mv = 3.4997
-     - startup, met on the schematic: 3.36499 ms (at most 20) at ff_high_rc trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 2.5102, vg_end = 0.30994, error_end_mv = 4.5065
+     - startup, met on the schematic: 2.51023 ms (at most 20) at ff_high_rc trim_bq=0.0 trim_ota=0.0

@@ -55,7 +55,7 @@ VDD        supply     1.62 to 1.98 V
 VSS        supply     0 V                         substrate
 RFIN       input      50 ohm                      antenna, 2.45 GHz on-off keying at 100 kb/s
 IREF       input      100 nA sunk, about 0.56 V   reference current from a source tied to VDD
-TRIM[1:0]  input      CMOS                        OTA tail current, 0.5, 1, 1.5 or 2 times nominal
+TRIM[1:0]  input      CMOS                        OTA tail current, 0.65, 1, 1.65 or 2 times nominal
                                                   for codes 00 to 11 (01 nominal)
 TRIM[3:2]  input      CMOS                        biquad currents, scaled the same way (01 nominal)
 WAKE       output     CMOS, 50 fF load            high during a mark, low at idle
@@ -152,13 +152,14 @@ lower edge move more than its upper edge: 4.4 dB at code 00 to 10.3 dB at code
 11, the lower edge 0.46 to 1.19 kHz and the upper edge 133 to 188 kHz (tt,
 schematic, from the second cut recorded in the design notes). Code 01 is
 nominal and every figure on this page is at code 01. The trim crossings are
-recorded by ``make crossings`` in doc/crossings.rst. At code 00 the detector's
-rejection falls to 9.0 dB at ff, 70 C and 1.62 V, below the 10 dB of the
-specification, so code 00 is not a supported setting (pending entry
-``crossing_rejection_code00``). On the biquad, code 11 leaves gm_q's tail
-73.7 mV at ss with the ladder's VREF, against the 150 mV of the headroom row,
-so code 11 is not supported at the slow corner (``headroom``, schematic,
-branch crossings, pending entry ``crossing_headroom_code11``).
+recorded by ``make crossings`` in doc/crossings.rst, where codes 00 and 11
+meet every row run at the four crossings (code 10 is not run).
+The OTA's trim units are weighted 1.3, 0.7 and 2, so that at code 00 the
+detector still rejects 100 Hz by 11.07 dB at ff, 70 C and 1.62 V, the least
+of the crossings (``detector_ac``, detector and OTA extracted, commit
+a7b50de). At code 11 on the biquad, gm_q's tail keeps 174.0 mV at ss with
+the ladder's VREF, against the 150 mV of the headroom row (``headroom``,
+schematic, commit a7b50de).
 
 Detector
 --------

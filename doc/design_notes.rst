@@ -522,8 +522,9 @@ cell        role                                sizing
 gm_in       input, REF side mirrored into OUT,  tail 8 x IB1, a 4 x IB1 source
             DET_OUT side drained to VSS         into OUT, pair W 8 L 2, 0.12 Mohm
                                                 of poly in each leg
-gm_q        damping of OUT against V2, which    tail 5 x IB2, 4.3 Mohm of poly
-            closes the integrator loop too      in each leg, 0.5 pF MIM on its
+gm_q        damping of OUT against V2, which    tail 5 x IB2, pair of three W 2
+            closes the integrator loop too      L 1 units, 4.35 Mohm of poly in
+                                                each leg, 0.5 pF MIM on its
                                                 mirror node
 gm          integrator from OUT into C2         tail IB3 / 3, pair W 1 L 16
 C1, C2      OUT and V2 capacitance              MIM 4.6 by 4.6 um, MIM 50 by 50
@@ -976,10 +977,13 @@ The C1 fault
 Crossings of the chain and the trim codes
 -----------------------------------------
 
-The study figures below come from a scratch copy of the schematic netlists
-of branch crossings (``signoff sim`` on the crossings configuration with
-``--schematic``), edited one change at a time. None of those changes is in
-the design.
+The study figures below come from scratch copies of the netlists of branch
+crossings, edited one change at a time and run with ``signoff sim``. Two of
+the changes were kept: the OTA trim weights in the bias block and the wider
+gm_q pair with longer legs, both in commit a7b50de. Their figures come from
+that commit. ``detector_ac`` runs with the detector and OTA extracted from
+their layout and the other blocks schematic; the biquad benches are
+schematic.
 
 Falling trip read on the rising ramp
    ``comparator_dc`` took the first falling crossing after 60 us, which lies
@@ -993,28 +997,86 @@ Falling trip read on the rising ramp
    same way, and its 100 samples at tt give the same 4.314 mV sigma.
 
 Headroom at code 11 and the ladder's VREF
-   ``headroom`` holds VREF at 0.70 V, the highest the ladder gives at any
-   corner, which is right for its sign-off row at code 01 but too pessimistic
-   at a crossing with low passives, where the ladder gives 0.489 V. With
-   ``vref_ladder=1`` the bench takes VREF from the bias block's ladder, and
-   the crossings run sets it. At ss with low passives, code 11, the least gm
-   tail rises from 111 to 308 mV (schematic). The same run at the sign-off
-   corners shows the real worst case: at ss with high passives the ladder
-   gives 0.650 V and gm_q's poly legs drop more, so code 11 keeps 73.7 mV
-   (50.7 mV with VREF at 0.70 V). The gm_q tail carries six times the trim
-   current, all of it through one 4300 um leg when BQ_OUT sits at the clamp.
-   Legs 3000 um long raise the tail to 175 mV but raise gm_q about 1.4 times
-   and pull the clamp from +389 to +295 mV, and a tail device twice as wide
-   doubles the tail current through its mirror (24 mV). The mend belongs to
-   gm_q and its trim currents. Until then code 11 is not a supported setting
-   at the slow corner (pending entry ``crossing_headroom_code11``).
+   ``headroom`` holds VREF at 0.70 V for its sign-off row at code 01. With
+   ``vref_ladder=1`` the bench takes VREF from the bias block's ladder at the
+   corner, and the crossings run sets it. At ss with low passives, code 11,
+   that alone raised the least gm tail from 111 to 308 mV in the first
+   crossings run. The worst case at code 11 is the ss corner (1.62 V, 0 C,
+   high passives), where gm_q's tail carries 5 x IB2, 70 nA at code 11, all
+   of it through one poly leg when BQ_OUT sits at the clamp. On commit
+   e29d47f the ladder gives 0.630 V there and gm_q's tail keeps 126.0 mV
+   (71.2 mV with VREF at 0.70 V), against 150 mV. Earlier, with the tail at
+   6 x IB2, legs 3000 um long had given 175 mV but raised gm_q about 1.4
+   times, and a tail device twice as wide had doubled the tail current
+   through its mirror.
+
+   The tail's voltage is BQ_OUT's other input (V2, near VREF) plus M1's VSG
+   plus the leg's drop, so three changes that lower VSG were tried. The
+   table gives code 11 at ss with the ladder's VREF and, at code 01, the
+   rows that come nearest their limits:
+
+   ====================================  ==========  ==========  ==========  ===========
+   gm_q pair and legs                    code 11     HD3 at ff   strong      pattern
+                                         at ss                   fall at ss  margin at ff
+   ====================================  ==========  ==========  ==========  ===========
+   one 2 um unit, 4300 um (e29d47f)      126.0 mV    -34.67 dBc  4.41 us     34.7 mV
+   1. four units, 4300 um                191.1 mV    -33.67 dBc  4.46 us     28.9 mV
+   2. one unit, body on the source       193.5 mV    -35.47 dBc              23.6 mV
+   2. two units, body on the source      228.3 mV    -34.80 dBc              21.1 mV
+   3. four units, 4600 um                167.5 mV    -35.99 dBc  4.66 us     32.8 mV
+   3. three units, 4500 um               162.3 mV    -36.17 dBc  4.56 us     33.1 mV
+   3. three units, 4400 um               170.1 mV    -36.01 dBc  4.51 us     31.8 mV
+   3. three units, 4350 um               174.0 mV    -35.92 dBc  4.46 us     31.1 mV
+   ====================================  ==========  ==========  ==========  ===========
+
+   A wider pair lowers VSG by about n Vt ln(m) in weak inversion, but it also
+   moves the pair deeper into weak inversion, so gm_q rises a few percent and
+   its linear range narrows (attempt 1, on the schematic). With the body on
+   its own source (attempt 2, study copy) the reverse body bias that the leg
+   drop puts on the conducting device is gone, but so is the factor n that
+   the body lends to the legs' degeneration. gm_q then rises about 1.1 to
+   1.2 times (gain at fc 1.68 and 1.63 at ff, against 1.90), and the
+   smallest ff mark peaks at 1.98 and 1.92 times the rising tap. Attempt 3
+   (study copies) gives gm_q back with slightly longer legs. Every 100 um
+   of leg costs 0.05 to 0.07 us of the fall after a strong mark at ss, whose
+   row allows 4.5 us, so the pair is three units and the legs 4350 um long.
+   The bench reads the fall on a 0.05 us grid. Attempt 2 was stopped after
+   its ff run, so it has no fall at ss.
+
+   On commit a7b50de the code-11 tail keeps 174.0 mV at ss, 110.5 mV with
+   VREF held at 0.70 V, and at least 412.1 mV at tt, ff and the four
+   crossings. Note that the ladder now gives 0.729 V at ff with high
+   passives (e29d47f and a7b50de alike), above the 0.70 V that the sign-off
+   row holds; the tail keeps 733.7 mV there at code 11. The short biquad
+   benches at code 01 (schematic, gm_q as on e29d47f in a study copy of
+   a7b50de's netlists, then a7b50de):
+
+   =====================  ==============================  ==============================
+   figure                 before, tt, ss, ff              a7b50de, tt, ss, ff
+   =====================  ==============================  ==============================
+   biquad_stb pm_deg      89.61, 89.74, 89.79             89.62, 89.74, 89.86
+   biquad_hd3 hd3_dbc     -37.19, -37.26, -34.67          -36.89, -36.97, -35.92
+   biquad gain at fc      2.07, 2.20, 1.90                2.05, 2.17, 1.84
+   biquad upper edge      209.9, 190.5, 226.8 kHz         204.4, 185.2, 223.7 kHz
+   headroom tail_mv       609.4, 267.6, 982.3             661.8, 317.1, 1039.6
+   pattern_baseband       0 errors, 41.4, 45.2, 34.7 mV   0 errors, 40.1, 43.0, 31.1 mV
+   mark fall_us_300       3.71, 4.41, 3.06 us             3.76, 4.46, 3.06 us
+   mark peak_ratio_300    4.27, 3.96, 4.57                4.17, 3.88, 4.22
+   =====================  ==============================  ==============================
+
+   ``biquad_hd3`` at ff missed its stretch limit of -35 dBc on e29d47f and
+   meets it now. ``bq_clamp`` stays on the pending list with the ratios
+   above. ``supply_step`` at tt moves from 26.2 to 25.7 mV (detector and
+   OTA extracted). Code 11 is a supported setting at every corner and
+   crossing run.
 
 Rejection at code 00
-   At code 00 the OTA runs on one trim unit, half its nominal current, and
-   the loop's lower edge falls to 264 Hz at ff, 70 C and 1.62 V, so the
-   100 Hz response is only 9.0 dB below 20 kHz. Three changes were tried on
-   the schematic (rejection at ff, 70 C, 1.62 V and at ff with high passives,
-   code 00):
+   With trim units of 1, 1 and 2 the OTA ran at code 00 on one unit, half its
+   nominal current, and the loop's lower edge fell to 264 Hz at ff, 70 C and
+   1.62 V, so the 100 Hz response was only 9.0 dB below 20 kHz. Three changes
+   were tried on a study copy (rejection at ff, 70 C, 1.62 V and at ff with
+   high passives, code 00, on the bias block before the mirrors were
+   widened):
 
    ========================================  ===============  ==============================
    change                                    code 00          effect at codes 01 and 11
@@ -1028,9 +1090,25 @@ Rejection at code 00
                                                               at 11 (still 4 units)
    ========================================  ===============  ==============================
 
-   The trim weights are the mend, since they raise code 00 alone: MNT0 1.3 um
-   wide and MNT1 0.7 um wide (both 20 um long) in the bias block, so that
-   code 00 gives 0.65 of code 01 and code 11 keeps its current. The bias
-   block's schematic is being changed in parallel, so the change is not
-   applied yet (pending entry ``crossing_rejection_code00``). The OTA's tail
-   and its layout are unchanged.
+   The trim weights raise code 00 alone, so they are the mend. In the bias
+   block MNT0 is now W 6.5 um and MNT1 W 3.5 um (both L 20 um) beside MNT2A
+   and MNT2B at W 5 um. Code 00 gives 0.65 of the nominal current, code 10
+   gives 1.65 and codes 01 and 11 keep theirs. The OTA's tail and its layout
+   are unchanged. Note that W 6.5, 3.5 and 5 um lie in three different width
+   bins of the model, so the currents follow the widths only roughly.
+
+   ==========================  ======================  ======================
+   detector_ac reject_db       e29d47f                 a7b50de
+   ==========================  ======================  ======================
+   tt, ss, ff, code 01         16.77, 21.71, 14.32 dB  16.86, 21.93, 14.27 dB
+   ff, 70 C, 1.62 V, code 00   9.05 dB                 11.07 dB
+   ff, high passives, code 00  10.31 dB                12.25 dB
+   ss, cold and low RC, 00     16.25, 15.48 dB         19.09, 18.33 dB
+   four crossings, code 11     19.53 to 27.46 dB       19.51 to 27.55 dB
+   ==========================  ======================  ======================
+
+   At code 00 the loop keeps 90.3 and 94.1 degrees of phase margin at the two
+   ff crossings, and start-up at code 00 on both trims settles in 6.2, 7.0
+   and 4.2 ms at tt, ss and ff and in 13.0 ms at ss with low passives
+   (a7b50de's trim weights, gm_q as on e29d47f). The supply takes 1.944 uW
+   at tt. doc/crossings.rst holds the whole block part on a7b50de.
