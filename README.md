@@ -146,9 +146,15 @@ and is not part of this repository. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list (`signoff/pending`).
 
-Main job, the decode of one mark and one space at -36 dBm at the typical corner:
+Main job, the decode of one mark and one space at -36 dBm at the typical
+corner, with the detector and OTA drawn and extracted and no mismatch samples:
 
-    make && signoff sim signoff/biowur.toml decode_weak --corner tt
+    make && signoff sim signoff/biowur.toml decode_weak --corner tt --samples 0
+
+`make` builds the netlists and the drawn core (about 3 s), and the decode is
+one RF transient of 6 min 50 s on one core (measured at 047479b on the CI
+machine). Without `--samples 0` the bench also runs its four mismatch samples,
+five transients in all.
 
 Tests, the whole sign-off run and the pending list, as CI runs them:
 
