@@ -166,24 +166,24 @@ Detector
 
 MN1 is nfet_01v8_lvt, W 10 um in two fingers and L 0.5 um, and carries the
 current that the loop sets. Its inversion level was chosen from the gm/ID and
-(d2ID/dVS2)/ID sweep of the kit device at L 0.5 um (``make fom``): at 9.3 to
-9.9 nA per square it sits at 91 to 93 % of its gm/ID plateau and 72 to 77 % of
+(d2ID/dVS2)/ID sweep of the kit device at L 0.5 um (``make fom``): at 9.6 nA
+per square it sits at 91 to 93 % of its gm/ID plateau and 72 to 77 % of
 its second-order plateau, the region where the square-law gain per unit
 current is near its weak-inversion limit.
 
 =======================================  ===========  ===========  ===========
 Figure                                   tt           ss           ff
 =======================================  ===========  ===========  ===========
-MN1 current                              189.1 nA     185.1 nA     196.9 nA
+MN1 current                              192.7 nA     192.6 nA     192.8 nA
 gm/ID, share of plateau                  26.1, 92 %   28.5, 91 %   23.0, 93 %
-(d2ID/dVS2)/ID, share of plateau         949, 74 %    1119, 72 %   744, 77 %
+(d2ID/dVS2)/ID, share of plateau         948, 74 %    1115, 72 %   745, 77 %
 U = sqrt(ID / gm2) at the carrier        32.6 mV      30.1 mV      36.8 mV
 Output resistance at DET_OUT             3.49 Mohm    3.80 Mohm    3.15 Mohm
 DET_OUT with 1 uA drawn                  0.172 V      0.177 V      0.168 V
 DET_OUT during a -10 dBm mark            0.010 V      0.023 V      0.004 V
 =======================================  ===========  ===========  ===========
 
-The first three rows come from ``make datasheet-runs`` (doc/datasheet_runs.rst,
+The first three rows come from ``make datasheet-runs`` on 664f3a4 (doc/datasheet_runs.rst,
 MN1's current from its idle transient, extracted) and ``make fom``, the others
 from the model's block simulations of ``make model-sweep`` (extracted). The
 DET_OUT clamp (an nfet_01v8_lvt from VDD with its gate on VREF) holds DET_OUT
@@ -203,18 +203,18 @@ because the kit has no inductor model. At resonance MN1's source conductance
 the match works by its resonant voltage gain, and nearly all of the available
 power is lost in the coil.
 
-From ``match_ac`` (``make datasheet-runs``, an AC run of the whole front end
+From ``match_ac`` (``make datasheet-runs`` on 664f3a4, an AC run of the whole front end
 through 50 ohm and the pad, extracted):
 
 ==============================================  ======  ======  ======
 Figure                                          tt      ss      ff
 ==============================================  ======  ======  ======
-Voltage gain, matched amplitude to SRC (dB)     13.99   13.52   13.69
+Voltage gain, matched amplitude to SRC (dB)     13.99   13.51   13.70
 Voltage gain (ratio)                            5.01    4.74    4.84
-\|S11\| at 2.45 GHz (dB)                        -19.0   -9.4    -11.0
-Available power lost in the coil (%)            98.0    87.8    91.5
-Available power reaching the detector (%)       0.76    0.73    0.66
-Frequency of peak gain (GHz)                    2.508   2.378   2.656
+\|S11\| at 2.45 GHz (dB)                        -18.9   -9.4    -11.1
+Available power lost in the coil (%)            98.0    87.7    91.6
+Available power reaching the detector (%)       0.76    0.74    0.63
+Frequency of peak gain (GHz)                    2.508   2.377   2.656
 ==============================================  ======  ======  ======
 
 The match is detuned at ss and ff because Cs and the pad-side capacitance
@@ -224,7 +224,7 @@ move with the passive corner, and the gain at 2.45 GHz still stays within
 Baseband and thresholds
 -----------------------
 
-Band edges from ``baseband_response`` (``make datasheet-runs``, extracted),
+Band edges from ``baseband_response`` (``make datasheet-runs`` on 664f3a4, extracted),
 thresholds from the ladder's operating point and the comparator's slow-ramp
 trip points (``model_pattern`` block simulations of ``make model-sweep``,
 extracted), the BQ_OUT clamp from ``mark_baseband`` (a 0.3 V DET_OUT step,
@@ -233,9 +233,9 @@ CI run of f9e0220, schematic):
 ==============================================  ==========  ==========  ==========
 Figure                                          tt          ss          ff
 ==============================================  ==========  ==========  ==========
-DET_OUT lower and upper edge (kHz)              0.67, 304   1.19, 254   0.50, 373
-BQ_OUT lower and upper edge (kHz)               1.05, 154   1.43, 145   0.97, 173
-Peak gain, coil return to BQ_OUT (dB)           33.0        34.9        30.4
+DET_OUT lower and upper edge (kHz)              0.68, 303   1.22, 253   0.50, 371
+BQ_OUT lower and upper edge (kHz)               1.11, 175   1.47, 152   1.12, 200
+Peak gain, coil return to BQ_OUT (dB)           33.0        34.6        30.6
 VREF (V)                                        0.593       0.650       0.523
 Rising tap VTHR - VREF (mV)                     55.9        61.3        49.3
 Falling tap VTHF - VREF (mV)                    43.9        48.1        38.7
@@ -260,47 +260,48 @@ comparator at each corner.
 Noise at BQ_OUT
 ---------------
 
-An estimate from ``.noise`` (``noise_breakdown``, ``make datasheet-runs``,
-extracted), integrated from 1 to 90 kHz with no carrier, with each device
+An estimate from ``.noise`` (``noise_breakdown``, ``make datasheet-runs`` on
+664f3a4, extracted), integrated from 1 to 90 kHz with no carrier, with each device
 assigned to its block:
 
 =====================================  ============  ============  ============
 Block                                  tt            ss            ff
 =====================================  ============  ============  ============
-MN1 and MN2                            669 uV, 19 %  760 uV, 20 %  562 uV, 19 %
-Rd                                     152 uV, 1 %   162 uV, 1 %   139 uV, 1 %
-Detector load, clamp and filters       725 uV, 22 %  806 uV, 22 %  600 uV, 22 %
-OTA                                    89 uV, 0.3 %  120 uV, 0.5 % 71 uV, 0.3 %
-Bias block                             933 uV, 36 %  1045 uV, 37 % 697 uV, 29 %
-Biquad                                 719 uV, 22 %  748 uV, 19 %  687 uV, 28 %
-Comparator input                       15 uV         15 uV         15 uV
-Total at BQ_OUT                        1546 uV       1708 uV       1287 uV
+MN1 and MN2                            677 uV, 32 %  742 uV, 34 %  572 uV, 28 %
+Rd                                     150 uV, 2 %   152 uV, 1 %   140 uV, 2 %
+Detector load, clamp and filters       588 uV, 24 %  638 uV, 25 %  503 uV, 22 %
+OTA                                    87 uV, 0.5 %  114 uV, 0.8 % 68 uV, 0.4 %
+Bias block                             242 uV, 4 %   223 uV, 3 %   235 uV, 5 %
+Biquad                                 738 uV, 38 %  749 uV, 35 %  705 uV, 43 %
+Comparator input                       16 uV         16 uV         17 uV
+Total at BQ_OUT                        1199 uV       1267 uV       1076 uV
 =====================================  ============  ============  ============
 
-Percentages are shares of the noise power. The bias block's largest device is
-the IBD output mirror, whose noise the detector's load mirror carries to
-DET_OUT. The model splits the total into a white and a flicker part of one
+Percentages are shares of the noise power. The biquad's largest devices are
+the NMOS mirrors of gm_in and gm_q, and the load's are MP1's fingers. The
+sensitivity bench reads -53.2, -53.4 and -52.1 dBm on the same commit. The
+model splits the total into a white and a flicker part of one
 current at MN1's drain: about 0.43 pA/sqrt(Hz) white (tt), against 0.25
 pA/sqrt(Hz) of MN1's own shot noise, with a flicker corner near 30 kHz.
 
 Power and start-up
 ------------------
 
-Idle supply current by block (``block_power``, ``make datasheet-runs``, an idle
-transient, extracted). The bias block's figure includes the mirrored currents
+Idle supply current by block (``block_power``, ``make datasheet-runs`` on
+664f3a4, an idle transient, extracted). The bias block's figure includes the mirrored currents
 that it sinks from the other blocks.
 
 =========================  ============  ============  ============
 Block                      tt            ss            ff
 =========================  ============  ============  ============
 Reference current (IREF)   100.0 nA      100.0 nA      100.0 nA
-Bias block                 219.9 nA      222.5 nA      213.9 nA
-Detector with its load     422.8 nA      420.2 nA      426.6 nA
+Bias block                 224.4 nA      223.4 nA      225.0 nA
+Detector with its load     478.9 nA      478.4 nA      479.2 nA
 OTA                        1.1 nA        1.8 nA        1.0 nA
-Biquad                     152.2 nA      152.7 nA      149.6 nA
-Comparator                 124.3 nA      131.2 nA      116.6 nA
-Total                      1020 nA       1029 nA       1008 nA
-Power                      1.84 uW       1.67 uW       2.00 uW
+Biquad                     142.3 nA      138.6 nA      145.5 nA
+Comparator                 122.0 nA      128.5 nA      117.2 nA
+Total                      1069 nA       1071 nA       1068 nA
+Power                      1.92 uW       1.73 uW       2.11 uW
 =========================  ============  ============  ============
 
 From a supply ramp the detector loop holds its output and WAKE is low and
