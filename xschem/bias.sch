@@ -1132,9 +1132,9 @@ T {OTA tail diode,
 T {tail gate
 bypass} 1780 -660 0 0 0.2 0.2 {}
 T {OTA base leg,
-14 nA} 1630 -165 0 0 0.2 0.2 {}
+20 nA (1.3 units)} 1630 -165 0 0 0.2 0.2 {}
 T {TRIM0 leg,
-14 nA} 1890 -165 0 0 0.2 0.2 {}
+9 nA (0.7 units)} 1890 -165 0 0 0.2 0.2 {}
 T {trim switch} 1890 -342 0 0 0.2 0.2 {}
 T {TRIM1 leg,
 first 14 nA} 2150 -165 0 0 0.2 0.2 {}
