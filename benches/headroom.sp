@@ -1,4 +1,4 @@
-* gm cell tails and saturation margins over the input and output ranges, VREF at 0.70 V
+* gm cell tails and saturation margins over the input and output ranges, VREF at 0.75 V
 .include ../build/xschem/bias.spice
 .include ../build/xschem/gm_in.spice
 .include ../build/xschem/gm_q.spice
@@ -7,9 +7,10 @@
 
 .param trim_bq=1
 .param ibias={3.5n*(trim_bq+1)}
-.param vref=0.70
+.param vref=0.75
 
-* VREF is held at 0.70 V, the highest the ladder gives at any corner; with
+* VREF is held at 0.75 V, above the highest the ladder gives at any corner
+* or crossing (0.717 V at ff with high passives); with
 * vref_ladder=1 (the crossings run) it is the bias block's own ladder output
 * at the corner, which is lower at low supply and low passives
 .param vref_ladder=0

@@ -37,7 +37,7 @@ FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE]
 
 
 # settings that a bench takes at every case of this run; the headroom bench
-# holds VREF at 0.70 V for its sign-off row and takes the ladder's VREF here
+# holds VREF at 0.75 V for its sign-off row and takes the ladder's VREF here
 SETTINGS = {"headroom": ["vref_ladder=1"]}
 
 
@@ -255,7 +255,7 @@ def blocks_section(records, commit):
         "has trim, and ``startup`` runs at code 00 on both trims, since start-up",
         "rests on the boost alone. ``headroom`` takes VREF from the bias block's",
         "ladder at the corner (``vref_ladder=1``), where its sign-off row holds",
-        "VREF at 0.70 V, the highest the ladder gives at any corner. It also runs",
+        "VREF at 0.75 V, above the highest the ladder gives at any corner. It also runs",
         "at codes 00 and 11 at the sign-off corners, whose row covers code 01 alone.",
         "",
     ] + records_table(records) + [""]

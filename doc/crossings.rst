@@ -21,7 +21,7 @@ Trim codes 00 and 11 run beside the nominal 01 wherever the bench's block
 has trim, and ``startup`` runs at code 00 on both trims, since start-up
 rests on the boost alone. ``headroom`` takes VREF from the bias block's
 ladder at the corner (``vref_ladder=1``), where its sign-off row holds
-VREF at 0.70 V, the highest the ladder gives at any corner. It also runs
+VREF at 0.75 V, above the highest the ladder gives at any corner. It also runs
 at codes 00 and 11 at the sign-off corners, whose row covers code 01 alone.
 
 .. list-table::

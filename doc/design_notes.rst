@@ -1047,6 +1047,15 @@ The C1 fault
    ``gm_headroom`` stay met. The fault is aimed at ``pattern_baseband``,
    about 25 CPU seconds a corner, where it was aimed at ``pattern_model``.
 
+VREF for the headroom row
+   ``headroom`` held VREF at 0.70 V as the highest value that the ladder
+   gives. That stopped being true once the crossings were run with the
+   ladder's own VREF: on 333e7b7 the ladder gives 537, 594 and 645 mV at
+   ff, tt and ss, 647 mV at ss with cold and high supply, and 717 mV at ff
+   with high passives (``id_spread``, nominal devices, on the crossings
+   configuration). The bench now holds VREF at 0.75 V, and the row reads
+   614, 269 and 992 mV at tt, ss and ff (schematic), against 150 mV.
+
 Crossings of the chain and the trim codes
 -----------------------------------------
 
