@@ -1,9 +1,10 @@
-* pattern 10011101 at -36 dBm and 100 kb/s through the whole chain
+* pattern 10011101 at 100 kb/s through the whole chain, -36 dBm unless the run sets pdbm
 .param pdbm=-36
+.param power={pdbm}
 .param tstop=92u
 .csparam tstop={tstop}
 .include front_end.inc
-.param vsource={2*sqrt(100*1e-3*pwr(10, pdbm/10))}
+.param vsource={2*sqrt(100*1e-3*pwr(10, power/10))}
 
 vdd vdd 0 {vdd}
 

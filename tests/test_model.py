@@ -68,9 +68,10 @@ def test_biquad_step_against_its_analytic_response():
     step = 2e-9
     drop = 0.01
     bq_out, v2 = 0.6, 0.6
+    drive, mirror = float(biquad.input(0.0, 0.6)), float(biquad.damping(0.0, 0.6))
     times, values = [], []
     for index in range(1, 20001):
-        bq_out, v2 = biquad.step(bq_out, v2, 0.6 - drop, step)
+        bq_out, v2, drive, mirror = biquad.step(bq_out, v2, drive, mirror, 0.6 - drop, step)
         times.append(index * step)
         values.append(bq_out - 0.6)
     g_in, g_q, g_a = 300e-9, 130e-9, 22e-9

@@ -13,14 +13,31 @@ LEAD_IN = 2e-6
 PATTERN_DBM = -36.0
 STEP = 10e-9
 OFFSET_SIGMAS = {"high": 3.0, "low": -3.0, "none": 0.0}
+# The weak mark's step scales with MN1's current, whose mismatch sigma is held
+# to 3 %, so at 3 sigma the step is 9 % off either way. Every step is decoded
+# with every offset.
+STEP_ERROR = 0.09
+STEP_SCALES = {"small": 1 - STEP_ERROR, "nominal": 1.0, "large": 1 + STEP_ERROR}
 
 
-def pattern_record(chain, pdbm, offsets, bits=PATTERN, bit_time=BIT_TIME, lead_in=LEAD_IN, grid=None):
-    """The pattern and a trailing space, for a batch of offsets."""
+def pattern_record(chain, pdbm, offsets, bits=PATTERN, bit_time=BIT_TIME, lead_in=LEAD_IN, grid=None,
+                   scales=1.0):
+    """The pattern and a trailing space, for a batch of offsets and step scales."""
     end = lead_in + (len(bits) + 1) * bit_time
     marks = marks_of(bits, bit_time, lead_in)
     time = np.arange(0.0, end + STEP / 2, STEP) if grid is None else grid(end, marks)
-    return chain.simulate(time, envelope(time, marks), pdbm, offsets)
+    return chain.simulate(time, envelope(time, marks), pdbm, offsets, scales)
+
+
+def pattern_cases(chain):
+    """Names, offsets (V) and step scales of every combination."""
+    names, offsets, scales = [], [], []
+    for step_name, scale in STEP_SCALES.items():
+        for offset_name, sigmas in OFFSET_SIGMAS.items():
+            names.append(f"{step_name}_{offset_name}")
+            offsets.append(sigmas * chain.sigma)
+            scales.append(scale)
+    return names, np.array(offsets), np.array(scales)
 
 
 def score(chain, record, bits=PATTERN, bit_time=BIT_TIME, lead_in=LEAD_IN):
@@ -60,9 +77,8 @@ def edge_delays(time, high, start, end):
 def pattern(setup):
     parameters = characterise.characterise(setup)
     chain = Chain(parameters)
-    names = list(OFFSET_SIGMAS)
-    offsets = np.array([OFFSET_SIGMAS[name] * chain.sigma for name in names])
-    record = pattern_record(chain, PATTERN_DBM, offsets)
+    names, offsets, scales = pattern_cases(chain)
+    record = pattern_record(chain, PATTERN_DBM, offsets, scales=scales)
     errors, margins = score(chain, record)
     most, least = worst(errors, margins)
     figures = {"bit_errors": most, "margin_mv": least * 1e3}

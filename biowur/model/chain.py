@@ -78,7 +78,14 @@ class Chain:
         self.output = DetectorOutput(p["load_current"], p["load_voltage"], p["det_fa"], p["det_fb"],
                                      p["ota_input"], p["ota_current"], p["det_out"])
         cells = {name: (p[f"{name}_input"], p[f"{name}_current"]) for name in ("gm_in", "gm_q", "gm")}
-        self.biquad = Biquad(cells, p["bq_peak"], p["bq_fa"], p["bq_fb"], self.vref, p["bq_idle"])
+        for name in ("gm_in", "gm_q"):
+            if f"{name}_output" in p:
+                cells[name] = (p[f"{name}_input"], p[f"{name}_output"], p[f"{name}_current"])
+        response = None
+        if "bq_ac_frequency" in p:
+            response = (p["bq_ac_frequency"], p["bq_ac_magnitude"])
+        self.biquad = Biquad(cells, p["bq_peak"], p["bq_fa"], p["bq_fb"], self.vref, p["bq_idle"],
+                             response)
         self.comparator = Comparator(self.vref + p["rise_trip"], self.vref + p["fall_trip"],
                                      p["overdrive"], p["delay_rise"], p["delay_fall"])
         self.sigma = p.get("offset_sigma")
@@ -91,12 +98,7 @@ class Chain:
         low, high = 2 * np.pi * out.low_pole, 2 * np.pi * out.high_pole
         detector = out.resistance * (s / low) / ((1 + s / low) * (1 + s / high))
         bq = self.biquad
-        g_in = float(bq.input.slope(0.0))
-        g_q = float(bq.damping.slope(0.0))
-        g_a = float(bq.integrator.slope(0.0))
-        biquad = g_in * s * bq.c2 / (s * s * bq.c1 * bq.c2 + s * (g_q + bq.output_conductance) * bq.c2
-                                     + g_q * g_a)
-        return np.abs(detector * biquad)
+        return np.abs(detector * self.biquad.transfer(frequency))
 
     def idle(self):
         """Operating point of the model: the loop and the integrator at rest."""
@@ -104,8 +106,9 @@ class Chain:
         det_out = self.vref + out.ota_offset
         integrator = self.biquad.integrator
         bq_out = self.vref - float(np.interp(0.0, integrator.y, integrator.x))
-        input_current = float(self.biquad.input(self.vref - det_out))
-        v2 = bq_out + float(np.interp(-input_current, self.biquad.damping.y, self.biquad.damping.x))
+        input_current = float(self.biquad.input(self.vref - det_out, bq_out))
+        damping = self.biquad.damping.at(bq_out)
+        v2 = bq_out + float(np.interp(-input_current, damping.y, damping.x))
         return det_out, bq_out, v2
 
     def rectified_table(self, pdbm, levels):
@@ -115,16 +118,19 @@ class Chain:
         current = self.detector.rectified(self.match.source_amplitude(power))
         return np.where(levels[None, :] > 0, current, 0.0)
 
-    def simulate(self, time, level, pdbm, offset=0.0):
-        """Run the chain over a time grid for a batch of input powers (dBm)
-        and comparator-input offsets (V). level is the carrier's amplitude on
-        that grid relative to that of pdbm (1 during a mark)."""
-        pdbm, offset = np.broadcast_arrays(np.atleast_1d(np.asarray(pdbm, dtype=float)),
-                                           np.atleast_1d(np.asarray(offset, dtype=float)))
+    def simulate(self, time, level, pdbm, offset=0.0, scale=1.0):
+        """Run the chain over a time grid for a batch of input powers (dBm),
+        comparator-input offsets (V) and factors on MN1's rectified current.
+        level is the carrier's amplitude on that grid relative to that of
+        pdbm (1 during a mark)."""
+        pdbm, offset, scale = np.broadcast_arrays(np.atleast_1d(np.asarray(pdbm, dtype=float)),
+                                                  np.atleast_1d(np.asarray(offset, dtype=float)),
+                                                  np.atleast_1d(np.asarray(scale, dtype=float)))
         batch = pdbm.shape
         top = max(float(np.max(level)), 1e-12)
         levels = np.linspace(0.0, top, LEVELS)
         table = self.rectified_table(pdbm.ravel(), levels).reshape(batch + (LEVELS,))
+        table = table * scale[..., None]
         position = np.clip(np.asarray(level) / top * (LEVELS - 1), 0, LEVELS - 1)
         below = np.minimum(position.astype(int), LEVELS - 2)
         fraction = position - below
@@ -134,6 +140,8 @@ class Chain:
         loop = np.zeros(batch)
         bq_out = np.full(batch, bq_out0)
         v2 = np.full(batch, v20)
+        drive = np.full(batch, float(bq.input(self.vref - det_out0, bq_out0)))
+        mirror = np.full(batch, float(bq.damping(v20 - bq_out0, bq_out0)))
         wake = np.zeros(batch, dtype=bool)
         progress = np.zeros(batch)
         record = {name: np.empty((len(time),) + batch)
@@ -152,7 +160,7 @@ class Chain:
             rectified = (table[..., below[index]] * (1 - fraction[index])
                          + table[..., below[index] + 1] * fraction[index])
             det_out, loop = out.step(det_out, loop, rectified, self.vref, step)
-            bq_out, v2 = bq.step(bq_out, v2, det_out, step)
+            bq_out, v2, drive, mirror = bq.step(bq_out, v2, drive, mirror, det_out, step)
             wake, progress = cmp.step(wake, progress, bq_out + offset, step)
             keep(index)
 

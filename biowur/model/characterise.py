@@ -19,6 +19,11 @@ OVERDRIVES_MV = [5, 10, 20, 50, 100, 200]
 RF_AMPLITUDES_MV = [10, 20, 40, 80, 160, 320]
 OFFSET_SEEDS = range(1, 101)
 LOAD_RANGE = (-0.15, 0.8)
+# cell sweeps as (centre, span, step) of X (V), and OUT's levels about VREF
+# as (lowest, highest, step)
+CELL_SWEEP = (0.0, 0.4, 0.004)
+OUTPUT_SWEEP = (0.0, 0.25, 0.005)
+OUTPUT_LEVELS = (-0.15, 0.45, 0.05)
 # averaging window of the carrier runs, after N1 has settled (s)
 RF_WINDOW = (60e-9, 100e-9)
 
@@ -107,11 +112,11 @@ set wr_singlescale
 op
 let vref = v(vref)
 echo "vref = $&vref"
-dc vbaseband -0.8 0.3 0.002
+dc vbaseband -0.8 0.3 0.004
 let drain = -i(vhold)
 wrdata detector_law.txt drain
 destroy all
-dc vhold @LOW@ @HIGH@ 0.002
+dc vhold @LOW@ @HIGH@ 0.004
 wrdata detector_load.txt i(vhold)
 .endc
 .end
@@ -135,7 +140,7 @@ set amplitudes = ( 0 @AMPLITUDES@ )
 foreach mv $amplitudes
   let amplitude = $mv/1000
   alter @vsource[sin] = [ 0 $&amplitude {CARRIER:g} ]
-  tran 5p @RF_END@ 0 5p
+  tran 10p @RF_END@ 0 10p
   meas tran drain avg i(vhold) from=@RF_START@ to=@RF_END@
   let drain_na = -drain*1e9
   echo "drain_$mv = $&drain_na"
@@ -145,37 +150,39 @@ end
 .end
 """
 
-# each transconductor's output current, its output held at VREF; INN at
-# VREF, INP swept
+# each transconductor in place, driven from one sweep of X: the OTA from
+# DET_OUT against VREF, gm_in from IN against REF, gm_q from V2 against its
+# own output and gm from BQ_OUT against REF. gm_in's and gm_q's outputs sit
+# on OUT, which a second sweep moves so that their compression near the
+# clamp is measured; the OTA's output is held at VG and gm's at V2.
 CELLS = f"""
 .include {BENCHES}/bias_setup.inc
-xota vdd 0 ota_inp vref_hold ota_out vbpo ota
-vota_inp ota_inp 0 @VREF@
-vota_out ota_out 0 @VG@
-xin vdd 0 in_inp vref_hold in_out ibq1 gm_in
-vin_inp in_inp 0 @VREF@
-vin_out in_out 0 @VREF@
-xq vdd 0 q_inp vref_hold q_out ibq2 gm_q
-vq_inp q_inp 0 @VREF@
-vq_out q_out 0 @VREF@
-xa vdd 0 a_inp vref_hold a_out ibq3 gm
-va_inp a_inp 0 @VREF@
-va_out a_out 0 @VREF@
+vx x 0 0
+vout out 0 @VREF@
 vref_hold vref_hold 0 @VREF@
+xota vdd 0 ota_inp vref_hold ota_out vbpo ota
+eota ota_inp vref_hold x 0 1
+vota_out ota_out 0 @VG@
+xin vdd 0 vref_hold in_inn in_out ibq1 gm_in
+ein in_inn vref_hold x 0 -1
+vin_out in_out out 0
+xq vdd 0 q_inp q_out q_out ibq2 gm_q
+eq q_inp q_out x 0 1
+vq_out q_out out 0
+xa vdd 0 vref_hold a_inn a_out ibq3 gm
+ea a_inn vref_hold x 0 -1
+va_out a_out 0 @V2@
 
 .control
 set wr_singlescale
 op
 let vref = v(vref)
 echo "vref = $&vref"
-dc vota_inp @SWEEP@
-wrdata ota_transfer.txt i(vota_out)
-dc vin_inp @SWEEP@
-wrdata gm_in_transfer.txt i(vin_out)
-dc vq_inp @SWEEP@
-wrdata gm_q_transfer.txt i(vq_out)
-dc va_inp @SWEEP@
-wrdata gm_transfer.txt i(va_out)
+dc vx @SWEEP@
+wrdata held_transfer.txt i(vota_out) i(va_out)
+destroy all
+dc vx @OUTPUT_SWEEP@ vout @LEVELS@
+wrdata output_transfer.txt i(vin_out) i(vq_out)
 .endc
 .end
 """
@@ -253,8 +260,9 @@ OFFSET = f"""
 .include {ROOT}/spice/biquad.spice
 .include {BENCHES}/bias_setup.inc
 xbiquad vdd 0 vref vref bq_out ibq1 ibq2 ibq3 biquad
-* the ramp rides on the sample's own VREF, which the ladder's mismatch moves
-vramp ramp 0 pwl(0 0 10u 0 110u 0.1 210u 0)
+* the ramp rides on the sample's own VREF, which the ladder's mismatch moves;
+* a step sets WAKE high, and only the falling ramp is read
+vramp ramp 0 pwl(0 0 10u 0 10.1u 0.1 20u 0.1 120u 0)
 bin inp 0 v=v(vref)+v(ramp)
 xcmp vdd 0 inp vthr vthf out ibc comparator
 cload out 0 50f
@@ -264,9 +272,9 @@ cload out 0 50f
 op
 let bq_offset_mv = (v(bq_out) - v(vref))*1000
 echo "bq_offset_mv = $&bq_offset_mv"
-tran 0.2u 210u
+tran 0.2u 120u
 let half = v(vdd)[0]/2
-meas tran fall_trip find v(ramp) when v(out)=half fall=1 from=110u
+meas tran fall_trip find v(ramp) when v(out)=half fall=1 from=20u
 let fall_trip_mv = fall_trip*1000
 echo "fall_trip_mv = $&fall_trip_mv"
 .endc
@@ -279,8 +287,8 @@ def transfer(setup, name, columns=2):
     return table[:, 0], table[:, 1:]
 
 
-def sweep_points(centre, span=0.4, step=0.002):
-    return f"{centre - span:.6f} {centre + span:.6f} {step}"
+def sweep_points(centre, span, step):
+    return f"{centre - span:.6f} {centre + span + step / 4:.6f} {step}"
 
 
 def bandpass_edges(frequency, magnitude):
@@ -353,20 +361,38 @@ def detector(setup, parameters):
 
 
 def cells(setup, parameters):
-    vref, vg = parameters["vref"], parameters["vg"]
-    figures = run_deck(setup, "cells", fill(CELLS, VREF=vref, VG=vg, SWEEP=sweep_points(vref)))
+    vref, vg, v2 = parameters["vref"], parameters["vg"], parameters["v2_idle"]
+    low, high, step = OUTPUT_LEVELS
+    levels = np.arange(low, high + step / 2, step)
+    figures = run_deck(setup, "cells", fill(
+        CELLS, VREF=vref, VG=vg, V2=v2, SWEEP=sweep_points(*CELL_SWEEP),
+        OUTPUT_SWEEP=sweep_points(*OUTPUT_SWEEP),
+        LEVELS=f"{vref + low:.6f} {vref + levels[-1] + step / 4:.6f} {step}"))
     same_point(figures, vref, "cells")
-    for name in ("ota", "gm_in", "gm_q", "gm"):
-        inp, current = transfer(setup, f"{name}_transfer.txt")
-        parameters[f"{name}_input"] = (inp - vref).tolist()
-        # ngspice's source current runs into its positive node, so a holding
-        # source reads the current that the cell delivers
-        parameters[f"{name}_current"] = current[:, 0].tolist()
+
+    # ngspice's source current runs into its positive node, so a holding
+    # source reads the current that the cell delivers
+    table = read_table(setup.folder / "held_transfer.txt", 3)
+    for column, name in ((1, "ota"), (2, "gm")):
+        parameters[f"{name}_input"] = table[:, 0].tolist()
+        parameters[f"{name}_current"] = table[:, column].tolist()
+    table = read_table(setup.folder / "output_transfer.txt", 3)
+    x = np.arange(-OUTPUT_SWEEP[1], OUTPUT_SWEEP[1] + OUTPUT_SWEEP[2] / 2, OUTPUT_SWEEP[2])
+    if len(table) != len(x) * len(levels):
+        raise SimulationError(f"output sweep of the cells has {len(table)} points, "
+                              f"expected {len(x)} by {len(levels)}")
+    if not np.allclose(table[:len(x), 0], x, atol=1e-9):
+        raise SimulationError("output sweep of the cells is not on its input grid")
+    for column, name in ((1, "gm_in"), (2, "gm_q")):
+        parameters[f"{name}_input"] = x.tolist()
+        parameters[f"{name}_output"] = (vref + levels).tolist()
+        parameters[f"{name}_current"] = table[:, column].reshape(len(levels), len(x)).tolist()
 
     run_deck(setup, "biquad_ac", fill(BIQUAD_AC, VREF=vref))
     frequency, magnitude = transfer(setup, "biquad_ac.txt")
-    peak, low, high = bandpass_edges(frequency, magnitude[:, 0])
-    parameters.update(bq_peak=peak, bq_fa=low, bq_fb=high)
+    peak, low_edge, high_edge = bandpass_edges(frequency, magnitude[:, 0])
+    parameters.update(bq_peak=peak, bq_fa=low_edge, bq_fb=high_edge,
+                      bq_ac_frequency=frequency.tolist(), bq_ac_magnitude=magnitude[:, 0].tolist())
 
 
 def comparator(setup, parameters):

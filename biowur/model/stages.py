@@ -54,6 +54,60 @@ class Transfer:
         return float(self.y.min()), float(self.y.max())
 
 
+class Surface:
+    """A cell's measured output current against its input (x) and, where it
+    was swept, its output voltage (levels), on uniform grids. Beyond the
+    sweeps it holds its edge values, as the cell clips."""
+
+    def __init__(self, x, current, levels=None):
+        self.x = np.asarray(x, dtype=float)
+        current = np.asarray(current, dtype=float)
+        if np.any(np.diff(self.x) <= 0):
+            raise ValueError("transfer input is not increasing")
+        if levels is None:
+            self.levels = np.array([0.0, 1.0])
+            self.current = np.stack([current, current])
+        else:
+            self.levels = np.asarray(levels, dtype=float)
+            self.current = current.reshape(len(self.levels), len(self.x))
+            if len(self.levels) < 2 or np.any(np.diff(self.levels) <= 0):
+                raise ValueError("output levels are not increasing")
+        self.x_step = (self.x[-1] - self.x[0]) / (len(self.x) - 1)
+        self.level_step = (self.levels[-1] - self.levels[0]) / (len(self.levels) - 1)
+        if not (np.allclose(np.diff(self.x), self.x_step, rtol=1e-3)
+                and np.allclose(np.diff(self.levels), self.level_step, rtol=1e-3)):
+            raise ValueError("cell sweep is not on a uniform grid")
+
+    def _cell(self, x, level):
+        x = np.asarray(x, dtype=float)
+        level = np.asarray(level, dtype=float)
+        across = np.clip((x - self.x[0]) / self.x_step, 0, len(self.x) - 1)
+        up = np.clip((level - self.levels[0]) / self.level_step, 0, len(self.levels) - 1)
+        column = np.minimum(across.astype(int), len(self.x) - 2)
+        row = np.minimum(up.astype(int), len(self.levels) - 2)
+        return column, row, across - column, up - row
+
+    def evaluate(self, x, level):
+        """Current and its slopes against x and against the output level."""
+        column, row, fx, fy = self._cell(x, level)
+        grid = self.current
+        low_left, low_right = grid[row, column], grid[row, column + 1]
+        high_left, high_right = grid[row + 1, column], grid[row + 1, column + 1]
+        low = low_left + fx * (low_right - low_left)
+        high = high_left + fx * (high_right - high_left)
+        value = low + fy * (high - low)
+        slope_x = ((1 - fy) * (low_right - low_left) + fy * (high_right - high_left)) / self.x_step
+        slope_level = (high - low) / self.level_step
+        return value, slope_x, slope_level
+
+    def __call__(self, x, level):
+        return self.evaluate(x, level)[0]
+
+    def at(self, level):
+        """The transfer against x at one output level."""
+        return Transfer(self.x, self(self.x, np.full_like(self.x, level)))
+
+
 class Match:
     """Voltage gain from the matched 50 ohm amplitude to SRC at the carrier.
     A large swing makes MN1 draw a carrier current I1(A) of its own, which
@@ -204,47 +258,139 @@ class Biquad:
     """gm_in drives BQ_OUT on C1 against gm_q, which is both the damping and
     the feedback from the integrator gm_a on C2:
 
-        C1 dBQ/dt = f_in(REF - IN) + f_q(V2 - BQ) - g_o (BQ - BQ_idle)
+        C1 dBQ/dt = i_in + i_q - g_o (BQ - BQ_idle)
+        tau_in di_in/dt = f_in(REF - IN, BQ) - i_in
+        i_q = (f_q(V2 - BQ, BQ) + m) / 2,  tau dm/dt = f_q(V2 - BQ, BQ) - m
         C2 dV2/dt = f_a(REF - BQ)
 
-    f are the cells' measured DC transfers, so the chain clips where they do.
-    g_o, C1 and C2 follow from the measured peak gain and band edges:
-    peak = g_in / (g_q + g_o), bandwidth = (g_q + g_o) / C1 and
-    centre squared = g_q g_a / (C1 C2)."""
+    f are the cells' measured DC currents, those of gm_in and gm_q against
+    BQ_OUT as well, so the chain clips and compresses where they do. All of
+    gm_in's signal and half of gm_q's come through the cells' mirrors, whose
+    poles (tau_in, tau) are low enough to shape the upper edge and to delay
+    BQ_OUT by about a tenth of a microsecond. C1, C2, both poles and the
+    conductance at BQ_OUT are fitted to the measured AC response, in small
+    signal
 
-    def __init__(self, cells, peak, low_edge, high_edge, ref, idle):
-        self.input = Transfer(*cells["gm_in"])
-        self.damping = Transfer(*cells["gm_q"])
-        self.integrator = Transfer(*cells["gm"])
+        BQ / (REF - IN) = g_in / (1 + s tau_in)
+                          / (s C1 + g_out + g_q q(s) (1 + g_a / (s C2))),
+        q(s) = (1 + 1 / (1 + s tau)) / 2,
+
+    where g_out is all the conductance at BQ_OUT and g_o what remains of it
+    beyond the cells' own slopes against BQ_OUT. Without a measured response the poles are left out and the
+    others follow from the peak gain and band edges."""
+
+    def __init__(self, cells, peak, low_edge, high_edge, ref, idle, response=None):
+        self.input = self._surface(cells["gm_in"])
+        self.damping = self._surface(cells["gm_q"])
+        self.integrator = Transfer(*cells["gm"][:2])
         self.ref = ref
         self.idle = idle
-        g_in = float(self.input.slope(0.0))
-        g_q = float(self.damping.slope(0.0))
-        g_a = float(self.integrator.slope(0.0))
-        self.output_conductance = max(g_in / peak - g_q, 0.0)
-        self.c1 = (g_q + self.output_conductance) / (2 * np.pi * (high_edge - low_edge))
-        self.c2 = g_q * g_a / (self.c1 * (2 * np.pi) ** 2 * low_edge * high_edge)
+        _, g_in, in_level = self.input.evaluate(0.0, idle)
+        _, g_q, q_level = self.damping.evaluate(0.0, idle)
+        self.g_in, self.g_q = float(g_in), float(g_q)
+        self.g_a = float(self.integrator.slope(0.0))
+        self.cells_conductance = -float(in_level + q_level)
+        total = max(self.g_in / peak - self.g_q, self.cells_conductance)
+        c1 = (self.g_q + total) / (2 * np.pi * (high_edge - low_edge))
+        c2 = self.g_q * self.g_a / (c1 * (2 * np.pi) ** 2 * low_edge * high_edge)
+        self.c1, self.c2, self.g_total, self.tau, self.tau_in = c1, c2, total, 0.0, 0.0
+        self.fit_error = float("nan")
+        if response is not None:
+            self.c1, self.c2, self.g_total, self.tau, self.tau_in = self._fit(
+                *response, low_edge, high_edge)
+        # the cells' slope against BQ_OUT is read across a 50 mV grid step and
+        # can exceed the response's conductance, so g_o may be negative
+        self.output_conductance = self.g_total - self.cells_conductance
+
+    @staticmethod
+    def _surface(cell):
+        if len(cell) == 3:
+            x, levels, current = cell
+            return Surface(x, current, levels)
+        x, current = cell
+        return Surface(x, current)
+
+    def transfer(self, frequency, *values):
+        """Small-signal BQ_OUT over REF - IN, with the fitted parameters
+        unless values gives C1, C2, g_out, tau and tau_in."""
+        c1, c2, g_total, tau, tau_in = values or (self.c1, self.c2, self.g_total, self.tau,
+                                                  self.tau_in)
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        mirror = (1 + 1 / (1 + s * tau)) / 2
+        return self.g_in / (1 + s * tau_in) / (s * c1 + g_total
+                                                + self.g_q * mirror * (1 + self.g_a / (s * c2)))
+
+    def _fit(self, frequency, magnitude, low_edge, high_edge, iterations=60):
+        """Levenberg-Marquardt on the log magnitude from a fifth of the lower
+        edge to ten times the upper, in the log of each parameter."""
+        frequency = np.asarray(frequency, dtype=float)
+        magnitude = np.asarray(magnitude, dtype=float)
+        band = (frequency >= low_edge / 5) & (frequency <= high_edge * 10)
+        frequency, target = frequency[band], np.log(magnitude[band])
+        start = [self.c1, self.c2, self.g_total, 1 / (2 * np.pi * 2 * high_edge),
+                 1 / (2 * np.pi * 10 * high_edge)]
+        point = np.log(start)
+
+        def residual(values):
+            return np.log(np.abs(self.transfer(frequency, *np.exp(values)))) - target
+
+        error = residual(point)
+        damping = 1e-2
+        for _ in range(iterations):
+            jacobian = np.empty((len(error), len(point)))
+            for index in range(len(point)):
+                shifted = point.copy()
+                shifted[index] += 1e-6
+                jacobian[:, index] = (residual(shifted) - error) / 1e-6
+            normal = jacobian.T @ jacobian
+            gradient = jacobian.T @ error
+            while True:
+                trial = point - np.linalg.solve(normal + damping * np.diag(np.diag(normal)), gradient)
+                trial_error = residual(trial)
+                if np.sum(trial_error ** 2) < np.sum(error ** 2):
+                    point, error = trial, trial_error
+                    damping = max(damping / 3, 1e-9)
+                    break
+                damping *= 4
+                if damping > 1e9:
+                    break
+            if damping > 1e9 or np.max(np.abs(gradient)) < 1e-12:
+                break
+        self.fit_error = float(np.max(np.abs(error)))
+        return tuple(float(value) for value in np.exp(point))
 
     def idle_v2(self):
         """V2 at which gm_q balances gm_in's idle current."""
-        idle_input = float(self.input(0.0))
-        return self.idle + float(np.interp(-idle_input, self.damping.y, self.damping.x))
+        idle_input = float(self.input(0.0, self.idle))
+        damping = self.damping.at(self.idle)
+        return self.idle + float(np.interp(-idle_input, damping.y, damping.x))
 
-    def step(self, bq_out, v2, det_out, step):
-        """One time step: BQ_OUT implicit in gm_q's own feedback, V2 explicit."""
+    def step(self, bq_out, v2, drive, mirror, det_out, step):
+        """One time step by backward Euler: BQ_OUT implicit in its own
+        conductances, then the mirrors' currents and V2."""
         difference = v2 - bq_out
-        current = (self.input(self.ref - det_out) + self.damping(difference)
-                   - self.output_conductance * (bq_out - self.idle))
-        bq_out = bq_out + current / (self.c1 / step + self.damping.slope(difference)
-                                     + self.output_conductance)
+        target, _, target_level = self.input.evaluate(self.ref - det_out, bq_out)
+        damping, damping_x, damping_level = self.damping.evaluate(difference, bq_out)
+        lag_in = step / (self.tau_in + step)
+        lag = step / (self.tau + step)
+        share = (1 + lag) / 2
+        through_in = drive + lag_in * (target - drive)
+        through_q = damping / 2 + (mirror + lag * (damping - mirror)) / 2
+        current = through_in + through_q - self.output_conductance * (bq_out - self.idle)
+        conductance = (share * (damping_x - damping_level) - lag_in * target_level
+                       + self.output_conductance)
+        bq_out = bq_out + current / (self.c1 / step + np.maximum(conductance, 0.0))
+        drive = drive + lag_in * (self.input(self.ref - det_out, bq_out) - drive)
+        mirror = mirror + lag * (self.damping(v2 - bq_out, bq_out) - mirror)
         v2 = v2 + step * self.integrator(self.ref - bq_out) / self.c2
-        return bq_out, v2
+        return bq_out, v2, drive, mirror
 
     @property
     def clamp(self):
-        """Highest BQ_OUT above V2: gm_in saturated against gm_q."""
-        highest = self.input.saturated[1]
-        return -float(np.interp(-highest, self.damping.y, self.damping.x))
+        """Highest BQ_OUT above V2 at idle: gm_in saturated against gm_q."""
+        highest = float(self.input.at(self.idle).saturated[1])
+        damping = self.damping.at(self.idle)
+        return -float(np.interp(-highest, damping.y, damping.x))
 
 
 class Comparator:

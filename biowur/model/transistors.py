@@ -5,12 +5,12 @@ import numpy as np
 
 from .spice import ROOT, fill, need, read_table, run_deck
 
-LEAD_IN = 2e-6
-MARK = 10e-6
 # marks as (start, end, dBm); the carrier's amplitude is that of a 50 ohm
-# source delivering dBm into a matched load
-MARKS = [(2e-6, 12e-6, -40.0), (22e-6, 32e-6, -36.0)]
-END = 40e-6
+# source delivering dBm into a matched load. The carrier's 20 ps steps cost
+# nearly all of the run, so the marks last half a bit: BQ_OUT is within a few
+# percent of its peak by then, and WAKE has risen 2 to 2.5 us into the second.
+MARKS = [(2e-6, 7e-6, -40.0), (12e-6, 17e-6, -36.0)]
+END = 22e-6
 
 AGREEMENT = f"""
 .include {ROOT}/benches/front_end.inc
