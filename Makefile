@@ -69,13 +69,16 @@ crossings: netlists
 sens-check: netlists
 	$(PYTHON) -m biowur.sens_check
 
-# recorded run outside CI: the pattern on the transistors at tt (detector and OTA
-# extracted), for the model's comparison; the figures are the deck's own lines
+# recorded run outside CI: the pattern on the transistors (detector and OTA
+# extracted) at CORNER and POWER dBm, for the model's comparison; the figures
+# are the deck's own lines
+POWER ?= -36
+PATTERN_RUN := $(CORNER)_$(POWER)dbm
 pattern-transistors: extract
-	@rm -rf build/pattern_rf/tt
-	signoff sim pattern/pattern.toml pattern_rf --corner tt --out build/signoff/pattern_rf.tt
-	@run=build/signoff/pattern_rf.tt/spec/pattern_rf/tt; \
-	test -s $$run/pattern_rf.txt || { echo "error: no record $$run/pattern_rf.txt"; exit 1; }; \
+	@rm -rf build/pattern_rf/$(PATTERN_RUN)
+	signoff sim pattern/pattern.toml pattern_rf --corner $(CORNER) --at pdbm=$(POWER) --out build/signoff/pattern_rf.$(PATTERN_RUN)
+	@run=$$(ls -d build/signoff/pattern_rf.$(PATTERN_RUN)/spec/pattern_rf/$(CORNER)_pdbm_* | head -1); \
+	test -n "$$run" && test -s $$run/pattern_rf.txt || { echo "error: no record in build/signoff/pattern_rf.$(PATTERN_RUN)"; exit 1; }; \
 	grep -E '^[a-z][a-z0-9_]* = [-+.0-9eE]+$$' $$run/run.log > $$run/figures.txt; \
 	names="crossings lead_max bit_errors"; \
 	for k in 0 1 2 3 4 5 6 7 8; do names="$$names wake_min_$$k wake_max_$$k bq_margin_$${k}_mv"; done; \
@@ -83,8 +86,8 @@ pattern-transistors: extract
 	for name in $$names; do \
 		test "$$(grep -c "^$$name = " $$run/figures.txt)" -eq 1 || { echo "error: figure $$name missing in $$run/run.log"; exit 1; }; \
 	done; \
-	mkdir -p build/pattern_rf/tt && cp $$run/pattern_rf.txt $$run/figures.txt build/pattern_rf/tt/; \
-	cat build/pattern_rf/tt/figures.txt
+	mkdir -p build/pattern_rf/$(PATTERN_RUN) && cp $$run/pattern_rf.txt $$run/figures.txt build/pattern_rf/$(PATTERN_RUN)/; \
+	cat build/pattern_rf/$(PATTERN_RUN)/figures.txt
 
 # recorded runs outside CI: the model over power and modulating frequency
 # (doc/model_sweep.rst and two plots), and the model against the transistor
@@ -93,10 +96,11 @@ model-sweep: netlists layout
 	$(PYTHON) -m biowur.model.sweep
 
 pattern-compare: netlists layout
-	@test -s build/pattern_rf/tt/pattern_rf.txt || { echo "error: no record; run make pattern-transistors first"; exit 1; }
-	signoff sim signoff/biowur.toml model_pattern --corner tt --out build/signoff/pattern_compare.tt
-	$(PYTHON) -m biowur.model.compare build/pattern_rf/tt/pattern_rf.txt \
-		build/signoff/pattern_compare.tt/spec/model_pattern/tt/parameters.json
+	@test -s build/pattern_rf/$(PATTERN_RUN)/pattern_rf.txt || { echo "error: no record; run make pattern-transistors CORNER=$(CORNER) POWER=$(POWER) first"; exit 1; }
+	signoff sim signoff/biowur.toml model_pattern --corner $(CORNER) --out build/signoff/pattern_compare.$(CORNER)
+	$(PYTHON) -m biowur.model.compare build/pattern_rf/$(PATTERN_RUN)/pattern_rf.txt \
+		build/signoff/pattern_compare.$(CORNER)/spec/model_pattern/$(CORNER)/parameters.json \
+		--corner $(CORNER) --power $(POWER)
 
 # recorded run outside CI: doc/datasheet_runs.rst and its plots
 datasheet-runs: netlists layout

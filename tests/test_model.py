@@ -7,7 +7,7 @@ import pytest
 
 from biowur.model import bench, spice
 from biowur.model.decode import decode, read_case, sample_case
-from biowur.model.stages import Biquad, Comparator, Detector, DetectorOutput, band_poles
+from biowur.model.stages import Biquad, Comparator, Detector, DetectorOutput, Surface, band_poles
 
 CASES = Path(__file__).parent / "cases"
 UT = 0.026
@@ -181,3 +181,38 @@ def test_garbled_parameters_fail(tmp_path):
     path.write_text("{\"vref\": 0.59,")
     with pytest.raises(spice.SimulationError, match="garbled model parameters"):
         characterise.load(path)
+
+
+def test_surface_interpolates_against_input_and_output():
+    x = np.linspace(-0.2, 0.2, 41)
+    levels = np.linspace(0.4, 0.9, 11)
+    current = 100e-9 * x[None, :] - 5e-9 * (levels[:, None] - 0.6)
+    surface = Surface(x, current, levels)
+    value, slope_x, slope_level = surface.evaluate(np.array([0.013]), np.array([0.67]))
+    assert value[0] == pytest.approx(100e-9 * 0.013 - 5e-9 * 0.07, rel=1e-9)
+    assert slope_x[0] == pytest.approx(100e-9) and slope_level[0] == pytest.approx(-5e-9)
+    assert surface(np.array([1.0]), np.array([2.0]))[0] == pytest.approx(current[-1, -1])
+
+
+def test_biquad_fit_recovers_its_mirror_poles():
+    cells = {"gm_in": linear_cell(270e-9), "gm_q": linear_cell(130e-9), "gm": linear_cell(22e-9)}
+    exact = Biquad(cells, peak=2.0, low_edge=700.0, high_edge=180e3, ref=0.6, idle=0.6)
+    frequency = np.logspace(1, 7, 241)
+    values = (1.6e-13, 4.4e-12, 10e-9, 1.0e-6, 80e-9)
+    magnitude = np.abs(exact.transfer(frequency, *values))
+    peak = float(magnitude.max())
+    level = peak / np.sqrt(2)
+    above = frequency[magnitude >= level]
+    fitted = Biquad(cells, peak, float(above[0]), float(above[-1]), 0.6, 0.6, (frequency, magnitude))
+    assert fitted.fit_error < 1e-3
+    assert fitted.tau == pytest.approx(values[3], rel=0.02)
+    assert fitted.tau_in == pytest.approx(values[4], rel=0.05)
+
+
+def test_pattern_cases_cover_every_step_and_offset():
+    class Fake:
+        sigma = 0.005
+    names, offsets, scales = bench.pattern_cases(Fake())
+    assert len(names) == len(bench.STEP_SCALES) * len(bench.OFFSET_SIGMAS) == 9
+    pairs = {(round(scale, 3), round(offset / Fake.sigma, 3)) for offset, scale in zip(offsets, scales)}
+    assert pairs == {(s, o) for s in (0.91, 1.0, 1.09) for o in (-3.0, 0.0, 3.0)}
