@@ -166,8 +166,9 @@ and 86ea931 (34 min 34 s, about 188 CPU minutes) gave the same figures. The
 RF transients carry nearly all of it: in the 86ea931 run
 `decode_weak` took 75 minutes (15 runs), `model_gain` 41 (3 runs, each block
 simulations and a 40 us whole-chain transient), `decode_strong` 27 and `sens`
-15; `model_pattern` takes 13 minutes and the C1 fault, which reruns it at
-every corner, another 13. On a 2-core machine the same run would need about
+15; `model_pattern` takes 13 minutes and the C1 fault, which then reran it at
+every corner, another 13 (the fault now reruns `pattern_baseband`, about
+25 CPU seconds a corner). On a 2-core machine the same run would need about
 85 to 95 minutes, estimated from the CPU minutes, inside the 120-minute stop
 with little to spare.
 
@@ -177,7 +178,9 @@ square) and writes its gm/ID, gms/ID, ID/(W/L) and (d2ID/dVS2)/ID table and
 plot into `build/fom`; `make netlists` writes the leaf netlists into
 `build/xschem`. Two recorded runs sit outside CI: `make crossings` runs each
 block's shortest bench at the crossings of the specification's ranges and at
-trim codes 00 and 11 into `doc/crossings.rst`, and `make sens-check` holds the
+trim codes 00 and 11 and the whole chain's decode benches at four crossings
+into `doc/crossings.rst` (`make crossings-chain` runs the chain's 16 RF
+transients alone, `CROSSINGS_PART=blocks` the rest), and `make sens-check` holds the
 sensitivity bench's solver settings to a step-halving run and its square law
 to a run 6 dB higher, into `doc/sens_check.rst`. Four more recorded runs feed
 the datasheet (doc/datasheet.rst): `make datasheet-runs` runs the match, the
