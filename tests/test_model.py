@@ -216,3 +216,20 @@ def test_pattern_cases_cover_every_step_and_offset():
     assert len(names) == len(bench.STEP_SCALES) * len(bench.OFFSET_SIGMAS) == 9
     pairs = {(round(scale, 3), round(offset / Fake.sigma, 3)) for offset, scale in zip(offsets, scales)}
     assert pairs == {(s, o) for s in (0.91, 1.0, 1.09) for o in (-3.0, 0.0, 3.0)}
+
+
+def test_mirror_poles_follow_their_diode_currents():
+    cells = {"gm_in": linear_cell(270e-9), "gm_q": linear_cell(130e-9), "gm": linear_cell(22e-9)}
+    fixed = Biquad(cells, peak=2.0, low_edge=700.0, high_edge=180e3, ref=0.6, idle=0.6)
+    biquad = Biquad(cells, peak=2.0, low_edge=700.0, high_edge=180e3, ref=0.6, idle=0.6,
+                    mirrors=(30e-9, 40e-9))
+    biquad.tau_in, biquad.tau = 80e-9, 1e-6
+    assert fixed.poles(20e-9, -20e-9) == (fixed.tau_in, fixed.tau)
+    tau_in, tau = biquad.poles(0.0, 0.0)
+    assert tau_in == pytest.approx(80e-9) and tau == pytest.approx(1e-6)
+
+    # a strong mark starves gm_in's diode and feeds gm_q's
+    tau_in, tau = biquad.poles(20e-9, -20e-9)
+    assert tau_in == pytest.approx(80e-9 * 30 / 10)
+    assert tau == pytest.approx(1e-6 * 20 / 30)
+    assert biquad.poles(40e-9, 0.0)[0] == pytest.approx(80e-9 / 0.05)

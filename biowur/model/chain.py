@@ -84,8 +84,11 @@ class Chain:
         response = None
         if "bq_ac_frequency" in p:
             response = (p["bq_ac_frequency"], p["bq_ac_magnitude"])
+        mirrors = None
+        if "gm_in_source" in p and "gm_q_tail" in p:
+            mirrors = (p["gm_in_source"], p["gm_q_tail"])
         self.biquad = Biquad(cells, p["bq_peak"], p["bq_fa"], p["bq_fb"], self.vref, p["bq_idle"],
-                             response)
+                             response, mirrors)
         self.comparator = Comparator(self.vref + p["rise_trip"], self.vref + p["fall_trip"],
                                      p["overdrive"], p["delay_rise"], p["delay_fall"])
         self.sigma = p.get("offset_sigma")

@@ -154,7 +154,9 @@ end
 # DET_OUT against VREF, gm_in from IN against REF, gm_q from V2 against its
 # own output and gm from BQ_OUT against REF. gm_in's and gm_q's outputs sit
 # on OUT, which a second sweep moves so that their compression near the
-# clamp is measured; the OTA's output is held at VG and gm's at V2.
+# clamp is measured; the OTA's output is held at VG and gm's at V2. The
+# current of gm_in's fixed source and of gm_q's tail set how far their mirror
+# diodes' currents move with the output.
 CELLS = f"""
 .include {BENCHES}/bias_setup.inc
 vx x 0 0
@@ -178,6 +180,10 @@ set wr_singlescale
 op
 let vref = v(vref)
 echo "vref = $&vref"
+let gm_in_source_na = abs(@m.xin.xms.msky130_fd_pr__pfet_01v8[id])*1e9
+let gm_q_tail_na = abs(@m.xq.xmt.msky130_fd_pr__pfet_01v8[id])*1e9
+echo "gm_in_source_na = $&gm_in_source_na"
+echo "gm_q_tail_na = $&gm_q_tail_na"
 dc vx @SWEEP@
 wrdata held_transfer.txt i(vota_out) i(va_out)
 destroy all
@@ -369,6 +375,8 @@ def cells(setup, parameters):
         OUTPUT_SWEEP=sweep_points(*OUTPUT_SWEEP),
         LEVELS=f"{vref + low:.6f} {vref + levels[-1] + step / 4:.6f} {step}"))
     same_point(figures, vref, "cells")
+    source_in, tail_q = need(figures, ["gm_in_source_na", "gm_q_tail_na"], "cells")
+    parameters.update(gm_in_source=source_in * 1e-9, gm_q_tail=tail_q * 1e-9)
 
     # ngspice's source current runs into its positive node, so a holding
     # source reads the current that the cell delivers

@@ -277,9 +277,16 @@ class Biquad:
 
     where g_out is all the conductance at BQ_OUT and g_o what remains of it
     beyond the cells' own slopes against BQ_OUT. Without a measured response the poles are left out and the
-    others follow from the peak gain and band edges."""
+    others follow from the peak gain and band edges.
 
-    def __init__(self, cells, peak, low_edge, high_edge, ref, idle, response=None):
+    Both mirrors run in weak inversion, so a pole moves inversely with the
+    current in its diode. gm_in's diode carries its fixed source's current
+    less the output, gm_q's half its tail less half the output. With those
+    currents given (mirrors), tau_in and tau are their values at idle and
+    scale with the diode current in time; a strong mark starves gm_in's
+    diode, so its output lags further on the way back."""
+
+    def __init__(self, cells, peak, low_edge, high_edge, ref, idle, response=None, mirrors=None):
         self.input = self._surface(cells["gm_in"])
         self.damping = self._surface(cells["gm_q"])
         self.integrator = Transfer(*cells["gm"][:2])
@@ -301,6 +308,26 @@ class Biquad:
         # the cells' slope against BQ_OUT is read across a 50 mV grid step and
         # can exceed the response's conductance, so g_o may be negative
         self.output_conductance = self.g_total - self.cells_conductance
+
+        # diode currents as (offset, slope) on the cell's output current
+        self.diodes = None
+        if mirrors is not None:
+            source_in, tail_q = mirrors
+            self.diodes = ((source_in, -1.0), (tail_q / 2, -0.5))
+            drive_idle = float(self.input(0.0, idle))
+            mirror_idle = float(self.damping(self.idle_v2() - idle, idle))
+            self.diode_idle = (self._diode(0, drive_idle), self._diode(1, mirror_idle))
+
+    def _diode(self, index, output):
+        offset, slope = self.diodes[index]
+        return np.maximum(offset + slope * output, 0.05 * offset)
+
+    def poles(self, drive, mirror):
+        """tau_in and tau at the mirrors' present output currents."""
+        if self.diodes is None:
+            return self.tau_in, self.tau
+        return (self.tau_in * self.diode_idle[0] / self._diode(0, drive),
+                self.tau * self.diode_idle[1] / self._diode(1, mirror))
 
     @staticmethod
     def _surface(cell):
@@ -371,8 +398,9 @@ class Biquad:
         difference = v2 - bq_out
         target, _, target_level = self.input.evaluate(self.ref - det_out, bq_out)
         damping, damping_x, damping_level = self.damping.evaluate(difference, bq_out)
-        lag_in = step / (self.tau_in + step)
-        lag = step / (self.tau + step)
+        tau_in, tau = self.poles(drive, mirror)
+        lag_in = step / (tau_in + step)
+        lag = step / (tau + step)
         share = (1 + lag) / 2
         through_in = drive + lag_in * (target - drive)
         through_q = damping / 2 + (mirror + lag * (damping - mirror)) / 2

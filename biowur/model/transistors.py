@@ -7,10 +7,11 @@ from .spice import ROOT, fill, need, read_table, run_deck
 
 # marks as (start, end, dBm); the carrier's amplitude is that of a 50 ohm
 # source delivering dBm into a matched load. The carrier's 20 ps steps cost
-# nearly all of the run, so the marks last half a bit: BQ_OUT is within a few
-# percent of its peak by then, and WAKE has risen 2 to 2.5 us into the second.
-MARKS = [(2e-6, 7e-6, -40.0), (12e-6, 17e-6, -36.0)]
-END = 22e-6
+# nearly all of the run, so each mark lasts 3.5 us: BQ_OUT is within 2 % of
+# its peak by then (3.4 to 4.1 us into a 5 us mark), and WAKE has risen 1.9
+# to 2.3 us into the second. The spaces run at the 1 ns cap and cost little.
+MARKS = [(2e-6, 5.5e-6, -40.0), (10.5e-6, 14e-6, -36.0)]
+END = 19e-6
 
 AGREEMENT = f"""
 .include {ROOT}/benches/front_end.inc
