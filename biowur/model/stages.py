@@ -306,8 +306,12 @@ class Biquad:
             self.c1, self.c2, self.g_total, self.tau, self.tau_in = self._fit(
                 *response, low_edge, high_edge)
         # the cells' slope against BQ_OUT is read across a 50 mV grid step and
-        # can exceed the response's conductance, so g_o may be negative
+        # can exceed the response's conductance, so g_o may be negative. It
+        # mends that chord's slope near idle only, and is held beyond one grid
+        # step, where the cells' measured currents take over; carried on
+        # linearly it moved BQ_OUT at the clamp by 10 mV.
         self.output_conductance = self.g_total - self.cells_conductance
+        self.residual_reach = min(self.input.level_step, self.damping.level_step)
 
         # diode currents as (offset, slope) on the cell's output current
         self.diodes = None
@@ -404,9 +408,13 @@ class Biquad:
         share = (1 + lag) / 2
         through_in = drive + lag_in * (target - drive)
         through_q = damping / 2 + (mirror + lag * (damping - mirror)) / 2
-        current = through_in + through_q - self.output_conductance * (bq_out - self.idle)
+        excursion = bq_out - self.idle
+        inside = np.abs(excursion) < self.residual_reach
+        residual = self.output_conductance * np.clip(excursion, -self.residual_reach,
+                                                     self.residual_reach)
+        current = through_in + through_q - residual
         conductance = (share * (damping_x - damping_level) - lag_in * target_level
-                       + self.output_conductance)
+                       + np.where(inside, self.output_conductance, 0.0))
         bq_out = bq_out + current / (self.c1 / step + np.maximum(conductance, 0.0))
         drive = drive + lag_in * (self.input(self.ref - det_out, bq_out) - drive)
         mirror = mirror + lag * (self.damping(v2 - bq_out, bq_out) - mirror)
