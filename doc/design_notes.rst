@@ -795,23 +795,24 @@ Agreement run within its budget
    2 % of that 3.5 us in, and WAKE rises 1.9 to 2.3 us into a -36 dBm mark,
    so both marks now last 3.5 us with 5 us spaces (19 us in all). The gain
    stays at -40 dBm, where ``model_agreement`` reads it, rather than moving
-   both figures to one mark at -38 dBm. With one worker
+   both figures to one mark at -38 dBm. Each corner was timed with one
+   worker, alone on its core
    (``/usr/bin/time taskset -c 6 signoff sim signoff/biowur.toml model_gain``,
-   detector and OTA extracted) a corner takes:
+   detector and OTA extracted):
 
-   ======  ==============  ==========  =========  ========  ==========  ==========
-   corner  commit          marks (us)  CPU (min)  wall      error (dB)  timing (us)
-   ======  ==============  ==========  =========  ========  ==========  ==========
-   tt      ba06537         5           6.92       6 min 56  0.08        0.146
-   ff      ba06537         5           8.01       8 min 1   0.59        0.137
-   tt      cb797b0         3.5         6.04       6 min 3   0.02        0.063
-   ff      cb797b0         3.5         @FFCPU@    @FFWALL@  @FFERR@     @FFTIM@
-   ss      cb797b0         3.5         @SSCPU@    @SSWALL@  @SSERR@     @SSTIM@
-   ======  ==============  ==========  =========  ========  ==========  ==========
+   ======  ==========  =================================  =========  ========
+   corner  marks (us)  run                                CPU (min)  wall
+   ======  ==========  =================================  =========  ========
+   tt      5           ba06537                            6.92       6 min 56
+   ff      5           ba06537                            8.01       8 min 1
+   tt      3.5         cb797b0                            6.04       6 min 3
+   ff      3.5         cb797b0's marks, ba06537's model   6.24       6 min 14
+   ss      3.5         f7c4b14                            6.51       6 min 31
+   ======  ==========  =================================  =========  ========
 
    The model's block decks take 2.2 minutes of each. ba06537 is the merge of
    main before these changes, whose 5 us marks had already halved the CI
-   figure.
+   figure. ``model_agreement`` and ``model_timing`` stay met (next note).
 
 WAKE ahead of the transistors after a strong mark
    In the agreement runs of ba06537 the model's WAKE rose 0.11 us and fell
@@ -820,29 +821,84 @@ WAKE ahead of the transistors after a strong mark
    Driving the schematic biquad with the transistors' own DET_OUT from the
    tt agreement run gave their BQ_OUT within 2.0 mV, and driving the
    comparator alone with their BQ_OUT gave their WAKE within 2 ns. The
-   model's biquad on the same DET_OUT peaked at 192 mV above VREF against
+   model's biquad on the same DET_OUT peaked 192 mV above VREF against
    178 mV and crossed the falling trip 0.15 us early, so most of the lead
    was the biquad.
 
-   gm_q's mirror node carries a 0.5 pF MIM, which puts its pole near
-   1.1 us, and both mirrors run in weak inversion, where a pole moves
-   inversely with the diode's current. A -36 dBm mark raises gm_q's diode
-   current by about 60 % and drops gm_in's to about a quarter, so gm_q damps the
-   rise sooner and gm_in's output lags longer after the mark. The model held
-   both poles at the values fitted to the small-signal response. Each pole
-   now scales with its diode's current, which follows from the cell's
-   output current and the current of gm_in's fixed source or gm_q's tail
-   (35.5 nA at tt), read in the cells deck. On the same DET_OUT the model's
-   peak falls to 184 mV and its falling-trip crossing to 0.08 us early.
+   gm_q's mirror node carries a 0.5 pF MIM, which puts its pole near 1.1 us,
+   and both mirrors run in weak inversion, where a pole moves inversely with
+   the diode's current. A -36 dBm mark raises gm_q's diode current by about
+   60 % and drops gm_in's to about a quarter, so gm_q damps the rise sooner
+   and gm_in's output lags longer after the mark. The model held both poles
+   at the values fitted to the small-signal response. Each pole now scales
+   with its diode's current, which follows from the cell's output current
+   and the current of gm_in's fixed source or gm_q's tail (35.5 nA at tt),
+   read in the cells deck. On the same DET_OUT the model's peak falls to
+   184 mV and its falling-trip crossing comes 0.08 us early.
 
    The comparator stage accounts for the rest. Integrating the step delays
    over a 75 mV/us ramp rises 0.07 us early and falls 0.06 us late against
-   the comparator alone at tt, and the two partly cancel on a falling edge.
-   It is left as it is.
+   the comparator alone at tt. It is left as it is.
 
-   With both changes the agreement runs read the model's WAKE 0.056 us early
-   on the rise and 0.063 us early on the fall at tt (cb797b0), @FFEDGES@ at
-   ff and @SSEDGES@ at ss. @PATTERNEDGES@
+   The agreement runs, model against the extracted core, before and after
+   (92c70d3 holds both model changes, this one and the next note's):
+
+   ======  ========================  ==========  ==========  =========
+   corner  run                       error (dB)  rise (us)   fall (us)
+   ======  ========================  ==========  ==========  =========
+   tt      ba06537                   0.08        -0.114      -0.146
+   ff      ba06537                   0.59        -0.019      -0.137
+   tt      @TTRUN@  @TTERR@        @TTRISE@      @TTFALL@
+   ff      92c70d3                   0.78        +0.027      -0.102
+   ss      f7c4b14 (92c70d3 model)   0.19        -0.090      -0.052
+   ======  ========================  ==========  ==========  =========
+
+   At ff the model's step is smaller than the transient's (BQ_OUT swings
+   141 mV against 150 mV after the -36 dBm mark), which is the transient's
+   time step reading ff high (``sens_step``). Rerun on the same record with
+   the model's input 0.5 dB higher, which brings its peak to 138 mV against
+   134 mV, the ff fall reads 0.03 us early and the rise 0.09 us early. The
+   ff fall therefore stays 0.002 us over the 0.1 us aimed at, from the
+   input, not the biquad or the comparator. @PATTERNEDGES@
+
+BQ_OUT at the clamp
+   The cells deck of 9e1957d measures gm_in's and gm_q's currents against
+   their own output as well as their input, so the model has the cells'
+   compression near the clamp, but it still read BQ_OUT high in strong
+   marks at ff. Driving the schematic biquad and the model's biquad
+   with the same DET_OUT (the model's own at -20 dBm, ff, 380 mV below VREF
+   in a mark) showed why: the residual conductance g_o, the fitted
+   small-signal conductance less the cells' own slopes, is -3.8 nS at ff,
+   and carried on linearly over a 230 mV excursion it added about 0.9 nA at
+   BQ_OUT. g_o mends only the chord slope of the cells' 50 mV output grid
+   near idle, so it is now held beyond one grid step. On that drive the
+   model's mid-bit levels in the marks moved from 4.9 to 7.4 mV above the
+   schematic's to within 1.9 mV (both on the cells deck of the ff agreement
+   run at cb797b0), and at -36 dBm and tt its peak from 184 mV to 181 mV
+   against the transistors' 177 mV. On the whole chain,
+   10011101 at -20 dBm and ff on transistors (``make pattern-transistors
+   CORNER=ff POWER=-20``, 46 CPU minutes, detector and OTA extracted) holds
+   BQ_OUT 212 to 233 mV above VREF at mid-mark, and the model at 8fc7d27
+   (``make pattern-compare CORNER=ff POWER=-20``,
+   doc/pattern_compare.rst) lies 3.6 mV below to 1.4 mV above it at every
+   mid-bit, with WAKE's edges 0.03 us early to 0.07 us late.
+
+Three-sigma step and offset together
+   ``id_spread`` now holds MN1's current to a sigma of at most 3 % (2.47 to
+   2.63 % extracted), so the -36 dBm step lies within 0.91 to 1.09 of its
+   nominal at 3 sigma. ``model_pattern`` decodes the pattern with each of
+   the three step factors (0.91, 1 and 1.09) against each offset (0 and 3
+   sigma of either sign), nine runs a corner. After the merge of main and
+   both model changes it decodes all nine at ss and ff (f7c4b14 and
+   8fc7d27). The smallest window margin is 67.2 mV at ss and 20.3 mV at ff,
+   the ff one with the small step and the offset low (sigma 4.20 and
+   4.28 mV).
+   ``pattern_baseband`` steps DET_OUT by 60 to 136 mV against the
+   3-sigma-low ff step of 68.7 mV and the 3-sigma-high ss step of 118.5 mV.
+   Its offset sigma was 4.2 mV, under the 4.314 mV of the offset bench's
+   100 samples at tt, so it is now 4.4 mV (shifts of 13.2 mV). At 8fc7d27 it
+   decodes every run with margins of 40.8, 44.6 and 34.1 mV (tt, ss, ff,
+   schematic).
 
 Pattern on transistors against the model
    ``make pattern-transistors`` runs 10011101 at -36 dBm through the whole

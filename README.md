@@ -187,17 +187,19 @@ the datasheet (doc/datasheet.rst): `make datasheet-runs` runs the match, the
 noise by block, the baseband response and the power by block into
 `doc/datasheet_runs.rst`; `make model-sweep` runs the Python model over input
 power and modulating frequency at the three corners into `doc/model_sweep.rst`
-and two plots; `make pattern-transistors` runs 10011101 at -36 dBm through the
-whole chain at tt (a 92 us RF transient, about 20 CPU minutes), and `make
-pattern-compare` compares it with the model bit by bit into
-`doc/pattern_compare.rst`.
+and two plots; `make pattern-transistors` runs 10011101 through the whole
+chain (a 92 us RF transient, about 20 CPU minutes at -36 dBm and tt, 46 at
+-20 dBm and ff), at -36 dBm and tt unless `CORNER` and `POWER` say otherwise,
+and `make pattern-compare` with the same two compares it with the model bit
+by bit into its own section of `doc/pattern_compare.rst`.
 
 The Python model (`biowur/model`) is two command benches of sign-off.
 `model_pattern` takes the model's parameters from block simulations at the
 corner (`python3 -m biowur.model pattern`) and decodes 10011101 at 100 kb/s and
 -36 dBm with an offset of 0 and 3 sigma of either sign; `model_gain` runs the
-same block simulations and a whole-chain transient (-40 dBm and then -36 dBm
-marks) and compares the two on conversion gain and WAKE's timing.
+same block simulations and a whole-chain transient (3.5 us marks at -40 dBm
+and then -36 dBm, about 6 CPU minutes a corner) and compares the two on
+conversion gain and WAKE's timing.
 
 The detector and the OTA are drawn. `make layout` runs `layout/core.tcl` in
 Magic and writes their GDS and .mag files into `build/layout`, and `make
