@@ -833,8 +833,8 @@ WAKE ahead of the transistors after a strong mark
    at the values fitted to the small-signal response. Each pole now scales
    with its diode's current, which follows from the cell's output current
    and the current of gm_in's fixed source or gm_q's tail (35.5 nA at tt),
-   read in the cells deck. On the same DET_OUT the model's peak falls to
-   184 mV and its falling-trip crossing comes 0.08 us early.
+   read in the cells deck. On the same DET_OUT this alone brings the
+   model's peak to 184 mV and its falling-trip crossing to 0.08 us early.
 
    The comparator stage accounts for the rest. Integrating the step delays
    over a 75 mV/us ramp rises 0.07 us early and falls 0.06 us late against
@@ -858,8 +858,8 @@ WAKE ahead of the transistors after a strong mark
    time step reading ff high (``sens_step``). Rerun on the same record with
    the model's input 0.5 dB higher, which brings its peak to 138 mV against
    134 mV, the ff fall reads 0.03 us early and the rise 0.09 us early. The
-   ff fall therefore stays 0.002 us over the 0.1 us aimed at, from the
-   input, not the biquad or the comparator. @PATTERNEDGES@
+   ff fall of 0.102 us, just over the 0.1 us aimed at, is therefore the
+   input rather than the biquad or the comparator. @PATTERNEDGES@
 
 BQ_OUT at the clamp
    The cells deck of 9e1957d measures gm_in's and gm_q's currents against
@@ -874,7 +874,7 @@ BQ_OUT at the clamp
    near idle, so it is now held beyond one grid step. On that drive the
    model's mid-bit levels in the marks moved from 4.9 to 7.4 mV above the
    schematic's to within 1.9 mV (both on the cells deck of the ff agreement
-   run at cb797b0), and at -36 dBm and tt its peak from 184 mV to 181 mV
+   run with 3.5 us marks), and at -36 dBm and tt its peak from 184 mV to 181 mV
    against the transistors' 177 mV. On the whole chain,
    10011101 at -20 dBm and ff on transistors (``make pattern-transistors
    CORNER=ff POWER=-20``, 46 CPU minutes, detector and OTA extracted) holds
@@ -894,7 +894,8 @@ Three-sigma step and offset together
    the ff one with the small step and the offset low (sigma 4.20 and
    4.28 mV).
    ``pattern_baseband`` steps DET_OUT by 60 to 136 mV against the
-   3-sigma-low ff step of 68.7 mV and the 3-sigma-high ss step of 118.5 mV.
+   3-sigma-low ff step of 68.7 mV and the 3-sigma-high ss step of 118.5 mV
+   (the extracted chain's steps at 6ea118f, scaled by 0.91 and 1.09).
    Its offset sigma was 4.2 mV, under the 4.314 mV of the offset bench's
    100 samples at tt, so it is now 4.4 mV (shifts of 13.2 mV). At 8fc7d27 it
    decodes every run with margins of 40.8, 44.6 and 34.1 mV (tt, ss, ff,

@@ -233,3 +233,18 @@ def test_mirror_poles_follow_their_diode_currents():
     assert tau_in == pytest.approx(80e-9 * 30 / 10)
     assert tau == pytest.approx(1e-6 * 20 / 30)
     assert biquad.poles(40e-9, 0.0)[0] == pytest.approx(80e-9 / 0.05)
+
+
+def test_residual_conductance_is_held_beyond_one_grid_step():
+    x = np.linspace(-0.25, 0.25, 51)
+    levels = np.linspace(0.45, 1.05, 13)
+    current = np.tile(100e-9 * np.tanh(x / 0.1), (len(levels), 1))
+    cells = {"gm_in": (x, levels, current), "gm_q": (x, levels, current),
+             "gm": linear_cell(22e-9)}
+    biquad = Biquad(cells, peak=2.0, low_edge=700.0, high_edge=180e3, ref=0.6, idle=0.6)
+    biquad.output_conductance = -4e-9
+    assert biquad.residual_reach == pytest.approx(0.05)
+    near, near_slope = biquad.residual(np.array([0.62]))
+    assert near[0] == pytest.approx(-4e-9 * 0.02) and near_slope[0] == pytest.approx(-4e-9)
+    far, far_slope = biquad.residual(np.array([0.83]))
+    assert far[0] == pytest.approx(-4e-9 * 0.05) and far_slope[0] == 0.0

@@ -390,6 +390,14 @@ class Biquad:
         self.fit_error = float(np.max(np.abs(error)))
         return tuple(float(value) for value in np.exp(point))
 
+    def residual(self, bq_out):
+        """Current that g_o draws at BQ_OUT and its slope."""
+        excursion = bq_out - self.idle
+        reach = self.residual_reach
+        inside = np.abs(excursion) < reach
+        return (self.output_conductance * np.clip(excursion, -reach, reach),
+                np.where(inside, self.output_conductance, 0.0))
+
     def idle_v2(self):
         """V2 at which gm_q balances gm_in's idle current."""
         idle_input = float(self.input(0.0, self.idle))
@@ -408,13 +416,10 @@ class Biquad:
         share = (1 + lag) / 2
         through_in = drive + lag_in * (target - drive)
         through_q = damping / 2 + (mirror + lag * (damping - mirror)) / 2
-        excursion = bq_out - self.idle
-        inside = np.abs(excursion) < self.residual_reach
-        residual = self.output_conductance * np.clip(excursion, -self.residual_reach,
-                                                     self.residual_reach)
+        residual, residual_slope = self.residual(bq_out)
         current = through_in + through_q - residual
         conductance = (share * (damping_x - damping_level) - lag_in * target_level
-                       + np.where(inside, self.output_conductance, 0.0))
+                       + residual_slope)
         bq_out = bq_out + current / (self.c1 / step + np.maximum(conductance, 0.0))
         drive = drive + lag_in * (self.input(self.ref - det_out, bq_out) - drive)
         mirror = mirror + lag * (self.damping(v2 - bq_out, bq_out) - mirror)
