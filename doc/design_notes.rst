@@ -808,6 +808,7 @@ Agreement run within its budget
    tt      3.5         cb797b0                            6.04       6 min 3
    ff      3.5         cb797b0's marks, ba06537's model   6.24       6 min 14
    ss      3.5         f7c4b14                            6.51       6 min 31
+   tt      3.5         f7c4b14                            5.55       5 min 33
    ======  ==========  =================================  =========  ========
 
    The model's block decks take 2.2 minutes of each. ba06537 is the merge of
@@ -848,7 +849,7 @@ WAKE ahead of the transistors after a strong mark
    ======  ========================  ==========  ==========  =========
    tt      ba06537                   0.08        -0.114      -0.146
    ff      ba06537                   0.59        -0.019      -0.137
-   tt      @TTRUN@  @TTERR@        @TTRISE@      @TTFALL@
+   tt      f7c4b14 (92c70d3 model)   0.09        -0.056      -0.083
    ff      92c70d3                   0.78        +0.027      -0.102
    ss      f7c4b14 (92c70d3 model)   0.19        -0.090      -0.052
    ======  ========================  ==========  ==========  =========
@@ -859,7 +860,15 @@ WAKE ahead of the transistors after a strong mark
    the model's input 0.5 dB higher, which brings its peak to 138 mV against
    134 mV, the ff fall reads 0.03 us early and the rise 0.09 us early. The
    ff fall of 0.102 us, just over the 0.1 us aimed at, is therefore the
-   input rather than the biquad or the comparator. @PATTERNEDGES@
+   input rather than the biquad or the comparator.
+
+   On the whole pattern at -36 dBm and tt, run again on transistors after
+   the merge (``make pattern-transistors``, about 28 CPU minutes) and
+   compared at 2ca3f46 (``make pattern-compare``, doc/pattern_compare.rst),
+   the model's WAKE edges come 0.03 to 0.09 us early, against 0.22 to
+   0.27 us before, and its fall after the first mark 0.09 us early (2.21 us
+   against 2.30 us). Its mid-bit levels lie 2.8 mV below to 1.1 mV above the
+   transistors'.
 
 BQ_OUT at the clamp
    The cells deck of 9e1957d measures gm_in's and gm_q's currents against
