@@ -908,7 +908,9 @@ Three-sigma step and offset together
    Its offset sigma was 4.2 mV, under the 4.314 mV of the offset bench's
    100 samples at tt, so it is now 4.4 mV (shifts of 13.2 mV). At 8fc7d27 it
    decodes every run with margins of 40.8, 44.6 and 34.1 mV (tt, ss, ff,
-   schematic).
+   schematic), and with the C1 fault applied by hand it still reads 90 bit
+   errors at tt. ``model_pattern`` at tt (2ca3f46, the run of ``make
+   pattern-compare``) decodes all nine with a smallest margin of 60.1 mV.
 
 Pattern on transistors against the model
    ``make pattern-transistors`` runs 10011101 at -36 dBm through the whole

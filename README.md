@@ -72,9 +72,11 @@ The model's conversion gain at -40 dBm is 28.5 / 30.1 / 24.7 dB against the
 transistors' 29.2 / 30.2 / 26.1 dB, and its WAKE edges come 0.13 to 0.27 us
 ahead of the transistors' (`model_gain`, detector and OTA extracted). At ff
 most of the 1.45 dB is the transistor run's time step (design notes, the
-Python model). On the whole pattern at tt the model's BQ_OUT window margins
-lie within 3.8 mV of the transistors' (`make pattern-compare`,
-doc/pattern_compare.rst).
+Python model). On the whole pattern (`make pattern-compare`,
+doc/pattern_compare.rst, at 2ca3f46 and 8fc7d27) the model's BQ_OUT window
+margins lie within 3.7 mV of the transistors' and its WAKE edges within
+0.09 us at -36 dBm and tt, and its mid-bit BQ_OUT within 3.6 mV at -20 dBm
+and ff, where BQ_OUT sits at its clamp.
 
 Own rows of the same run, in detail: `gm_headroom` (least gm tail voltage with VREF
 held at 0.70 V, at least 150 mV) 585 / 242 / 960 mV; `pattern_baseband`
