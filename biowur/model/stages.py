@@ -309,7 +309,7 @@ class Biquad:
         # can exceed the response's conductance, so g_o may be negative. It
         # mends that chord's slope near idle only, and is held beyond one grid
         # step, where the cells' measured currents take over; carried on
-        # linearly it moved BQ_OUT at the clamp by 10 mV.
+        # linearly it moved BQ_OUT at the clamp by 5 to 7 mV.
         self.output_conductance = self.g_total - self.cells_conductance
         self.residual_reach = min(self.input.level_step, self.damping.level_step)
 
