@@ -786,6 +786,21 @@ Agreement
    (doc/sens_check.rst). Most of the ff difference is therefore the
    transistor run's time step rather than the model.
 
+Pattern on transistors against the model
+   At 5ff8e79 ``make pattern-transistors`` ran 10011101 at -36 dBm through
+   the whole chain at tt (92 us, 20.5 CPU minutes, detector and OTA
+   extracted), and ``make pattern-compare`` ran the model on the parameters
+   of ``model_pattern`` at tt and compared the two. Both now take ``CORNER``
+   and ``POWER``, and doc/pattern_compare.rst keeps a section for each.
+   In that run model and transistors decoded every bit and the trailing
+   space. The model's window margins on BQ_OUT lay 3.8 mV below to 0.1 mV
+   above the transistors' (the smallest, 68.2 mV against 67.4 mV in the
+   space after the first mark, bit 1), and its WAKE edges came 0.22 to
+   0.27 us early. Through the run of three marks the
+   margin falls about 7 mV a bit (112.6, 105.5 and 98.2 mV on transistors),
+   which is the high-pass droop, and BQ_OUT undershoots its idle level
+   afterwards, so the space that follows has 97 mV of margin.
+
 Agreement run within its budget
    The agreement transient held two 10 us marks, -40 dBm for the gain and
    -36 dBm for WAKE's timing, and took 11.3 to 13.5 CPU minutes a corner in
@@ -911,19 +926,6 @@ Three-sigma step and offset together
    schematic), and with the C1 fault applied by hand it still reads 90 bit
    errors at tt. ``model_pattern`` at tt (2ca3f46, the run of ``make
    pattern-compare``) decodes all nine with a smallest margin of 60.1 mV.
-
-Pattern on transistors against the model
-   ``make pattern-transistors`` runs 10011101 at -36 dBm through the whole
-   chain at tt (92 us, 20.5 CPU minutes, detector and OTA extracted), and
-   ``make pattern-compare`` runs the model on the parameters of
-   ``model_pattern`` at tt and compares the two (doc/pattern_compare.rst).
-   Both decode every bit and the trailing space. The model's window margins
-   on BQ_OUT lie 3.8 mV below to 0.1 mV above the transistors' (the smallest,
-   68.2 mV against 67.4 mV in the space after the first mark, bit 1), and its
-   WAKE edges come 0.22 to 0.27 us early. Through the run of three marks the
-   margin falls about 7 mV a bit (112.6, 105.5 and 98.2 mV on transistors),
-   which is the high-pass droop, and BQ_OUT undershoots its idle level
-   afterwards, so the space that follows has 97 mV of margin.
 
 Datasheet runs
    ``make datasheet-runs`` (doc/datasheet_runs.rst, extracted) found the
