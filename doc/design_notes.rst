@@ -824,6 +824,7 @@ Agreement run within its budget
    ff      3.5         cb797b0's marks, ba06537's model   6.24       6 min 14
    ss      3.5         f7c4b14                            6.51       6 min 31
    tt      3.5         f7c4b14                            5.55       5 min 33
+   ff      3.5         371b7d3                            5.69       5 min 41
    ======  ==========  =================================  =========  ========
 
    The model's block decks take 2.2 minutes of each. ba06537 is the merge of
@@ -865,7 +866,7 @@ WAKE ahead of the transistors after a strong mark
    tt      ba06537                   0.08        -0.114      -0.146
    ff      ba06537                   0.59        -0.019      -0.137
    tt      f7c4b14 (92c70d3 model)   0.09        -0.056      -0.083
-   ff      92c70d3                   0.78        +0.027      -0.102
+   ff      371b7d3 (92c70d3 model)   0.78        +0.027      -0.102
    ss      f7c4b14 (92c70d3 model)   0.19        -0.090      -0.052
    ======  ========================  ==========  ==========  =========
 
