@@ -812,7 +812,7 @@ Agreement run within its budget
    stays at -40 dBm, where ``model_agreement`` reads it, rather than moving
    both figures to one mark at -38 dBm. Each corner was timed with one
    worker, alone on its core
-   (``/usr/bin/time taskset -c 6 signoff sim signoff/biowur.toml model_gain``,
+   (``/usr/bin/time taskset -c N signoff sim signoff/biowur.toml model_gain``,
    detector and OTA extracted):
 
    ======  ==========  =================================  =========  ========
