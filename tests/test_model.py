@@ -7,7 +7,7 @@ import pytest
 
 from biowur.model import bench, spice
 from biowur.model.decode import decode, read_case, sample_case
-from biowur.model.stages import Biquad, Comparator, Detector, DetectorOutput, band_poles
+from biowur.model.stages import Biquad, Comparator, Detector, DetectorOutput, Surface, band_poles
 
 CASES = Path(__file__).parent / "cases"
 UT = 0.026
@@ -68,9 +68,10 @@ def test_biquad_step_against_its_analytic_response():
     step = 2e-9
     drop = 0.01
     bq_out, v2 = 0.6, 0.6
+    drive, mirror = float(biquad.input(0.0, 0.6)), float(biquad.damping(0.0, 0.6))
     times, values = [], []
     for index in range(1, 20001):
-        bq_out, v2 = biquad.step(bq_out, v2, 0.6 - drop, step)
+        bq_out, v2, drive, mirror = biquad.step(bq_out, v2, drive, mirror, 0.6 - drop, step)
         times.append(index * step)
         values.append(bq_out - 0.6)
     g_in, g_q, g_a = 300e-9, 130e-9, 22e-9
@@ -180,3 +181,70 @@ def test_garbled_parameters_fail(tmp_path):
     path.write_text("{\"vref\": 0.59,")
     with pytest.raises(spice.SimulationError, match="garbled model parameters"):
         characterise.load(path)
+
+
+def test_surface_interpolates_against_input_and_output():
+    x = np.linspace(-0.2, 0.2, 41)
+    levels = np.linspace(0.4, 0.9, 11)
+    current = 100e-9 * x[None, :] - 5e-9 * (levels[:, None] - 0.6)
+    surface = Surface(x, current, levels)
+    value, slope_x, slope_level = surface.evaluate(np.array([0.013]), np.array([0.67]))
+    assert value[0] == pytest.approx(100e-9 * 0.013 - 5e-9 * 0.07, rel=1e-9)
+    assert slope_x[0] == pytest.approx(100e-9) and slope_level[0] == pytest.approx(-5e-9)
+    assert surface(np.array([1.0]), np.array([2.0]))[0] == pytest.approx(current[-1, -1])
+
+
+def test_biquad_fit_recovers_its_mirror_poles():
+    cells = {"gm_in": linear_cell(270e-9), "gm_q": linear_cell(130e-9), "gm": linear_cell(22e-9)}
+    exact = Biquad(cells, peak=2.0, low_edge=700.0, high_edge=180e3, ref=0.6, idle=0.6)
+    frequency = np.logspace(1, 7, 241)
+    values = (1.6e-13, 4.4e-12, 10e-9, 1.0e-6, 80e-9)
+    magnitude = np.abs(exact.transfer(frequency, *values))
+    peak = float(magnitude.max())
+    level = peak / np.sqrt(2)
+    above = frequency[magnitude >= level]
+    fitted = Biquad(cells, peak, float(above[0]), float(above[-1]), 0.6, 0.6, (frequency, magnitude))
+    assert fitted.fit_error < 1e-3
+    assert fitted.tau == pytest.approx(values[3], rel=0.02)
+    assert fitted.tau_in == pytest.approx(values[4], rel=0.05)
+
+
+def test_pattern_cases_cover_every_step_and_offset():
+    class Fake:
+        sigma = 0.005
+    names, offsets, scales = bench.pattern_cases(Fake())
+    assert len(names) == len(bench.STEP_SCALES) * len(bench.OFFSET_SIGMAS) == 9
+    pairs = {(round(scale, 3), round(offset / Fake.sigma, 3)) for offset, scale in zip(offsets, scales)}
+    assert pairs == {(s, o) for s in (0.91, 1.0, 1.09) for o in (-3.0, 0.0, 3.0)}
+
+
+def test_mirror_poles_follow_their_diode_currents():
+    cells = {"gm_in": linear_cell(270e-9), "gm_q": linear_cell(130e-9), "gm": linear_cell(22e-9)}
+    fixed = Biquad(cells, peak=2.0, low_edge=700.0, high_edge=180e3, ref=0.6, idle=0.6)
+    biquad = Biquad(cells, peak=2.0, low_edge=700.0, high_edge=180e3, ref=0.6, idle=0.6,
+                    mirrors=(30e-9, 40e-9))
+    biquad.tau_in, biquad.tau = 80e-9, 1e-6
+    assert fixed.poles(20e-9, -20e-9) == (fixed.tau_in, fixed.tau)
+    tau_in, tau = biquad.poles(0.0, 0.0)
+    assert tau_in == pytest.approx(80e-9) and tau == pytest.approx(1e-6)
+
+    # a strong mark starves gm_in's diode and feeds gm_q's
+    tau_in, tau = biquad.poles(20e-9, -20e-9)
+    assert tau_in == pytest.approx(80e-9 * 30 / 10)
+    assert tau == pytest.approx(1e-6 * 20 / 30)
+    assert biquad.poles(40e-9, 0.0)[0] == pytest.approx(80e-9 / 0.05)
+
+
+def test_residual_conductance_is_held_beyond_one_grid_step():
+    x = np.linspace(-0.25, 0.25, 51)
+    levels = np.linspace(0.45, 1.05, 13)
+    current = np.tile(100e-9 * np.tanh(x / 0.1), (len(levels), 1))
+    cells = {"gm_in": (x, levels, current), "gm_q": (x, levels, current),
+             "gm": linear_cell(22e-9)}
+    biquad = Biquad(cells, peak=2.0, low_edge=700.0, high_edge=180e3, ref=0.6, idle=0.6)
+    biquad.output_conductance = -4e-9
+    assert biquad.residual_reach == pytest.approx(0.05)
+    near, near_slope = biquad.residual(np.array([0.62]))
+    assert near[0] == pytest.approx(-4e-9 * 0.02) and near_slope[0] == pytest.approx(-4e-9)
+    far, far_slope = biquad.residual(np.array([0.83]))
+    assert far[0] == pytest.approx(-4e-9 * 0.05) and far_slope[0] == 0.0
