@@ -7,9 +7,9 @@
 .include ../spice/biquad.spice
 
 .param trim_bq=1
-* offset sigma of the falling trip above BQ_OUT's idle level, 4.314 mV over the
+* offset sigma of the falling trip above BQ_OUT's idle level, 4.73 mV over the
 * offset bench's 100 samples at tt, rounded up
-.param sigma_mv=4.4
+.param sigma_mv=4.8
 .csparam sigma_mv={sigma_mv}
 .param step=0.060 shift=0
 .param vref0=0.6 vthr0=0.64 vthf0=0.63
