@@ -245,3 +245,95 @@ deck, the poly resistor and the device sweep. Ten findings came back.
      - Not done yet; the redraw keeps each netlist and is planned with the
        datasheet.
      - none yet
+
+Review of the built front end
+-----------------------------
+
+The front end as it first met every row (detector and OTA extracted, model
+and datasheet built) was run again from a clean clone, and every recorded
+figure came out the same. The netlists were then read with their operating
+points and with short runs of their own, and the model was run on cases it
+had not been run on before. The table gives each finding, the project's
+answer and the run that now covers it. Figures name their commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - MN1's current had a mismatch sigma of 9 % at ff, because it is the
+       load's current less VREF/Rd, each from its own mismatched mirror.
+       The weak-mark step scales with it, and four samples a corner could
+       not show the low tail (a 55 mV step rose 4.44 us into the mark in
+       ``pattern_baseband``, and a 50 mV step made a bit error).
+     - serious
+     - The mirrors were enlarged to W 4 L 16 and L 20, the load to W 2 L 20
+       fingers with MPD on two fingers (ee418e6). VBNC was raised so that
+       every mirror leg sits out of weak-inversion triode (047479b). Sigma
+       is 2.69, 2.74 and 2.65 % at tt, ss and ff, detector and OTA
+       extracted. ``pattern_baseband`` steps DET_OUT by 60 to 136 mV, each
+       step with the references at 0 and 3 sigma of offset of either sign.
+       That range covers the 3-sigma-low ff step and the 3-sigma-high ss
+       step.
+     - own row ``id_spread`` (40 samples at every corner);
+       ``pattern_baseband``; ``pattern_model``
+   * - 2
+     - C1 was a MIM beside a pfet_01v8 gate referred to VDD, and a 100 mV
+       VDD step lifted BQ_OUT 29 mV above idle at ff, against a rising tap
+       49 mV above VREF.
+     - serious
+     - C1 is a MIM to VSS alone. The step then still moved BQ_OUT by 24.5
+       to 28.4 mV. The cause was MP1's gate filter, whose NMOS chain drew
+       depletion charge from the substrate, and the bias nodes of the gm
+       cells and the VREF leg. The filter is now a poly resistor in an
+       n-well on VDD with a MOS gate under CPF. Each gm cell's IB node has
+       2 pF to VDD, and MNS has a cascode. The step moves BQ_OUT 3.86,
+       3.97 and 3.76 mV at tt, ss and ff (047479b, extracted), and WAKE
+       stays low.
+     - own rows ``supply_step`` and ``supply_step_wake`` at every corner
+   * - 3
+     - MN1 and MN2 made 19 to 20 % of BQ_OUT's noise power. MP1 ran at a
+       gm/ID of 12.6 against its note's strong inversion, its gate filter
+       sat near 2.5 kHz, and the bias block made 29 to 37 %.
+     - moderate
+     - Partly mended. With the larger mirrors, the filter's MOS gate (corner
+       near 0.9 kHz) and the bias legs out of triode, the pair makes 31.9 %
+       at tt and the bias block 4.1 % (047479b, extracted). The biquad's
+       mirrors (37.9 %) and the load (24.1 %) remain. MP1's note now gives
+       its gm/ID of 12.7. Three attempts are recorded in the design notes.
+     - noise breakdown in ``make datasheet-runs``; ``sens`` at every
+       corner; pending entry ``noise_pair_share``
+   * - 4
+     - MODEL4
+   * - 5
+     - The fixed taps sit about 28 times the noise rms above idle, so WAKE
+       decodes one mark at tt only from between -42 and -40 dBm, 12 to
+       15 dB above the 12 dB SNR point.
+     - moderate, beyond the specification
+     - The calibrated threshold and the address correlator are the next
+       step. Meanwhile the datasheet states the decode threshold of one
+       mark and of the pattern at each corner, with and without offset.
+     - ``make model-sweep`` (doc/model_sweep.rst, "Decode threshold"); the
+       datasheet, "Decode threshold"
+   * - 6
+     - The biquad's HD3 missed its stretch row at tt and ff, and was the gm
+       cells' own, since a linear C1 left it unchanged.
+     - minor
+     - gm_in's pair has 0.12 Mohm of poly in each leg, and gm_q's tail is
+       5 times IB2. HD3 is -36.9 to -35.9 dBc over the corners (schematic,
+       with gm_q's pair later widened for code 11).
+     - ``biquad_hd3``; ``baseband_strong_fall``
+   * - 7
+     - ``comparator_dc`` read the falling trip as the first fall after
+       60 us, while the design notes said it was read after the ramp turns.
+     - minor
+     - The bench now reads the falling trip after the ramp turns at
+       1060 us, and ``offset`` likewise after 110 us, as the notes say.
+     - ``idle_margin``; ``offset_sigma``
+   * - 8
+     - MODEL8

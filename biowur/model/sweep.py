@@ -22,6 +22,8 @@ FREQUENCIES = [100.0, 200.0, 500.0, 1e3, 2e3, 5e3, 10e3, 20e3, 50e3, 100e3]
 PERIODS = 3
 BIT_RATES = [100e3, 50e3, 20e3, 10e3, 5e3, 2e3, 1e3, 500.0]
 LONG_MARK = 20e-3
+THRESHOLD_POWERS = np.arange(-46.0, -29.0, 1.0)
+ONE_MARK = [1, 0]
 OUT = Path("build/signoff")
 
 
@@ -56,6 +58,31 @@ def power_sweep(chain):
     gain = 20 * np.log10(swing / chain.match.matched_amplitude(POWERS))
     snr = 20 * np.log10(swing / chain.noise.rms(*characterise.NOISE_BAND))
     return errors.max(axis=1), margins.min(axis=1), gain, snr
+
+
+def decode_thresholds(chain):
+    """The lowest power from which one mark and a space, and the pattern,
+    decode at every power tried up to -30 dBm: with no offset and at the
+    worst of 0 and 3 sigma of either sign."""
+    offsets = offsets_of(chain)
+    none = list(bench.OFFSET_SIGMAS).index("none")
+    result = {}
+    for label, bits in (("one mark", ONE_MARK), ("pattern", bench.PATTERN)):
+        powers = np.repeat(THRESHOLD_POWERS, len(offsets))
+        shifts = np.tile(offsets, len(THRESHOLD_POWERS))
+        record = bench.pattern_record(chain, powers, shifts, bits=bits)
+        errors, _ = bench.score(chain, record, bits=bits)
+        errors = np.array(errors).reshape(len(THRESHOLD_POWERS), len(offsets))
+        for case, failed in (("no offset", errors[:, none] > 0), ("worst offset", errors.max(axis=1) > 0)):
+            failing = np.nonzero(failed)[0]
+            if len(failing) == len(THRESHOLD_POWERS):
+                result[(label, case)] = None
+            elif len(failing) == 0:
+                result[(label, case)] = float(THRESHOLD_POWERS[0])
+            else:
+                result[(label, case)] = float(THRESHOLD_POWERS[failing.max() + 1]) \
+                    if failing.max() + 1 < len(THRESHOLD_POWERS) else None
+    return result
 
 
 def square_wave(chain, frequency, pdbm=bench.PATTERN_DBM):
@@ -191,6 +218,19 @@ def report(results, commit):
                     f"{result['gain'][index]:.2f}", f"{result['snr'][index]:.1f}"]
         rows.append(row)
     lines += table(header, rows)
+    lines += ["Decode threshold", "----------------", "",
+              "The lowest input power from which one mark and a space (the decode benches' case)",
+              "and 10011101 decode at every power tried, in 1 dB steps from -46 to -30 dBm.",
+              "A dash means that no power tried from the bottom of the range gives a clean run",
+              "up to -30 dBm, and -46 that every power tried decodes.", ""]
+    header = ["case"] + list(results)
+    rows = []
+    for key in (("one mark", "no offset"), ("one mark", "worst offset"),
+                ("pattern", "no offset"), ("pattern", "worst offset")):
+        values = [result["thresholds"][key] for result in results.values()]
+        rows.append([f"{key[0]}, {key[1]} (dBm)"] + [f"{value:.0f}" if value is not None else "-"
+                                                     for value in values])
+    lines += table(header, rows)
     lines += ["Modulating frequency", "--------------------", "",
               f"A square wave of {PERIODS} periods at -36 dBm, each half period a bit.", ""]
     header = ["Hz"] + [f"{c} {k}" for c in results for k in ("errors", "margin mV")]
@@ -247,6 +287,7 @@ def main(argv=None):
             "errors": errors, "margin": margin, "gain": gain, "snr": snr,
             "frequency_errors": [e for e, _ in frequency], "frequency_margin": [m for _, m in frequency],
             "longest": longest_mark(chain), "lowest_rate": lowest_rate, "rate_failed": rate_failed,
+            "thresholds": decode_thresholds(chain),
         }
         print(f"{corner}: pattern bit_errors {figures['bit_errors']:g}, longest mark "
               f"{results[corner]['longest'] * 1e3:.3f} ms, lowest bit rate {lowest_rate}")
