@@ -309,7 +309,18 @@ answer and the run that now covers it. Figures name their commit.
      - noise breakdown in ``make datasheet-runs``; ``sens`` at every
        corner; pending entry ``noise_pair_share``
    * - 4
-     - MODEL4
+     - On a pattern at -30 dBm at ff the model's BQ_OUT at mid-bit read up
+       to 37 mV high. The transistor biquad compresses about 200 mV above
+       VREF, while the model's gm cells were characterised with their
+       outputs held at VREF.
+     - moderate
+     - The cells are characterised in place against their output, and the
+       residual conductance term, fitted near idle, stops growing beyond
+       one 50 mV step of its grid. At -20 dBm with 10011101 at ff the
+       model's mid-bit BQ_OUT lies 3.6 mV below to 1.4 mV above the
+       transistors', whose BQ_OUT sits 212 to 233 mV above VREF at
+       mid-mark (8fc7d27).
+     - ``make pattern-compare CORNER=ff POWER=-20`` (doc/pattern_compare.rst)
    * - 5
      - The fixed taps sit about 28 times the noise rms above idle, so WAKE
        decodes one mark at tt only from between -42 and -40 dBm, 12 to
@@ -336,4 +347,19 @@ answer and the run that now covers it. Figures name their commit.
        1060 us, and ``offset`` likewise after 110 us, as the notes say.
      - ``idle_margin``; ``offset_sigma``
    * - 8
-     - MODEL8
+     - The model's WAKE edges came 0.22 to 0.35 us before the transistors'
+       at -36 dBm and above, so on a 100 kHz square wave at tt the model
+       decoded where the transistors made a bit error.
+     - moderate
+     - The cause was gm_q's mirror node, whose 0.5 pF gives a pole near
+       1.1 us that moves with the diode current in weak inversion. The model
+       held it at its small-signal value, overshot and fell early. Each
+       mirror pole now follows its diode current (cb797b0). In the
+       agreement run the edges differ by -0.056 and -0.083 us at tt, -0.090
+       and -0.052 us at ss and +0.027 and -0.102 us at ff (rise and fall).
+       The ff fall stays 0.002 us over the 0.1 us aim, and is listed as
+       pending. On the pattern at -36 dBm and tt the edges come 0.03 to
+       0.09 us early (2ca3f46). The square wave was not run again on the
+       transistors.
+     - ``model_timing``; ``make pattern-compare``; pending entry
+       ``model_timing_bias``
