@@ -308,6 +308,31 @@ From a supply ramp the detector loop holds its output and WAKE is low and
 stays low after 5.30, 5.79 and 3.81 ms at tt, ss and ff (``startup``, CI run
 of f9e0220, extracted).
 
+Decode threshold
+----------------
+
+WAKE decodes from well above the sensitivity, because the comparator slices
+at fixed taps 44 and 56 mV above VREF (tt), which must clear 3 sigma of
+offset. The lowest input power from which one mark and a space, and the
+pattern 10011101, decode at every power up to -30 dBm, from the model in
+1 dB steps (``make model-sweep`` on 6beeff2, doc/model_sweep.rst):
+
+=======================================  ==========  ==========  ==========
+Case (model)                             tt          ss          ff
+=======================================  ==========  ==========  ==========
+One mark, no offset                      -40 dBm     -41 dBm     -38 dBm
+One mark, worst of 0 and 3 sigma         -39 dBm     -40 dBm     -38 dBm
+Pattern, no offset                       -39 dBm     -39 dBm     -37 dBm
+Pattern, worst of 0 and 3 sigma          -38 dBm     -38 dBm     -37 dBm
+=======================================  ==========  ==========  ==========
+
+On the transistors at tt (``decode_weak`` with nominal devices, detector and
+OTA extracted, 2131175), one mark decodes at -40 dBm, where BQ_OUT swings
+95.5 mV and WAKE rises 3.36 us into the mark, and does not decode at -42 or
+-44 dBm (swings of 61.7 and 39.5 mV). The model's conversion gain at tt is
+0.27 and 0.19 dB below the transistors' at -40 and -42 dBm. The calibrated
+threshold of the next step is what brings the decode near the sensitivity.
+
 Conversion gain
 ---------------
 

@@ -1167,6 +1167,21 @@ The C1 fault
    ``gm_headroom`` stay met. The fault is aimed at ``pattern_baseband``,
    about 25 CPU seconds a corner, where it was aimed at ``pattern_model``.
 
+Resistor segments and the RF run time
+   Each straight segment of a drawn poly resistor is extracted as its own
+   device, with its own heads and parasitic capacitances. RPF first went in
+   as 45 segments of 98 um. With Rd's 38 segments of 92 um, one
+   ``decode_weak`` transient at tt took 316 s on one core, against 276 s
+   for b62c97e on the same machine, with the same 306 thousand time points.
+   RPF is now 23 segments of 191 um and Rd 20 segments of 175 um. The run
+   takes 280 s (both runs alone on their core). The detector's bounding
+   box grew from 78,900 to 106,100 um2, because both resistors are taller.
+   VBPF's wiring to the substrate rose from 29 to 55 fF with the longer
+   metal bars along RPF, and ``supply_step`` reads 3.65 to 4.39 mV (ss the
+   highest). ``id_spread`` reads 2.69 to 2.87 %, the change coming from the
+   new draw of Rd's segment mismatch. ``signoff run signoff/core.toml``
+   passes.
+
 VREF for the headroom row
    ``headroom`` held VREF at 0.70 V as the highest value that the ladder
    gives. That stopped being true once the crossings were run with the

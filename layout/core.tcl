@@ -1,6 +1,7 @@
 # circuit values still moving, kept equal to xschem/detector.sch and xschem/ota.sch
 set rd_length 3500
 set rpf_length 4400
+set rpf_segments 23
 set mt_length 12
 set mcl_device nfet_01v8_lvt
 set mcl_width 20
@@ -325,7 +326,7 @@ mim cl $cl_x 12 $cl_side $cl_side 1 1 1
 hbar metal3 17.5 198.5 [expr {$cl_left + 1.18}] 1.0
 vbar metal3 [expr {$cl_left + 0.93}] [expr {12 + ($cl_side + 0.4) / 2.0 - 0.5}] 18.0 0.5
 hbar metal4 12 [expr {$cl_x + ($cl_side + 1.86) / 2.0 - 1.0}] [expr {$det_x + 0.4}] 0.8
-set rd_segments [expr {2 * int(ceil($rd_length / 190.0))}]
+set rd_segments [expr {2 * int(ceil($rd_length / 380.0))}]
 set rd_segment [expr {double($rd_length) / $rd_segments}]
 set rd_x [expr {$det_x - ($rd_segments - 1) * 0.415}]
 set rd_y [expr {40.6 + $rd_segment / 2.0 + 2.645}]
@@ -400,7 +401,9 @@ for {set k 0} {$k < [llength $roles]} {incr k} {
 
 # gate filter resistor from IBD at its foot to VBPF at its head, in an
 # n-well on VDD so that its charge follows the supply
-resistor rpf 370 80 [expr {$rpf_length / 45.0}] 45 n_guard 1
+set rpf_segment [expr {double($rpf_length) / $rpf_segments}]
+set rpf_top [expr {$rpf_segments - 1}]
+resistor rpf 370 [expr {31.2 + $rpf_segment / 2.0 + 1.0}] $rpf_segment $rpf_segments n_guard 1
 serpentine rpf
 set rpf_west [expr {370 - [dict get $dev(rpf) ring_x]}]
 hbar metal2 12.5 262 [expr {max([head_x rpf 0], $mpd_x) + 0.16}] 0.32
@@ -424,7 +427,7 @@ mim cpf 276 74 20 20 4 4
 # the VDD plate carried under VBPF's metal4 bars, as a shield from the substrate
 set sheet [dict get $dev(cpf) half_x]
 rect metal3 [expr {276 - $sheet}] [expr {74 - $sheet - 2.5}] [expr {276 + $sheet}] [expr {74 + $sheet + 2.5}]
-rect metal3 [expr {276 + $sheet - 1}] [expr {74 + $sheet + 0.5}] [expr {[head_x rpf 44] + 1.0}] [expr {74 + $sheet + 2.5}]
+rect metal3 [expr {276 + $sheet - 1}] [expr {74 + $sheet + 0.5}] [expr {[head_x rpf $rpf_top] + 1.0}] [expr {74 + $sheet + 2.5}]
 set bar [top_bar cpf -1]
 vbar metal4 $vbpf_x 20 $bar 0.8
 # MOS gate under CPF in three rows, each within latch-up reach of its ring:
@@ -445,12 +448,12 @@ vbar metal1 250 26.8 [expr {44 - [dict get $dev(mcf0) ring_y]}] 0.4
 vbar metal2 250 26.8 [expr {100 - [dict get $dev(mcf2) ring_y]}] 0.32
 stack 250 26.8 1 3
 set gate_top [gate_y mcf2 1]
-hbar metal2 $gate_top [expr {[sd mcf2 4] - 1.16}] [expr {[head_x rpf 44] + 0.16}] 0.32
-vbar metal2 [head_x rpf 44] $gate_top [head_y rpf 1] 0.32
+hbar metal2 $gate_top [expr {[sd mcf2 4] - 1.16}] [expr {[head_x rpf $rpf_top] + 0.16}] 0.32
+vbar metal2 [head_x rpf $rpf_top] $gate_top [head_y rpf 1] 0.32
 set top [top_bar cpf 1]
-hbar metal4 $top [expr {[plate_x cpf 3] + 0.5}] [head_x rpf 44] 1.0
-vbar metal4 [head_x rpf 44] [head_y rpf 1] $top 0.8
-stack [head_x rpf 44] [head_y rpf 1] 1 4
+hbar metal4 $top [expr {[plate_x cpf 3] + 0.5}] [head_x rpf $rpf_top] 1.0
+vbar metal4 [head_x rpf $rpf_top] [head_y rpf 1] $top 0.8
+stack [head_x rpf $rpf_top] [head_y rpf 1] 1 4
 stack 321 1.15 2 3
 vbar metal3 321 1.15 32 0.5
 
