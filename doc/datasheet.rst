@@ -3,7 +3,7 @@ Biowur datasheet
 
 Biowur is a 2.45 GHz on-off-keying wake-up receiver front end in SKY130 at
 1.8 V. It turns an on-off-keyed carrier from a 50 ohm antenna into a wake bit,
-WAKE, on about 1.8 uW. An L-match drives the source of a cascoded common-gate
+WAKE, on about 1.9 uW. An L-match drives the source of a cascoded common-gate
 envelope detector (nfet_01v8_lvt in weak inversion). An OTA integrates the
 difference between the detector output and a reference onto the detector's
 gate capacitor, which turns the detector's baseband response into a bandpass
@@ -68,12 +68,12 @@ through any idle time before the first mark.
 
 The longest continuous mark that WAKE holds and the lowest bit rate at which
 10011101 decodes, from the model at the worst corner (ff) and offset (``make
-model-sweep``, doc/model_sweep.rst, parameters from the extracted core):
+model-sweep`` on 6beeff2, doc/model_sweep.rst, parameters from the extracted core):
 
 =======================================  ==========  ==========  ==========
 Limit of use (model)                     tt          ss          ff
 =======================================  ==========  ==========  ==========
-Longest continuous mark at -36 dBm       0.152 ms    0.132 ms    0.103 ms
+Longest continuous mark at -36 dBm       0.159 ms    0.137 ms    0.100 ms
 Lowest bit rate tried that decodes       50 kb/s     50 kb/s     50 kb/s
 First bit rate tried that fails          20 kb/s     20 kb/s     20 kb/s
 =======================================  ==========  ==========  ==========

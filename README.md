@@ -2,7 +2,7 @@
 
 Biowur is a 2.45 GHz on-off-keying wake-up receiver front end for an always-on
 IoT radio, in SKY130 at 1.8 V. It turns an on-off-keyed carrier from a 50 ohm
-antenna into a wake bit (WAKE) on about 1.8 uW. An L-match drives the source of
+antenna into a wake bit (WAKE) on about 1.9 uW. An L-match drives the source of
 a cascoded common-gate envelope detector on nfet_01v8_lvt in weak inversion. A
 five-transistor OTA integrates the difference between the detector output and
 a reference onto the detector's gate capacitor, which turns the detector's
@@ -114,7 +114,7 @@ carries 2.6 fF of drawn wiring.
 | VSS | supply | 0 V | substrate |
 | RFIN | input | 50 ohm | antenna, 2.45 GHz on-off keying at 100 kb/s |
 | IREF | input | 100 nA sunk, about 0.56 V | reference current from a source tied to VDD |
-| TRIM[1:0] | input | CMOS | OTA tail current: 0.5, 1, 1.5 or 2 times nominal for codes 00 to 11 (01 nominal), which sets the detector's lower band edge |
+| TRIM[1:0] | input | CMOS | OTA tail current: 0.65, 1, 1.65 or 2 times nominal for codes 00 to 11 (01 nominal), which sets the detector's lower band edge |
 | TRIM[3:2] | input | CMOS | biquad currents, scaled the same way (01 nominal); they move its gain (4.4 dB at 00 to 10.3 dB at 11, tt) and lower edge (0.46 to 1.19 kHz) more than its upper edge (133 to 188 kHz) |
 | WAKE | output | CMOS, 50 fF load | high during a mark, low at idle |
 
@@ -128,11 +128,11 @@ bit edge in the CI run above.
 
 The longest continuous mark and the lowest bit rate that WAKE supports come
 from the model at the worst corner (ff) and offset (`make model-sweep`,
-doc/model_sweep.rst, parameters from the extracted core):
+doc/model_sweep.rst on 6beeff2, parameters from the extracted core):
 
 | Limit of use (model) | tt | ss | ff |
 |---|---|---|---|
-| Longest continuous mark at -36 dBm | 0.152 ms | 0.132 ms | 0.103 ms |
+| Longest continuous mark at -36 dBm | 0.159 ms | 0.137 ms | 0.100 ms |
 | Lowest bit rate tried at which 10011101 decodes | 50 kb/s | 50 kb/s | 50 kb/s |
 | First bit rate tried that fails | 20 kb/s | 20 kb/s | 20 kb/s |
 
