@@ -1118,6 +1118,15 @@ Supply step
       3.17 and 2.95 %. "Margins at three sigma: MN1's current" says how
       that was mended.
 
+   Failures on the way. RPF's first placement put its IBD riser across the
+   IBDC bar to CPC, which LVS reported as IBD and IBDC shorted, and its VDD
+   via beside CPC's top plate broke the MIM's via2 spacing (capm.8). RPF
+   moved 20 um east and its VDD tie above CPC. A version of MNSC with its
+   gate on VBNC closed a loop with no start-up path (VBNC comes from MPM's
+   current, which MNS carries), and its operating point failed to converge
+   at ss. The gate went back to IREF, which is high until the master
+   conducts.
+
    ``supply_step`` now reads 3.86, 3.97 and 3.76 mV at tt, ss and ff, and
    WAKE stays low. Startup takes 5.63, 6.30 and 3.74 ms. These figures come
    from 047479b with the detector and OTA extracted. ``signoff run
