@@ -1122,10 +1122,12 @@ Supply step
    IBDC bar to CPC, which LVS reported as IBD and IBDC shorted, and its VDD
    via beside CPC's top plate broke the MIM's via2 spacing (capm.8). RPF
    moved 20 um east and its VDD tie above CPC. A version of MNSC with its
-   gate on VBNC closed a loop with no start-up path (VBNC comes from MPM's
-   current, which MNS carries), and its operating point failed to converge
-   at ss. The gate went back to IREF, which is high until the master
-   conducts.
+   gate on VBNC closes a loop with no start-up path of its own (VBNC comes
+   from MPM's current, which MNS carries), so it needed a start-up device
+   from VDD to VBNC, gated by IREF. It was dropped for a gate on IREF,
+   which is high until the master conducts and needs no such device. That
+   version was not judged on its own, because the L 20 diodes tried at the
+   same time failed the operating point at ss.
 
    ``supply_step`` now reads 3.86, 3.97 and 3.76 mV at tt, ss and ff, and
    WAKE stays low. Startup takes 5.63, 6.30 and 3.74 ms. These figures come
