@@ -1101,8 +1101,8 @@ Supply step
       moved from about 2.5 kHz to about 0.9 kHz. The three rows keep every
       p-diffusion within the kit's 15 um latch-up reach of its n-tap ring.
       One row 75 um tall failed LU.3.
-   3. With the detector mended, the split supplies left 7.2 mV from the
-      biquad and 5.8 mV from the bias block. In each gm cell the IB diode's
+   3. The split supplies, run before MCF went in, gave 8.6 mV from the
+      detector, 7.2 mV from the biquad and 5.8 mV from the bias block. In each gm cell the IB diode's
       node has a few fF to VSS against its gates to VDD, so the tail and
       MS, the source into OUT, follow the step late. The mirror from M1 to
       OUT does not cancel this as fast as MS acts directly. A 2 pF MIM from
