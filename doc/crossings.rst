@@ -2,7 +2,7 @@ Crossings
 =========
 
 Each block's shortest bench at the crossings of the specification's ranges,
-run by ``make crossings`` on commit a7b50de (``signoff sim`` on
+run by ``make crossings`` on commit dd86e49 (``signoff sim`` on
 crossings/crossings.toml, which adds these corners to the sign-off
 configuration), with the detector and OTA extracted from their layout and
 the other blocks schematic. Figures and row verdicts are as signoff printed
@@ -35,63 +35,63 @@ at codes 00 and 11 at the sign-off corners, whose row covers code 01 alone.
    * - detector_ac
      - ss_cold_high_vdd
      - trim_ota=1
-     - at_100hz = 5.5976, at_20khz = 27.788, peak_db = 27.789..27.789, fl_hz = 1290.6, fh_hz = 2.5427e+05, reject_db = 22.191, fl_khz = 1.2906, fh_khz = 254.27
-     - baseband_rejection, met on the schematic: 22.1906 dB (at least 10) at ss_cold_high_vdd trim_ota=1.0
+     - at_100hz = 5.721, at_20khz = 27.846, peak_db = 27.847, fl_hz = 1280.7, fh_hz = 2.5401e+05, reject_db = 22.125, fl_khz = 1.2807, fh_khz = 254.01
+     - baseband_rejection, met on the schematic: 22.1247 dB (at least 10) at ss_cold_high_vdd trim_ota=1.0
    * - detector_ac
      - ss_cold_high_vdd
      - trim_ota=0
-     - at_100hz = 8.6913, at_20khz = 27.779, peak_db = 27.785..27.785, fl_hz = 898.61, fh_hz = 2.5314e+05, reject_db = 19.088, fl_khz = 0.89861, fh_khz = 253.14
-     - baseband_rejection, met on the schematic: 19.0878 dB (at least 10) at ss_cold_high_vdd trim_ota=0.0
+     - at_100hz = 8.8193, at_20khz = 27.836, peak_db = 27.843..27.843, fl_hz = 890.99, fh_hz = 2.5288e+05, reject_db = 19.017, fl_khz = 0.89099, fh_khz = 252.88
+     - baseband_rejection, met on the schematic: 19.0171 dB (at least 10) at ss_cold_high_vdd trim_ota=0.0
    * - detector_ac
      - ss_cold_high_vdd
      - trim_ota=3
-     - at_100hz = 0.2406, at_20khz = 27.789, peak_db = 27.796..27.796, fl_hz = 2395.6, fh_hz = 2.5665e+05, reject_db = 27.548, fl_khz = 2.3956, fh_khz = 256.65
-     - baseband_rejection, met on the schematic: 27.5483 dB (at least 10) at ss_cold_high_vdd trim_ota=3.0
+     - at_100hz = 0.35257, at_20khz = 27.847, peak_db = 27.854..27.854, fl_hz = 2380, fh_hz = 2.5639e+05, reject_db = 27.494, fl_khz = 2.38, fh_khz = 256.39
+     - baseband_rejection, met on the schematic: 27.4942 dB (at least 10) at ss_cold_high_vdd trim_ota=3.0
    * - loop_stb
      - ss_cold_high_vdd
      - trim_ota=1
-     - fc_hz = 1265.7, phase_deg = -90.451, pm_deg = 89.549, fc_khz = 1.2657
-     - loop_phase_margin, met on the schematic: 89.5491 deg (at least 55) at ss_cold_high_vdd trim_ota=1.0
+     - fc_hz = 1255.9, phase_deg = -90.453, pm_deg = 89.547, fc_khz = 1.2559
+     - loop_phase_margin, met on the schematic: 89.5473 deg (at least 55) at ss_cold_high_vdd trim_ota=1.0
    * - loop_stb
      - ss_cold_high_vdd
      - trim_ota=0
-     - fc_hz = 884.15, phase_deg = -90.482, pm_deg = 89.518, fc_khz = 0.88415
-     - loop_phase_margin, met on the schematic: 89.5181 deg (at least 55) at ss_cold_high_vdd trim_ota=0.0
+     - fc_hz = 876.94, phase_deg = -90.484, pm_deg = 89.516, fc_khz = 0.87694
+     - loop_phase_margin, met on the schematic: 89.5161 deg (at least 55) at ss_cold_high_vdd trim_ota=0.0
    * - loop_stb
      - ss_cold_high_vdd
      - trim_ota=3
-     - fc_hz = 2354.4, phase_deg = -90.465, pm_deg = 89.535, fc_khz = 2.3544
-     - loop_phase_margin, met on the schematic: 89.535 deg (at least 55) at ss_cold_high_vdd trim_ota=3.0
+     - fc_hz = 2339.8, phase_deg = -90.468, pm_deg = 89.532, fc_khz = 2.3398
+     - loop_phase_margin, met on the schematic: 89.5324 deg (at least 55) at ss_cold_high_vdd trim_ota=3.0
    * - headroom
      - ss_cold_high_vdd
      - trim_bq=1 vref_ladder=1
-     - vref_mv = 652.32, tail_mv = 719.74, tail_in_mv = 823.89, tail_q_mv = 719.74, tail_a_mv = 789.05, sat_mv = 441.01, out_low_mv = -90.714, out_high_mv = 248.26
-     - gm_headroom, met on the schematic: 719.741 mV (at least 150) at ss_cold_high_vdd trim_bq=1.0 vref_ladder=1.0
+     - vref_mv = 646.92, tail_mv = 724.92, tail_in_mv = 829.08, tail_q_mv = 724.92, tail_a_mv = 794.42, sat_mv = 440.81, out_low_mv = -90.964, out_high_mv = 248.59
+     - gm_headroom, met on the schematic: 724.921 mV (at least 150) at ss_cold_high_vdd trim_bq=1.0 vref_ladder=1.0
    * - headroom
      - ss_cold_high_vdd
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 652.32, tail_mv = 825.89, tail_in_mv = 858.02, tail_q_mv = 843.81, tail_a_mv = 825.89, sat_mv = 424.11, out_low_mv = -68.969, out_high_mv = 164.57
-     - gm_headroom, met on the schematic: 825.887 mV (at least 150) at ss_cold_high_vdd trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 646.92, tail_mv = 831.25, tail_in_mv = 863.23, tail_q_mv = 849.02, tail_a_mv = 831.25, sat_mv = 424.01, out_low_mv = -69.115, out_high_mv = 164.86
+     - gm_headroom, met on the schematic: 831.25 mV (at least 150) at ss_cold_high_vdd trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ss_cold_high_vdd
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 652.32, tail_mv = 506.75, tail_in_mv = 785.43, tail_q_mv = 506.75, tail_a_mv = 751.11, sat_mv = 447.57, out_low_mv = -125.12, out_high_mv = 405.76
-     - gm_headroom, met on the schematic: 506.749 mV (at least 150) at ss_cold_high_vdd trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 646.92, tail_mv = 511.88, tail_in_mv = 790.62, tail_q_mv = 511.88, tail_a_mv = 756.49, sat_mv = 447.2, out_low_mv = -125.54, out_high_mv = 406.16
+     - gm_headroom, met on the schematic: 511.879 mV (at least 150) at ss_cold_high_vdd trim_bq=3.0 vref_ladder=1.0
    * - biquad_stb
      - ss_cold_high_vdd
      - trim_bq=1
-     - f_unity = 584.56, ph_unity = -90.265, gain_db = 7.0442..7.0442, f_low = 632.87, f_high = 1.8711e+05, pm_deg = 89.735, unity_khz = 0.58456, fc_khz = 10.882, flo_khz = 0.63287, fhi_khz = 187.11, q = 0.058355, vref_v = 0.6523
-     - biquad_stability, met on the schematic: 89.7348 deg (at least 45) at ss_cold_high_vdd trim_bq=1.0
+     - f_unity = 584.39, ph_unity = -90.264, gain_db = 7.0335..7.0335, f_low = 631.87, f_high = 1.8764e+05, pm_deg = 89.736, unity_khz = 0.58439, fc_khz = 10.889, flo_khz = 0.63187, fhi_khz = 187.64, q = 0.058225, vref_v = 0.6469
+     - biquad_stability, met on the schematic: 89.7358 deg (at least 45) at ss_cold_high_vdd trim_bq=1.0
    * - biquad_stb
      - ss_cold_high_vdd
      - trim_bq=0
-     - f_unity = 311.89, ph_unity = -90.297, gain_db = 5.5084..5.5084, f_low = 488.77, f_high = 1.3492e+05, pm_deg = 89.703, unity_khz = 0.31189, fc_khz = 8.1205, flo_khz = 0.48877, fhi_khz = 134.92, q = 0.060408, vref_v = 0.6523
-     - biquad_stability, met on the schematic: 89.7034 deg (at least 45) at ss_cold_high_vdd trim_bq=0.0
+     - f_unity = 311.82, ph_unity = -90.296, gain_db = 5.4994..5.4994, f_low = 488.14, f_high = 1.3527e+05, pm_deg = 89.704, unity_khz = 0.31183, fc_khz = 8.126, flo_khz = 0.48814, fhi_khz = 135.27, q = 0.060289, vref_v = 0.6469
+     - biquad_stability, met on the schematic: 89.7044 deg (at least 45) at ss_cold_high_vdd trim_bq=0.0
    * - biquad_stb
      - ss_cold_high_vdd
      - trim_bq=3
-     - f_unity = 1078.6, ph_unity = -90.173, gain_db = 9.8826, f_low = 1089.6, f_high = 1.9557e+05, pm_deg = 89.828, unity_khz = 1.0786, fc_khz = 14.598, flo_khz = 1.0896, fhi_khz = 195.57, q = 0.075061, vref_v = 0.6523
-     - biquad_stability, met on the schematic: 89.8275 deg (at least 45) at ss_cold_high_vdd trim_bq=3.0
+     - f_unity = 1078.2, ph_unity = -90.171, gain_db = 9.8775..9.8775, f_low = 1089.2, f_high = 1.9575e+05, pm_deg = 89.829, unity_khz = 1.0782, fc_khz = 14.602, flo_khz = 1.0892, fhi_khz = 195.75, q = 0.07501, vref_v = 0.6469
+     - biquad_stability, met on the schematic: 89.8286 deg (at least 45) at ss_cold_high_vdd trim_bq=3.0
    * - comparator_delay
      - ss_cold_high_vdd
      - code 01
@@ -100,63 +100,63 @@ at codes 00 and 11 at the sign-off corners, whose row covers code 01 alone.
    * - detector_ac
      - ff_hot_low_vdd
      - trim_ota=1
-     - at_100hz = 10.456, at_20khz = 24.518, peak_db = 24.524..24.524, fl_hz = 495.61, fh_hz = 3.6934e+05, reject_db = 14.062, fl_khz = 0.49561, fh_khz = 369.34
-     - baseband_rejection, met on the schematic: 14.0621 dB (at least 10) at ff_hot_low_vdd trim_ota=1.0
+     - at_100hz = 10.615, at_20khz = 24.464, peak_db = 24.471..24.471, fl_hz = 483.31, fh_hz = 3.6918e+05, reject_db = 13.849, fl_khz = 0.48331, fh_khz = 369.18
+     - baseband_rejection, met on the schematic: 13.8488 dB (at least 10) at ff_hot_low_vdd trim_ota=1.0
    * - detector_ac
      - ff_hot_low_vdd
      - trim_ota=0
-     - at_100hz = 13.441, at_20khz = 24.506, peak_db = 24.518..24.518, fl_hz = 344.2, fh_hz = 3.6872e+05, reject_db = 11.065, fl_khz = 0.34419, fh_khz = 368.72
-     - baseband_rejection, met on the schematic: 11.0652 dB (at least 10) at ff_hot_low_vdd trim_ota=0.0
+     - at_100hz = 13.588, at_20khz = 24.452, peak_db = 24.466..24.466, fl_hz = 335.48, fh_hz = 3.6857e+05, reject_db = 10.864, fl_khz = 0.33548, fh_khz = 368.57
+     - baseband_rejection, met on the schematic: 10.8639 dB (at least 10) at ff_hot_low_vdd trim_ota=0.0
    * - detector_ac
      - ff_hot_low_vdd
      - trim_ota=3
-     - at_100hz = 5.0284, at_20khz = 24.535, peak_db = 24.535..24.535, fl_hz = 941.55, fh_hz = 3.7123e+05, reject_db = 19.506, fl_khz = 0.94155, fh_khz = 371.23
-     - baseband_rejection, met on the schematic: 19.5065 dB (at least 10) at ff_hot_low_vdd trim_ota=3.0
+     - at_100hz = 5.1981, at_20khz = 24.481, peak_db = 24.482..24.482, fl_hz = 918.02, fh_hz = 3.7101e+05, reject_db = 19.283, fl_khz = 0.91802, fh_khz = 371.01
+     - baseband_rejection, met on the schematic: 19.283 dB (at least 10) at ff_hot_low_vdd trim_ota=3.0
    * - loop_stb
      - ff_hot_low_vdd
      - trim_ota=1
-     - fc_hz = 488.11, phase_deg = -89.969, pm_deg = 90.031, fc_khz = 0.48811
-     - loop_phase_margin, met on the schematic: 90.0313 deg (at least 55) at ff_hot_low_vdd trim_ota=1.0
+     - fc_hz = 475.29, phase_deg = -89.923, pm_deg = 90.077, fc_khz = 0.47529
+     - loop_phase_margin, met on the schematic: 90.0771 deg (at least 55) at ff_hot_low_vdd trim_ota=1.0
    * - loop_stb
      - ff_hot_low_vdd
      - trim_ota=0
-     - fc_hz = 338, phase_deg = -89.741, pm_deg = 90.26, fc_khz = 0.338
-     - loop_phase_margin, met on the schematic: 90.2595 deg (at least 55) at ff_hot_low_vdd trim_ota=0.0
+     - fc_hz = 329.28, phase_deg = -89.677, pm_deg = 90.323, fc_khz = 0.32928
+     - loop_phase_margin, met on the schematic: 90.3233 deg (at least 55) at ff_hot_low_vdd trim_ota=0.0
    * - loop_stb
      - ff_hot_low_vdd
      - trim_ota=3
-     - fc_hz = 926.7, phase_deg = -90.217, pm_deg = 89.783, fc_khz = 0.9267
-     - loop_phase_margin, met on the schematic: 89.7828 deg (at least 55) at ff_hot_low_vdd trim_ota=3.0
+     - fc_hz = 902.53, phase_deg = -90.192, pm_deg = 89.808, fc_khz = 0.90253
+     - loop_phase_margin, met on the schematic: 89.8081 deg (at least 55) at ff_hot_low_vdd trim_ota=3.0
    * - headroom
      - ff_hot_low_vdd
      - trim_bq=1 vref_ladder=1
-     - vref_mv = 531.14, tail_mv = 842.01, tail_in_mv = 900.8, tail_q_mv = 842.01, tail_a_mv = 864.76, sat_mv = 128.49, out_low_mv = -87.146, out_high_mv = 203.49
-     - gm_headroom, met on the schematic: 842.009 mV (at least 150) at ff_hot_low_vdd trim_bq=1.0 vref_ladder=1.0
+     - vref_mv = 536.23, tail_mv = 837.28, tail_in_mv = 895.82, tail_q_mv = 837.28, tail_a_mv = 859.71, sat_mv = 128.08, out_low_mv = -87.659, out_high_mv = 203.07
+     - gm_headroom, met on the schematic: 837.277 mV (at least 150) at ff_hot_low_vdd trim_bq=1.0 vref_ladder=1.0
    * - headroom
      - ff_hot_low_vdd
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 531.14, tail_mv = 910.02, tail_in_mv = 938.45, tail_q_mv = 952.89, tail_a_mv = 910.02, sat_mv = 98.665, out_low_mv = -76.616, out_high_mv = 113.25
-     - gm_headroom, met on the schematic: 910.023 mV (at least 150) at ff_hot_low_vdd trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 536.23, tail_mv = 905.01, tail_in_mv = 933.47, tail_q_mv = 948.18, tail_a_mv = 905.01, sat_mv = 98.284, out_low_mv = -77.111, out_high_mv = 112.84
+     - gm_headroom, met on the schematic: 905.006 mV (at least 150) at ff_hot_low_vdd trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ff_hot_low_vdd
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 531.14, tail_mv = 659.59, tail_in_mv = 859.56, tail_q_mv = 659.59, tail_a_mv = 820.01, sat_mv = 148.8, out_low_mv = -112.92, out_high_mv = 348.38
-     - gm_headroom, met on the schematic: 659.593 mV (at least 150) at ff_hot_low_vdd trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 536.23, tail_mv = 654.84, tail_in_mv = 854.58, tail_q_mv = 654.84, tail_a_mv = 814.95, sat_mv = 148.34, out_low_mv = -113.47, out_high_mv = 347.95
+     - gm_headroom, met on the schematic: 654.842 mV (at least 150) at ff_hot_low_vdd trim_bq=3.0 vref_ladder=1.0
    * - biquad_stb
      - ff_hot_low_vdd
      - trim_bq=1
-     - f_unity = 671.09, ph_unity = -90.128, gain_db = 6.1929..6.1929, f_low = 899.17, f_high = 2.2171e+05, pm_deg = 89.872, unity_khz = 0.67109, fc_khz = 14.119, flo_khz = 0.89917, fhi_khz = 221.71, q = 0.063943, vref_v = 0.53113
-     - biquad_stability, met on the schematic: 89.8722 deg (at least 45) at ff_hot_low_vdd trim_bq=1.0
+     - f_unity = 673.43, ph_unity = -90.132, gain_db = 6.207..6.207, f_low = 904.12, f_high = 2.2261e+05, pm_deg = 89.868, unity_khz = 0.67343, fc_khz = 14.187, flo_khz = 0.90412, fhi_khz = 222.61, q = 0.06399, vref_v = 0.53621
+     - biquad_stability, met on the schematic: 89.8683 deg (at least 45) at ff_hot_low_vdd trim_bq=1.0
    * - biquad_stb
      - ff_hot_low_vdd
      - trim_bq=0
-     - f_unity = 358.11, ph_unity = -89.444, gain_db = 4.3887..4.3887, f_low = 802.43, f_high = 1.5257e+05, pm_deg = 90.556, unity_khz = 0.35811, fc_khz = 11.065, flo_khz = 0.80243, fhi_khz = 152.57, q = 0.072906, vref_v = 0.53113
-     - biquad_stability, met on the schematic: 90.5559 deg (at least 45) at ff_hot_low_vdd trim_bq=0.0
+     - f_unity = 359.24, ph_unity = -89.438, gain_db = 4.414..4.414, f_low = 813.5, f_high = 1.5296e+05, pm_deg = 90.562, unity_khz = 0.35924, fc_khz = 11.155, flo_khz = 0.8135, fhi_khz = 152.97, q = 0.073316, vref_v = 0.53621
+     - biquad_stability, met on the schematic: 90.5616 deg (at least 45) at ff_hot_low_vdd trim_bq=0.0
    * - biquad_stb
      - ff_hot_low_vdd
      - trim_bq=3
-     - f_unity = 1229.7, ph_unity = -90.207, gain_db = 8.3848..8.3848, f_low = 1257, f_high = 2.8463e+05, pm_deg = 89.793, unity_khz = 1.2297, fc_khz = 18.915, flo_khz = 1.257, fhi_khz = 284.63, q = 0.066751, vref_v = 0.53113
-     - biquad_stability, met on the schematic: 89.7925 deg (at least 45) at ff_hot_low_vdd trim_bq=3.0
+     - f_unity = 1233.9, ph_unity = -90.214, gain_db = 8.3916..8.3916, f_low = 1261.2, f_high = 2.8601e+05, pm_deg = 89.786, unity_khz = 1.2339, fc_khz = 18.993, flo_khz = 1.2612, fhi_khz = 286.01, q = 0.066699, vref_v = 0.53621
+     - biquad_stability, met on the schematic: 89.7859 deg (at least 45) at ff_hot_low_vdd trim_bq=3.0
    * - comparator_delay
      - ff_hot_low_vdd
      - code 01
@@ -165,63 +165,63 @@ at codes 00 and 11 at the sign-off corners, whose row covers code 01 alone.
    * - detector_ac
      - ss_low_rc
      - trim_ota=1
-     - at_100hz = 3.9963, at_20khz = 25.445, peak_db = 25.445..25.445, fl_hz = 1179.5, fh_hz = 4.0566e+05, reject_db = 21.449, fl_khz = 1.1795, fh_khz = 405.66
-     - baseband_rejection, met on the schematic: 21.4489 dB (at least 10) at ss_low_rc trim_ota=1.0
+     - at_100hz = 4.1251, at_20khz = 25.33, peak_db = 25.33..25.33, fl_hz = 1147.3, fh_hz = 4.0568e+05, reject_db = 21.205, fl_khz = 1.1473, fh_khz = 405.68
+     - baseband_rejection, met on the schematic: 21.2046 dB (at least 10) at ss_low_rc trim_ota=1.0
    * - detector_ac
      - ss_low_rc
      - trim_ota=0
-     - at_100hz = 7.1071, at_20khz = 25.439, peak_db = 25.439..25.44, fl_hz = 820.38, fh_hz = 4.0425e+05, reject_db = 18.332, fl_khz = 0.82038, fh_khz = 404.25
-     - baseband_rejection, met on the schematic: 18.3316 dB (at least 10) at ss_low_rc trim_ota=0.0
+     - at_100hz = 7.2402, at_20khz = 25.323, peak_db = 25.324, fl_hz = 796.5, fh_hz = 4.0429e+05, reject_db = 18.082, fl_khz = 0.7965, fh_khz = 404.29
+     - baseband_rejection, met on the schematic: 18.0825 dB (at least 10) at ss_low_rc trim_ota=0.0
    * - detector_ac
      - ss_low_rc
      - trim_ota=3
-     - at_100hz = -1.3771, at_20khz = 25.44, peak_db = 25.455..25.455, fl_hz = 2201.4, fh_hz = 4.0912e+05, reject_db = 26.817, fl_khz = 2.2014, fh_khz = 409.12
-     - baseband_rejection, met on the schematic: 26.8167 dB (at least 10) at ss_low_rc trim_ota=3.0
+     - at_100hz = -1.2604, at_20khz = 25.326, peak_db = 25.34, fl_hz = 2144.6, fh_hz = 4.0909e+05, reject_db = 26.586, fl_khz = 2.1446, fh_khz = 409.1
+     - baseband_rejection, met on the schematic: 26.5861 dB (at least 10) at ss_low_rc trim_ota=3.0
    * - loop_stb
      - ss_low_rc
      - trim_ota=1
-     - fc_hz = 1165.2, phase_deg = -90.444, pm_deg = 89.556, fc_khz = 1.1652
-     - loop_phase_margin, met on the schematic: 89.5563 deg (at least 55) at ss_low_rc trim_ota=1.0
+     - fc_hz = 1132.2, phase_deg = -90.437, pm_deg = 89.563, fc_khz = 1.1322
+     - loop_phase_margin, met on the schematic: 89.5633 deg (at least 55) at ss_low_rc trim_ota=1.0
    * - loop_stb
      - ss_low_rc
      - trim_ota=0
-     - fc_hz = 811.62, phase_deg = -90.416, pm_deg = 89.584, fc_khz = 0.81162
-     - loop_phase_margin, met on the schematic: 89.5836 deg (at least 55) at ss_low_rc trim_ota=0.0
+     - fc_hz = 788.08, phase_deg = -90.412, pm_deg = 89.588, fc_khz = 0.78808
+     - loop_phase_margin, met on the schematic: 89.588 deg (at least 55) at ss_low_rc trim_ota=0.0
    * - loop_stb
      - ss_low_rc
      - trim_ota=3
-     - fc_hz = 2169.5, phase_deg = -90.453, pm_deg = 89.547, fc_khz = 2.1695
-     - loop_phase_margin, met on the schematic: 89.5467 deg (at least 55) at ss_low_rc trim_ota=3.0
+     - fc_hz = 2110.7, phase_deg = -90.432, pm_deg = 89.568, fc_khz = 2.1107
+     - loop_phase_margin, met on the schematic: 89.5679 deg (at least 55) at ss_low_rc trim_ota=3.0
    * - headroom
      - ss_low_rc
      - trim_bq=1 vref_ladder=1
-     - vref_mv = 472.04, tail_mv = 581.82, tail_in_mv = 643.83, tail_q_mv = 581.82, tail_a_mv = 609.62, sat_mv = 329.82, out_low_mv = -62.545, out_high_mv = 217.99
-     - gm_headroom, met on the schematic: 581.823 mV (at least 150) at ss_low_rc trim_bq=1.0 vref_ladder=1.0
+     - vref_mv = 483.39, tail_mv = 570.93, tail_in_mv = 633.07, tail_q_mv = 570.93, tail_a_mv = 598.32, sat_mv = 341, out_low_mv = -61.429, out_high_mv = 217.28
+     - gm_headroom, met on the schematic: 570.933 mV (at least 150) at ss_low_rc trim_bq=1.0 vref_ladder=1.0
    * - headroom
      - ss_low_rc
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 472.04, tail_mv = 646.6, tail_in_mv = 677.32, tail_q_mv = 683.34, tail_a_mv = 646.6, sat_mv = 320.38, out_low_mv = -48.463, out_high_mv = 153.06
-     - gm_headroom, met on the schematic: 646.604 mV (at least 150) at ss_low_rc trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 483.39, tail_mv = 635.33, tail_in_mv = 666.53, tail_q_mv = 672.4, tail_a_mv = 635.33, sat_mv = 331.52, out_low_mv = -47.727, out_high_mv = 152.41
+     - gm_headroom, met on the schematic: 635.325 mV (at least 150) at ss_low_rc trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ss_low_rc
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 472.04, tail_mv = 412.08, tail_in_mv = 606.67, tail_q_mv = 412.08, tail_a_mv = 571.5, sat_mv = 346.65, out_low_mv = -86.657, out_high_mv = 340.18
-     - gm_headroom, met on the schematic: 412.084 mV (at least 150) at ss_low_rc trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 483.39, tail_mv = 401.27, tail_in_mv = 595.94, tail_q_mv = 401.27, tail_a_mv = 560.19, sat_mv = 357.89, out_low_mv = -84.887, out_high_mv = 339.4
+     - gm_headroom, met on the schematic: 401.268 mV (at least 150) at ss_low_rc trim_bq=3.0 vref_ladder=1.0
    * - biquad_stb
      - ss_low_rc
      - trim_bq=1
-     - f_unity = 726.03, ph_unity = -90.511, gain_db = 5.474..5.474, f_low = 794.74, f_high = 2.2146e+05, pm_deg = 89.489, unity_khz = 0.72603, fc_khz = 13.267, flo_khz = 0.79474, fhi_khz = 221.46, q = 0.060121, vref_v = 0.47203
-     - biquad_stability, met on the schematic: 89.4892 deg (at least 45) at ss_low_rc trim_bq=1.0
+     - f_unity = 726.96, ph_unity = -90.503, gain_db = 5.5525..5.5525, f_low = 808.82, f_high = 2.26e+05, pm_deg = 89.497, unity_khz = 0.72696, fc_khz = 13.52, flo_khz = 0.80882, fhi_khz = 226, q = 0.060039, vref_v = 0.48338
+     - biquad_stability, met on the schematic: 89.4972 deg (at least 45) at ss_low_rc trim_bq=1.0
    * - biquad_stb
      - ss_low_rc
      - trim_bq=0
-     - f_unity = 385.75, ph_unity = -90.485, gain_db = 3.9258..3.9258, f_low = 561.64, f_high = 1.5451e+05, pm_deg = 89.515, unity_khz = 0.38575, fc_khz = 9.3154, flo_khz = 0.56164, fhi_khz = 154.51, q = 0.060511, vref_v = 0.47203
-     - biquad_stability, met on the schematic: 89.5149 deg (at least 45) at ss_low_rc trim_bq=0.0
+     - f_unity = 386.18, ph_unity = -90.483, gain_db = 4.0349..4.0349, f_low = 581.66, f_high = 1.5724e+05, pm_deg = 89.517, unity_khz = 0.38618, fc_khz = 9.5636, flo_khz = 0.58166, fhi_khz = 157.24, q = 0.061046, vref_v = 0.48338
+     - biquad_stability, met on the schematic: 89.5171 deg (at least 45) at ss_low_rc trim_bq=0.0
    * - biquad_stb
      - ss_low_rc
      - trim_bq=3
-     - f_unity = 1347.3, ph_unity = -90.485, gain_db = 8.2525..8.2525, f_low = 1371.5, f_high = 2.5079e+05, pm_deg = 89.515, unity_khz = 1.3473, fc_khz = 18.546, flo_khz = 1.3715, fhi_khz = 250.79, q = 0.074359, vref_v = 0.47203
-     - biquad_stability, met on the schematic: 89.5154 deg (at least 45) at ss_low_rc trim_bq=3.0
+     - f_unity = 1349.5, ph_unity = -90.464, gain_db = 8.2651..8.2651, f_low = 1373.6, f_high = 2.5861e+05, pm_deg = 89.536, unity_khz = 1.3495, fc_khz = 18.848, flo_khz = 1.3736, fhi_khz = 258.61, q = 0.073269, vref_v = 0.48338
+     - biquad_stability, met on the schematic: 89.5358 deg (at least 45) at ss_low_rc trim_bq=3.0
    * - comparator_delay
      - ss_low_rc
      - code 01
@@ -230,63 +230,63 @@ at codes 00 and 11 at the sign-off corners, whose row covers code 01 alone.
    * - detector_ac
      - ff_high_rc
      - trim_ota=1
-     - at_100hz = 11.81, at_20khz = 26.946, peak_db = 26.963..26.963, fl_hz = 564.47, fh_hz = 2.335e+05, reject_db = 15.137, fl_khz = 0.56447, fh_khz = 233.5
-     - baseband_rejection, met on the schematic: 15.1366 dB (at least 10) at ff_high_rc trim_ota=1.0
+     - at_100hz = 12.005, at_20khz = 27.01, peak_db = 27.027..27.027, fl_hz = 555.98, fh_hz = 2.3306e+05, reject_db = 15.005, fl_khz = 0.55598, fh_khz = 233.06
+     - baseband_rejection, met on the schematic: 15.0053 dB (at least 10) at ff_high_rc trim_ota=1.0
    * - detector_ac
      - ff_high_rc
      - trim_ota=0
-     - at_100hz = 14.7, at_20khz = 26.951, peak_db = 26.974..26.974, fl_hz = 398.85, fh_hz = 2.3328e+05, reject_db = 12.251, fl_khz = 0.39885, fh_khz = 233.28
-     - baseband_rejection, met on the schematic: 12.2511 dB (at least 10) at ff_high_rc trim_ota=0.0
+     - at_100hz = 14.897, at_20khz = 27.013, peak_db = 27.037..27.037, fl_hz = 392.55, fh_hz = 2.3283e+05, reject_db = 12.115, fl_khz = 0.39255, fh_khz = 232.82
+     - baseband_rejection, met on the schematic: 12.1153 dB (at least 10) at ff_high_rc trim_ota=0.0
    * - detector_ac
      - ff_high_rc
      - trim_ota=3
-     - at_100hz = 6.5115, at_20khz = 26.949, peak_db = 26.954..26.954, fl_hz = 1052.7, fh_hz = 2.3466e+05, reject_db = 20.437, fl_khz = 1.0527, fh_khz = 234.66
-     - baseband_rejection, met on the schematic: 20.4373 dB (at least 10) at ff_high_rc trim_ota=3.0
+     - at_100hz = 6.6983, at_20khz = 27.014, peak_db = 27.019..27.019, fl_hz = 1038.3, fh_hz = 2.3422e+05, reject_db = 20.316, fl_khz = 1.0383, fh_khz = 234.22
+     - baseband_rejection, met on the schematic: 20.3156 dB (at least 10) at ff_high_rc trim_ota=3.0
    * - loop_stb
      - ff_high_rc
      - trim_ota=1
-     - fc_hz = 529.11, phase_deg = -87.329, pm_deg = 92.671, fc_khz = 0.52911
-     - loop_phase_margin, met on the schematic: 92.6713 deg (at least 55) at ff_high_rc trim_ota=1.0
+     - fc_hz = 523.03, phase_deg = -87.558, pm_deg = 92.442, fc_khz = 0.52303
+     - loop_phase_margin, met on the schematic: 92.4417 deg (at least 55) at ff_high_rc trim_ota=1.0
    * - loop_stb
      - ff_high_rc
      - trim_ota=0
-     - fc_hz = 366.33, phase_deg = -85.942, pm_deg = 94.058, fc_khz = 0.36633
-     - loop_phase_margin, met on the schematic: 94.0575 deg (at least 55) at ff_high_rc trim_ota=0.0
+     - fc_hz = 362.23, phase_deg = -86.267, pm_deg = 93.733, fc_khz = 0.36223
+     - loop_phase_margin, met on the schematic: 93.7332 deg (at least 55) at ff_high_rc trim_ota=0.0
    * - loop_stb
      - ff_high_rc
      - trim_ota=3
-     - fc_hz = 1005.7, phase_deg = -88.788, pm_deg = 91.212, fc_khz = 1.0057
-     - loop_phase_margin, met on the schematic: 91.2118 deg (at least 55) at ff_high_rc trim_ota=3.0
+     - fc_hz = 993.66, phase_deg = -88.914, pm_deg = 91.086, fc_khz = 0.99366
+     - loop_phase_margin, met on the schematic: 91.0861 deg (at least 55) at ff_high_rc trim_ota=3.0
    * - headroom
      - ff_high_rc
      - trim_bq=1 vref_ladder=1
-     - vref_mv = 728.92, tail_mv = 962.64, tail_in_mv = 1064.5, tail_q_mv = 962.64, tail_a_mv = 1026.4, sat_mv = 105.56, out_low_mv = -115.95, out_high_mv = 235.78
-     - gm_headroom, met on the schematic: 962.641 mV (at least 150) at ff_high_rc trim_bq=1.0 vref_ladder=1.0
+     - vref_mv = 717.34, tail_mv = 973.76, tail_in_mv = 1075.4, tail_q_mv = 973.76, tail_a_mv = 1038, sat_mv = 103.92, out_low_mv = -117.99, out_high_mv = 236.39
+     - gm_headroom, met on the schematic: 973.758 mV (at least 150) at ff_high_rc trim_bq=1.0 vref_ladder=1.0
    * - headroom
      - ff_high_rc
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 728.92, tail_mv = 1071, tail_in_mv = 1102.8, tail_q_mv = 1098, tail_a_mv = 1071, sat_mv = 82.731, out_low_mv = -97.888, out_high_mv = 125.64
-     - gm_headroom, met on the schematic: 1071.05 mV (at least 150) at ff_high_rc trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 717.34, tail_mv = 1082.5, tail_in_mv = 1113.7, tail_q_mv = 1109.1, tail_a_mv = 1082.5, sat_mv = 81.714, out_low_mv = -99.254, out_high_mv = 126.15
+     - gm_headroom, met on the schematic: 1082.55 mV (at least 150) at ff_high_rc trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ff_high_rc
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 728.92, tail_mv = 733.72, tail_in_mv = 1021.9, tail_q_mv = 733.72, tail_a_mv = 982.21, sat_mv = 116.35, out_low_mv = -151.7, out_high_mv = 418.13
-     - gm_headroom, met on the schematic: 733.718 mV (at least 150) at ff_high_rc trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 717.34, tail_mv = 744.78, tail_in_mv = 1032.7, tail_q_mv = 744.78, tail_a_mv = 993.75, sat_mv = 113.74, out_low_mv = -154.8, out_high_mv = 418.83
+     - gm_headroom, met on the schematic: 744.78 mV (at least 150) at ff_high_rc trim_bq=3.0 vref_ladder=1.0
    * - biquad_stb
      - ff_high_rc
      - trim_bq=1
-     - f_unity = 556.67, ph_unity = -89.832, gain_db = 7.504..7.504, f_low = 678.85, f_high = 1.6418e+05, pm_deg = 90.168, unity_khz = 0.55667, fc_khz = 10.557, flo_khz = 0.67885, fhi_khz = 164.18, q = 0.064569, vref_v = 0.7289
-     - biquad_stability, met on the schematic: 90.1684 deg (at least 45) at ff_high_rc trim_bq=1.0
+     - f_unity = 556.24, ph_unity = -89.841, gain_db = 7.4822..7.4823, f_low = 676.18, f_high = 1.6482e+05, pm_deg = 90.159, unity_khz = 0.55624, fc_khz = 10.557, flo_khz = 0.67618, fhi_khz = 164.82, q = 0.064316, vref_v = 0.71731
+     - biquad_stability, met on the schematic: 90.159 deg (at least 45) at ff_high_rc trim_bq=1.0
    * - biquad_stb
      - ff_high_rc
      - trim_bq=0
-     - f_unity = 296.55, ph_unity = -88.862, gain_db = 5.7444..5.7444, f_low = 622.19, f_high = 1.1632e+05, pm_deg = 91.138, unity_khz = 0.29655, fc_khz = 8.5071, flo_khz = 0.62219, fhi_khz = 116.32, q = 0.073531, vref_v = 0.7289
-     - biquad_stability, met on the schematic: 91.138 deg (at least 45) at ff_high_rc trim_bq=0.0
+     - f_unity = 296.41, ph_unity = -88.893, gain_db = 5.7237..5.7237, f_low = 619.15, f_high = 1.1679e+05, pm_deg = 91.107, unity_khz = 0.29641, fc_khz = 8.5034, flo_khz = 0.61915, fhi_khz = 116.79, q = 0.0732, vref_v = 0.71731
+     - biquad_stability, met on the schematic: 91.1068 deg (at least 45) at ff_high_rc trim_bq=0.0
    * - biquad_stb
      - ff_high_rc
      - trim_bq=3
-     - f_unity = 1012.2, ph_unity = -89.998, gain_db = 10.032..10.032, f_low = 1030.2, f_high = 1.8792e+05, pm_deg = 90.002, unity_khz = 1.0122, fc_khz = 13.914, flo_khz = 1.0302, fhi_khz = 187.92, q = 0.074448, vref_v = 0.7289
-     - biquad_stability, met on the schematic: 90.0018 deg (at least 45) at ff_high_rc trim_bq=3.0
+     - f_unity = 1011.3, ph_unity = -90.002, gain_db = 10.022..10.022, f_low = 1029, f_high = 1.8812e+05, pm_deg = 89.998, unity_khz = 1.0113, fc_khz = 13.913, flo_khz = 1.029, fhi_khz = 188.12, q = 0.074366, vref_v = 0.71731
+     - biquad_stability, met on the schematic: 89.9977 deg (at least 45) at ff_high_rc trim_bq=3.0
    * - comparator_delay
      - ff_high_rc
      - code 01
@@ -295,78 +295,79 @@ at codes 00 and 11 at the sign-off corners, whose row covers code 01 alone.
    * - headroom
      - tt
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 592.82, tail_mv = 849.43, tail_in_mv = 881.23, tail_q_mv = 881.83, tail_a_mv = 849.43, sat_mv = 281.36, out_low_mv = -66.352, out_high_mv = 163.44
-     - gm_headroom, met on the schematic: 849.428 mV (at least 150) at tt trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 594.16, tail_mv = 848.09, tail_in_mv = 878.78, tail_q_mv = 880.53, tail_a_mv = 848.09, sat_mv = 277.6, out_low_mv = -71.194, out_high_mv = 163.38
+     - gm_headroom, met on the schematic: 848.09 mV (at least 150) at tt trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - tt
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 592.82, tail_mv = 567.25, tail_in_mv = 806.58, tail_q_mv = 567.25, tail_a_mv = 769.91, sat_mv = 315.1, out_low_mv = -116.28, out_high_mv = 384.88
-     - gm_headroom, met on the schematic: 567.253 mV (at least 150) at tt trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 594.16, tail_mv = 565.96, tail_in_mv = 803.96, tail_q_mv = 565.96, tail_a_mv = 768.57, sat_mv = 306.77, out_low_mv = -125.74, out_high_mv = 384.83
+     - gm_headroom, met on the schematic: 565.955 mV (at least 150) at tt trim_bq=3.0 vref_ladder=1.0
    * - headroom
      - ss
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 629.86, tail_mv = 489.06, tail_in_mv = 520.17, tail_q_mv = 507.51, tail_a_mv = 489.06, sat_mv = 422.46, out_low_mv = -70.146, out_high_mv = 164.43
-     - gm_headroom, met on the schematic: 489.057 mV (at least 150) at ss trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 645, tail_mv = 474.01, tail_in_mv = 505.26, tail_q_mv = 492.89, tail_a_mv = 474.01, sat_mv = 421.69, out_low_mv = -71.067, out_high_mv = 163.61
+     - gm_headroom, met on the schematic: 474.012 mV (at least 150) at ss trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ss
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 629.86, tail_mv = 174.01, tail_in_mv = 447.51, tail_q_mv = 174.01, tail_a_mv = 414.28, sat_mv = 444.29, out_low_mv = -127.96, out_high_mv = 404.17
-     - gm_headroom, met on the schematic: 174.013 mV (at least 150) at ss trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 645, tail_mv = 159.95, tail_in_mv = 432.61, tail_q_mv = 159.95, tail_a_mv = 399.21, sat_mv = 442.92, out_low_mv = -129.43, out_high_mv = 403.25
+     - gm_headroom, met on the schematic: 159.952 mV (at least 150) at ss trim_bq=3.0 vref_ladder=1.0
    * - headroom
      - ff
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 546.25, tail_mv = 1254.3, tail_in_mv = 1283, tail_q_mv = 1297.5, tail_a_mv = 1254.3, sat_mv = 97.976, out_low_mv = -78.316, out_high_mv = 113.27
-     - gm_headroom, met on the schematic: 1254.33 mV (at least 150) at ff trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 537.56, tail_mv = 1262.9, tail_in_mv = 1292, tail_q_mv = 1305.5, tail_a_mv = 1262.9, sat_mv = 99.888, out_low_mv = -75.785, out_high_mv = 113.95
+     - gm_headroom, met on the schematic: 1262.9 mV (at least 150) at ff trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ff
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 546.25, tail_mv = 1002.2, tail_in_mv = 1204.1, tail_q_mv = 1002.2, tail_a_mv = 1164.3, sat_mv = 147.33, out_low_mv = -115.45, out_high_mv = 349.96
-     - gm_headroom, met on the schematic: 1002.22 mV (at least 150) at ff trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 537.56, tail_mv = 1010.3, tail_in_mv = 1213.1, tail_q_mv = 1010.3, tail_a_mv = 1172.9, sat_mv = 150.9, out_low_mv = -111.14, out_high_mv = 350.75
+     - gm_headroom, met on the schematic: 1010.33 mV (at least 150) at ff trim_bq=3.0 vref_ladder=1.0
    * - startup
      - tt
      - trim_ota=0 trim_bq=0
-     - settle_ms = 6.2211, vg_end = 0.3788, error_end_mv = 0.9612
-     - startup, met on the schematic: 6.22112 ms (at most 20) at tt trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 6.8792, vg_end = 0.37709, error_end_mv = 0.94711
+     - startup, met on the schematic: 6.87919 ms (at most 20) at tt trim_bq=0.0 trim_ota=0.0
    * - startup
      - ss
      - trim_ota=0 trim_bq=0
-     - settle_ms = 7.0133, vg_end = 0.43161, error_end_mv = 0.3481
-     - startup, met on the schematic: 7.01331 ms (at most 20) at ss trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 7.7791, vg_end = 0.42967, error_end_mv = 0.32508
+     - startup, met on the schematic: 7.77907 ms (at most 20) at ss trim_bq=0.0 trim_ota=0.0
    * - startup
      - ff
      - trim_ota=0 trim_bq=0
-     - settle_ms = 4.2402, vg_end = 0.30967, error_end_mv = 0.9894
-     - startup, met on the schematic: 4.24017 ms (at most 20) at ff trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 4.6088, vg_end = 0.30804, error_end_mv = 1.0565
+     - startup, met on the schematic: 4.60878 ms (at most 20) at ff trim_bq=0.0 trim_ota=0.0
    * - startup
      - ss_cold_high_vdd
      - trim_ota=0 trim_bq=0
-     - settle_ms = 6.5534, vg_end = 0.4308, error_end_mv = 0.28099
-     - startup, met on the schematic: 6.55343 ms (at most 20) at ss_cold_high_vdd trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 7.3436, vg_end = 0.42968, error_end_mv = 0.27596
+     - startup, met on the schematic: 7.3436 ms (at most 20) at ss_cold_high_vdd trim_bq=0.0 trim_ota=0.0
    * - startup
      - ff_hot_low_vdd
      - trim_ota=0 trim_bq=0
-     - settle_ms = 4.3485, vg_end = 0.31037, error_end_mv = 1.2692
-     - startup, met on the schematic: 4.34853 ms (at most 20) at ff_hot_low_vdd trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 4.7684, vg_end = 0.30804, error_end_mv = 1.1303
+     - startup, met on the schematic: 4.76839 ms (at most 20) at ff_hot_low_vdd trim_bq=0.0 trim_ota=0.0
    * - startup
      - ss_low_rc
      - trim_ota=0 trim_bq=0
-     - settle_ms = 13.02, vg_end = 0.43166, error_end_mv = 0.35883
-     - startup, met on the schematic: 13.0196 ms (at most 20) at ss_low_rc trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 13.645, vg_end = 0.4297, error_end_mv = 0.33347
+     - startup, met on the schematic: 13.645 ms (at most 20) at ss_low_rc trim_bq=0.0 trim_ota=0.0
    * - startup
      - ff_high_rc
      - trim_ota=0 trim_bq=0
-     - settle_ms = 2.5102, vg_end = 0.30994, error_end_mv = 4.5065
-     - startup, met on the schematic: 2.51023 ms (at most 20) at ff_high_rc trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 3.0504, vg_end = 0.30831, error_end_mv = 4.0745
+     - startup, met on the schematic: 3.0504 ms (at most 20) at ff_high_rc trim_bq=0.0 trim_ota=0.0
+
 Whole chain
 -----------
 
 The whole chain's RF transients (``decode_weak`` at -36 dBm with its four
 mismatch samples, ``decode_strong`` at -10 dBm with nominal devices), run by
-``make crossings-chain`` on commit a7b50de with the detector and OTA
+``make crossings-chain`` on commit dd86e49 with the detector and OTA
 extracted from their layout and the other blocks schematic. Sample 0 is the
 nominal device set. The figures are the deck's own lines in each run's log.
-The 16 runs took 58 minutes of wall time and
-101 CPU minutes on two cores.
+The 16 runs took 54 minutes of wall time and
+91 CPU minutes on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -382,114 +383,114 @@ The 16 runs took 58 minutes of wall time and
      - ff_hot_low_vdd
      - 0
      - 1
-     - 2.15681
-     - 1.77364
-     - 143.954
+     - 2.20857
+     - 1.7664
+     - 142.684
    * - decode_weak
      - ff_hot_low_vdd
      - 1
      - 1
-     - 2.2228
-     - 1.77404
-     - 117.804
+     - 1.9042
+     - 1.86834
+     - 161.435
    * - decode_weak
      - ff_hot_low_vdd
      - 2
      - 1
-     - 2.16494
-     - 1.67356
-     - 127.192
+     - 2.33791
+     - 1.83451
+     - 123.854
    * - decode_weak
      - ff_hot_low_vdd
      - 3
      - 1
-     - 2.0273
-     - 1.83364
-     - 162.975
+     - 2.08594
+     - 1.69937
+     - 152.449
    * - decode_weak
      - ff_hot_low_vdd
      - 4
      - 1
-     - 2.27655
-     - 1.82635
-     - 155.938
+     - 2.20979
+     - 1.75671
+     - 147.893
    * - decode_weak
      - ff_high_rc
      - 0
      - 1
-     - 2.67954
-     - 2.34106
-     - 180.91
+     - 2.70179
+     - 2.36113
+     - 180.005
    * - decode_weak
      - ff_high_rc
      - 1
      - 1
-     - 2.80685
-     - 2.28609
-     - 148.302
+     - 2.34199
+     - 2.51905
+     - 207.441
    * - decode_weak
      - ff_high_rc
      - 2
      - 1
-     - 2.71085
-     - 2.20714
-     - 161.062
+     - 2.87265
+     - 2.42595
+     - 158.203
    * - decode_weak
      - ff_high_rc
      - 3
      - 1
-     - 2.50356
-     - 2.44812
-     - 206.243
+     - 2.55195
+     - 2.30107
+     - 192.204
    * - decode_weak
      - ff_high_rc
      - 4
      - 1
-     - 2.78848
-     - 2.42413
-     - 195.899
+     - 2.70577
+     - 2.31009
+     - 185.462
    * - decode_weak
      - ss_low_rc
      - 0
      - 1
-     - 1.66926
-     - 2.11341
-     - 169.88
+     - 1.68399
+     - 2.06936
+     - 168.232
    * - decode_weak
      - ss_low_rc
      - 1
      - 1
-     - 1.73486
-     - 2.15537
-     - 135.12
+     - 1.44461
+     - 2.16343
+     - 200.221
    * - decode_weak
      - ss_low_rc
      - 2
      - 1
-     - 1.704
-     - 2.06435
-     - 148.926
+     - 1.84926
+     - 2.2544
+     - 148.422
    * - decode_weak
      - ss_low_rc
      - 3
      - 1
-     - 1.60077
-     - 2.14833
-     - 194.697
+     - 1.60117
+     - 2.00764
+     - 181.153
    * - decode_weak
      - ss_low_rc
      - 4
      - 1
-     - 1.78543
-     - 2.30133
-     - 191.463
+     - 1.67859
+     - 2.04243
+     - 174.129
    * - decode_strong
      - ss_cold_high_vdd
      - 0
      - 1
-     - 1.33067
-     - 3.33646
-     - 278.205
+     - 1.36244
+     - 3.33956
+     - 276.502
 
 ``signoff sim crossings/crossings.toml decode_weak --corner ff_hot_low_vdd,ff_high_rc,ss_low_rc --out build/crossings/chain/decode_weak``
 

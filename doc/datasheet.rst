@@ -155,11 +155,11 @@ nominal and every figure on this page is at code 01. The trim crossings are
 recorded by ``make crossings`` in doc/crossings.rst, where codes 00 and 11
 meet every row run at the four crossings (code 10 is not run).
 The OTA's trim units are weighted 1.3, 0.7 and 2, so that at code 00 the
-detector still rejects 100 Hz by 11.07 dB at ff, 70 C and 1.62 V, the least
-of the crossings (``detector_ac``, detector and OTA extracted, commit
-a7b50de). At code 11 on the biquad, gm_q's tail keeps 174.0 mV at ss with
-the ladder's VREF, against the 150 mV of the headroom row (``headroom``,
-schematic, commit a7b50de).
+detector still rejects 100 Hz by 10.86 dB at ff, 70 C and 1.62 V, the least
+of the crossings (``detector_ac``, detector and OTA extracted, ``make
+crossings`` on dd86e49). At code 11 on the biquad, gm_q's tail keeps
+160.0 mV at ss with the ladder's VREF (0.645 V), against the 150 mV of the
+headroom row (``headroom``, schematic, same run).
 
 Detector
 --------
