@@ -1201,6 +1201,11 @@ VREF for the headroom row
    with high passives (``id_spread``, nominal devices, on the crossings
    configuration). The bench now holds VREF at 0.75 V, and the row reads
    614, 269 and 992 mV at tt, ss and ff (schematic), against 150 mV.
+   The crossings run again on dd86e49 met every row. The ladder's higher
+   VREF at ss (645 against 630 mV) leaves code 11 on the biquad 160.0 mV
+   of gm_q tail at ss, where a7b50de gave 174.0 mV, and code 00 rejects
+   100 Hz by 10.86 dB at ff, 70 C and 1.62 V, where it gave 11.07 dB. All 16
+   whole-chain runs decode (doc/crossings.rst).
 
 Crossings of the chain and the trim codes
 -----------------------------------------
