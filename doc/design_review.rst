@@ -275,8 +275,8 @@ answer and the run that now covers it. Figures name their commit.
      - The mirrors were enlarged to W 4 L 16 and L 20, the load to W 2 L 20
        fingers with MPD on two fingers (ee418e6). VBNC was raised so that
        every mirror leg sits out of weak-inversion triode (047479b). Sigma
-       is 2.69, 2.74 and 2.65 % at tt, ss and ff, detector and OTA
-       extracted. ``pattern_baseband`` steps DET_OUT by 60 to 136 mV, each
+       is 2.79, 2.87 and 2.69 % at tt, ss and ff in the CI run of 0e8418c,
+       detector and OTA extracted. ``pattern_baseband`` steps DET_OUT by 60 to 136 mV, each
        step with the references at 0 and 3 sigma of offset of either sign.
        That range covers the 3-sigma-low ff step and the 3-sigma-high ss
        step.
@@ -292,9 +292,9 @@ answer and the run that now covers it. Figures name their commit.
        depletion charge from the substrate, and the bias nodes of the gm
        cells and the VREF leg. The filter is now a poly resistor in an
        n-well on VDD with a MOS gate under CPF. Each gm cell's IB node has
-       2 pF to VDD, and MNS has a cascode. The step moves BQ_OUT 3.86,
-       3.97 and 3.76 mV at tt, ss and ff (047479b, extracted), and WAKE
-       stays low.
+       2 pF to VDD, and MNS has a cascode. The step moves BQ_OUT 3.81,
+       4.39 and 3.65 mV at tt, ss and ff (CI run of 0e8418c, extracted),
+       and WAKE stays low.
      - own rows ``supply_step`` and ``supply_step_wake`` at every corner
    * - 3
      - MN1 and MN2 made 19 to 20 % of BQ_OUT's noise power. MP1 ran at a
@@ -355,11 +355,9 @@ answer and the run that now covers it. Figures name their commit.
        1.1 us that moves with the diode current in weak inversion. The model
        held it at its small-signal value, overshot and fell early. Each
        mirror pole now follows its diode current (cb797b0). In the
-       agreement run the edges differ by -0.056 and -0.083 us at tt, -0.090
-       and -0.052 us at ss and +0.027 and -0.102 us at ff (rise and fall).
-       The ff fall stays 0.002 us over the 0.1 us aim, and is listed as
-       pending. On the pattern at -36 dBm and tt the edges come 0.03 to
-       0.09 us early (2ca3f46). The square wave was not run again on the
-       transistors.
-     - ``model_timing``; ``make pattern-compare``; pending entry
-       ``model_timing_bias``
+       agreement run of the CI run of 0e8418c the edges differ by -0.063
+       and -0.080 us at tt, -0.092 and -0.055 us at ss and +0.022 and
+       -0.090 us at ff (rise and fall), all within 0.1 us. On the pattern at
+       -36 dBm and tt the edges come 0.03 to 0.09 us early (2ca3f46). The
+       square wave was not run again on the transistors.
+     - ``model_timing``; ``make pattern-compare``
