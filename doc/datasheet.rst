@@ -104,37 +104,40 @@ Results
 -------
 
 Every row of the specification and the project's own rows, with its limit and
-its figure at each corner. Figures come from the CI runs of ``signoff run
-signoff/biowur.toml`` on clean clones of commits 86ea931, f99c45a and
-f9e0220, which printed the same figures (recorded in the README). The model rows use the model's parameters from block simulations of
-the same run at each corner.
+its figure at each corner. Figures come from the CI runs of ``.ci/run`` on
+two clean clones of commit 0e8418c, on two and on six cores, which printed
+the same figures (recorded in the README). The model rows use the model's
+parameters from block simulations of the same run at each corner.
 
-=========================================  =================  ==========  ==========  ==========  ==========  ==========
-Row (figure)                               Limit              tt          ss          ff          Netlist     Status
-=========================================  =================  ==========  ==========  ==========  ==========  ==========
-sensitivity (sens.sens_dbm)                -38 dBm or better  -51.9       -52.1       -51.1       extracted   met
-sensitivity_stretch (tt)                   -44 dBm or better  -51.9                               extracted   met
-decode_tt, decode_corners                  1                  1           1           1           extracted   met
-decode_mismatch (4 samples a corner)       1                  4 of 4      4 of 4      4 of 4      extracted   met
-decode_strong (-10 dBm)                    1                  1           1           1           extracted   met
-pattern_model (bit errors)                 0                  0           0           0           model       met
-baseband_rejection (dB)                    10 or more         16.6        21.5        14.2        extracted   met
-loop_phase_margin (deg)                    55 or more         89.6        89.6        90.0        extracted   met
-supply_power (uW)                          4 or less          1.84                                extracted   met
-startup (ms)                               20 or less         5.30        5.79        3.81        extracted   met
-biquad_stability (deg)                     45 or more         89.6        89.7        89.7        schematic   met
-model_agreement (dB)                       1.5 or less        0.70        0.11        1.45        model       met
-biquad_hd3 (stretch, dBc)                  -35 or less        -34.7       -35.1       -34.2       schematic   missed at tt, ff
-model_timing (own, us)                     0.5 or less        0.26        0.26        0.27        model       met
-gm_headroom (own, mV)                      150 or more        585         242         960         schematic   met
-pattern_baseband (own, bit errors)         0                  0           0           0           schematic   met
-baseband_strong_fall (own, us)             4.5 or less        4.01        4.46        3.46        schematic   met
-bq_clamp (own, times the rising tap)       2 to 3             3.79        3.54        4.08        schematic   not met
-idle_margin (own, mV, 4 samples)           10.8 or more       42.1 to 51.1                        schematic   met
-offset_sigma (own, mV, 100 samples, tt)    14.6 or less       4.31                                schematic   met
-comparator_delay_rise (own, us)            2 or less          1.20        1.03        1.49        schematic   met
-comparator_delay_fall (own, us)            2 or less          0.48        0.52        0.44        schematic   met
-=========================================  =================  ==========  ==========  ==========  ==========  ==========
+=========================================  =================  ============  ==========  ==========  ==========  ==========
+Row (figure)                               Limit              tt            ss          ff          Netlist     Status
+=========================================  =================  ============  ==========  ==========  ==========  ==========
+sensitivity (sens.sens_dbm)                -38 dBm or better  -53.2         -53.4       -52.0       extracted   met
+sensitivity_stretch (tt)                   -44 dBm or better  -53.2                                 extracted   met
+decode_tt, decode_corners                  1                  1             1           1           extracted   met
+decode_mismatch (4 samples a corner)       1                  4 of 4        4 of 4      4 of 4      extracted   met
+decode_strong (-10 dBm)                    1                  1             1           1           extracted   met
+pattern_model (bit errors)                 0                  0             0           0           model       met
+baseband_rejection (dB)                    10 or more         16.6          21.6        14.1        extracted   met
+loop_phase_margin (deg)                    55 or more         89.6          89.6        90.1        extracted   met
+supply_power (uW)                          4 or less          1.92                                  extracted   met
+startup (ms)                               20 or less         5.66          6.29        3.79        extracted   met
+biquad_stability (deg)                     45 or more         89.6          89.7        89.9        schematic   met
+model_agreement (dB)                       1.5 or less        0.17          0.28        0.64        model       met
+biquad_hd3 (stretch, dBc)                  -35 or less        -36.9         -36.9       -36.0       schematic   met
+model_timing (own, us)                     0.5 or less        0.080         0.092       0.090       model       met
+id_spread (own, 40 samples)                3 % or less        2.79 %        2.87 %      2.69 %      extracted   met
+supply_step (own, mV)                      10 or less         3.81          4.39        3.65        extracted   met
+supply_step_wake (own)                     0                  0             0           0           extracted   met
+gm_headroom (own, mV)                      150 or more        614           269         992         schematic   met
+pattern_baseband (own, bit errors)         0                  0             0           0           schematic   met
+baseband_strong_fall (own, us)             4.5 or less        3.81          4.46        3.06        schematic   met
+bq_clamp (own, times the rising tap)       2 to 3             4.11          3.75        4.21        schematic   not met
+idle_margin (own, mV, 4 samples)           10.8 or more       42.1 to 51.1                          schematic   met
+offset_sigma (own, mV, 100 samples, tt)    14.6 or less       4.73                                  schematic   met
+comparator_delay_rise (own, us)            2 or less          1.20          1.03        1.49        schematic   met
+comparator_delay_fall (own, us)            2 or less          0.48          0.52        0.44        schematic   met
+=========================================  =================  ============  ==========  ==========  ==========  ==========
 
 *Extracted* rows simulate the detector and OTA from their layout; signoff's
 own tables label such a mixed netlist schematic. ``bq_clamp`` is on the
@@ -226,9 +229,10 @@ Baseband and thresholds
 
 Band edges from ``baseband_response`` (``make datasheet-runs`` on 664f3a4, extracted),
 thresholds from the ladder's operating point and the comparator's slow-ramp
-trip points (``model_pattern`` block simulations of ``make model-sweep``,
-extracted), the BQ_OUT clamp from ``mark_baseband`` (a 0.3 V DET_OUT step,
-CI run of f9e0220, schematic):
+trip points (``model_pattern`` block simulations in the CI run of 0e8418c,
+extracted; the falling tap from the ladder's ratio), the comparator's delay
+from ``comparator_delay`` and the BQ_OUT clamp from ``mark_baseband`` (a
+0.3 V DET_OUT step, same run, schematic):
 
 ==============================================  ==========  ==========  ==========
 Figure                                          tt          ss          ff
@@ -236,15 +240,15 @@ Figure                                          tt          ss          ff
 DET_OUT lower and upper edge (kHz)              0.68, 303   1.22, 253   0.50, 371
 BQ_OUT lower and upper edge (kHz)               1.11, 175   1.47, 152   1.12, 200
 Peak gain, coil return to BQ_OUT (dB)           33.0        34.6        30.6
-VREF (V)                                        0.593       0.650       0.523
-Rising tap VTHR - VREF (mV)                     55.9        61.3        49.3
-Falling tap VTHF - VREF (mV)                    43.9        48.1        38.7
-Rising trip above VREF (mV)                     61.4        66.0        56.0
-Falling trip above VREF (mV)                    48.4        52.0        44.3
-Hysteresis (mV)                                 13.0        14.0        11.7
-Comparator delay at 20 mV, rise and fall (us)   1.17, 0.46  0.99, 0.49  1.51, 0.43
-BQ_OUT clamp above VREF (mV)                    212         217         201
-Offset sigma, biquad, comparator and ladder     5.34        5.66        5.07
+VREF (V)                                        0.594       0.645       0.538
+Rising tap VTHR - VREF (mV)                     56.0        60.8        50.7
+Falling tap VTHF - VREF (mV)                    44.0        47.8        39.8
+Rising trip above VREF (mV)                     61.5        65.5        57.4
+Falling trip above VREF (mV)                    48.4        52.1        45.4
+Hysteresis (mV)                                 13.1        13.5        12.0
+Comparator delay at 20 mV, rise and fall (us)   1.20, 0.48  1.03, 0.52  1.49, 0.44
+BQ_OUT clamp above VREF (mV)                    230         228         213
+Offset sigma, biquad, comparator and ladder     4.24        4.24        4.26
 (mV, 100 samples)
 ==============================================  ==========  ==========  ==========
 
@@ -305,8 +309,8 @@ Power                      1.92 uW       1.73 uW       2.11 uW
 =========================  ============  ============  ============
 
 From a supply ramp the detector loop holds its output and WAKE is low and
-stays low after 5.30, 5.79 and 3.81 ms at tt, ss and ff (``startup``, CI run
-of f9e0220, extracted).
+stays low after 5.66, 6.29 and 3.79 ms at tt, ss and ff (``startup``, CI run
+of 0e8418c, extracted).
 
 Decode threshold
 ----------------

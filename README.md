@@ -29,10 +29,10 @@ IREF --> bias: cascode mirrors, ladder (VREF, VTHF, VTHR), TRIM[3:0] --> every b
 
 ## Results
 
-Figures come from the CI runs of `signoff run signoff/biowur.toml` on clean
-clones of commits 86ea931, f99c45a and f9e0220 (the last is the run that this
-README records), which printed the same figures. *Extracted* rows
-simulate the detector and the OTA from their drawn layout (capacitance only)
+Figures come from the CI run of `.ci/run` on a clean clone of commit 0e8418c
+on 6 cores, which a second clean clone restricted to two cores repeated
+(both recorded below). *Extracted* rows simulate the detector and the OTA
+from their drawn layout (capacitance only)
 and every other block from its schematic, with junction areas and estimated
 wire loads, on the kit's models; signoff's tables label such a mixed netlist
 schematic. *Model* rows come from the Python model (`biowur/model`), whose
@@ -42,69 +42,79 @@ its results with the same table.
 
 | Row (figure) | Limit | tt | ss | ff | Netlist | Status |
 |---|---|---|---|---|---|---|
-| sensitivity (sens.sens_dbm) | -38 dBm or better | -51.9 | -52.1 | -51.1 | extracted | met |
-| sensitivity_stretch (tt) | -44 dBm or better | -51.9 | | | extracted | met |
+| sensitivity (sens.sens_dbm) | -38 dBm or better | -53.2 | -53.4 | -52.0 | extracted | met |
+| sensitivity_stretch (tt) | -44 dBm or better | -53.2 | | | extracted | met |
 | decode_tt, decode_corners | 1 | 1 | 1 | 1 | extracted | met |
 | decode_mismatch (4 samples a corner) | 1 | 4 of 4 | 4 of 4 | 4 of 4 | extracted | met |
 | decode_strong (-10 dBm) | 1 | 1 | 1 | 1 | extracted | met |
 | pattern_model (bit errors) | 0 | 0 | 0 | 0 | model | met |
-| baseband_rejection (dB) | 10 or more | 16.6 | 21.5 | 14.2 | extracted | met |
-| loop_phase_margin (deg) | 55 or more | 89.6 | 89.6 | 90.0 | extracted | met |
-| supply_power (uW) | 4 or less | 1.84 | | | extracted | met |
-| startup (ms) | 20 or less | 5.30 | 5.79 | 3.81 | extracted | met |
-| biquad_stability (deg) | 45 or more | 89.6 | 89.7 | 89.7 | schematic | met |
-| model_agreement (dB) | 1.5 or less | 0.70 | 0.11 | 1.45 | model | met |
-| biquad_hd3 (stretch, dBc) | -35 or less | -34.7 | -35.1 | -34.2 | schematic | missed at tt, ff (stretch, gates nothing) |
-| model_timing (own, us) | 0.5 or less | 0.26 | 0.26 | 0.27 | model | met |
-| gm_headroom (own, mV) | 150 or more | 585 | 242 | 960 | schematic | met |
+| baseband_rejection (dB) | 10 or more | 16.6 | 21.6 | 14.1 | extracted | met |
+| loop_phase_margin (deg) | 55 or more | 89.6 | 89.6 | 90.1 | extracted | met |
+| supply_power (uW) | 4 or less | 1.92 | | | extracted | met |
+| startup (ms) | 20 or less | 5.66 | 6.29 | 3.79 | extracted | met |
+| biquad_stability (deg) | 45 or more | 89.6 | 89.7 | 89.9 | schematic | met |
+| model_agreement (dB) | 1.5 or less | 0.17 | 0.28 | 0.64 | model | met |
+| biquad_hd3 (stretch, dBc) | -35 or less | -36.9 | -36.9 | -36.0 | schematic | met |
+| model_timing (own, us) | 0.5 or less | 0.080 | 0.092 | 0.090 | model | met |
+| id_spread (own, sigma/mean of MN1's current, 40 samples) | 3 % or less | 2.79 % | 2.87 % | 2.69 % | extracted | met |
+| supply_step (own, mV) | 10 or less | 3.81 | 4.39 | 3.65 | extracted | met |
+| supply_step_wake (own) | 0 | 0 | 0 | 0 | extracted | met |
+| gm_headroom (own, mV) | 150 or more | 614 | 269 | 992 | schematic | met |
 | pattern_baseband (own, bit errors) | 0 | 0 | 0 | 0 | schematic | met |
-| baseband_strong_fall (own, us) | 4.5 or less | 4.01 | 4.46 | 3.46 | schematic | met |
-| bq_clamp (own, times the rising tap) | 2 to 3 | 3.79 | 3.54 | 4.08 | schematic | not met, pending |
+| baseband_strong_fall (own, us) | 4.5 or less | 3.81 | 4.46 | 3.06 | schematic | met |
+| bq_clamp (own, times the rising tap) | 2 to 3 | 4.11 | 3.75 | 4.21 | schematic | not met, pending |
 | idle_margin (own, mV, 4 samples) | 10.8 or more | 42.1 to 51.1 | | | schematic | met |
-| offset_sigma (own, mV, 100 samples, tt) | 14.6 or less | 4.31 | | | schematic | met |
+| offset_sigma (own, mV, 100 samples, tt) | 14.6 or less | 4.73 | | | schematic | met |
 | comparator_delay_rise (own, us) | 2 or less | 1.20 | 1.03 | 1.49 | schematic | met |
 | comparator_delay_fall (own, us) | 2 or less | 0.48 | 0.52 | 0.44 | schematic | met |
 
-In the model's pattern (`model_pattern`) the smallest window margin is 56.9 /
-65.5 / 30.6 mV over offsets of 0 and 3 sigma of either sign (sigma 5.34 / 5.66 /
-5.07 mV over 100 mismatch samples of the bias block, biquad and comparator).
-The model's conversion gain at -40 dBm is 28.5 / 30.1 / 24.7 dB against the
-transistors' 29.2 / 30.2 / 26.1 dB, and its WAKE edges come 0.13 to 0.27 us
-ahead of the transistors' (`model_gain`, detector and OTA extracted). At ff
-most of the 1.45 dB is the transistor run's time step (design notes, the
-Python model). On the whole pattern (`make pattern-compare`,
-doc/pattern_compare.rst, at 2ca3f46 and 8fc7d27) the model's BQ_OUT window
-margins lie within 3.7 mV of the transistors' and its WAKE edges within
-0.09 us at -36 dBm and tt, and its mid-bit BQ_OUT within 3.6 mV at -20 dBm
-and ff, where BQ_OUT sits at its clamp.
+In the model's pattern (`model_pattern`) the smallest window margin is 60.0 /
+68.2 / 18.0 mV over steps of 0.91, 1 and 1.09 times the -36 dBm step, each
+with offsets of 0 and 3 sigma of either sign (sigma 4.24 / 4.24 / 4.26 mV over
+100 mismatch samples of the bias block, biquad and comparator). The model's
+conversion gain at -40 dBm is 28.9 / 29.7 / 25.5 dB against the transistors'
+29.1 / 29.5 / 26.1 dB, and its WAKE edges lie within 0.092 us of the
+transistors' (`model_gain`, detector and OTA extracted). On the whole pattern
+(`make pattern-compare`, doc/pattern_compare.rst, at 2ca3f46 and 8fc7d27) the
+model's BQ_OUT window margins lie within 3.7 mV of the transistors' and its
+WAKE edges within 0.09 us at -36 dBm and tt, and its mid-bit BQ_OUT within
+3.6 mV at -20 dBm and ff, where BQ_OUT sits at its clamp.
 
-Own rows of the same run, in detail: `gm_headroom` (least gm tail voltage with VREF
-held at 0.70 V, at least 150 mV) 585 / 242 / 960 mV; `pattern_baseband`
-(10011101 through the biquad and comparator, steps of 60 to 136 mV, the
-references at their value and 3 sigma either side) 0 bit errors at every
-corner; `baseband_strong_fall` (WAKE's fall after a 0.3 V DET_OUT mark, at
-most 4.5 us) 4.01 / 4.46 / 3.46 us; `idle_margin` (falling trip above VREF,
-at least 10.8 mV, 4 samples a corner) 42.1 to 51.1 mV; `offset_sigma` (100
-samples at tt, at most 14.6 mV) 4.31 mV; `comparator_delay_rise` and `_fall`
-(at most 2 us) 1.20 / 1.03 / 1.49 and 0.48 / 0.52 / 0.44 us; `bq_clamp`
-(2 to 3 times the rising tap) 3.79 / 3.54 / 4.08, not met and pending.
+Own rows of the same run, in detail: `id_spread` (sigma over mean of MN1's
+idle current over 40 mismatch samples, at most 3 %) 2.79 / 2.87 / 2.69 %;
+`supply_step` (BQ_OUT's largest excursion when VDD steps 100 mV with 100 ns
+edges, at most 10 mV, WAKE low) 3.81 / 4.39 / 3.65 mV; `gm_headroom` (least
+gm tail voltage with VREF held at 0.75 V, above the ladder's highest of
+0.717 V at any crossing, at least 150 mV) 614 / 269 / 992 mV;
+`pattern_baseband` (10011101 through the biquad and comparator, steps of 60
+to 136 mV, the references at their value and 3 sigma of 4.8 mV either side)
+0 bit errors at every corner; `baseband_strong_fall` (WAKE's fall after a
+0.3 V DET_OUT mark, at most 4.5 us) 3.81 / 4.46 / 3.06 us; `idle_margin`
+(falling trip above VREF, at least 10.8 mV, 4 samples a corner) 42.1 to
+51.1 mV; `offset_sigma` (100 samples at tt, at most 14.6 mV) 4.73 mV;
+`comparator_delay_rise` and `_fall` (at most 2 us) 1.20 / 1.03 / 1.49 and
+0.48 / 0.52 / 0.44 us; `bq_clamp` (2 to 3 times the rising tap) 4.11 / 3.75
+/ 4.21, not met and pending.
 
-Other figures of the same run: after its bit starts WAKE rises 2.07 / 1.95 /
-2.47 us and falls 2.50 / 2.61 / 2.04 us at -36 dBm (1.88 to 3.49 us and 1.68
-to 2.86 us over the twelve mismatch samples), and rises 1.41 / 1.30 / 1.56 us
-and falls 3.15 / 3.34 / 2.81 us at -10 dBm; the BQ_OUT swing at -36 dBm is
-182 / 200 / 139 mV (92 to 225 mV over the samples) and VREF moves by at most
-1.7 mV during a decode; `sens` prints a -52 dBm signal of 6.04 / 7.00 / 4.13
-mV against 1.55 / 1.71 / 1.29 mV rms of noise from 1 to 90 kHz at BQ_OUT;
-the detector's lower edge is 0.67 / 1.19 / 0.50 kHz and its upper edge 304 /
-254 / 373 kHz (`detector_ac`); the biquad's edges are 0.66 / 0.59 / 0.74 kHz
-and 182 / 181 / 194 kHz with a gain of 6.6 / 7.2 / 5.8 dB (`biquad_stb`); all
+Other figures of the same run: after its bit starts WAKE rises 1.96 / 1.96 /
+2.30 us and falls 2.31 / 2.60 / 1.75 us at -36 dBm (1.84 to 2.51 us and 1.61
+to 2.97 us over the twelve mismatch samples), and rises 1.33 / 1.31 / 1.42 us
+and falls 3.00 / 3.37 / 2.42 us at -10 dBm; the BQ_OUT swing at -36 dBm is
+193 / 205 / 146 mV (135 to 250 mV over the samples) and VREF moves by at most
+0.74 mV during a decode; `sens` prints a -52 dBm signal of 6.29 / 6.97 / 4.31
+mV against 1.20 / 1.26 / 1.07 mV rms of noise from 1 to 90 kHz at BQ_OUT;
+the detector's lower edge is 0.67 / 1.21 / 0.50 kHz and its upper edge 311 /
+259 / 382 kHz (`detector_ac`); the biquad's edges are 0.75 / 0.63 / 0.91 kHz
+and 205 / 186 / 224 kHz with a gain of 6.8 / 7.0 / 6.2 dB (`biquad_stb`); all
 tt / ss / ff. The recorded solver check (`make sens-check`, doc/sens_check.rst)
 finds the square law within 0.01 dB per dB, but halving the step moves the
 -52 dBm signal by -0.39 / -0.06 / -1.16 dB, so the sensitivity figures may
-read up to 0.6 dB optimistic (pending entry `sens_step`). The drawn core passes DRC, LVS and its phase-margin row
-(`signoff run signoff/core.toml`, SIGNOFF PASS, 89.4 to 90.0 deg), and SRC
-carries 2.6 fF of drawn wiring.
+read up to 0.6 dB optimistic (pending entry `sens_step`). The drawn core
+passes DRC, LVS and its phase-margin row (`signoff run signoff/core.toml`,
+SIGNOFF PASS, 89.6 to 90.1 deg), and SRC carries 2.6 fF of drawn wiring.
+MN1 and MN2 make 32 % of the noise power at BQ_OUT at tt, against the 50 %
+aimed at (`make datasheet-runs` on 664f3a4, pending entry
+`noise_pair_share`).
 
 ## Ports
 
@@ -162,23 +172,26 @@ Tests, the whole sign-off run and the pending list, as CI runs them:
 
     .ci/run
 
-The last recorded run of `.ci/run` on a clean clone (commit f9e0220), with an
-empty HOME and a read-only copy of the shared folder beside it, on 8 cores,
-took 30 min 13 s of wall time and about 167 CPU minutes: 156.7 for the 170
-simulations under build/signoff/*/spec (the sum of each run's time from its
-deck to the end of its log), 10.3 for the planted faults and under one for
-the core. It ended SIGNOFF OPEN for signoff/biowur.toml, where every row that
-failed is on the pending list, and SIGNOFF PASS for signoff/core.toml; pytest
-passed 63 tests. The runs of f99c45a (31 min 52 s, about 174 CPU minutes)
-and 86ea931 (34 min 34 s, about 188 CPU minutes) gave the same figures. The
-RF transients carry nearly all of it: in the 86ea931 run
-`decode_weak` took 75 minutes (15 runs), `model_gain` 41 (3 runs, each block
-simulations and a 40 us whole-chain transient), `decode_strong` 27 and `sens`
-15; `model_pattern` takes 13 minutes and the C1 fault, which then reran it at
-every corner, another 13 (the fault now reruns `pattern_baseband`, about
-25 CPU seconds a corner). On a 2-core machine the same run would need about
-85 to 95 minutes, estimated from the CPU minutes, inside the 120-minute stop
-with little to spare.
+The last recorded runs of `.ci/run` were made on two clean clones of commit
+0e8418c, each with an empty HOME and a read-only copy of the shared folder
+beside it, started together on one 8-core machine:
+
+| Run | Cores | Wall time | CPU minutes (time of .ci/run) | Sum of run times under build/signoff/*/spec |
+|---|---|---|---|---|
+| `taskset -c 0,1 bash .ci/run` | 2 | 70 min 26 s | 139.8 | 137.7 min |
+| `taskset -c 2-7 bash .ci/run` | 6 | 26 min 6 s | 141.0 | 149.7 min |
+
+During its first 20 minutes the 6-core run shared two of its cores with a
+recorded crossings run, which is why its run times add up to more. Both
+printed the same figures, ended SIGNOFF OPEN for signoff/biowur.toml (every
+row that failed is on the pending list) and SIGNOFF PASS for
+signoff/core.toml, and pytest passed 73 tests. The RF transients carry
+nearly all of the cost: in the 2-core run `decode_weak` took 67.6 minutes
+(15 runs), `decode_strong` 22.4, `sens` 16.9, `model_gain` 16.7 (its two
+marks now last 3.5 us) and `model_pattern` 9.3; the planted faults rerun
+short benches. The CPU time sits at the 140-minute budget with no margin,
+so the next step's runs with the logic need their own savings (pending entry
+`ci_budget`).
 
 Other targets: `make fom DEV=nfet_01v8_lvt L=0.5 W=5` sweeps the kit device
 (CORNER, TEMP and DENSITY select a corner and read values at a current per
