@@ -1182,10 +1182,11 @@ Resistor segments and the RF run time
    Each straight segment of a drawn poly resistor is extracted as its own
    device, with its own heads and parasitic capacitances. RPF first went in
    as 45 segments of 98 um. With Rd's 38 segments of 92 um, one
-   ``decode_weak`` transient at tt took 316 s on one core, against 276 s
-   for b62c97e on the same machine, with the same 306 thousand time points.
-   RPF is now 23 segments of 191 um and Rd 20 segments of 175 um. The run
-   takes 280 s (both runs alone on their core). The detector's bounding
+   ``decode_weak`` transient at tt took 316 s on one core (6beeff2),
+   against 276 s for b62c97e on the same machine, with the same 306
+   thousand time points. RPF is now 23 segments of 191 um and Rd 20
+   segments of 175 um. The run takes 280 s (0e8418c), each run alone on its
+   core. The detector's bounding
    box grew from 78,900 to 106,100 um2, because both resistors are taller.
    VBPF's wiring to the substrate rose from 29 to 55 fF with the longer
    metal bars along RPF, and ``supply_step`` reads 3.65 to 4.39 mV (ss the
