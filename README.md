@@ -164,8 +164,8 @@ corner, with the detector and OTA drawn and extracted and no mismatch samples:
     make && signoff sim signoff/biowur.toml decode_weak --corner tt --samples 0
 
 `make` builds the netlists and the drawn core (about 3 s), and the decode is
-one RF transient of 6 min 50 s on one core (measured at 047479b on the CI
-machine). Without `--samples 0` the bench also runs its four mismatch samples,
+one RF transient of 4 min 40 s on one core (280 s, measured at 0e8418c on
+the CI machine). Without `--samples 0` the bench also runs its four mismatch samples,
 five transients in all.
 
 Tests, the whole sign-off run and the pending list, as CI runs them:
