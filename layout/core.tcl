@@ -419,7 +419,6 @@ set vbpf_x 242.22
 stack $vbpf_x 20 1 4
 vbar metal3 $vbpf_x 3.3 20 0.5
 stack $vbpf_x 3.3 1 3
-hbar metal1 3.3 $vbpf_x 242.2 0.4
 
 # MIM of the VBPF filter, VDD below and VBPF above
 mim cpf 276 74 20 20 4 4
