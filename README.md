@@ -181,17 +181,19 @@ beside it, started together on one 8-core machine:
 | `taskset -c 0,1 bash .ci/run` | 2 | 70 min 26 s | 139.8 | 137.7 min |
 | `taskset -c 2-7 bash .ci/run` | 6 | 26 min 6 s | 141.0 | 149.7 min |
 | `bash .ci/run` on 73d3523 (documents only since 0e8418c), machine otherwise idle | 8 | 18 min 47 s | 135.3 | 133.4 min |
+| `bash .ci/run` on 0fb7c7b (one dead layout bar dropped since), machine otherwise idle, the last run | 8 | 19 min 33 s | 140.1 | 137.6 min |
 
 During its first 20 minutes the 6-core run shared two of its cores with a
 recorded crossings run, which is why its run times add up to more. A third
 clean clone, of 73d3523 on all 8 cores with nothing else running, gives the
-budget's cleanest figure. All three printed the same figures, ended SIGNOFF OPEN for signoff/biowur.toml (every
+budget's cleanest figure, and a fourth, of 0fb7c7b, is the last whole run.
+All four printed the same figures, ended SIGNOFF OPEN for signoff/biowur.toml (every
 row that failed is on the pending list) and SIGNOFF PASS for
 signoff/core.toml, and pytest passed 73 tests. The RF transients carry
 nearly all of the cost: in the 2-core run `decode_weak` took 67.6 minutes
 (15 runs), `decode_strong` 22.4, `sens` 16.9, `model_gain` 16.7 (its two
 marks now last 3.5 us) and `model_pattern` 9.3; the planted faults rerun
-short benches. The CPU time sits 5 minutes under the 140-minute budget at best,
+short benches. The run times add up to 133 to 138 minutes on an unshared machine, just under the 140-minute budget, and the CPU time that time(1) reports reaches 140.1,
 so the next step's runs with the logic need their own savings (pending entry
 `ci_budget`).
 
