@@ -2,6 +2,9 @@
 set rd_length 3500
 set rpf_length 4400
 set rpf_segments 23
+set rs1_length 400
+set rsd_length 1400
+set rs_segment 100
 set mt_length 12
 set mcl_device nfet_01v8_lvt
 set mcl_width 20
@@ -145,13 +148,22 @@ proc head_y {name side} {
     expr {$y + $side * ($l / 2.0 + 1.0)}
 }
 
+# metal1 from the head of segment k to that of segment k + 1, at the top (1) or bottom (-1)
+proc link {name k side} {
+    hbar metal1 [head_y $name $side] [expr {[head_x $name $k] - 0.125}] [expr {[head_x $name [expr {$k + 1}]] + 0.125}] 0.6
+}
+
+# count segments in series from segment first, the first join on side and the rest alternating
+proc chain {name first count side} {
+    for {set k $first} {$k < $first + $count - 1} {incr k} {
+        link $name $k $side
+        set side [expr {-$side}]
+    }
+}
+
 # segments joined at alternate ends, so that both free ends lie at the bottom
 proc serpentine {name} {
-    dict with ::dev($name) {}
-    for {set k 0} {$k < $nx - 1} {incr k} {
-        set side [expr {$k % 2 ? -1 : 1}]
-        hbar metal1 [head_y $name $side] [expr {[head_x $name $k] - 0.125}] [expr {[head_x $name [expr {$k + 1}]] + 0.125}] 0.6
-    }
+    chain $name 0 [dict get $::dev($name) nx] 1
 }
 
 # MIM array; its bottom plates are joined into one sheet of metal3. The
@@ -364,21 +376,36 @@ set load_end [expr {$load_start + ([llength $roles] - 2) * $load_pitch}]
 hbar metal2 10 222.8 [expr {$load_end + ($load_length + 0.29) / 2.0 + 0.16}] 0.6
 hbar metal1 3.3 242.0 $load_end 0.4
 
+# sources on metal4 buses along the row, S1 below SD, each over every finger
+array set source_bus {mp1 5.9 mpd 7.1}
+
 # the row's n-well carried under MP1's gate line, so that VBPF's wiring
-# couples to VDD and not to the substrate
-rect nwell 241.0 2.6 [expr {$load_end + 1.0}] 5.0
+# couples to VDD and not to the substrate. It ends inside the end dummies,
+# so that every finger of MP1 and MPD has the same well edges.
+set well_inset 4.0
+rect nwell [expr {$load_start + $well_inset}] 2.6 \
+    [expr {$load_start + ([llength $roles] - 1) * $load_pitch - $well_inset}] 5.0
 for {set k 0} {$k < [llength $roles]} {incr k} {
     set name load$k
     set x [expr {$load_start + $k * $load_pitch}]
     set role [lindex $roles $k]
     mos $name pfet_01v8 $x 6.5 $load_width $load_length
     set source [sd $name 0]
-    set ring_top [expr {6.5 + [dict get $dev($name) ring_y]}]
-    via via1 $source 6.5 0.26 0.6
-    vbar metal2 $source 1.0 6.8 0.32
-    via mcon [expr {$source + 0.845}] $ring_top 2.2 0.17
-    via via1 [expr {$source + 0.545}] $ring_top
-    rect metal2 [expr {$source - 0.155}] 6.3 [expr {$source + 0.845}] [expr {$ring_top + 0.17}]
+    if {$role eq "dummy"} {
+        set ring_top [expr {6.5 + [dict get $dev($name) ring_y]}]
+        via via1 $source 6.5 0.26 0.6
+        vbar metal2 $source 1.0 6.8 0.32
+        via mcon [expr {$source + 0.845}] $ring_top 2.2 0.17
+        via via1 [expr {$source + 0.545}] $ring_top
+        rect metal2 [expr {$source - 0.155}] 6.3 [expr {$source + 0.845}] [expr {$ring_top + 0.17}]
+    } else {
+        # ring to VDD on its west side, so that the source is free for S1 or SD
+        set ring_west [expr {$x - [dict get $dev($name) ring_x]}]
+        via mcon $ring_west 5.3
+        via via1 $ring_west 5.3
+        vbar metal2 $ring_west 1.0 5.46 0.32
+        stack $source $source_bus($role) 1 4
+    }
     switch $role {
         mp1 {
             via via1 [sd $name 1] 6.5 0.26 0.6
@@ -397,6 +424,47 @@ for {set k 0} {$k < [llength $roles]} {incr k} {
             tie $name 0 -1
         }
     }
+}
+
+# source resistors in one array over an n-well on VDD, RS1's segments in the
+# middle and RSD's in two halves either side, so that their ratio holds along
+# both axes. The halves have an odd count and meet over RS1's top heads.
+set rs1_segments [expr {int(round($rs1_length / double($rs_segment)))}]
+set rsd_half [expr {int(round($rsd_length / (2.0 * $rs_segment)))}]
+set rs_x 455
+# the ring lies 2.69 um beyond the segments' ends; its foot is put at 13.5
+set rs_y [expr {13.5 + $rs_segment / 2.0 + 2.69}]
+resistor rs $rs_x $rs_y $rs_segment [expr {$rs1_segments + 2 * $rsd_half}] n_guard 1
+set rs1_first $rsd_half
+set rsd_second [expr {$rsd_half + $rs1_segments}]
+set rs_last [expr {$rsd_second + $rsd_half - 1}]
+chain rs 0 $rsd_half 1
+chain rs $rs1_first $rs1_segments 1
+chain rs $rsd_second $rsd_half -1
+foreach k [list [expr {$rsd_half - 1}] $rsd_second] {
+    via via1 [head_x rs $k] [head_y rs 1]
+}
+hbar metal2 [head_y rs 1] [expr {[head_x rs [expr {$rsd_half - 1}]] - 0.16}] [expr {[head_x rs $rsd_second] + 0.16}] 0.32
+
+# VDD ends and ring to the rail
+tap rs s
+set rs_foot [expr {$rs_y - [dict get $dev(rs) ring_y]}]
+foreach k [list $rs1_first $rs_last] {
+    vbar metal1 [head_x rs $k] [head_y rs -1] $rs_foot 0.25
+}
+set rs_supply [expr {$rs_x + 6.0}]
+stack $rs_supply $rs_foot 1 3
+vbar metal3 $rs_supply 1.15 $rs_foot 0.5
+stack $rs_supply 1.15 2 3
+
+# S1 and SD down to their buses
+set sd_x [head_x rs 0]
+set s1_x [head_x rs [expr {$rsd_second - 1}]]
+foreach {role end_x} [list mpd $sd_x mp1 $s1_x] {
+    stack $end_x [head_y rs -1] 1 3
+    vbar metal3 $end_x $source_bus($role) [head_y rs -1] 0.5
+    via via3 $end_x $source_bus($role)
+    hbar metal4 $source_bus($role) [expr {[sd load1 0] - 0.27}] [expr {$end_x + 0.27}] 0.54
 }
 
 # gate filter resistor from IBD at its foot to VBPF at its head, in an
@@ -487,8 +555,8 @@ pin VSS metal2 1 1.25
 hbar metal2 25 0 36 1.5
 pin VDD metal2 1 25
 
-# NMOS mirror, interdigitated: M3 diode and M4 output as two fingers each
-set roles {dummy m3 m4 m3 m4 dummy}
+# NMOS mirror, common centroid: M3 diode and M4 output as two fingers each
+set roles {dummy m3 m4 m4 m3 dummy}
 for {set k 0} {$k < 6} {incr k} {
     set name mirror$k
     set x [expr {$centre + ($k - 2.5) * 5.9}]
@@ -525,7 +593,7 @@ vbar metal3 $da_x 6.8 8.0 0.5
 
 # tracks: DA on metal3, OUT on metal2 and INP on metal1 below the pair, TAIL on metal2 and INN on metal1 above it
 hbar metal3 8.0 [expr {$da_x - 0.25}] [expr {$centre + 1.5 * 3.9 + 1.145 + 0.25}] 0.5
-hbar metal2 9.5 [expr {$centre - 0.5 * 3.9 + 1.145 - 0.16}] [expr {$centre + 1.5 * 5.9 + 2.145 + 0.16}] 0.3
+hbar metal2 9.5 [expr {$centre - 0.5 * 3.9 + 1.145 - 0.16}] [expr {$centre + 0.5 * 5.9 + 2.145 + 0.16}] 0.3
 pin OUT metal2 [expr {$centre + 3}] 9.5
 hbar metal1 11.5 [expr {$centre - 1.5 * 3.9 - 0.15}] [expr {$centre + 1.5 * 3.9 + 0.15}] 0.3
 pin INP metal1 $centre 11.5

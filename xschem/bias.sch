@@ -772,8 +772,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2640 -880 0 0 {name=MPQ
-W=1
-L=4
+W=4
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -786,8 +786,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 4460 -880 0 0 {name=MPQO
-W=1
-L=4
+W=4
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -1143,7 +1143,9 @@ T {TRIM1 leg,
 second 14 nA} 2410 -165 0 0 0.2 0.2 {}
 T {biquad group
 diode, 28 nA
-at trim 01} 2670 -845 0 0 0.2 0.2 {}
+at trim 01, W 4 L 16:
+the biquad's gain
+follows its match} 2670 -845 0 0 0.2 0.2 {}
 T {biquad base
 leg, 14 nA} 2670 -165 0 0 0.2 0.2 {}
 T {TRIM2 leg,
@@ -1184,7 +1186,8 @@ five units for
 T {output
 cascode} 5350 -342 0 0 0.2 0.2 {}
 T {turns the group
-current around} 4490 -845 0 0 0.2 0.2 {}
+current around,
+same as MPQ} 4490 -845 0 0 0.2 0.2 {}
 T {biquad output
 reference,
 1.4 nA a unit} 4490 -165 0 0 0.2 0.2 {}

@@ -5,8 +5,6 @@ V {}
 S {}
 E {}
 N 40 -220 40 40 {}
-N 320 -830 320 -750 {}
-N 320 -750 320 -720 {}
 N 280 -720 280 -660 {}
 N 280 -660 320 -660 {}
 N 320 -690 320 -660 {}
@@ -30,8 +28,6 @@ N 510 -620 1700 -620 {}
 N 1700 -620 1720 -620 {}
 N 1720 -620 1820 -620 {}
 N 1860 -830 1860 -680 {}
-N 1860 -680 1860 -650 {}
-N 1860 -650 1860 -620 {}
 N 170 -460 1320 -460 {}
 N 1320 -460 1820 -460 {}
 N 1860 -590 1860 -540 {}
@@ -288,6 +284,12 @@ below it the mirror passes the
 reference noise} 1550 -600 0 0 0.2 0.2 {}
 T {load, 3.5 x MPD, gm/ID 12.7 at tt;
 L 20 fingers for 3% sigma of ID} 1875 -810 0 0 0.2 0.2 {}
+T {0.44 Mohm, 160 mV at 361 nA: gm R near 2
+takes MP1's channel noise from 28 % of
+BQ_OUT's in-band power to a few %, and
+leaves MP1 over 0.3 V of VSD at ss} 2560 -1000 0 0 0.2 0.2 {}
+T {3.5 x RS1, so MPD's
+drop matches MP1's} 2560 -730 0 0 0.2 0.2 {}
 T {load cascode,
 low VSG leaves
 MP1 0.6 V} 2005 -510 0 0 0.2 0.2 {}
@@ -334,3 +336,24 @@ C {lab_pin.sym} 3440 -730 0 1 {name=la_mcf_b lab=VDD}
 T {gate under CPF, about 31 pF to VDD;
 outweighs VBPF's wiring to the
 substrate on a supply step} 3300 -860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1860 -620 0 1 {name=l40 lab=VDD}
+C {lab_pin.sym} 1860 -650 0 1 {name=l41 lab=S1}
+C {lab_pin.sym} 320 -720 0 1 {name=l42 lab=VDD}
+C {lab_pin.sym} 320 -750 0 1 {name=l43 lab=SD}
+C {lab_pin.sym} 320 -830 0 0 {name=l44 lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2380 -830 0 0 {name=RS1
+L=400
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2380 -860 0 0 {name=l45 lab=VDD}
+C {lab_pin.sym} 2380 -800 0 0 {name=l46 lab=S1}
+C {lab_pin.sym} 2360 -830 0 0 {name=l47 lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2380 -710 0 0 {name=RSD
+L=1400
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2380 -740 0 0 {name=l48 lab=VDD}
+C {lab_pin.sym} 2380 -680 0 0 {name=l49 lab=SD}
+C {lab_pin.sym} 2360 -710 0 0 {name=l50 lab=VDD}

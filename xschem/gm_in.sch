@@ -27,10 +27,6 @@ N 80 -140 280 -140 {}
 N 80 -240 760 -240 {}
 N 760 -240 760 -140 {}
 N 660 -140 760 -140 {}
-N 320 30 320 100 {}
-N 320 0 320 30 {}
-N 1020 30 1020 100 {}
-N 1020 0 1020 30 {}
 N 360 0 980 0 {}
 N 320 -110 320 -80 {}
 N 320 -80 320 -50 {}
@@ -72,8 +68,8 @@ C {ipin.sym} 80 -240 0 0 {name=p4 lab=INN}
 C {opin.sym} 1240 -70 0 0 {name=p5 lab=OUT}
 C {iopin.sym} 80 -330 0 1 {name=p6 lab=IB}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -390 0 1 {name=MB
-W=2
-L=4
+W=4
+L=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -86,8 +82,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 440 -390 0 0 {name=MT
-W=16
-L=4
+W=32
+L=16
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -100,8 +96,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -390 0 0 {name=MS
-W=8
-L=4
+W=16
+L=16
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -209,8 +205,9 @@ C {lab_pin.sym} 1730 -40 0 1 {name=l7 lab=MA}
 C {lab_pin.sym} 1820 -40 0 1 {name=l8 lab=OUT}
 T {estimated wire loads} 1350 -100 0 0 0.2 0.2 {}
 T {IB diode, two
-1 um units
-of IB / 2} 290 -465 0 0 0.2 0.2 {}
+2 um units of
+IB / 2, all three
+at L 16 to match} 290 -465 0 0 0.2 0.2 {}
 T {tail, 16 units
 give 8 x IB} 570 -430 0 0 0.2 0.2 {}
 T {source into OUT,
@@ -228,6 +225,10 @@ so MA follows DET_OUT
 back after a strong mark} 95 -30 0 0 0.2 0.2 {}
 T {mirror output,
 same as M3} 1120 -20 0 0 0.2 0.2 {}
+T {3.0 Mohm a source, gm R near 2.3
+at 26 nA: the mirror's mismatch
+falls 3.3 times and its pole
+stays above 1 MHz} 1930 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1950 40 0 0 {name=R1
 L=120
 model=res_high_po_0p35
@@ -256,3 +257,23 @@ C {lab_pin.sym} 2120 -340 0 1 {name=la_cib_c1 lab=VDD}
 T {IB to VDD, 2 pF: the bias follows
 a supply step, whose charge through
 the wiring to VSS would move OUT} 2160 -390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 0 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 320 30 0 1 {name=l31 lab=S3}
+C {lab_pin.sym} 1020 0 0 0 {name=l32 lab=VSS}
+C {lab_pin.sym} 1020 30 0 0 {name=l33 lab=S4}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2170 40 0 0 {name=R3
+L=3000
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2280 40 0 0 {name=R4
+L=3000
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2170 10 0 0 {name=l34 lab=VSS}
+C {lab_pin.sym} 2170 70 0 0 {name=l35 lab=S3}
+C {lab_pin.sym} 2150 40 0 0 {name=l36 lab=VSS}
+C {lab_pin.sym} 2280 10 0 0 {name=l37 lab=VSS}
+C {lab_pin.sym} 2280 70 0 0 {name=l38 lab=S4}
+C {lab_pin.sym} 2260 40 0 0 {name=l39 lab=VSS}

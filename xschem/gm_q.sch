@@ -34,10 +34,6 @@ N 80 -150 280 -150 {}
 N 80 -350 760 -350 {}
 N 760 -350 760 -150 {}
 N 660 -150 760 -150 {}
-N 320 30 320 100 {}
-N 320 0 320 30 {}
-N 620 30 620 100 {}
-N 620 0 620 30 {}
 N 360 0 460 0 {}
 N 460 0 580 0 {}
 N 320 -120 320 -80 {}
@@ -48,8 +44,6 @@ N 320 -50 360 -50 {}
 N 620 -120 620 -70 {}
 N 620 -70 620 -30 {}
 N 620 -70 960 -70 {}
-N 460 0 460 20 {}
-N 460 80 460 100 {}
 N 1090 -40 1090 10 {}
 N 1090 70 1090 100 {}
 N 1180 -40 1180 10 {}
@@ -86,8 +80,8 @@ C {ipin.sym} 80 -350 0 0 {name=p4 lab=INN}
 C {opin.sym} 960 -70 0 0 {name=p5 lab=OUT}
 C {iopin.sym} 80 -380 0 1 {name=p6 lab=IB}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -440 0 1 {name=MB
-W=1
-L=4
+W=4
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -100,8 +94,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 440 -440 0 0 {name=MT
-W=5
-L=4
+W=20
+L=16
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -152,8 +146,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 340 0 0 1 {name=M3
-W=1
-L=4
+W=4
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -166,8 +160,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M4
-W=1
-L=4
+W=4
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -179,7 +173,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 50 0 0 {name=CMA model=cap_mim_m3_1 W=16.0 L=16.0 MF=1 spiceprefix=X}
 C {capa.sym} 1090 40 0 0 {name=Cw_IB
 m=1
 value=3f
@@ -233,8 +226,9 @@ C {lab_pin.sym} 1540 -40 0 1 {name=l10 lab=INN}
 C {lab_pin.sym} 1630 -40 0 1 {name=l11 lab=MA}
 C {lab_pin.sym} 1720 -40 0 1 {name=l12 lab=OUT}
 T {estimated wire loads} 1070 -100 0 0 0.2 0.2 {}
-T {IB diode,
-one 1 um unit} 290 -515 0 0 0.2 0.2 {}
+T {IB diode, one
+4 um unit, L 16
+to match the tail} 290 -515 0 0 0.2 0.2 {}
 T {tail, 5 units
 give 5 x IB} 570 -480 0 0 0.2 0.2 {}
 T {4.35 Mohm a leg keeps gm_q linear
@@ -243,11 +237,14 @@ T {same as R1} 780 -270 0 0 0.2 0.2 {}
 T {three 2 um units for a low VSG
 at code 11, the poly legs set gm} 100 -195 0 0 0.2 0.2 {}
 T {same as M1} 780 -160 0 0 0.2 0.2 {}
-T {mirror diode} 100 -20 0 0 0.2 0.2 {}
+T {mirror diode, W 4 L 16
+for 1 % of mismatch} 100 -20 0 0 0.2 0.2 {}
 T {mirror output,
 same as M3} 720 -20 0 0 0.2 0.2 {}
-T {about 0.5 pF, delays the mirrored half
-of gm_q for a faster BQ_OUT step} 640 40 0 0 0.2 0.2 {}
+T {4.35 Mohm a source, gm R near 2: the mirror's
+noise falls by half, and with the gates' 0.5 pF it
+delays the mirrored half of gm_q, so BQ_OUT falls
+within 4.5 us of a strong mark at ss} 500 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 -420 0 0 {name=CIB
 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X
 }
@@ -256,3 +253,23 @@ C {lab_pin.sym} 2020 -390 0 1 {name=la_cib_c1 lab=VDD}
 T {IB to VDD, 2 pF: the bias follows
 a supply step, whose charge through
 the wiring to VSS would move OUT} 2060 -440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 0 0 1 {name=l60 lab=VSS}
+C {lab_pin.sym} 320 30 0 1 {name=l61 lab=S3}
+C {lab_pin.sym} 620 0 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 620 30 0 0 {name=l63 lab=S4}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2170 40 0 0 {name=R3
+L=4350
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2280 40 0 0 {name=R4
+L=4350
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2170 10 0 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 2170 70 0 0 {name=l65 lab=S3}
+C {lab_pin.sym} 2150 40 0 0 {name=l66 lab=VSS}
+C {lab_pin.sym} 2280 10 0 0 {name=l67 lab=VSS}
+C {lab_pin.sym} 2280 70 0 0 {name=l68 lab=S4}
+C {lab_pin.sym} 2260 40 0 0 {name=l69 lab=VSS}
