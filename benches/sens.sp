@@ -9,6 +9,12 @@ let noise_total = onoise_total
 set noise_text = "$&noise_total"
 destroy all
 
+* the slicer sees BQ_OUT's whole band, not only the specification's
+noise v(xdut.bq_out) vnoise dec 20 1 10meg
+let noise_total = onoise_total
+set noise_wide_text = "$&noise_total"
+destroy all
+
 * KLU once the noise analysis is done (about 10 % faster, same figures)
 option klu
 
@@ -29,9 +35,11 @@ let snr_db = 20*log10(signal/noise)
 let sens_dbm = -52 + (12 - snr_db)/2
 let signal_mv = signal*1000
 let noise_uv = noise*1e6
+let noise_wide_uv = $noise_wide_text*1e6
 echo "sens_dbm = $&sens_dbm"
 echo "snr_db = $&snr_db"
 echo "noise_uv = $&noise_uv"
+echo "noise_wide_uv = $&noise_wide_uv"
 echo "signal_mv = $&signal_mv"
 .endc
 .end

@@ -1346,3 +1346,89 @@ Rejection at code 00
    and 4.2 ms at tt, ss and ff and in 13.0 ms at ss with low passives
    (a7b50de's trim weights, gm_q as on e29d47f). The supply takes 1.944 uW
    at tt. doc/crossings.rst holds the whole block part on a7b50de.
+
+The step's spread and a quieter chain
+-------------------------------------
+
+The study figures below come from scratch copies of the netlists of cc6f402
+(detector and OTA extracted, the rest schematic), edited one change at a
+time and run with ``signoff sim`` over the same 40 mismatch seeds at tt.
+
+The weak mark's step at BQ_OUT
+   ``id_spread`` held MN1's current within 2.8 % (sigma over mean), but the
+   step that the comparator sees is MN1's current times the biquad's
+   transimpedance, and the biquad's gain spread by 11.1 %, so the step spread
+   by 11.8 %. The midband gain is gm_in over gm_q. gm_q is set by its poly
+   legs, but gm_in runs in weak inversion, so its gm follows its tail current
+   and its single-ended mirror M3/M4. Reading each sample's operating point
+   showed where the spread came from: the mirror's output current spread by
+   15.5 % (correlation 0.81 with the gain), the biquad group's bias current
+   IBQ1 by 6.4 %, almost all from the W 1 L 4 PMOS pair MPQ/MPQO that turns
+   the group's current around, gm_in's tail by 7.4 % and gm_q's by 9.6 %.
+   The cuts, each on top of the one before:
+
+   ================================================  =========  =========
+   change                                            gain       step
+   ================================================  =========  =========
+   none                                              11.09 %    11.76 %
+   MPQ/MPQO W 4 L 16, gm_in's diode, tail and        5.32 %     5.47 %
+   source at L 16, gm_in's mirror W 4 L 8
+   gm_q's diode and tail at L 16                     4.42 %     4.75 %
+   gm_q's mirror W 4 L 16                            3.47 %     4.03 %
+   gm_in's mirror back at W 1 L 2 with 3.0 Mohm      2.64 %     3.67 %
+   of poly at each source
+   ================================================  =========  =========
+
+   The larger QN mirror (MNQD and its outputs) made no difference, since
+   its spread was already under 2 %. Shifting gm_in's input by 10 mV moved
+   the gain by under 1 %, so the OTA's offset, which moves gm_in's split,
+   does not matter.
+
+gm_in's mirror pole
+   gm_in's mirror carries about 26 nA. At W 4 L 8 its gate capacitance put
+   the pole near 400 kHz: in an AC run of gm_in alone at tt its
+   transconductance at 200 kHz was 0.90 of its low-frequency value with
+   31.5 degrees of phase, against 3.6 degrees as drawn. Poly degeneration
+   keeps the small gate instead. With 3.0 Mohm (res_high_po_0p35, L 3000)
+   at each source, gm R is about 2.3, the mirror's mismatch falls about
+   3.3 times, and the phase at 200 kHz is 6.9 degrees (0.98 of the
+   magnitude). 4.5 Mohm gained little more (gain 2.38 %).
+
+The fall after a strong mark
+   With gm_q's mirror at W 4 L 16 and its 0.5 pF MIM removed, the gates
+   alone gave the old small-signal pole at tt, but the fall after a -10 dBm
+   mark (``mark_baseband``, schematic, ss) took 4.66 us against 4.5 us. Each
+   of the three groups of changes cost about 0.1 us. A smaller gm_q mirror
+   (W 3 L 12) made it 4.86 us, and a 12 by 12 um MIM put back on the mirror
+   node brought it to 4.46 us, so the delayed half of gm_q is what speeds
+   the fall. C1 at 4.4 um gave 4.61 us and was not kept.
+
+A quieter chain, second round
+   After the mirrors above, MN1 and MN2 made 40.4 % of the noise power at
+   BQ_OUT from 1 to 90 kHz at tt (``noise_breakdown``, detector and OTA
+   extracted, 1123 uV in all). MP1's channel made 28.1 %, gm_q's mirror
+   9.4 %, gm_in's mirror 5.7 % and the bias block 4.7 %. Poly at MP1's
+   source, with 3.5 times as much at MPD's so that the mirror keeps its
+   ratio, gave on the schematic at tt:
+
+   =====================================  ==========  ===========
+   MP1's source resistor (MPD 3.5 times)  pair share  1 to 90 kHz
+   =====================================  ==========  ===========
+   none                                   40.1 %      1118 uV
+   300 um (0.33 Mohm)                     48.6 %      1015 uV
+   400 um (0.44 Mohm)                     49.9 %      1002 uV
+   500 um (0.55 Mohm)                     50.9 %      992 uV
+   =====================================  ==========  ===========
+
+   The resistor's own noise limits the gain, and each 100 um costs another
+   36 mV of MP1's VSD, which is 0.33 V at ss with 400 um. gm_q's mirror then
+   took the rest: 4.35 Mohm at each of its sources (gm R about 2) halves
+   the mirror's noise, and with the gates' 0.5 pF it delays the mirrored
+   half as the MIM did, so the MIM was removed again. Together with 400 um
+   at MP1 the pair makes about 55 % at tt on the schematic (1008 uV). The
+   fall after a -10 dBm mark stays at 4.46 us at ss. The peak of BQ_OUT in
+   that mark rose to 4.15 times the rising tap at ss and 4.72 at ff
+   (``bq_clamp``, from 3.75 and 4.21), because the slower mirror lets
+   BQ_OUT overshoot further before gm_q catches up. MN1's current spread
+   fell to 1.65 % (``id_spread``, schematic), because the degenerated load
+   mirror matches better.
