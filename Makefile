@@ -102,6 +102,13 @@ pattern-transistors: extract
 model-sweep: netlists layout
 	$(PYTHON) -m biowur.model.sweep
 
+# recorded run outside CI: the comparator on a seeded noise record at tt, on
+# the transistors and in the model, and a pole ahead of the slicer
+# (doc/noise_record.rst); about 3 ms of record a case, six cases
+.PHONY: noise-record
+noise-record: extract
+	$(PYTHON) -m biowur.noise_record
+
 pattern-compare: netlists layout
 	@test -s build/pattern_rf/$(PATTERN_RUN)/pattern_rf.txt || { echo "error: no record; run make pattern-transistors CORNER=$(CORNER) POWER=$(POWER) first"; exit 1; }
 	signoff sim signoff/biowur.toml model_pattern --corner $(CORNER) --out build/signoff/pattern_compare.$(CORNER)

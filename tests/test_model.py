@@ -215,7 +215,7 @@ def test_pattern_cases_cover_every_step_and_offset():
     names, offsets, scales = bench.pattern_cases(Fake())
     assert len(names) == len(bench.STEP_SCALES) * len(bench.OFFSET_SIGMAS) == 9
     pairs = {(round(scale, 3), round(offset / Fake.sigma, 3)) for offset, scale in zip(offsets, scales)}
-    assert pairs == {(s, o) for s in (0.91, 1.0, 1.09) for o in (-3.0, 0.0, 3.0)}
+    assert pairs == {(s, o) for s in (0.85, 1.0, 1.15) for o in (-3.0, 0.0, 3.0)}
 
 
 def test_mirror_poles_follow_their_diode_currents():
@@ -248,3 +248,134 @@ def test_residual_conductance_is_held_beyond_one_grid_step():
     assert near[0] == pytest.approx(-4e-9 * 0.02) and near_slope[0] == pytest.approx(-4e-9)
     far, far_slope = biquad.residual(np.array([0.83]))
     assert far[0] == pytest.approx(-4e-9 * 0.05) and far_slope[0] == 0.0
+
+
+def test_nonnegative_least_squares_keeps_a_source_at_zero():
+    from biowur.model.stages import nonnegative_least_squares
+    matrix = np.array([[1.0, 0.0, 1.0], [0.0, 1.0, 1.0], [1.0, 1.0, 0.0], [2.0, 0.5, 1.0]])
+    exact = np.array([2.0, 0.0, 3.0])
+    assert np.allclose(nonnegative_least_squares(matrix, matrix @ exact), exact, atol=1e-12)
+    # a fit that would want a negative part holds it at zero instead
+    solution = nonnegative_least_squares(np.eye(2), np.array([1.0, -1.0]))
+    assert np.allclose(solution, [1.0, 0.0])
+
+
+def three_source_noise():
+    from biowur.model.stages import Noise
+    frequency = np.logspace(0, 7, 141)
+    shapes = {
+        "det_out": lambda f: 3e7 * (f / 700) / ((1 + 1j * f / 700) * (1 + 1j * f / 3e5)
+                                                  * (1 + 1j * f / 2e5)),
+        "bq_out": lambda f: 1e8 / (1 + 1j * f / 2e5),
+        "reference": lambda f: 1 / (1 + 1j * f / 700),
+    }
+    exact = {"det_out": (2e-25, 1e-21), "bq_out": (5e-26, 2e-22), "reference": (2e-11, 1e-9)}
+    power = sum((white + flicker / frequency) * np.abs(shapes[name](frequency)) ** 2
+                for name, (white, flicker) in exact.items())
+    return Noise(frequency, np.sqrt(power), shapes), exact
+
+
+def test_noise_fit_recovers_three_sources():
+    noise, exact = three_source_noise()
+    for name, (white, flicker) in exact.items():
+        assert noise.sources[name][0] == pytest.approx(white, rel=1e-6)
+        assert noise.sources[name][1] == pytest.approx(flicker, rel=1e-6)
+    for low, high in bench.NOISE_BANDS.values():
+        assert noise.power(low, high, measured=False) == pytest.approx(noise.power(low, high), rel=1e-6)
+
+
+def test_noise_agreement_reads_each_band_of_another_sweep():
+    noise, _ = three_source_noise()
+    class Fake:
+        pass
+    chain = Fake()
+    chain.noise = noise
+    frequency = noise.frequency
+    louder = noise.density * np.where(frequency >= 1e6, np.sqrt(2.0), 1.0)
+    figures = bench.noise_agreement(chain, frequency, louder)
+    assert figures["noise_band_ratio"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["noise_high_ratio"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["noise_wide_model_uv"] < figures["noise_wide_transistor_uv"]
+
+
+def test_noise_refuses_a_band_outside_its_sweep():
+    noise, _ = three_source_noise()
+    with pytest.raises(ValueError, match="no band"):
+        noise.power(20e6, 30e6)
+    from biowur.model.stages import Noise
+    with pytest.raises(ValueError, match="positive sweep"):
+        Noise([1.0, 10.0], [1e-6, 0.0], {"det_out": lambda f: np.ones_like(f)})
+
+
+def test_noise_record_follows_its_density():
+    from biowur import noise_record
+    frequency = np.logspace(0, 7, 141)
+    density = 4e-6 / np.sqrt(1 + (frequency / 1e5) ** 2)
+    record = noise_record.shaped_record(frequency, density, seed=7, step=50e-9, length=4e-3)
+    expected = np.sqrt(noise_record.band_power(frequency, density, 1 / 4e-3, 10e6))
+    assert len(record) == 80000
+    assert np.std(record) == pytest.approx(expected, rel=0.03)
+    again = noise_record.shaped_record(frequency, density, seed=7, step=50e-9, length=4e-3)
+    assert np.array_equal(record, again)
+
+
+def test_noise_record_is_written_as_a_file_source_that_returns_to_zero(tmp_path):
+    from biowur import noise_record
+    noise_record.write_record(tmp_path, np.array([1e-3, -2e-3, 5e-4]), step=50e-9, lead=20e-6, seed=3)
+    points = (tmp_path / "record.txt").read_text().splitlines()
+    assert points == ["0 0.000000e+00", "2e-05 0.000000e+00", "2.005e-05 1.000000e-03",
+                      "2.01e-05 -2.000000e-03", "2.015e-05 5.000000e-04", "2.02e-05 0.000000e+00"]
+    include = (tmp_path / "record.inc").read_text()
+    assert ".param record_step=5e-08 record_end=2.02e-05" in include
+    assert f'file="{tmp_path / "record.txt"}"' in include
+    assert "amplstep=false" in include
+
+
+def test_ideal_slicer_counts_rises_with_hysteresis():
+    from biowur import noise_record
+    value = np.array([0.0, 3.0, 1.5, 3.0, 0.5, 3.0, 0.0])
+    assert noise_record.ideal_edges(value, 2.0, 1.0) == 2
+    assert noise_record.ideal_edges(value, 2.0, 2.0) == 3
+
+
+def test_state_comparator_fits_a_table_that_it_made():
+    from biowur import noise_record
+    overdrive = np.array([0.005, 0.01, 0.02, 0.05, 0.1, 0.2])
+    parameters = {"overdrive": overdrive, "rise_trip": 0.06, "fall_trip": 0.048}
+    shape = np.log(1 + np.tanh(0.06 / 0.05) / np.tanh(overdrive / 0.05))
+    fall_shape = np.log(1 + np.tanh((0.012 + overdrive) / 0.04) / np.tanh(overdrive / 0.04))
+    parameters["delay_rise"] = 0.9e-6 * shape
+    parameters["delay_fall"] = 0.4e-6 * fall_shape
+    comparator = noise_record.StateComparator(0.06, 0.048, parameters)
+    assert comparator.rise_tau == pytest.approx(0.9e-6, rel=0.01)
+    assert comparator.rise_width == pytest.approx(0.05, rel=0.01)
+    assert comparator.fall_tau == pytest.approx(0.4e-6, rel=0.01)
+
+    # a step from rest to 20 mV beyond the rising trip fires at the table's delay
+    step = 1e-9
+    values = np.concatenate([np.zeros(100), np.full(3000, 0.08)])[:, None]
+    wake = noise_record.wake_of(comparator, values, step)[:, 0]
+    assert (np.argmax(wake) - 100) * step == pytest.approx(parameters["delay_rise"][2], rel=0.01)
+
+
+def test_case_parameters_must_be_set_in_the_deck(monkeypatch, tmp_path):
+    from biowur import noise_record
+    deck = tmp_path / "noise_record.sp"
+    deck.write_text("* title\n.include bias_setup.inc\n.param shift_mv=50 hysteresis=1\n.end\n")
+    monkeypatch.setattr(noise_record, "DECK", deck)
+    text = noise_record.deck_text(57.5, 0)
+    assert ".param shift_mv=57.500000 hysteresis=0" in text
+    assert f".include {tmp_path / 'bias_setup.inc'}" in text
+    deck.write_text("* title\n.param shift_mv=50\n.end\n")
+    with pytest.raises(spice.SimulationError, match="case parameters"):
+        noise_record.deck_text(57.5, 0)
+
+
+def test_pole_ahead_of_the_slicer_settles_as_its_time_constant():
+    from biowur import noise_record
+    step = 10e-9
+    values = np.concatenate([np.zeros(10), np.ones(2000)])
+    filtered = noise_record.lowpass(values, step, 100e3)
+    tau = 1 / (2 * np.pi * 100e3)
+    assert filtered[10 + int(round(tau / step))] == pytest.approx(1 - np.exp(-1), abs=0.01)
+    assert np.array_equal(noise_record.lowpass(values, step, None), values)

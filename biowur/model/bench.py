@@ -1,5 +1,5 @@
 """The model's two command benches: the eight-bit pattern and the agreement
-with a whole-chain transient on transistors."""
+with a whole-chain transient and .noise on transistors."""
 
 import numpy as np
 
@@ -13,11 +13,16 @@ LEAD_IN = 2e-6
 PATTERN_DBM = -36.0
 STEP = 10e-9
 OFFSET_SIGMAS = {"high": 3.0, "low": -3.0, "none": 0.0}
-# The weak mark's step scales with MN1's current, whose mismatch sigma is held
-# to 3 %, so at 3 sigma the step is 9 % off either way. Every step is decoded
+# The weak mark's step at BQ_OUT is MN1's current times the biquad's gain,
+# whose spread over mismatch samples the step_spread row holds to a sigma of
+# 5 %, so at 3 sigma the step is 15 % off either way. Every step is decoded
 # with every offset.
-STEP_ERROR = 0.09
+STEP_ERROR = 0.15
 STEP_SCALES = {"small": 1 - STEP_ERROR, "nominal": 1.0, "large": 1 + STEP_ERROR}
+# the comparator sees BQ_OUT's whole band, so the model's noise is held to
+# .noise above the specification's band as well as in it
+NOISE_BANDS = {"band": (1e3, 90e3), "mid": (90e3, 1e6), "high": (1e6, 10e6)}
+WHOLE_BAND = (1.0, 10e6)
 
 
 def pattern_record(chain, pdbm, offsets, bits=PATTERN, bit_time=BIT_TIME, lead_in=LEAD_IN, grid=None,
@@ -95,7 +100,8 @@ def pattern(setup):
 
 def agreement(setup):
     """Conversion gain at -40 dBm and WAKE's timing at -36 dBm, from the
-    model and from the transistors in one transient."""
+    model and from the transistors in one transient, and the model's noise
+    against the transistors' .noise."""
     parameters = characterise.characterise(setup, offsets=False)
     chain = Chain(parameters)
     swing, table = transistors.run(setup)
@@ -143,4 +149,19 @@ def agreement(setup):
 
     figures["swing_36_model_mv"] = strong_swing(grid, record.bq_out[:, 0]) * 1e3
     figures["swing_36_transistor_mv"] = strong_swing(time, bq_out) * 1e3
+    figures.update(noise_agreement(chain, *transistors.noise(setup)))
+    return figures
+
+
+def noise_agreement(chain, frequency, density):
+    """The model's noise power at BQ_OUT over that of the transistors' .noise
+    in each band, and both rms figures over the whole sweep."""
+    figures = {}
+    for name, (low, high) in NOISE_BANDS.items():
+        measured = chain.noise.power(low, high, frequency=frequency, density=density)
+        figures[f"noise_{name}_ratio"] = chain.noise.power(low, high, measured=False) / measured
+    low, high = WHOLE_BAND
+    figures["noise_wide_model_uv"] = np.sqrt(chain.noise.power(low, high, measured=False)) * 1e6
+    figures["noise_wide_transistor_uv"] = np.sqrt(chain.noise.power(
+        low, high, frequency=frequency, density=density)) * 1e6
     return figures

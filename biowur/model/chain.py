@@ -92,7 +92,9 @@ class Chain:
         self.comparator = Comparator(self.vref + p["rise_trip"], self.vref + p["fall_trip"],
                                      p["overdrive"], p["delay_rise"], p["delay_fall"])
         self.sigma = p.get("offset_sigma")
-        self.noise = Noise(p["noise_frequency"], p["noise_density"], self.shape)
+        self.noise = Noise(p["noise_frequency"], p["noise_density"], {
+            "det_out": self.shape, "bq_out": self.biquad.output_impedance,
+            "reference": self.biquad.reference_transfer})
 
     def shape(self, frequency):
         """|BQ_OUT / drain current| of the linear chain."""
@@ -100,7 +102,6 @@ class Chain:
         out = self.output
         low, high = 2 * np.pi * out.low_pole, 2 * np.pi * out.high_pole
         detector = out.resistance * (s / low) / ((1 + s / low) * (1 + s / high))
-        bq = self.biquad
         return np.abs(detector * self.biquad.transfer(frequency))
 
     def idle(self):

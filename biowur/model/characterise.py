@@ -63,7 +63,7 @@ let bq_mag = mag(v(bq_out))
 wrdata detector_ac.txt det_mag bq_mag
 destroy all
 
-noise v(bq_out) vbaseband dec 20 100 1meg
+noise v(bq_out) vbaseband dec 20 1 10meg
 setplot noise1
 wrdata noise.txt onoise_spectrum
 destroy all

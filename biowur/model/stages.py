@@ -347,9 +347,23 @@ class Biquad:
         c1, c2, g_total, tau, tau_in = values or (self.c1, self.c2, self.g_total, self.tau,
                                                   self.tau_in)
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        return self.g_in / (1 + s * tau_in) * self._impedance(s, c1, c2, g_total, tau)
+
+    def _impedance(self, s, c1, c2, g_total, tau):
         mirror = (1 + 1 / (1 + s * tau)) / 2
-        return self.g_in / (1 + s * tau_in) / (s * c1 + g_total
-                                                + self.g_q * mirror * (1 + self.g_a / (s * c2)))
+        return 1 / (s * c1 + g_total + self.g_q * mirror * (1 + self.g_a / (s * c2)))
+
+    def output_impedance(self, frequency):
+        """BQ_OUT over a current injected at BQ_OUT, as a cell's own noise enters."""
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        return self._impedance(s, self.c1, self.c2, self.g_total, self.tau)
+
+    def reference_transfer(self, frequency):
+        """BQ_OUT over a voltage at the integrator's REF input: the loop holds
+        BQ_OUT to REF below the lower edge and lets go above it."""
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        mirror = (1 + 1 / (1 + s * self.tau)) / 2
+        return self.g_q * mirror * self.g_a / (s * self.c2) * self.output_impedance(frequency)
 
     def _fit(self, frequency, magnitude, low_edge, high_edge, iterations=60):
         """Levenberg-Marquardt on the log magnitude from a fifth of the lower
@@ -470,30 +484,91 @@ class Comparator:
 
 
 class Noise:
-    """BQ_OUT's noise density as white and flicker parts of one current at
-    MN1's drain, shaped by the chain: S(f) = (S_w + S_f / f) |Z(f)|^2."""
+    """BQ_OUT's noise density as white and flicker parts of three sources:
+    a current at DET_OUT shaped by the whole chain (MN1, MN2 and the load), a
+    current at BQ_OUT shaped by the biquad's output impedance (gm_in's and
+    gm_q's mirrors) and a voltage at the integrator's reference, which BQ_OUT
+    follows below the lower edge (gm_a and VREF):
 
-    def __init__(self, frequency, density, shape):
-        frequency = np.asarray(frequency, dtype=float)
-        density = np.asarray(density, dtype=float)
-        power = density ** 2
-        gain = shape(frequency) ** 2
-        weight = 1 / power
-        basis = np.stack([gain, gain / frequency], axis=1) * weight[:, None]
-        (self.white, self.flicker), *_ = np.linalg.lstsq(basis, power * weight, rcond=None)
-        self.frequency = frequency
-        self.density = density
-        self.shape = shape
+        S(f) = sum over sources of (S_w + S_f / f) |H(f)|^2
 
-    def rms(self, low, high, measured=True):
-        band = (self.frequency >= low) & (self.frequency <= high)
-        frequency = self.frequency[band]
-        if measured:
-            power = self.density[band] ** 2
-        else:
-            power = (self.white + self.flicker / frequency) * self.shape(frequency) ** 2
-        return float(np.sqrt(np.sum((power[1:] + power[:-1]) * np.diff(frequency)) / 2))
+    The six densities are a least-squares fit of the relative error, none
+    negative, over the whole of the measured sweep. One current at DET_OUT
+    alone cannot follow the density above the detector's upper edge, where
+    the biquad's own noise falls only as 1/f."""
+
+    def __init__(self, frequency, density, shapes):
+        self.frequency = np.asarray(frequency, dtype=float)
+        self.density = np.asarray(density, dtype=float)
+        if np.any(self.density <= 0) or np.any(np.diff(self.frequency) <= 0):
+            raise ValueError("noise density is not a positive sweep in frequency")
+        self.shapes = dict(shapes)
+        power = self.density ** 2
+        basis = self._basis(self.frequency) / power[:, None]
+        scale = np.linalg.norm(basis, axis=0)
+        if np.any(scale == 0) or not np.all(np.isfinite(scale)):
+            raise ValueError("a noise source has no gain to BQ_OUT over the sweep")
+        self.coefficients = nonnegative_least_squares(basis / scale, np.ones_like(power)) / scale
+
+    def _basis(self, frequency):
+        columns = []
+        for shape in self.shapes.values():
+            gain = np.abs(shape(frequency)) ** 2
+            columns += [gain, gain / frequency]
+        return np.stack(columns, axis=1)
 
     @property
-    def corner(self):
-        return self.flicker / self.white if self.white > 0 else float("inf")
+    def sources(self):
+        """(white, flicker at 1 Hz) of each source, in its own unit squared per Hz."""
+        pairs = self.coefficients.reshape(-1, 2)
+        return {name: (float(white), float(flicker)) for name, (white, flicker)
+                in zip(self.shapes, pairs)}
+
+    def model_density(self, frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        return np.sqrt(self._basis(frequency) @ self.coefficients)
+
+    def power(self, low, high, measured=True, frequency=None, density=None):
+        """Noise power from low to high by the trapezoid rule on the sweep's
+        points, measured or modelled; frequency and density give another
+        measured sweep."""
+        frequency = self.frequency if frequency is None else np.asarray(frequency, dtype=float)
+        band = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+        if np.count_nonzero(band) < 2:
+            raise ValueError(f"noise sweep has no band from {low:g} to {high:g} Hz")
+        frequency = frequency[band]
+        if measured:
+            values = self.density if density is None else np.asarray(density, dtype=float)
+            power = values[band] ** 2
+        else:
+            power = self.model_density(frequency) ** 2
+        return float(np.sum((power[1:] + power[:-1]) * np.diff(frequency)) / 2)
+
+    def rms(self, low, high, measured=True):
+        return float(np.sqrt(self.power(low, high, measured)))
+
+
+def nonnegative_least_squares(matrix, target, iterations=100):
+    """Lawson and Hanson's active-set solution of min |A x - b| with x >= 0."""
+    count = matrix.shape[1]
+    active = np.zeros(count, dtype=bool)
+    solution = np.zeros(count)
+    gradient = matrix.T @ (target - matrix @ solution)
+    tolerance = 1e-10 * max(float(np.abs(gradient).max()), 1e-300)
+    for _ in range(iterations):
+        if active.all() or np.max(np.where(active, -np.inf, gradient)) <= tolerance:
+            break
+        active[int(np.argmax(np.where(active, -np.inf, gradient)))] = True
+        while True:
+            trial = np.zeros(count)
+            trial[active] = np.linalg.lstsq(matrix[:, active], target, rcond=None)[0]
+            if np.all(trial[active] > 0):
+                solution = trial
+                break
+            blocked = active & (trial <= 0)
+            reach = solution[blocked] - trial[blocked]
+            step = float(np.min(np.where(reach > 0, solution[blocked] / np.maximum(reach, 1e-300), 0.0)))
+            solution = solution + step * (trial - solution)
+            active &= solution > 0
+        gradient = matrix.T @ (target - matrix @ solution)
+    return solution

@@ -1,5 +1,6 @@
 """The whole chain on transistors, for the model's agreement: a -40 dBm mark
-for the conversion gain, then a -36 dBm mark for WAKE's timing."""
+for the conversion gain, then a -36 dBm mark for WAKE's timing, and BQ_OUT's
+noise with no carrier."""
 
 import numpy as np
 
@@ -43,6 +44,32 @@ wrdata agreement.txt v(wake) v(xdut.bq_out) v(xdut.det_out) v(vdd)
 .endc
 .end
 """
+
+
+# BQ_OUT's noise on the whole front end as the sensitivity bench builds it,
+# with no carrier; the model's noise is judged against it from 1 Hz to 10 MHz
+NOISE = f"""
+.include {ROOT}/benches/front_end.inc
+vdd vdd 0 {{vdd}}
+vnoise source 0 dc 0 ac 1
+rsource source rfin 50
+cpad rfin 0 200f
+
+.control
+noise v(xdut.bq_out) vnoise dec 20 1 10meg
+setplot noise1
+set wr_singlescale
+wrdata front_end_noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def noise(setup):
+    """Frequency and BQ_OUT's noise density (V/rtHz) of the whole front end."""
+    run_deck(setup, "front_end_noise", NOISE)
+    table = read_table(setup.folder / "front_end_noise.txt", 2)
+    return table[:, 0], table[:, 1]
 
 
 def envelope_points():
