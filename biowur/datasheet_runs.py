@@ -1,9 +1,12 @@
 """The datasheet's measured runs: the benches of datasheet/datasheet.toml, the
 sensitivity and power benches that they are held to, and the inversion-level
-sweep at MN1's current, written to doc/datasheet_runs.rst and its plots."""
+sweep at MN1's current, written to doc/datasheet_runs.rst and its plots.
+``python3 -m biowur.datasheet_runs drift`` is the drift bench, which signoff
+runs as a command at each corner."""
 
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -15,7 +18,9 @@ from pathlib import Path
 import numpy as np
 
 from biowur import fom
-from biowur.crossings import commit_name, parse_output, sim_command
+from biowur.crossings import FIGURE_LINE, commit_name, parse_output, sim_command
+from biowur.model.spice import ROOT, Setup, SimulationError, need, run_deck
+from biowur.noise_blocks import GROUPS, PAIR_AIM_PCT, statements
 
 CONFIG = "datasheet/datasheet.toml"
 CORNER_FILE = Path("signoff/biowur.limits.toml")
@@ -28,30 +33,60 @@ GENERATOR = "make datasheet-runs (biowur/datasheet_runs.py)"
 NETLIST_KIND = ("the detector and the OTA from their extracted layout (capacitance only), "
                 "every other block from its schematic with estimated wire loads")
 
+# drift run: the deck, the mismatch seeds and the cases against the corner's
+# own temperature and supply (None keeps the corner's value)
+DRIFT_DECK = ROOT / "benches" / "drift.sp"
+DRIFT_SEEDS = range(1, 21)
+DRIFT_CASES = [("cold", 0.0, None), ("hot", 70.0, None), ("low", None, 1.62), ("high", None, 1.98)]
+DRIFT_SPANS = [("temp", "cold", "hot"), ("supply", "low", "high")]
+DRIFT_QUANTITIES = ["idle", "trip", "diff"]
+DRIFT_FIGURES = (["samples"] + [f"{quantity}_own_mean_mv" for quantity in DRIFT_QUANTITIES]
+                 + [f"{quantity}_{label}_{statistic}_mv"
+                    for label in [case[0] for case in DRIFT_CASES] + [span[0] for span in DRIFT_SPANS]
+                    for quantity in DRIFT_QUANTITIES for statistic in ("mean", "worst")]
+                 + ["diff_worst_mv"])
+# an operating point outside these is taken as a false one
+DRIFT_SANE = {"vref_v": (0.35, 0.9), "det_offset_mv": (-50, 50), "idle_mv": (-50, 50), "trip_mv": (-20, 40)}
+DRIFT_SETTLING_MV = 0.01
+
 # longest first, so that the short runs fill the second slot
 FIGURES = {
     "sens": ["noise_uv", "sens_dbm"],
+    "drift": DRIFT_FIGURES,
     "match_ac": ["gain_2g45", "gain_db_2g45", "s11_db_2g45", "input_pct", "coil_loss_pct",
                  "coil_loss_db", "det_pct", "det_db", "peak_ghz", "peak_gain_db"],
     "noise_breakdown": ["total_uv", "wide_uv", "blocks_uv",
                         "density_100hz_nv", "density_1khz_nv", "density_10khz_nv", "density_50khz_nv"]
                        + [f"{stem}_{unit}" for stem in ["pair", "rd", "load", "ota", "bias", "biquad",
-                                                        "cmp", "match"] for unit in ("uv", "pct")],
+                                                        "cmp", "match"] + [group[0] for group in GROUPS]
+                          for unit in ("uv", "pct")],
     "baseband_response": ["det_peak_db", "det_fl_khz", "det_fh_khz", "bq_peak_db", "bq_fl_khz", "bq_fh_khz"],
+    "supply_rejection": ["peak_in_band_db", "bq_100hz_db", "bq_1khz_db", "bq_10khz_db", "bq_90khz_db",
+                         "bq_1mhz_db", "vref_in_band_db"],
     "block_power": ["total_na", "sum_na", "total_uw", "mn1_na"]
                    + [f"{stem}_{unit}" for stem in ["ref", "bias", "det", "ota", "bq", "cmp"]
                       for unit in ("na", "uw")],
     "power": ["power_uw", "supply_na"],
 }
 
+# signoff's line shows 30 figures at most, so these benches' figures are
+# read in full from the logs of the run
+LOGS = {"drift": ["command.log"], "noise_breakdown": ["run.log", "post.log"]}
+MORE = re.compile(r"\s+and \d+ more$")
+
 CURVES = {
     "match_ac": ("match_gain.txt", ["frequency", "gain_db"]),
     "baseband_response": ("baseband_response.txt", ["frequency", "det_db", "bq_db"]),
+    "supply_rejection": ("supply_rejection.txt", ["frequency", "bq_db"]),
 }
+
+# band of the noise figures and of the supply's in-band peak (Hz)
+BAND = (1e3, 90e3)
 
 # agreement asked of the breakdowns, as a fraction
 NOISE_AGREEMENT = 0.01
 POWER_AGREEMENT = 0.03
+SUPPLY_AGREEMENT_DB = 0.01
 
 
 class RunError(Exception):
@@ -66,11 +101,32 @@ def run_folder(bench, corner):
     return out_folder(bench, corner) / "spec" / bench / corner
 
 
-def bench_figures(text, bench, names):
+def log_figures(paths):
+    """Every name = number line of the logs; a name printed twice with two values is an error."""
+    printed = {}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise ValueError(f"{path} is missing")
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE_LINE.match(line.strip())
+            if not match:
+                continue
+            name, value = match.groups()
+            if printed.get(name, value) != value:
+                raise ValueError(f"{path} prints {name} twice, as {printed[name]} and {value}")
+            printed[name] = value
+    return printed
+
+
+def bench_figures(text, bench, names, logs=()):
     """The named figures of one run as numbers; any other line of the bench
-    that is not name=value, or a named figure missing, is an error."""
-    figures, _ = parse_output(text, bench)
+    that is not name=value, or a named figure missing, is an error. Figures
+    in the logs, at full precision, stand in for those on signoff's line."""
+    lines = [MORE.sub("", line) if line.startswith(bench + " ") else line for line in text.splitlines()]
+    figures, _ = parse_output("\n".join(lines), bench)
     printed = dict(figures)
+    printed.update(log_figures(logs))
     values = {}
     for name in names:
         if name not in printed:
@@ -117,7 +173,8 @@ def run_bench(bench, corner):
     result = subprocess.run(command, capture_output=True, text=True)
     text = result.stdout + result.stderr
     try:
-        values = bench_figures(text, bench, FIGURES[bench])
+        logs = [run_folder(bench, corner) / name for name in LOGS.get(bench, [])]
+        values = bench_figures(text, bench, FIGURES[bench], logs)
         check_netlists(bench, corner)
         curve = None
         if bench in CURVES:
@@ -127,6 +184,32 @@ def run_bench(bench, corner):
         raise RunError(f"{' '.join(command)}: {problem}; exit code {result.returncode}") from None
     print(bench, corner, "ran", flush=True)
     return values, curve
+
+
+def cell_netlists(path):
+    """Each subcircuit of a run's cells.spice as its statements, comments left out."""
+    cells, name = {}, None
+    for statement in statements(Path(path).read_text(errors="replace")):
+        keyword = statement.split()[0].lower()
+        if keyword == ".subckt":
+            name = statement.split()[1].lower()
+            cells[name] = []
+        elif keyword == ".ends":
+            name = None
+        elif name:
+            cells[name].append(statement)
+    return {name: "\n".join(lines) for name, lines in cells.items()}
+
+
+def netlist_check(cases):
+    """Every run must have simulated the same netlist of each cell. Other
+    work can rebuild the netlists or the layout in build/ while this runs."""
+    seen = {}
+    for bench, corner in cases:
+        for cell, text in cell_netlists(run_folder(bench, corner) / "cells.spice").items():
+            seen.setdefault(cell, {}).setdefault(text, []).append(f"{bench} at {corner}")
+    return [f"the netlist of {cell} differs between runs: " + "; ".join(", ".join(runs) for runs in texts.values())
+            for cell, texts in seen.items() if len(texts) > 1]
 
 
 def run_all():
@@ -140,6 +223,120 @@ def run_all():
         except RunError as problem:
             failures.append(str(problem))
     return results, failures
+
+
+# drift of the idle level against the trip (command bench)
+
+def case_header(setup, seed, label, temperature, supply):
+    """The corner's header with mismatch on at seed, at the case's temperature and supply."""
+    text = setup.mismatch_header(seed).read_text()
+    for pattern, value in ((r"^\.temp[ \t]+\S+[ \t]*$", f".temp {temperature:g}"),
+                           (r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={supply:g}")):
+        text, count = re.subn(pattern, value, text, flags=re.M | re.I)
+        if count != 1:
+            raise SimulationError(f"{setup.header} has {count} lines matching {pattern!r}, not one")
+    path = setup.folder / f"header_seed{seed}_{label}.spice"
+    path.write_text(text)
+    return path
+
+
+def drift_deck():
+    """benches/drift.sp with its includes made absolute, since it runs from the run folder."""
+    text = DRIFT_DECK.read_text()
+    def absolute(match):
+        return match.group(1) + str((DRIFT_DECK.parent / match.group(2)).resolve())
+
+    return re.sub(r"^(\.include\s+)(\S+)", absolute, text, flags=re.M | re.I)
+
+
+def drift_case(setup, deck, seed, label, temperature, supply):
+    name = f"drift_seed{seed}_{label}"
+    figures = run_deck(setup, name, deck, header=case_header(setup, seed, label, temperature, supply))
+    idle, settling, trip, vref, offset, wake, vdd = need(
+        figures, ["idle_mv", "idle_settling_mv", "trip_mv", "vref_v", "det_offset_mv", "wake_start_v", "vdd_v"],
+        name)
+    log = (setup.folder / f"{name}.log").read_text(errors="replace")
+    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
+    if temperatures != {temperature}:
+        raise SimulationError(f"{name} ran at {sorted(temperatures)} C, not {temperature:g} C")
+    if abs(vdd - supply) > 1e-6:
+        raise SimulationError(f"{name} ran at VDD {vdd} V, not {supply:g} V")
+    if wake > 0.1 * supply:
+        raise SimulationError(f"{name}: WAKE is at {wake:.3f} V before the ramp reaches the trip")
+    if abs(settling) > DRIFT_SETTLING_MV:
+        raise SimulationError(f"{name}: BQ_OUT moves {settling:.3f} mV before the ramp, "
+                              "so the operating point has not settled")
+    for figure, value in (("vref_v", vref), ("det_offset_mv", offset), ("idle_mv", idle), ("trip_mv", trip)):
+        low, high = DRIFT_SANE[figure]
+        if not low <= value <= high:
+            raise SimulationError(f"{name}: {figure} = {value:.4g} lies outside {low:g} to {high:g}, "
+                                  "a false operating point or a trip off the ramp")
+    return {"idle": idle, "trip": trip, "diff": idle - trip}
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    return float(values[np.argmax(np.abs(values))])
+
+
+def drift_figures(own, cases):
+    """own: {quantity: array over samples}; cases: {label: same}. Drift is each
+    sample's change from its own value at the corner's condition."""
+    figures = {"samples": len(own["diff"])}
+    for quantity in DRIFT_QUANTITIES:
+        figures[f"{quantity}_own_mean_mv"] = float(np.mean(own[quantity]))
+    for label, values in cases.items():
+        for quantity in DRIFT_QUANTITIES:
+            change = values[quantity] - own[quantity]
+            figures[f"{quantity}_{label}_mean_mv"] = float(np.mean(change))
+            figures[f"{quantity}_{label}_worst_mv"] = worst(change)
+    for span, first, second in DRIFT_SPANS:
+        for quantity in DRIFT_QUANTITIES:
+            change = cases[second][quantity] - cases[first][quantity]
+            figures[f"{quantity}_{span}_mean_mv"] = float(np.mean(change))
+            figures[f"{quantity}_{span}_worst_mv"] = worst(change)
+    changes = np.concatenate([values["diff"] - own["diff"] for values in cases.values()])
+    figures["diff_worst_mv"] = worst(changes)
+    return figures
+
+
+def drift_run(setup):
+    deck = drift_deck()
+    own_condition = (float(os.environ["SIGNOFF_TEMP"]), setup.vdd)
+    own = {quantity: [] for quantity in DRIFT_QUANTITIES}
+    cases = {label: {quantity: [] for quantity in DRIFT_QUANTITIES} for label, _, _ in DRIFT_CASES}
+    for seed in DRIFT_SEEDS:
+        own_values = drift_case(setup, deck, seed, "own", *own_condition)
+        for quantity in DRIFT_QUANTITIES:
+            own[quantity].append(own_values[quantity])
+
+        # a case at the corner's own condition (0 C at ss, 70 C at ff) is the own run
+        for label, temperature, supply in DRIFT_CASES:
+            condition = (own_condition[0] if temperature is None else temperature,
+                         own_condition[1] if supply is None else supply)
+            values = own_values if condition == own_condition else drift_case(setup, deck, seed, label, *condition)
+            for quantity in DRIFT_QUANTITIES:
+                cases[label][quantity].append(values[quantity])
+    own = {quantity: np.array(values) for quantity, values in own.items()}
+    cases = {label: {quantity: np.array(values) for quantity, values in case.items()}
+             for label, case in cases.items()}
+    return drift_figures(own, cases)
+
+
+def drift_main():
+    try:
+        if not os.environ.get("SIGNOFF_TEMP"):
+            raise SimulationError("not run by signoff: SIGNOFF_TEMP unset")
+        figures = drift_run(Setup.from_environment())
+    except (SimulationError, OSError) as problem:
+        print(f"drift: {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"drift: figure {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 # cross-checks
@@ -164,6 +361,15 @@ def cross_checks(results):
         if agreement(blocks["sum_na"], blocks["total_na"]) > POWER_AGREEMENT:
             failures.append(f"block_power at {corner}: the blocks add up to {blocks['sum_na']} nA "
                             f"against the supply's {blocks['total_na']} nA")
+        supply = results[("supply_rejection", corner)]
+        try:
+            peak, _ = supply_peak(supply[1])
+        except RunError as problem:
+            failures.append(f"supply_rejection at {corner}: {problem}")
+        else:
+            if abs(peak - supply[0]["peak_in_band_db"]) > SUPPLY_AGREEMENT_DB:
+                failures.append(f"supply_rejection at {corner}: the curve peaks at {peak:.2f} dB in the band "
+                                f"against the printed {supply[0]['peak_in_band_db']:.2f} dB")
         if agreement(blocks["total_uw"], power["power_uw"]) > POWER_AGREEMENT:
             failures.append(f"block_power at {corner}: {blocks['total_uw']} uW against the power bench's "
                             f"{power['power_uw']} uW")
@@ -268,6 +474,22 @@ def plot_baseband(results, path):
     axis.set_ylim(bottom=-20)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(ncol=2, fontsize="small")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def plot_supply(results, path):
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(6.4, 4))
+    for corner in CORNERS:
+        data = results[("supply_rejection", corner)][1]
+        axis.semilogx(data[:, 0], data[:, 1], color=COLOURS[corner], label=corner)
+    axis.axvspan(*BAND, color="grey", alpha=0.12, label="1 to 90 kHz")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("gain from VDD to BQ_OUT (dB)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend()
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     plt.close(figure)
@@ -419,7 +641,41 @@ def noise_section(results):
         sensitivity bench at the same corner.
     """) + table(header, rows) + paragraph("""
         The same output from 1 Hz, in a second noise run of the same bench:
-    """) + table(["Figure"] + CORNERS, spots)
+    """) + table(["Figure"] + CORNERS, spots) + group_section(results)
+
+
+def group_section(results):
+    rows = []
+    for stem, label, _ in GROUPS:
+        row = [f"   * - {label}"]
+        for corner in CORNERS:
+            figures = results[("noise_breakdown", corner)][0]
+            row += [f"     - {figures[stem + '_uv']:.1f}", f"     - {figures[stem + '_pct']:.2f}"]
+        rows.append(row)
+    row = [f"   * - MN1 and MN2 (aim: {PAIR_AIM_PCT:g} % or more)"]
+    for corner in CORNERS:
+        figures = results[("noise_breakdown", corner)][0]
+        row += [f"     - {figures['pair_uv']:.1f}", f"     - {figures['pair_pct']:.2f}"]
+    rows.append(row)
+    header = ["Device group"]
+    for corner in CORNERS:
+        header += [f"{corner} (uV rms)", f"{corner} (% of power)"]
+    shares = [f"{results[('noise_breakdown', corner)][0]['pair_pct']:.1f}" for corner in CORNERS]
+    shares = f"{', '.join(shares[:-1])} and {shares[-1]} %"
+    return paragraph(f"""
+        Three device groups inside the blocks above are given on their own,
+        with shares of the same sum. A mirror group is every NMOS of the gm
+        cell (the cell's input pair and tail are PMOS) with any resistor in
+        series with their sources, found by instance path inside the cell's
+        subcircuit in the simulated netlist. MP1 is every PMOS finger on
+        the source of the PMOS cascode on DET_OUT, found by connectivity in
+        the extracted detector, with its own source on VDD directly or
+        through resistors, which count in the load and not in MP1. A noise
+        device whose instance is not in the netlist stops the run. MN1 and
+        MN2 make
+        {shares} of the power at tt, ss and ff, against the
+        {PAIR_AIM_PCT:g} % aimed at.
+    """) + table(header, rows)
 
 
 def baseband_section(results):
@@ -440,6 +696,103 @@ def baseband_section(results):
     """) + table(["Figure"] + CORNERS, rows) + [
         ".. image:: baseband_response.png",
         "   :alt: DET_OUT and BQ_OUT gain against frequency at tt, ss and ff",
+        "",
+    ]
+
+
+DRIFT_LABELS = {"cold": "0 C", "hot": "70 C", "low": "1.62 V", "high": "1.98 V",
+                "temp": "0 to 70 C", "supply": "1.62 to 1.98 V"}
+QUANTITY_LABELS = {"idle": "idle level", "trip": "rising trip", "diff": "idle level minus trip"}
+
+
+def pair_cell(figures, stem):
+    return f"     - {figures[stem + '_mean_mv']:+.2f}, {figures[stem + '_worst_mv']:+.2f}"
+
+
+def drift_section(results):
+    def own_row(label, name):
+        return [f"   * - {label}"] + [f"     - {results[('drift', corner)][0][name]:+.2f}" for corner in CORNERS]
+
+    rows = [
+        ["   * - Samples"] + [f"     - {results[('drift', corner)][0]['samples']:.0f}" for corner in CORNERS],
+        own_row("Idle level, BQ_OUT - VREF, mean (mV)", "idle_own_mean_mv"),
+        own_row("Rising trip, trip - VTHR, mean (mV)", "trip_own_mean_mv"),
+        own_row("Idle level minus trip, mean (mV)", "diff_own_mean_mv"),
+    ]
+    for label in [case[0] for case in DRIFT_CASES]:
+        for quantity in DRIFT_QUANTITIES:
+            rows.append([f"   * - At {DRIFT_LABELS[label]}: {QUANTITY_LABELS[quantity]} (mV)"]
+                        + [pair_cell(results[("drift", corner)][0], f"{quantity}_{label}") for corner in CORNERS])
+    for span, _, _ in DRIFT_SPANS:
+        for quantity in DRIFT_QUANTITIES:
+            rows.append([f"   * - From {DRIFT_LABELS[span]}: {QUANTITY_LABELS[quantity]} (mV)"]
+                        + [pair_cell(results[("drift", corner)][0], f"{quantity}_{span}") for corner in CORNERS])
+    rows.append(own_row("Largest change of the difference, any case (mV)", "diff_worst_mv"))
+    seeds = f"{DRIFT_SEEDS.start} to {DRIFT_SEEDS.stop - 1}"
+    return heading("Drift of the idle level against the trip") + paragraph(f"""
+        The ``drift`` bench (benches/drift.sp, run by this script as a
+        command bench) holds the front end idle with no carrier (bias
+        block, detector with its OTA, and biquad) and reads BQ_OUT's level
+        against VREF from the operating point. The comparator, on the same
+        bias block and ladder, sees its own input held 60 mV below VTHR
+        and then ramped at 5 uV/us from 20 mV below VTHR to 40 mV above
+        it, and its static rising trip is read against VTHR. Each of the mismatch seeds {seeds} runs at the
+        corner's own temperature and supply and at 0 C, 70 C, 1.62 V and
+        1.98 V, the other quantity held at the corner's value. The
+        figure that a calibrated code must hold is the change of the
+        difference, idle level minus trip, from its value in the same
+        sample at the corner's own condition. Each cell of a change gives
+        the mean over the samples and then the worst sample, with its sign.
+        At ss the corner's own condition is 0 C and 1.62 V, and at ff 70 C
+        and 1.98 V, so those changes are zero.
+    """) + table(["Figure"] + CORNERS, rows)
+
+
+def supply_peak(curve):
+    """Largest gain in the band and its frequency, from the curve."""
+    inside = (curve[:, 0] >= BAND[0]) & (curve[:, 0] <= BAND[1])
+    if inside.sum() < 2:
+        raise RunError("the supply rejection curve has no points in the band")
+    index = np.argmax(curve[inside, 1])
+    return float(curve[inside, 1][index]), float(curve[inside, 0][index])
+
+
+def ripple_mv(results, corner):
+    """Supply ripple, mV rms of a sine at the in-band peak, that makes BQ_OUT's in-band noise."""
+    peak = results[("supply_rejection", corner)][0]["peak_in_band_db"]
+    return results[("sens", corner)][0]["noise_uv"] * 1e-3 / 10 ** (peak / 20)
+
+
+def supply_section(results):
+    peaks = [supply_peak(results[("supply_rejection", corner)][1]) for corner in CORNERS]
+    ripples = [ripple_mv(results, corner) for corner in CORNERS]
+    rows = [
+        value_row("Peak, 1 to 90 kHz (dB)", per_corner(results, "supply_rejection", "peak_in_band_db"), 1),
+        value_row("Frequency of that peak (kHz)", [frequency / 1e3 for _, frequency in peaks], 1),
+        value_row("At 100 Hz (dB)", per_corner(results, "supply_rejection", "bq_100hz_db"), 1),
+        value_row("At 1 kHz (dB)", per_corner(results, "supply_rejection", "bq_1khz_db"), 1),
+        value_row("At 10 kHz (dB)", per_corner(results, "supply_rejection", "bq_10khz_db"), 1),
+        value_row("At 90 kHz (dB)", per_corner(results, "supply_rejection", "bq_90khz_db"), 1),
+        value_row("At 1 MHz (dB)", per_corner(results, "supply_rejection", "bq_1mhz_db"), 1),
+        value_row("VREF over VDD, peak in 1 to 90 kHz (dB)",
+                  per_corner(results, "supply_rejection", "vref_in_band_db"), 1),
+        value_row("BQ_OUT noise, 1 to 90 kHz (``sens``, uV rms)", per_corner(results, "sens", "noise_uv"), 0),
+        value_row("Supply ripple that equals it (mV rms)", ripples, 1),
+        value_row("The same as a peak amplitude (mV)", [ripple * math.sqrt(2) for ripple in ripples], 1),
+    ]
+    return heading("Supply rejection") + paragraph("""
+        The ``supply_rejection`` bench (benches/supply_rejection.sp) builds
+        the whole front end as the supply step bench does, idle with 50 ohm
+        and the pad on RFIN and the TRIM pins following VDD, and puts 1 V of
+        AC on VDD from 10 Hz to 1 MHz, 40 points a decade. The gains are
+        from VDD to BQ_OUT. The ripple that equals the noise is a sine on
+        VDD at the frequency of the peak in the band, whose rms at BQ_OUT
+        equals the sensitivity bench's noise from 1 to 90 kHz at the same
+        corner. At any other frequency of the band a larger ripple is needed
+        to reach the noise.
+    """) + table(["Figure"] + CORNERS, rows) + [
+        ".. image:: supply_rejection.png",
+        "   :alt: gain from VDD to BQ_OUT against frequency at tt, ss and ff",
         "",
     ]
 
@@ -536,7 +889,8 @@ def document(commit, corners, results, squares, rows):
         sensitivity and power benches of sign-off run beside them as
         references.
     """) + corner_table(corners) + match_section(results) + noise_section(results) \
-        + baseband_section(results) + power_section(results) + inversion_section(squares, rows)
+        + baseband_section(results) + supply_section(results) + drift_section(results) \
+        + power_section(results) + inversion_section(squares, rows)
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -558,14 +912,18 @@ def commit_label():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m biowur.datasheet_runs")
+    parser.add_argument("part", nargs="?", choices=["all", "drift"], default="all",
+                        help="drift: the drift bench alone, as signoff's command")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args(argv)
+    if args.part == "drift":
+        return drift_main()
     try:
         corners = read_corners()
         commit = commit_label()
         results, failures = run_all()
         if not failures:
-            failures = cross_checks(results)
+            failures = netlist_check(results) + cross_checks(results)
         if failures:
             raise RunError("\n".join(failures))
         squares, rows = inversion(corners, results)
@@ -575,6 +933,7 @@ def main(argv=None):
         return 1
     plot_match(results, args.out / "match_gain.png")
     plot_baseband(results, args.out / "baseband_response.png")
+    plot_supply(results, args.out / "supply_rejection.png")
     plot_inversion(rows, args.out / "detector_inversion.png")
     (args.out / "datasheet_runs.rst").write_text(text)
     print(f"wrote {args.out / 'datasheet_runs.rst'} and its plots")

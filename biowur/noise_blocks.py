@@ -1,4 +1,5 @@
-"""Split the integrated output noise of benches/noise_breakdown.sp by block.
+"""Split the integrated output noise of benches/noise_breakdown.sp by block
+and by device group.
 
 Runs as the bench's post script in the run folder that signoff names in
 SIGNOFF_DIR, and prints each block's figures as name = number."""
@@ -14,6 +15,7 @@ import numpy as np
 DEVICES_FILE = "noise_devices.txt"
 DENSITY_FILE = "noise_density.txt"
 CELLS_FILE = "cells.spice"
+DECK_FILE = "run.sp"
 TOTAL = "onoise_total"
 ENTRY = re.compile(r"([^\s=]+) = ([-+0-9.eE]+)")
 
@@ -31,6 +33,16 @@ BLOCKS = [
 
 # instances of biowur (spice/biowur.spice)
 TOP_BLOCKS = {"xbias": "bias", "xmatch": "match", "xota": "ota", "xbq": "biquad", "xcmp": "cmp"}
+
+# device groups inside the blocks: figure stem, name in the datasheet, leaf cell
+GROUPS = [
+    ("gm_in_mirror", "gm_in's NMOS mirror", "gm_in"),
+    ("gm_q_mirror", "gm_q's NMOS mirror", "gm_q"),
+    ("mp1", "MP1, all fingers", "detector"),
+]
+
+# the share of the noise power that the plan asks of MN1 and MN2
+PAIR_AIM_PCT = 50.0
 
 SPOT_FREQUENCIES = [("100hz", 100.0), ("1khz", 1e3), ("10khz", 1e4), ("50khz", 5e4)]
 
@@ -81,9 +93,17 @@ def device_totals(entries):
 
 def statements(text):
     joined = []
+    control = False
     for line in text.splitlines():
-        stripped = line.strip()
-        if stripped.startswith("+") and joined:
+        stripped = re.sub(r"\s\$.*", "", line).strip()
+        keyword = stripped.split()[0].lower() if stripped else ""
+        if keyword == ".control":
+            control = True
+        elif keyword == ".endc":
+            control = False
+        elif control:
+            continue
+        elif stripped.startswith("+") and joined:
             joined[-1] += " " + stripped[1:]
         elif stripped and not stripped.startswith("*"):
             joined.append(stripped)
@@ -114,23 +134,44 @@ def instance_nets(words):
     return [net.lower() for net in words[1:3]], words[0][0].lower()
 
 
-def detector_roles(cells_text):
-    """Instance name of each detector device mapped to pair, rd or load, by
-    connectivity, so that the extracted netlist's numbered devices map too."""
-    ports, instances = subcircuit(cells_text, "detector")
+def is_fet(model):
+    return "fet" in model
+
+
+def is_resistor(model):
+    return "res" in model or model == "r"
+
+
+def diffusions(nets):
+    return {nets[0], nets[2]} if len(nets) >= 4 else set()
+
+
+def cell_devices(text, name):
+    ports, instances = subcircuit(text, name)
     devices = {}
     for words in instances:
-        nets, model = instance_nets(words)
-        devices[words[0].lower()] = (nets, model)
+        devices[words[0].lower()] = instance_nets(words)
+    return ports, devices
 
-    def is_fet(model):
-        return "fet" in model
 
-    def is_resistor(model):
-        return "res" in model or model == "r"
+def resistor_chain(devices, ports, start):
+    """Resistors reached from the nets in start through nets that are not ports."""
+    resistors = {name: set(nets[:2]) for name, (nets, model) in devices.items() if is_resistor(model)}
+    reached = set(start) - set(ports)
+    chain = set()
+    while True:
+        more = {name for name, ends in resistors.items() if name not in chain and ends & reached}
+        if not more:
+            return chain
+        chain |= more
+        reached |= set().union(*(resistors[name] for name in more)) - set(ports)
 
-    def diffusions(nets):
-        return {nets[0], nets[2]} if len(nets) >= 4 else set()
+
+def detector_roles(cells_text):
+    """Instance name of each detector device mapped to pair, rd or load, by
+    connectivity, so that the extracted netlist's numbered devices map too,
+    and the instances that make up MP1."""
+    ports, devices = cell_devices(cells_text, "detector")
 
     first = {name for name, (nets, model) in devices.items() if is_fet(model) and "src" in diffusions(nets)}
     if not first:
@@ -141,22 +182,84 @@ def detector_roles(cells_text):
     if not second:
         raise NoiseError("no cascode transistor on MN1's drain in the netlist")
 
-    resistors = {name: set(nets[:2]) for name, (nets, model) in devices.items() if is_resistor(model)}
-    chain = {name for name, ends in resistors.items() if "det_out" in ends}
+    chain = {name for name, (nets, model) in devices.items() if is_resistor(model) and "det_out" in nets[:2]}
     if not chain:
         raise NoiseError("no resistor on DET_OUT in the detector netlist")
-    reached = set().union(*(resistors[name] for name in chain)) - set(ports)
-    while True:
-        more = {name for name, ends in resistors.items() if name not in chain and ends & reached}
-        if not more:
-            break
-        chain |= more
-        reached |= set().union(*(resistors[name] for name in more)) - set(ports)
+    chain |= resistor_chain(devices, ports, set().union(*(set(devices[name][0][:2]) for name in chain)))
+
+    # MP1 is every PMOS finger on the source of the PMOS cascode on DET_OUT,
+    # its own source on VDD directly or through source resistors
+    cascode = {name for name, (nets, model) in devices.items()
+               if "pfet" in model and "det_out" in diffusions(nets)}
+    if not cascode:
+        raise NoiseError("no PMOS cascode on DET_OUT in the detector netlist")
+    load_node = set().union(*(diffusions(devices[name][0]) for name in cascode)) - {"det_out", "vdd"}
+    mp1 = {name for name, (nets, model) in devices.items()
+           if "pfet" in model and name not in cascode and diffusions(nets) & load_node}
+    if not mp1:
+        raise NoiseError("no PMOS on the load cascode's source (MP1) in the detector netlist")
+    for name in mp1:
+        source = diffusions(devices[name][0]) - load_node
+        degeneration = resistor_chain(devices, ports, source)
+        ends = set().union(set(), *(set(devices[resistor][0][:2]) for resistor in degeneration))
+        if source != {"vdd"} and "vdd" not in ends:
+            raise NoiseError(f"MP1's finger {name} in the detector netlist does not reach VDD")
 
     roles = {name: "load" for name in devices}
     roles.update({name: "pair" for name in first | second})
     roles.update({name: "rd" for name in chain})
-    return roles
+    return roles, mp1
+
+
+def mirror_devices(cells_text, cell):
+    """Every NMOS of a gm cell, whose input pair and tail are PMOS, and the
+    resistors in series with their sources."""
+    ports, devices = cell_devices(cells_text, cell)
+    nmos = {name for name, (nets, model) in devices.items() if "nfet" in model}
+    diodes = {name for name in nmos if devices[name][0][0] == devices[name][0][1]}
+    if not diodes:
+        raise NoiseError(f"no diode-connected NMOS (the mirror's input) in {cell}")
+    sources = {devices[name][0][2] for name in nmos}
+    return nmos | resistor_chain(devices, ports, sources)
+
+
+def hierarchy(*texts):
+    """Subcircuits and top-level instances of the simulated netlist."""
+    subcircuits, top, current = {}, [], None
+    for text in texts:
+        for statement in statements(text):
+            words = statement.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+                subcircuits[current] = []
+            elif keyword == ".ends":
+                current = None
+            elif keyword.startswith("."):
+                continue
+            elif current:
+                subcircuits[current].append(words)
+            else:
+                top.append(words)
+    return subcircuits, top
+
+
+def locate(device, subcircuits, top):
+    """The innermost subcircuit of the netlist that holds a noise device and
+    the device's instance name there (None and the name at the top level)."""
+    path = device.split(".")
+    path = path[1:] if len(path) > 1 else path
+    scope, cell = top, None
+    for name in path:
+        words = next((words for words in scope if words[0].lower() == name), None)
+        if words is None:
+            raise NoiseError(f"noise device {device}: no instance {name} in "
+                             f"{cell or 'the top level'} of the netlist")
+        model = instance_nets(words)[1]
+        if words[0][0].lower() != "x" or model not in subcircuits:
+            return cell, name
+        scope, cell = subcircuits[model], model
+    raise NoiseError(f"noise device {device} ends on a subcircuit")
 
 
 def block_of(device, roles):
@@ -175,13 +278,31 @@ def block_of(device, roles):
     raise NoiseError(f"noise device {device} belongs to no block")
 
 
-def block_noise(entries, cells_text):
+def block_noise(entries, cells_text, deck_text):
+    """Noise power by block and by device group; every device must have its
+    instance in the netlist and a block."""
     total, devices = device_totals(entries)
-    roles = detector_roles(cells_text)
+    roles, mp1 = detector_roles(cells_text)
+    members = {"detector": mp1}
+    for stem, _, cell in GROUPS:
+        if cell != "detector":
+            members[cell] = mirror_devices(cells_text, cell)
+    group_of_cell = {cell: stem for stem, _, cell in GROUPS}
+    subcircuits, top = hierarchy(deck_text, cells_text)
+
     power = {stem: 0.0 for stem, _ in BLOCKS}
+    groups = {stem: 0.0 for stem, _, _ in GROUPS}
+    counts = {stem: 0 for stem, _, _ in GROUPS}
     for device, value in devices.items():
         power[block_of(device, roles)] += value ** 2
-    return total, power
+        cell, instance = locate(device, subcircuits, top)
+        if cell in group_of_cell and instance in members[cell]:
+            groups[group_of_cell[cell]] += value ** 2
+            counts[group_of_cell[cell]] += 1
+    empty = [stem for stem, count in counts.items() if count == 0]
+    if empty:
+        raise NoiseError(f"no noise device in the group {', '.join(empty)}")
+    return total, power, groups
 
 
 def spot_densities(text):
@@ -208,17 +329,21 @@ def spot_densities(text):
 def figures(folder):
     folder = Path(folder)
     texts = {}
-    for name in (DEVICES_FILE, DENSITY_FILE, CELLS_FILE):
+    for name in (DEVICES_FILE, DENSITY_FILE, CELLS_FILE, DECK_FILE):
         path = folder / name
         if not path.is_file():
             raise NoiseError(f"{path} is missing")
         texts[name] = path.read_text(errors="replace")
-    total, power = block_noise(read_entries(texts[DEVICES_FILE]), texts[CELLS_FILE])
+    total, power, groups = block_noise(read_entries(texts[DEVICES_FILE]), texts[CELLS_FILE],
+                                       texts[DECK_FILE])
     summed = sum(power.values())
     lines = []
     for stem, _ in BLOCKS:
         lines.append((f"{stem}_uv", math.sqrt(power[stem]) * 1e6))
         lines.append((f"{stem}_pct", 100 * power[stem] / summed))
+    for stem, _, _ in GROUPS:
+        lines.append((f"{stem}_uv", math.sqrt(groups[stem]) * 1e6))
+        lines.append((f"{stem}_pct", 100 * groups[stem] / summed))
     lines.append(("blocks_uv", math.sqrt(summed) * 1e6))
     lines.append(("blocks_over_total", math.sqrt(summed) / total))
     return lines + spot_densities(texts[DENSITY_FILE])

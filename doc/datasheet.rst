@@ -268,18 +268,18 @@ An estimate from ``.noise`` (``noise_breakdown``, ``make datasheet-runs`` on
 664f3a4, extracted), integrated from 1 to 90 kHz with no carrier, with each device
 assigned to its block:
 
-=====================================  ============  ============  ============
-Block                                  tt            ss            ff
-=====================================  ============  ============  ============
-MN1 and MN2                            677 uV, 32 %  742 uV, 34 %  572 uV, 28 %
-Rd                                     150 uV, 2 %   152 uV, 1 %   140 uV, 2 %
-Detector load, clamp and filters       588 uV, 24 %  638 uV, 25 %  503 uV, 22 %
-OTA                                    87 uV, 0.5 %  114 uV, 0.8 % 68 uV, 0.4 %
-Bias block                             242 uV, 4 %   223 uV, 3 %   235 uV, 5 %
-Biquad                                 738 uV, 38 %  749 uV, 35 %  705 uV, 43 %
-Comparator input                       16 uV         16 uV         17 uV
-Total at BQ_OUT                        1199 uV       1267 uV       1076 uV
-=====================================  ============  ============  ============
+=====================================  ==============  ==============  ==============
+Block                                  tt              ss              ff
+=====================================  ==============  ==============  ==============
+MN1 and MN2                            677 uV, 32 %    742 uV, 34 %    572 uV, 28 %
+Rd                                     150 uV, 2 %     152 uV, 1 %     140 uV, 2 %
+Detector load, clamp and filters       588 uV, 24 %    638 uV, 25 %    503 uV, 22 %
+OTA                                    87 uV, 0.5 %    114 uV, 0.8 %   68 uV, 0.4 %
+Bias block                             242 uV, 4 %     223 uV, 3 %     235 uV, 5 %
+Biquad                                 738 uV, 38 %    749 uV, 35 %    705 uV, 43 %
+Comparator input                       16 uV           16 uV           17 uV
+Total at BQ_OUT                        1199 uV         1267 uV         1076 uV
+=====================================  ==============  ==============  ==============
 
 Percentages are shares of the noise power. The biquad's largest devices are
 the NMOS mirrors of gm_in and gm_q, and the load's are MP1's fingers. The
@@ -287,6 +287,100 @@ sensitivity bench reads -53.2, -53.4 and -52.1 dBm on the same commit. The
 model splits the total into a white and a flicker part of one
 current at MN1's drain: about 0.43 pA/sqrt(Hz) white (tt), against 0.25
 pA/sqrt(Hz) of MN1's own shot noise, with a flicker corner near 30 kHz.
+
+Noise by device group
+---------------------
+
+Three device groups inside those blocks are given on their own: the NMOS
+mirror of gm_in and that of gm_q, each with the resistors in series with its
+sources, and MP1 with all its fingers. The post script of
+``noise_breakdown`` finds the mirrors by instance path inside each cell's
+subcircuit and MP1 by connectivity in the extracted detector, and stops on
+any noise device that it cannot place. From ``make datasheet-runs`` on
+cc6f402 with the detector, the bias block and the biquad's mirrors changed
+in the working tree (doc/datasheet_runs.rst, extracted), as shares of the
+noise power at BQ_OUT from 1 to 90 kHz:
+
+=====================================  ============  ============  ============
+Device group                           tt            ss            ff
+=====================================  ============  ============  ============
+MN1 and MN2                            752 uV, 55 %  824 uV, 60 %  631 uV, 48 %
+gm_in's NMOS mirror                    282 uV, 8 %   268 uV, 6 %   293 uV, 10 %
+gm_q's NMOS mirror                     199 uV, 4 %   189 uV, 3 %   199 uV, 5 %
+MP1, all fingers                       195 uV, 4 %   192 uV, 3 %   186 uV, 4 %
+Total at BQ_OUT                        1014 uV       1066 uV       909 uV
+=====================================  ============  ============  ============
+
+MN1 and MN2 make 55, 60 and 48 % of the noise power in this run, against the
+50 % aimed at. The resistors in series with MP1's sources count in the
+detector load's block and not in MP1's group. The sensitivity bench reads
+-54.7, -54.9 and -53.4 dBm in the same run.
+
+Supply rejection
+----------------
+
+The gain from VDD to BQ_OUT comes from ``supply_rejection``
+(``make datasheet-runs`` on cc6f402 with the detector, the bias block and
+the biquad's mirrors changed in the working tree, extracted), an AC run of
+the whole front end idle as the supply step bench builds it, with 1 V on VDD
+and the TRIM pins following it:
+
+==========================================  ==========  ==========  ==========
+Figure                                      tt          ss          ff
+==========================================  ==========  ==========  ==========
+Gain at 100 Hz                              -46.9 dB    -44.9 dB    -48.7 dB
+Gain at 10 kHz                              -45.4 dB    -44.3 dB    -48.3 dB
+Peak gain from 1 to 90 kHz (at 89 kHz)      -25.6 dB    -26.6 dB    -26.2 dB
+Gain at 1 MHz                               -26.7 dB    -25.8 dB    -27.0 dB
+BQ_OUT noise from 1 to 90 kHz (``sens``)    1014 uV     1066 uV     909 uV
+Ripple on VDD that equals it, rms           19.3 mV     22.7 mV     18.6 mV
+==========================================  ==========  ==========  ==========
+
+The gain stays below -44 dB up to 10 kHz and rises toward the biquad's upper
+edge, where it peaks near 150 kHz at about -25 dB, so the largest gain in
+the band is at its top. The ripple in the last row is a sine at 89 kHz, so
+19.3 mV rms (27.3 mV peak) at tt adds as much at BQ_OUT as the noise of the
+whole band. Below 10 kHz a ripple about ten times larger is needed to reach
+the noise.
+
+.. image:: supply_rejection.png
+   :alt: gain from VDD to BQ_OUT against frequency at tt, ss and ff
+
+Drift after calibration
+-----------------------
+
+A calibrated threshold is a code set against BQ_OUT's idle level, so it
+holds only as long as the idle level keeps its place against the
+comparator's trip. The ``drift`` bench (``make datasheet-runs`` on cc6f402
+with the detector, the bias block and the biquad's mirrors changed in the
+working tree, extracted, mismatch seeds 1 to 20 at every corner) reads
+BQ_OUT's idle level against VREF with the front end idle and no carrier, and
+the comparator's static rising trip against VTHR, at the corner's own
+temperature and supply and at 0 C, 70 C, 1.62 V and 1.98 V. The figure is
+the change of the idle level minus the trip from its value in the same
+sample at the corner's own condition, given as the mean over the samples and
+the worst sample:
+
+==========================================  ============  ============  ============
+Change of idle level minus trip (mV)        tt            ss            ff
+==========================================  ============  ============  ============
+To 0 C                                      +0.44, +0.55  0             +1.82, +2.10
+To 70 C                                     -0.86, -0.97  -1.29, -1.48  0
+From 0 to 70 C                              -1.30, -1.51  -1.29, -1.48  -1.82, -2.10
+To 1.62 V                                   -0.14, -0.19  0             -0.26, -0.28
+To 1.98 V                                   +0.09, +0.14  +0.18, +0.37  0
+From 1.62 to 1.98 V                         +0.23, +0.30  +0.18, +0.37  +0.26, +0.28
+==========================================  ============  ============  ============
+
+At ss the corner's own condition is 0 C and 1.62 V, and at ff 70 C and 1.98
+V, so those changes are zero. From 0 to 70 C the idle level falls 0.86 to
+1.25 mV on average (1.55 mV in the worst sample, at ff) while the trip rises
+0.33 to 0.58 mV, so the two move apart by up to 2.1 mV. Over the supply
+range the idle level moves under 0.05 mV and the trip 0.17 to 0.23 mV on
+average (0.35 mV at worst). A code calibrated at the part's temperature
+therefore holds within 0.4 mV over the supply range, and a change of
+temperature across the whole range costs up to 2.1 mV of its margin. The
+run's full table, idle level and trip apart, is in doc/datasheet_runs.rst.
 
 Power and start-up
 ------------------
