@@ -73,7 +73,7 @@ crossings: netlists layout
 crossings-chain: netlists layout
 	$(PYTHON) -m biowur.crossings --part chain
 
-sens-check: netlists
+sens-check: netlists layout
 	$(PYTHON) -m biowur.sens_check
 
 # recorded run outside CI: the pattern on the transistors (detector and OTA

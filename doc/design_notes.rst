@@ -1432,3 +1432,67 @@ A quieter chain, second round
    BQ_OUT overshoot further before gm_q catches up. MN1's current spread
    fell to 1.65 % (``id_spread``, schematic), because the degenerated load
    mirror matches better.
+
+The supply's path after the mirrors
+   With the chain above (7e45f59) ``supply_step`` moves BQ_OUT 5.76, 6.00
+   and 5.39 mV at tt, ss and ff, against 3.81, 4.39 and 3.65 mV on
+   0e8418c, and BQ_OUT over VDD peaks at -25.6, -26.6 and -26.2 dB from 1
+   to 90 kHz (``supply_rejection``), against the -27.9, -27.2 and -29.5 dB
+   of the review's runs on cc6f402. A scratch copy of 7e45f59 with gm_q's
+   schematic of cc6f402 put back, run with ``signoff sim`` at tt (detector
+   and OTA extracted), gave -27.8 dB and 4.57 mV against -25.6 dB and
+   5.67 mV for 7e45f59 in the same setup, so gm_q's degenerated mirror is
+   most of the change; the path inside gm_q was not traced further. The
+   row keeps 4 mV to its limit at the worst corner
+   and WAKE stays low, and the datasheet states the ripple that equals the
+   noise, so the mirror was kept for its noise and its spread.
+
+The drift bench's start
+   In its first runs one sample at ss read BQ_OUT's idle level 1 mV off.
+   The operating point had left the comparator's latch halfway, with WAKE
+   near 0.7 V, and its fall a few microseconds into the run kicked VREF by
+   almost 1 mV, which took a millisecond to settle. The bench now holds
+   WAKE low through the operating point (``.ic``) and reads the idle level before the ramp starts.
+
+The sensitivity check's build
+   ``make sens-check`` first failed at once on 7e45f59 with no layout of
+   the detector, because its target asked for the netlists alone while
+   the sensitivity bench reads the extracted core; a run of ``make
+   noise-record`` beside it was rebuilding the layout at that moment. The
+   target now asks for the layout too.
+
+The comparator on noise
+   ``make noise-record`` (doc/noise_record.rst, 7e45f59) feeds the
+   comparator a 4 ms record shaped like BQ_OUT's whole band at tt (1501 uV
+   rms). With the rising reference 2 sigma above idle and no hysteresis the
+   ideal slicer crosses 157 times, the transistors wake 24 times and the
+   model's comparator not once, since it restarts its delay at every
+   crossing back and the noise rarely stays above the trip for a whole
+   delay. A candidate comparator with a first-stage state (a rise with tau
+   1.00 us, the table's delays within 6 %) wakes 21 times on the same
+   record. With the ladder's hysteresis all three wake at most once. The
+   model's comparator is therefore optimistic for noise that hovers about
+   a trip, and a false-wake rate taken from it would be too low; the
+   candidate is the one to carry a calibrated threshold's error rates. It
+   is not yet the model's comparator, since the pattern rows were signed
+   off with the present one.
+
+A pole ahead of the slicer in the calibrated mode
+   The same document weighs a first-order pole between BQ_OUT and the
+   comparator, switched in by MODE 1 alone, in the model at tt. A 100 kHz
+   pole takes the whole band's noise from 1501 to 1095 uV and the band's
+   from 1014 to 914 uV, and with the rising trip 3 sigma of the slicer's
+   noise above idle the SNR of a -48 dBm mark rises 3.10 dB. It costs
+   WAKE's delay: at -48 dBm WAKE rises 4.44 us after the mark starts (3.31
+   without the pole) and falls 5.52 us after it ends (3.04 us), which is
+   beyond the half bit of 5 us at which the decoder reads the next space.
+   A 150 kHz pole gains 2.10 dB with a rise of 4.14 us and a fall of 4.61
+   us, inside the half bit. The comparator's own first stage (159 kHz in
+   the candidate) already filters part of the band: through it the noise
+   is 1229 uV without a pole, and the pole's gain there is 1.80 dB at
+   100 kHz and 1.10 dB at 150 kHz. So the calibrated mode should limit the
+   band, with a pole near 150 kHz that only MODE 1 switches in (worth 1.1
+   to 2.1 dB, against about 1.6 us more fall), and the address step
+   should build it with the candidate comparator and check the fall at
+   ss, where the chain is slowest. The specification's mode keeps no pole,
+   so every row of the specification stands as signed off.
