@@ -13,11 +13,10 @@ cpad rfin 0 200f
 .save v(vdd) v(wake) v(xdut.bq_out) v(xdut.vref) v(xdut.det_out)
 * The solver's default reltol of 1e-3 lets each Newton solve leave a small
 * error that adds up over the carrier periods (VG crept up 0.3 mV/us during
-* the mark), so reltol is 1e-5. While the carrier is on, the truncation
-* control holds the step near 30 ps whatever the cap; the 1 ns cap only
-* lets the carrier-off time run fast, and trtol 200 halves the points at
-* under 0.1 dB on DET_OUT's step.
-.option reltol=1e-5 trtol=200 klu
+* the mark), so each deck that includes this file sets reltol 1e-5, with
+* its truncation tolerance (trtol), before it. While the carrier is on, the
+* truncation control holds the step near 30 ps whatever the cap; the 1 ns
+* cap only lets the carrier-off time run fast.
 .tran 1n 22u 0 1n
 
 .control

@@ -2,7 +2,7 @@ Crossings
 =========
 
 Each block's shortest bench at the crossings of the specification's ranges,
-run by ``make crossings`` on commit dd86e49 (``signoff sim`` on
+run by ``make crossings`` on commit cfdc465 (``signoff sim`` on
 crossings/crossings.toml, which adds these corners to the sign-off
 configuration), with the detector and OTA extracted from their layout and
 the other blocks schematic. Figures and row verdicts are as signoff printed
@@ -35,63 +35,63 @@ at codes 00 and 11 at the sign-off corners, whose row covers code 01 alone.
    * - detector_ac
      - ss_cold_high_vdd
      - trim_ota=1
-     - at_100hz = 5.721, at_20khz = 27.846, peak_db = 27.847, fl_hz = 1280.7, fh_hz = 2.5401e+05, reject_db = 22.125, fl_khz = 1.2807, fh_khz = 254.01
-     - baseband_rejection, met on the schematic: 22.1247 dB (at least 10) at ss_cold_high_vdd trim_ota=1.0
+     - at_100hz = 5.7205, at_20khz = 27.784, peak_db = 27.785..27.785, fl_hz = 1271.6, fh_hz = 2.6049e+05, reject_db = 22.064, fl_khz = 1.2716, fh_khz = 260.49
+     - baseband_rejection, met on the schematic: 22.0637 dB (at least 10) at ss_cold_high_vdd trim_ota=1.0
    * - detector_ac
      - ss_cold_high_vdd
      - trim_ota=0
-     - at_100hz = 8.8193, at_20khz = 27.836, peak_db = 27.843..27.843, fl_hz = 890.99, fh_hz = 2.5288e+05, reject_db = 19.017, fl_khz = 0.89099, fh_khz = 252.88
-     - baseband_rejection, met on the schematic: 19.0171 dB (at least 10) at ss_cold_high_vdd trim_ota=0.0
+     - at_100hz = 8.8185, at_20khz = 27.775, peak_db = 27.781, fl_hz = 885.04, fh_hz = 2.5934e+05, reject_db = 18.957, fl_khz = 0.88504, fh_khz = 259.34
+     - baseband_rejection, met on the schematic: 18.9567 dB (at least 10) at ss_cold_high_vdd trim_ota=0.0
    * - detector_ac
      - ss_cold_high_vdd
      - trim_ota=3
-     - at_100hz = 0.35257, at_20khz = 27.847, peak_db = 27.854..27.854, fl_hz = 2380, fh_hz = 2.5639e+05, reject_db = 27.494, fl_khz = 2.38, fh_khz = 256.39
-     - baseband_rejection, met on the schematic: 27.4942 dB (at least 10) at ss_cold_high_vdd trim_ota=3.0
+     - at_100hz = 0.3524, at_20khz = 27.785, peak_db = 27.792..27.792, fl_hz = 2364.4, fh_hz = 2.6292e+05, reject_db = 27.432, fl_khz = 2.3644, fh_khz = 262.92
+     - baseband_rejection, met on the schematic: 27.4323 dB (at least 10) at ss_cold_high_vdd trim_ota=3.0
    * - loop_stb
      - ss_cold_high_vdd
      - trim_ota=1
-     - fc_hz = 1255.9, phase_deg = -90.453, pm_deg = 89.547, fc_khz = 1.2559
-     - loop_phase_margin, met on the schematic: 89.5473 deg (at least 55) at ss_cold_high_vdd trim_ota=1.0
+     - fc_hz = 1247, phase_deg = -90.449, pm_deg = 89.551, fc_khz = 1.247
+     - loop_phase_margin, met on the schematic: 89.5509 deg (at least 55) at ss_cold_high_vdd trim_ota=1.0
    * - loop_stb
      - ss_cold_high_vdd
      - trim_ota=0
-     - fc_hz = 876.94, phase_deg = -90.484, pm_deg = 89.516, fc_khz = 0.87694
-     - loop_phase_margin, met on the schematic: 89.5161 deg (at least 55) at ss_cold_high_vdd trim_ota=0.0
+     - fc_hz = 870.75, phase_deg = -90.483, pm_deg = 89.517, fc_khz = 0.87075
+     - loop_phase_margin, met on the schematic: 89.5167 deg (at least 55) at ss_cold_high_vdd trim_ota=0.0
    * - loop_stb
      - ss_cold_high_vdd
      - trim_ota=3
-     - fc_hz = 2339.8, phase_deg = -90.468, pm_deg = 89.532, fc_khz = 2.3398
-     - loop_phase_margin, met on the schematic: 89.5324 deg (at least 55) at ss_cold_high_vdd trim_ota=3.0
+     - fc_hz = 2322.9, phase_deg = -90.449, pm_deg = 89.551, fc_khz = 2.3229
+     - loop_phase_margin, met on the schematic: 89.5506 deg (at least 55) at ss_cold_high_vdd trim_ota=3.0
    * - headroom
      - ss_cold_high_vdd
      - trim_bq=1 vref_ladder=1
-     - vref_mv = 646.92, tail_mv = 724.92, tail_in_mv = 829.08, tail_q_mv = 724.92, tail_a_mv = 794.42, sat_mv = 440.81, out_low_mv = -90.964, out_high_mv = 248.59
-     - gm_headroom, met on the schematic: 724.921 mV (at least 150) at ss_cold_high_vdd trim_bq=1.0 vref_ladder=1.0
+     - vref_mv = 646.92, tail_mv = 721.59, tail_in_mv = 828.3, tail_q_mv = 721.59, tail_a_mv = 794.36, sat_mv = 378.92, out_low_mv = -88.209, out_high_mv = 261.78
+     - gm_headroom, met on the schematic: 721.594 mV (at least 150) at ss_cold_high_vdd trim_bq=1.0 vref_ladder=1.0
    * - headroom
      - ss_cold_high_vdd
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 646.92, tail_mv = 831.25, tail_in_mv = 863.23, tail_q_mv = 849.02, tail_a_mv = 831.25, sat_mv = 424.01, out_low_mv = -69.115, out_high_mv = 164.86
-     - gm_headroom, met on the schematic: 831.25 mV (at least 150) at ss_cold_high_vdd trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 646.92, tail_mv = 831.04, tail_in_mv = 863.07, tail_q_mv = 848.73, tail_a_mv = 831.04, sat_mv = 425.34, out_low_mv = -67.412, out_high_mv = 172.16
+     - gm_headroom, met on the schematic: 831.041 mV (at least 150) at ss_cold_high_vdd trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ss_cold_high_vdd
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 646.92, tail_mv = 511.88, tail_in_mv = 790.62, tail_q_mv = 511.88, tail_a_mv = 756.49, sat_mv = 447.2, out_low_mv = -125.54, out_high_mv = 406.16
-     - gm_headroom, met on the schematic: 511.879 mV (at least 150) at ss_cold_high_vdd trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 646.92, tail_mv = 499.82, tail_in_mv = 788.8, tail_q_mv = 499.82, tail_a_mv = 756.48, sat_mv = 242.32, out_low_mv = -120.8, out_high_mv = 434.24
+     - gm_headroom, met on the schematic: 499.816 mV (at least 150) at ss_cold_high_vdd trim_bq=3.0 vref_ladder=1.0
    * - biquad_stb
      - ss_cold_high_vdd
      - trim_bq=1
-     - f_unity = 584.39, ph_unity = -90.264, gain_db = 7.0335..7.0335, f_low = 631.87, f_high = 1.8764e+05, pm_deg = 89.736, unity_khz = 0.58439, fc_khz = 10.889, flo_khz = 0.63187, fhi_khz = 187.64, q = 0.058225, vref_v = 0.6469
-     - biquad_stability, met on the schematic: 89.7358 deg (at least 45) at ss_cold_high_vdd trim_bq=1.0
+     - f_unity = 612.87, ph_unity = -90.362, gain_db = 8.4296, f_low = 914.21, f_high = 1.4976e+05, pm_deg = 89.638, unity_khz = 0.61287, fc_khz = 11.701, flo_khz = 0.91421, fhi_khz = 149.76, q = 0.07861, vref_v = 0.6469
+     - biquad_stability, met on the schematic: 89.6383 deg (at least 45) at ss_cold_high_vdd trim_bq=1.0
    * - biquad_stb
      - ss_cold_high_vdd
      - trim_bq=0
-     - f_unity = 311.82, ph_unity = -90.296, gain_db = 5.4994..5.4994, f_low = 488.14, f_high = 1.3527e+05, pm_deg = 89.704, unity_khz = 0.31183, fc_khz = 8.126, flo_khz = 0.48814, fhi_khz = 135.27, q = 0.060289, vref_v = 0.6469
-     - biquad_stability, met on the schematic: 89.7044 deg (at least 45) at ss_cold_high_vdd trim_bq=0.0
+     - f_unity = 320.7, ph_unity = -90.349, gain_db = 6.2955..6.2955, f_low = 693.49, f_high = 1.1758e+05, pm_deg = 89.651, unity_khz = 0.3207, fc_khz = 9.0298, flo_khz = 0.69349, fhi_khz = 117.58, q = 0.077255, vref_v = 0.6469
+     - biquad_stability, met on the schematic: 89.651 deg (at least 45) at ss_cold_high_vdd trim_bq=0.0
    * - biquad_stb
      - ss_cold_high_vdd
      - trim_bq=3
-     - f_unity = 1078.2, ph_unity = -90.171, gain_db = 9.8775..9.8775, f_low = 1089.2, f_high = 1.9575e+05, pm_deg = 89.829, unity_khz = 1.0782, fc_khz = 14.602, flo_khz = 1.0892, fhi_khz = 195.75, q = 0.07501, vref_v = 0.6469
-     - biquad_stability, met on the schematic: 89.8286 deg (at least 45) at ss_cold_high_vdd trim_bq=3.0
+     - f_unity = 1164.9, ph_unity = -90.363, gain_db = 11.199..11.199, f_low = 1419.8, f_high = 1.6967e+05, pm_deg = 89.637, unity_khz = 1.1649, fc_khz = 15.521, flo_khz = 1.4198, fhi_khz = 169.67, q = 0.092249, vref_v = 0.6469
+     - biquad_stability, met on the schematic: 89.6366 deg (at least 45) at ss_cold_high_vdd trim_bq=3.0
    * - comparator_delay
      - ss_cold_high_vdd
      - code 01
@@ -100,63 +100,63 @@ at codes 00 and 11 at the sign-off corners, whose row covers code 01 alone.
    * - detector_ac
      - ff_hot_low_vdd
      - trim_ota=1
-     - at_100hz = 10.615, at_20khz = 24.464, peak_db = 24.471..24.471, fl_hz = 483.31, fh_hz = 3.6918e+05, reject_db = 13.849, fl_khz = 0.48331, fh_khz = 369.18
-     - baseband_rejection, met on the schematic: 13.8488 dB (at least 10) at ff_hot_low_vdd trim_ota=1.0
+     - at_100hz = 10.612, at_20khz = 24.388, peak_db = 24.395..24.395, fl_hz = 479.07, fh_hz = 3.8127e+05, reject_db = 13.776, fl_khz = 0.47907, fh_khz = 381.27
+     - baseband_rejection, met on the schematic: 13.7761 dB (at least 10) at ff_hot_low_vdd trim_ota=1.0
    * - detector_ac
      - ff_hot_low_vdd
      - trim_ota=0
-     - at_100hz = 13.588, at_20khz = 24.452, peak_db = 24.466..24.466, fl_hz = 335.48, fh_hz = 3.6857e+05, reject_db = 10.864, fl_khz = 0.33548, fh_khz = 368.57
-     - baseband_rejection, met on the schematic: 10.8639 dB (at least 10) at ff_hot_low_vdd trim_ota=0.0
+     - at_100hz = 13.582, at_20khz = 24.376, peak_db = 24.389..24.389, fl_hz = 332.68, fh_hz = 3.8065e+05, reject_db = 10.795, fl_khz = 0.33268, fh_khz = 380.65
+     - baseband_rejection, met on the schematic: 10.7946 dB (at least 10) at ff_hot_low_vdd trim_ota=0.0
    * - detector_ac
      - ff_hot_low_vdd
      - trim_ota=3
-     - at_100hz = 5.1981, at_20khz = 24.481, peak_db = 24.482..24.482, fl_hz = 918.02, fh_hz = 3.7101e+05, reject_db = 19.283, fl_khz = 0.91802, fh_khz = 371.01
-     - baseband_rejection, met on the schematic: 19.283 dB (at least 10) at ff_hot_low_vdd trim_ota=3.0
+     - at_100hz = 5.1971, at_20khz = 24.405, peak_db = 24.405..24.405, fl_hz = 910.31, fh_hz = 3.8313e+05, reject_db = 19.208, fl_khz = 0.91031, fh_khz = 383.13
+     - baseband_rejection, met on the schematic: 19.2077 dB (at least 10) at ff_hot_low_vdd trim_ota=3.0
    * - loop_stb
      - ff_hot_low_vdd
      - trim_ota=1
-     - fc_hz = 475.29, phase_deg = -89.923, pm_deg = 90.077, fc_khz = 0.47529
-     - loop_phase_margin, met on the schematic: 90.0771 deg (at least 55) at ff_hot_low_vdd trim_ota=1.0
+     - fc_hz = 471.05, phase_deg = -89.917, pm_deg = 90.083, fc_khz = 0.47105
+     - loop_phase_margin, met on the schematic: 90.0829 deg (at least 55) at ff_hot_low_vdd trim_ota=1.0
    * - loop_stb
      - ff_hot_low_vdd
      - trim_ota=0
-     - fc_hz = 329.28, phase_deg = -89.677, pm_deg = 90.323, fc_khz = 0.32928
-     - loop_phase_margin, met on the schematic: 90.3233 deg (at least 55) at ff_hot_low_vdd trim_ota=0.0
+     - fc_hz = 326.38, phase_deg = -89.672, pm_deg = 90.328, fc_khz = 0.32638
+     - loop_phase_margin, met on the schematic: 90.3284 deg (at least 55) at ff_hot_low_vdd trim_ota=0.0
    * - loop_stb
      - ff_hot_low_vdd
      - trim_ota=3
-     - fc_hz = 902.53, phase_deg = -90.192, pm_deg = 89.808, fc_khz = 0.90253
-     - loop_phase_margin, met on the schematic: 89.8081 deg (at least 55) at ff_hot_low_vdd trim_ota=3.0
+     - fc_hz = 894.26, phase_deg = -90.178, pm_deg = 89.822, fc_khz = 0.89426
+     - loop_phase_margin, met on the schematic: 89.8219 deg (at least 55) at ff_hot_low_vdd trim_ota=3.0
    * - headroom
      - ff_hot_low_vdd
      - trim_bq=1 vref_ladder=1
-     - vref_mv = 536.23, tail_mv = 837.28, tail_in_mv = 895.82, tail_q_mv = 837.28, tail_a_mv = 859.71, sat_mv = 128.08, out_low_mv = -87.659, out_high_mv = 203.07
-     - gm_headroom, met on the schematic: 837.277 mV (at least 150) at ff_hot_low_vdd trim_bq=1.0 vref_ladder=1.0
+     - vref_mv = 536.23, tail_mv = 816.92, tail_in_mv = 893.77, tail_q_mv = 816.92, tail_a_mv = 859.26, sat_mv = 73.588, out_low_mv = -79.026, out_high_mv = 224.03
+     - gm_headroom, met on the schematic: 816.925 mV (at least 150) at ff_hot_low_vdd trim_bq=1.0 vref_ladder=1.0
    * - headroom
      - ff_hot_low_vdd
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 536.23, tail_mv = 905.01, tail_in_mv = 933.47, tail_q_mv = 948.18, tail_a_mv = 905.01, sat_mv = 98.284, out_low_mv = -77.111, out_high_mv = 112.84
-     - gm_headroom, met on the schematic: 905.006 mV (at least 150) at ff_hot_low_vdd trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 536.23, tail_mv = 904.25, tail_in_mv = 932.59, tail_q_mv = 941.29, tail_a_mv = 904.25, sat_mv = 100.97, out_low_mv = -73.494, out_high_mv = 119.69
+     - gm_headroom, met on the schematic: 904.253 mV (at least 150) at ff_hot_low_vdd trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ff_hot_low_vdd
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 536.23, tail_mv = 654.84, tail_in_mv = 854.58, tail_q_mv = 654.84, tail_a_mv = 814.95, sat_mv = 148.34, out_low_mv = -113.47, out_high_mv = 347.95
-     - gm_headroom, met on the schematic: 654.842 mV (at least 150) at ff_hot_low_vdd trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 536.23, tail_mv = 567.2, tail_in_mv = 844.66, tail_q_mv = 567.2, tail_a_mv = 814.88, sat_mv = 18.305, out_low_mv = -62.865, out_high_mv = 438.04
+     - gm_headroom, met on the schematic: 567.201 mV (at least 150) at ff_hot_low_vdd trim_bq=3.0 vref_ladder=1.0
    * - biquad_stb
      - ff_hot_low_vdd
      - trim_bq=1
-     - f_unity = 673.43, ph_unity = -90.132, gain_db = 6.207..6.207, f_low = 904.12, f_high = 2.2261e+05, pm_deg = 89.868, unity_khz = 0.67343, fc_khz = 14.187, flo_khz = 0.90412, fhi_khz = 222.61, q = 0.06399, vref_v = 0.53621
-     - biquad_stability, met on the schematic: 89.8683 deg (at least 45) at ff_hot_low_vdd trim_bq=1.0
+     - f_unity = 627.02, ph_unity = -90.077, gain_db = 7.5304..7.5304, f_low = 1233.7, f_high = 1.769e+05, pm_deg = 89.923, unity_khz = 0.62702, fc_khz = 14.773, flo_khz = 1.2337, fhi_khz = 176.9, q = 0.084095, vref_v = 0.53621
+     - biquad_stability, met on the schematic: 89.9229 deg (at least 45) at ff_hot_low_vdd trim_bq=1.0
    * - biquad_stb
      - ff_hot_low_vdd
      - trim_bq=0
-     - f_unity = 359.24, ph_unity = -89.438, gain_db = 4.414..4.414, f_low = 813.5, f_high = 1.5296e+05, pm_deg = 90.562, unity_khz = 0.35924, fc_khz = 11.155, flo_khz = 0.8135, fhi_khz = 152.97, q = 0.073316, vref_v = 0.53621
-     - biquad_stability, met on the schematic: 90.5616 deg (at least 45) at ff_hot_low_vdd trim_bq=0.0
+     - f_unity = 359.55, ph_unity = -89.595, gain_db = 5.3461..5.3461, f_low = 5375, f_high = 1.3161e+05, pm_deg = 90.405, unity_khz = 0.35955, fc_khz = 26.597, flo_khz = 5.375, fhi_khz = 131.61, q = 0.21069, vref_v = 0.53621
+     - biquad_stability, met on the schematic: 90.4046 deg (at least 45) at ff_hot_low_vdd trim_bq=0.0
    * - biquad_stb
      - ff_hot_low_vdd
      - trim_bq=3
-     - f_unity = 1233.9, ph_unity = -90.214, gain_db = 8.3916..8.3916, f_low = 1261.2, f_high = 2.8601e+05, pm_deg = 89.786, unity_khz = 1.2339, fc_khz = 18.993, flo_khz = 1.2612, fhi_khz = 286.01, q = 0.066699, vref_v = 0.53621
-     - biquad_stability, met on the schematic: 89.7859 deg (at least 45) at ff_hot_low_vdd trim_bq=3.0
+     - f_unity = 99.012, ph_unity = -82.016, gain_db = 9.6517..9.6517, f_low = 110.15, f_high = 1.8552e+05, pm_deg = 97.984, unity_khz = 0.099012, fc_khz = 4.5206, flo_khz = 0.11015, fhi_khz = 185.52, q = 0.024381, vref_v = 0.53621
+     - biquad_stability, met on the schematic: 97.9842 deg (at least 45) at ff_hot_low_vdd trim_bq=3.0
    * - comparator_delay
      - ff_hot_low_vdd
      - code 01
@@ -165,63 +165,63 @@ at codes 00 and 11 at the sign-off corners, whose row covers code 01 alone.
    * - detector_ac
      - ss_low_rc
      - trim_ota=1
-     - at_100hz = 4.1251, at_20khz = 25.33, peak_db = 25.33..25.33, fl_hz = 1147.3, fh_hz = 4.0568e+05, reject_db = 21.205, fl_khz = 1.1473, fh_khz = 405.68
-     - baseband_rejection, met on the schematic: 21.2046 dB (at least 10) at ss_low_rc trim_ota=1.0
+     - at_100hz = 4.1245, at_20khz = 25.265, peak_db = 25.265..25.265, fl_hz = 1138.8, fh_hz = 4.175e+05, reject_db = 21.14, fl_khz = 1.1388, fh_khz = 417.5
+     - baseband_rejection, met on the schematic: 21.1402 dB (at least 10) at ss_low_rc trim_ota=1.0
    * - detector_ac
      - ss_low_rc
      - trim_ota=0
-     - at_100hz = 7.2402, at_20khz = 25.323, peak_db = 25.324, fl_hz = 796.5, fh_hz = 4.0429e+05, reject_db = 18.082, fl_khz = 0.7965, fh_khz = 404.29
-     - baseband_rejection, met on the schematic: 18.0825 dB (at least 10) at ss_low_rc trim_ota=0.0
+     - at_100hz = 7.2391, at_20khz = 25.258, peak_db = 25.259..25.259, fl_hz = 790.7, fh_hz = 4.1608e+05, reject_db = 18.019, fl_khz = 0.7907, fh_khz = 416.08
+     - baseband_rejection, met on the schematic: 18.0188 dB (at least 10) at ss_low_rc trim_ota=0.0
    * - detector_ac
      - ss_low_rc
      - trim_ota=3
-     - at_100hz = -1.2604, at_20khz = 25.326, peak_db = 25.34, fl_hz = 2144.6, fh_hz = 4.0909e+05, reject_db = 26.586, fl_khz = 2.1446, fh_khz = 409.1
-     - baseband_rejection, met on the schematic: 26.5861 dB (at least 10) at ss_low_rc trim_ota=3.0
+     - at_100hz = -1.2607, at_20khz = 25.26, peak_db = 25.275, fl_hz = 2129, fh_hz = 4.2102e+05, reject_db = 26.521, fl_khz = 2.129, fh_khz = 421.02
+     - baseband_rejection, met on the schematic: 26.5211 dB (at least 10) at ss_low_rc trim_ota=3.0
    * - loop_stb
      - ss_low_rc
      - trim_ota=1
-     - fc_hz = 1132.2, phase_deg = -90.437, pm_deg = 89.563, fc_khz = 1.1322
-     - loop_phase_margin, met on the schematic: 89.5633 deg (at least 55) at ss_low_rc trim_ota=1.0
+     - fc_hz = 1123.5, phase_deg = -90.433, pm_deg = 89.567, fc_khz = 1.1235
+     - loop_phase_margin, met on the schematic: 89.5666 deg (at least 55) at ss_low_rc trim_ota=1.0
    * - loop_stb
      - ss_low_rc
      - trim_ota=0
-     - fc_hz = 788.08, phase_deg = -90.412, pm_deg = 89.588, fc_khz = 0.78808
-     - loop_phase_margin, met on the schematic: 89.588 deg (at least 55) at ss_low_rc trim_ota=0.0
+     - fc_hz = 782.28, phase_deg = -90.41, pm_deg = 89.591, fc_khz = 0.78228
+     - loop_phase_margin, met on the schematic: 89.5905 deg (at least 55) at ss_low_rc trim_ota=0.0
    * - loop_stb
      - ss_low_rc
      - trim_ota=3
-     - fc_hz = 2110.7, phase_deg = -90.432, pm_deg = 89.568, fc_khz = 2.1107
-     - loop_phase_margin, met on the schematic: 89.5679 deg (at least 55) at ss_low_rc trim_ota=3.0
+     - fc_hz = 2094.9, phase_deg = -90.421, pm_deg = 89.579, fc_khz = 2.0949
+     - loop_phase_margin, met on the schematic: 89.5792 deg (at least 55) at ss_low_rc trim_ota=3.0
    * - headroom
      - ss_low_rc
      - trim_bq=1 vref_ladder=1
-     - vref_mv = 483.39, tail_mv = 570.93, tail_in_mv = 633.07, tail_q_mv = 570.93, tail_a_mv = 598.32, sat_mv = 341, out_low_mv = -61.429, out_high_mv = 217.28
-     - gm_headroom, met on the schematic: 570.933 mV (at least 150) at ss_low_rc trim_bq=1.0 vref_ladder=1.0
+     - vref_mv = 483.39, tail_mv = 568.72, tail_in_mv = 632.2, tail_q_mv = 568.72, tail_a_mv = 598.25, sat_mv = 255.31, out_low_mv = -66.097, out_high_mv = 224.29
+     - gm_headroom, met on the schematic: 568.719 mV (at least 150) at ss_low_rc trim_bq=1.0 vref_ladder=1.0
    * - headroom
      - ss_low_rc
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 483.39, tail_mv = 635.33, tail_in_mv = 666.53, tail_q_mv = 672.4, tail_a_mv = 635.33, sat_mv = 331.52, out_low_mv = -47.727, out_high_mv = 152.41
-     - gm_headroom, met on the schematic: 635.325 mV (at least 150) at ss_low_rc trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 483.39, tail_mv = 635.2, tail_in_mv = 666.21, tail_q_mv = 672.48, tail_a_mv = 635.2, sat_mv = 303.89, out_low_mv = -50.906, out_high_mv = 155.62
+     - gm_headroom, met on the schematic: 635.196 mV (at least 150) at ss_low_rc trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ss_low_rc
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 483.39, tail_mv = 401.27, tail_in_mv = 595.94, tail_q_mv = 401.27, tail_a_mv = 560.19, sat_mv = 357.89, out_low_mv = -84.887, out_high_mv = 339.4
-     - gm_headroom, met on the schematic: 401.268 mV (at least 150) at ss_low_rc trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 483.39, tail_mv = 391.72, tail_in_mv = 594.07, tail_q_mv = 391.72, tail_a_mv = 560.18, sat_mv = 156.07, out_low_mv = -90.897, out_high_mv = 357.29
+     - gm_headroom, met on the schematic: 391.723 mV (at least 150) at ss_low_rc trim_bq=3.0 vref_ladder=1.0
    * - biquad_stb
      - ss_low_rc
      - trim_bq=1
-     - f_unity = 726.96, ph_unity = -90.503, gain_db = 5.5525..5.5525, f_low = 808.82, f_high = 2.26e+05, pm_deg = 89.497, unity_khz = 0.72696, fc_khz = 13.52, flo_khz = 0.80882, fhi_khz = 226, q = 0.060039, vref_v = 0.48338
-     - biquad_stability, met on the schematic: 89.4972 deg (at least 45) at ss_low_rc trim_bq=1.0
+     - f_unity = 753.49, ph_unity = -90.586, gain_db = 7.5093..7.5093, f_low = 1407.3, f_high = 1.773e+05, pm_deg = 89.414, unity_khz = 0.75349, fc_khz = 15.796, flo_khz = 1.4073, fhi_khz = 177.3, q = 0.089806, vref_v = 0.48338
+     - biquad_stability, met on the schematic: 89.4138 deg (at least 45) at ss_low_rc trim_bq=1.0
    * - biquad_stb
      - ss_low_rc
      - trim_bq=0
-     - f_unity = 386.18, ph_unity = -90.483, gain_db = 4.0349..4.0349, f_low = 581.66, f_high = 1.5724e+05, pm_deg = 89.517, unity_khz = 0.38618, fc_khz = 9.5636, flo_khz = 0.58166, fhi_khz = 157.24, q = 0.061046, vref_v = 0.48338
-     - biquad_stability, met on the schematic: 89.5171 deg (at least 45) at ss_low_rc trim_bq=0.0
+     - f_unity = 394.98, ph_unity = -90.533, gain_db = 5.494..5.494, f_low = 1194.1, f_high = 1.3123e+05, pm_deg = 89.467, unity_khz = 0.39498, fc_khz = 12.518, flo_khz = 1.1941, fhi_khz = 131.23, q = 0.096268, vref_v = 0.48338
+     - biquad_stability, met on the schematic: 89.4673 deg (at least 45) at ss_low_rc trim_bq=0.0
    * - biquad_stb
      - ss_low_rc
      - trim_bq=3
-     - f_unity = 1349.5, ph_unity = -90.464, gain_db = 8.2651..8.2651, f_low = 1373.6, f_high = 2.5861e+05, pm_deg = 89.536, unity_khz = 1.3495, fc_khz = 18.848, flo_khz = 1.3736, fhi_khz = 258.61, q = 0.073269, vref_v = 0.48338
-     - biquad_stability, met on the schematic: 89.5358 deg (at least 45) at ss_low_rc trim_bq=3.0
+     - f_unity = 1417.6, ph_unity = -90.6, gain_db = 10.101..10.101, f_low = 1987.4, f_high = 2.1416e+05, pm_deg = 89.4, unity_khz = 1.4176, fc_khz = 20.63, flo_khz = 1.9874, fhi_khz = 214.16, q = 0.097235, vref_v = 0.48338
+     - biquad_stability, met on the schematic: 89.4005 deg (at least 45) at ss_low_rc trim_bq=3.0
    * - comparator_delay
      - ss_low_rc
      - code 01
@@ -230,63 +230,63 @@ at codes 00 and 11 at the sign-off corners, whose row covers code 01 alone.
    * - detector_ac
      - ff_high_rc
      - trim_ota=1
-     - at_100hz = 12.005, at_20khz = 27.01, peak_db = 27.027..27.027, fl_hz = 555.98, fh_hz = 2.3306e+05, reject_db = 15.005, fl_khz = 0.55598, fh_khz = 233.06
-     - baseband_rejection, met on the schematic: 15.0053 dB (at least 10) at ff_high_rc trim_ota=1.0
+     - at_100hz = 12.001, at_20khz = 26.937, peak_db = 26.953..26.953, fl_hz = 551.49, fh_hz = 2.3949e+05, reject_db = 14.936, fl_khz = 0.55149, fh_khz = 239.49
+     - baseband_rejection, met on the schematic: 14.9363 dB (at least 10) at ff_high_rc trim_ota=1.0
    * - detector_ac
      - ff_high_rc
      - trim_ota=0
-     - at_100hz = 14.897, at_20khz = 27.013, peak_db = 27.037..27.037, fl_hz = 392.55, fh_hz = 2.3283e+05, reject_db = 12.115, fl_khz = 0.39255, fh_khz = 232.82
-     - baseband_rejection, met on the schematic: 12.1153 dB (at least 10) at ff_high_rc trim_ota=0.0
+     - at_100hz = 14.891, at_20khz = 26.94, peak_db = 26.963, fl_hz = 389.39, fh_hz = 2.3926e+05, reject_db = 12.049, fl_khz = 0.38939, fh_khz = 239.26
+     - baseband_rejection, met on the schematic: 12.0488 dB (at least 10) at ff_high_rc trim_ota=0.0
    * - detector_ac
      - ff_high_rc
      - trim_ota=3
-     - at_100hz = 6.6983, at_20khz = 27.014, peak_db = 27.019..27.019, fl_hz = 1038.3, fh_hz = 2.3422e+05, reject_db = 20.316, fl_khz = 1.0383, fh_khz = 234.22
-     - baseband_rejection, met on the schematic: 20.3156 dB (at least 10) at ff_high_rc trim_ota=3.0
+     - at_100hz = 6.697, at_20khz = 26.94, peak_db = 26.945..26.945, fl_hz = 1029.7, fh_hz = 2.4068e+05, reject_db = 20.243, fl_khz = 1.0297, fh_khz = 240.68
+     - baseband_rejection, met on the schematic: 20.2434 dB (at least 10) at ff_high_rc trim_ota=3.0
    * - loop_stb
      - ff_high_rc
      - trim_ota=1
-     - fc_hz = 523.03, phase_deg = -87.558, pm_deg = 92.442, fc_khz = 0.52303
-     - loop_phase_margin, met on the schematic: 92.4417 deg (at least 55) at ff_high_rc trim_ota=1.0
+     - fc_hz = 518.66, phase_deg = -87.542, pm_deg = 92.457, fc_khz = 0.51866
+     - loop_phase_margin, met on the schematic: 92.4575 deg (at least 55) at ff_high_rc trim_ota=1.0
    * - loop_stb
      - ff_high_rc
      - trim_ota=0
-     - fc_hz = 362.23, phase_deg = -86.267, pm_deg = 93.733, fc_khz = 0.36223
-     - loop_phase_margin, met on the schematic: 93.7332 deg (at least 55) at ff_high_rc trim_ota=0.0
+     - fc_hz = 359.12, phase_deg = -86.247, pm_deg = 93.753, fc_khz = 0.35912
+     - loop_phase_margin, met on the schematic: 93.7531 deg (at least 55) at ff_high_rc trim_ota=0.0
    * - loop_stb
      - ff_high_rc
      - trim_ota=3
-     - fc_hz = 993.66, phase_deg = -88.914, pm_deg = 91.086, fc_khz = 0.99366
-     - loop_phase_margin, met on the schematic: 91.0861 deg (at least 55) at ff_high_rc trim_ota=3.0
+     - fc_hz = 985.39, phase_deg = -88.905, pm_deg = 91.095, fc_khz = 0.98539
+     - loop_phase_margin, met on the schematic: 91.0952 deg (at least 55) at ff_high_rc trim_ota=3.0
    * - headroom
      - ff_high_rc
      - trim_bq=1 vref_ladder=1
-     - vref_mv = 717.34, tail_mv = 973.76, tail_in_mv = 1075.4, tail_q_mv = 973.76, tail_a_mv = 1038, sat_mv = 103.92, out_low_mv = -117.99, out_high_mv = 236.39
-     - gm_headroom, met on the schematic: 973.758 mV (at least 150) at ff_high_rc trim_bq=1.0 vref_ladder=1.0
+     - vref_mv = 717.34, tail_mv = 960.65, tail_in_mv = 1074.1, tail_q_mv = 960.65, tail_a_mv = 1037.8, sat_mv = 116, out_low_mv = -103.13, out_high_mv = 253.48
+     - gm_headroom, met on the schematic: 960.651 mV (at least 150) at ff_high_rc trim_bq=1.0 vref_ladder=1.0
    * - headroom
      - ff_high_rc
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 717.34, tail_mv = 1082.5, tail_in_mv = 1113.7, tail_q_mv = 1109.1, tail_a_mv = 1082.5, sat_mv = 81.714, out_low_mv = -99.254, out_high_mv = 126.15
-     - gm_headroom, met on the schematic: 1082.55 mV (at least 150) at ff_high_rc trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 717.34, tail_mv = 1081.9, tail_in_mv = 1113.1, tail_q_mv = 1103.5, tail_a_mv = 1081.9, sat_mv = 88.603, out_low_mv = -90.217, out_high_mv = 133.41
+     - gm_headroom, met on the schematic: 1081.92 mV (at least 150) at ff_high_rc trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ff_high_rc
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 717.34, tail_mv = 744.78, tail_in_mv = 1032.7, tail_q_mv = 744.78, tail_a_mv = 993.75, sat_mv = 113.74, out_low_mv = -154.8, out_high_mv = 418.83
-     - gm_headroom, met on the schematic: 744.78 mV (at least 150) at ff_high_rc trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 717.34, tail_mv = 700.24, tail_in_mv = 1029.3, tail_q_mv = 700.24, tail_a_mv = 993.74, sat_mv = 63.806, out_low_mv = -125.29, out_high_mv = 472.28
+     - gm_headroom, met on the schematic: 700.235 mV (at least 150) at ff_high_rc trim_bq=3.0 vref_ladder=1.0
    * - biquad_stb
      - ff_high_rc
      - trim_bq=1
-     - f_unity = 556.24, ph_unity = -89.841, gain_db = 7.4822..7.4823, f_low = 676.18, f_high = 1.6482e+05, pm_deg = 90.159, unity_khz = 0.55624, fc_khz = 10.557, flo_khz = 0.67618, fhi_khz = 164.82, q = 0.064316, vref_v = 0.71731
-     - biquad_stability, met on the schematic: 90.159 deg (at least 45) at ff_high_rc trim_bq=1.0
+     - f_unity = 576.61, ph_unity = -90.113, gain_db = 8.4046..8.4046, f_low = 916.39, f_high = 1.3603e+05, pm_deg = 89.886, unity_khz = 0.57661, fc_khz = 11.165, flo_khz = 0.91639, fhi_khz = 136.03, q = 0.082634, vref_v = 0.71731
+     - biquad_stability, met on the schematic: 89.8865 deg (at least 45) at ff_high_rc trim_bq=1.0
    * - biquad_stb
      - ff_high_rc
      - trim_bq=0
-     - f_unity = 296.41, ph_unity = -88.893, gain_db = 5.7237..5.7237, f_low = 619.15, f_high = 1.1679e+05, pm_deg = 91.107, unity_khz = 0.29641, fc_khz = 8.5034, flo_khz = 0.61915, fhi_khz = 116.79, q = 0.0732, vref_v = 0.71731
-     - biquad_stability, met on the schematic: 91.1068 deg (at least 45) at ff_high_rc trim_bq=0.0
+     - f_unity = 304.07, ph_unity = -89.331, gain_db = 5.9884..5.9884, f_low = 835.82, f_high = 1.0693e+05, pm_deg = 90.669, unity_khz = 0.30406, fc_khz = 9.454, flo_khz = 0.83582, fhi_khz = 106.93, q = 0.089106, vref_v = 0.71731
+     - biquad_stability, met on the schematic: 90.6688 deg (at least 45) at ff_high_rc trim_bq=0.0
    * - biquad_stb
      - ff_high_rc
      - trim_bq=3
-     - f_unity = 1011.3, ph_unity = -90.002, gain_db = 10.022..10.022, f_low = 1029, f_high = 1.8812e+05, pm_deg = 89.998, unity_khz = 1.0113, fc_khz = 13.913, flo_khz = 1.029, fhi_khz = 188.12, q = 0.074366, vref_v = 0.71731
-     - biquad_stability, met on the schematic: 89.9977 deg (at least 45) at ff_high_rc trim_bq=3.0
+     - f_unity = 1025.4, ph_unity = -90.193, gain_db = 11.142..11.142, f_low = 1240.3, f_high = 1.5465e+05, pm_deg = 89.807, unity_khz = 1.0254, fc_khz = 13.85, flo_khz = 1.2403, fhi_khz = 154.65, q = 0.09028, vref_v = 0.71731
+     - biquad_stability, met on the schematic: 89.8068 deg (at least 45) at ff_high_rc trim_bq=3.0
    * - comparator_delay
      - ff_high_rc
      - code 01
@@ -295,68 +295,68 @@ at codes 00 and 11 at the sign-off corners, whose row covers code 01 alone.
    * - headroom
      - tt
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 594.16, tail_mv = 848.09, tail_in_mv = 878.78, tail_q_mv = 880.53, tail_a_mv = 848.09, sat_mv = 277.6, out_low_mv = -71.194, out_high_mv = 163.38
-     - gm_headroom, met on the schematic: 848.09 mV (at least 150) at tt trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 594.16, tail_mv = 847.87, tail_in_mv = 878.33, tail_q_mv = 878.02, tail_a_mv = 847.87, sat_mv = 279.28, out_low_mv = -69.041, out_high_mv = 169.68
+     - gm_headroom, met on the schematic: 847.868 mV (at least 150) at tt trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - tt
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 594.16, tail_mv = 565.96, tail_in_mv = 803.96, tail_q_mv = 565.96, tail_a_mv = 768.57, sat_mv = 306.77, out_low_mv = -125.74, out_high_mv = 384.83
-     - gm_headroom, met on the schematic: 565.955 mV (at least 150) at tt trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 594.16, tail_mv = 544.12, tail_in_mv = 801.41, tail_q_mv = 544.12, tail_a_mv = 768.57, sat_mv = 111.58, out_low_mv = -118.56, out_high_mv = 415.96
+     - gm_headroom, met on the schematic: 544.124 mV (at least 150) at tt trim_bq=3.0 vref_ladder=1.0
    * - headroom
      - ss
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 645, tail_mv = 474.01, tail_in_mv = 505.26, tail_q_mv = 492.89, tail_a_mv = 474.01, sat_mv = 421.69, out_low_mv = -71.067, out_high_mv = 163.61
-     - gm_headroom, met on the schematic: 474.012 mV (at least 150) at ss trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 645, tail_mv = 473.77, tail_in_mv = 504.57, tail_q_mv = 491.08, tail_a_mv = 473.77, sat_mv = 422.66, out_low_mv = -69.838, out_high_mv = 171.7
+     - gm_headroom, met on the schematic: 473.775 mV (at least 150) at ss trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ss
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 645, tail_mv = 159.95, tail_in_mv = 432.61, tail_q_mv = 159.95, tail_a_mv = 399.21, sat_mv = 442.92, out_low_mv = -129.43, out_high_mv = 403.25
-     - gm_headroom, met on the schematic: 159.952 mV (at least 150) at ss trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 645, tail_mv = 144.84, tail_in_mv = 430.19, tail_q_mv = 144.84, tail_a_mv = 399.21, sat_mv = 242.51, out_low_mv = -126.1, out_high_mv = 434.61
+     - gm_headroom, missed on the schematic: 144.837 mV (at least 150) at ss trim_bq=3.0 vref_ladder=1.0
    * - headroom
      - ff
      - trim_bq=0 vref_ladder=1
-     - vref_mv = 537.56, tail_mv = 1262.9, tail_in_mv = 1292, tail_q_mv = 1305.5, tail_a_mv = 1262.9, sat_mv = 99.888, out_low_mv = -75.785, out_high_mv = 113.95
-     - gm_headroom, met on the schematic: 1262.9 mV (at least 150) at ff trim_bq=0.0 vref_ladder=1.0
+     - vref_mv = 537.56, tail_mv = 1262.2, tail_in_mv = 1291.5, tail_q_mv = 1299.8, tail_a_mv = 1262.2, sat_mv = 102.64, out_low_mv = -72.071, out_high_mv = 119.94
+     - gm_headroom, met on the schematic: 1262.25 mV (at least 150) at ff trim_bq=0.0 vref_ladder=1.0
    * - headroom
      - ff
      - trim_bq=3 vref_ladder=1
-     - vref_mv = 537.56, tail_mv = 1010.3, tail_in_mv = 1213.1, tail_q_mv = 1010.3, tail_a_mv = 1172.9, sat_mv = 150.9, out_low_mv = -111.14, out_high_mv = 350.75
-     - gm_headroom, met on the schematic: 1010.33 mV (at least 150) at ff trim_bq=3.0 vref_ladder=1.0
+     - vref_mv = 537.56, tail_mv = 925.57, tail_in_mv = 1204, tail_q_mv = 925.57, tail_a_mv = 1172.9, sat_mv = 18.495, out_low_mv = -61.074, out_high_mv = 438.43
+     - gm_headroom, met on the schematic: 925.573 mV (at least 150) at ff trim_bq=3.0 vref_ladder=1.0
    * - startup
      - tt
      - trim_ota=0 trim_bq=0
-     - settle_ms = 6.8792, vg_end = 0.37709, error_end_mv = 0.94711
-     - startup, met on the schematic: 6.87919 ms (at most 20) at tt trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 7.2, vg_end = 0.37696, error_end_mv = 0.94411
+     - startup, met on the schematic: 7.19997 ms (at most 20) at tt trim_bq=0.0 trim_ota=0.0
    * - startup
      - ss
      - trim_ota=0 trim_bq=0
-     - settle_ms = 7.7791, vg_end = 0.42967, error_end_mv = 0.32508
-     - startup, met on the schematic: 7.77907 ms (at most 20) at ss trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 8.3371, vg_end = 0.42957, error_end_mv = 0.32269
+     - startup, met on the schematic: 8.33709 ms (at most 20) at ss trim_bq=0.0 trim_ota=0.0
    * - startup
      - ff
      - trim_ota=0 trim_bq=0
-     - settle_ms = 4.6088, vg_end = 0.30804, error_end_mv = 1.0565
-     - startup, met on the schematic: 4.60878 ms (at most 20) at ff trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 4.8405, vg_end = 0.30786, error_end_mv = 1.0486
+     - startup, met on the schematic: 4.84048 ms (at most 20) at ff trim_bq=0.0 trim_ota=0.0
    * - startup
      - ss_cold_high_vdd
      - trim_ota=0 trim_bq=0
-     - settle_ms = 7.3436, vg_end = 0.42968, error_end_mv = 0.27596
-     - startup, met on the schematic: 7.3436 ms (at most 20) at ss_cold_high_vdd trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 7.7007, vg_end = 0.4296, error_end_mv = 0.27402
+     - startup, met on the schematic: 7.70074 ms (at most 20) at ss_cold_high_vdd trim_bq=0.0 trim_ota=0.0
    * - startup
      - ff_hot_low_vdd
      - trim_ota=0 trim_bq=0
-     - settle_ms = 4.7684, vg_end = 0.30804, error_end_mv = 1.1303
-     - startup, met on the schematic: 4.76839 ms (at most 20) at ff_hot_low_vdd trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 5.0049, vg_end = 0.30785, error_end_mv = 1.122
+     - startup, met on the schematic: 5.00489 ms (at most 20) at ff_hot_low_vdd trim_bq=0.0 trim_ota=0.0
    * - startup
      - ss_low_rc
      - trim_ota=0 trim_bq=0
-     - settle_ms = 13.645, vg_end = 0.4297, error_end_mv = 0.33347
-     - startup, met on the schematic: 13.645 ms (at most 20) at ss_low_rc trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 13.905, vg_end = 0.4296, error_end_mv = 0.3312
+     - startup, met on the schematic: 13.9053 ms (at most 20) at ss_low_rc trim_bq=0.0 trim_ota=0.0
    * - startup
      - ff_high_rc
      - trim_ota=0 trim_bq=0
-     - settle_ms = 3.0504, vg_end = 0.30831, error_end_mv = 4.0745
-     - startup, met on the schematic: 3.0504 ms (at most 20) at ff_high_rc trim_bq=0.0 trim_ota=0.0
+     - settle_ms = 3.3262, vg_end = 0.30812, error_end_mv = 4.0946
+     - startup, met on the schematic: 3.32615 ms (at most 20) at ff_high_rc trim_bq=0.0 trim_ota=0.0
 
 Whole chain
 -----------

@@ -42,8 +42,12 @@ Block diagram
 .. image:: detector_schematic.png
    :alt: detector schematic (xschem)
 
+*The detector's schematic, drawn by* ``make schematic-png`` *from xschem/detector.sch of 0057512, unchanged since.*
+
 .. image:: core_layout.png
    :alt: drawn detector and OTA
+
+*The drawn detector and OTA, rendered by* ``make layout-png`` *from layout/core.tcl of 0057512, unchanged since.*
 
 Ports
 -----
@@ -68,19 +72,19 @@ through any idle time before the first mark.
 
 The longest continuous mark that WAKE holds and the lowest bit rate at which
 10011101 decodes, from the model at the worst corner (ff) and offset (``make
-model-sweep`` on 6beeff2, doc/model_sweep.rst, parameters from the extracted core):
+model-sweep`` on cfdc465, doc/model_sweep.rst, parameters from the extracted core):
 
 =======================================  ==========  ==========  ==========
 Limit of use (model)                     tt          ss          ff
 =======================================  ==========  ==========  ==========
-Longest continuous mark at -36 dBm       0.159 ms    0.137 ms    0.100 ms
+Longest continuous mark at -36 dBm       0.160 ms    0.138 ms    0.121 ms
 Lowest bit rate tried that decodes       50 kb/s     50 kb/s     50 kb/s
 First bit rate tried that fails          20 kb/s     20 kb/s     20 kb/s
 =======================================  ==========  ==========  ==========
 
-A mark longer than 0.10 ms, or a run of marks at a rate below 50 kb/s, can let
+A mark longer than 0.12 ms, or a run of marks at a rate below 50 kb/s, can let
 WAKE fall before the mark ends, because both high-pass edges (the detector's
-loop near 0.5 to 1.2 kHz and the biquad's near 0.6 to 0.76 kHz) droop the
+loop near 0.5 to 1.2 kHz and the biquad's near 0.9 to 1.3 kHz in the CI run of cfdc465) droop the
 comparator input through a long mark. At 200 kb/s (a 100 kHz square wave)
 WAKE's delay of 1.3 to 2.5 us after a bit edge no longer fits in half a bit.
 
@@ -104,37 +108,43 @@ Results
 -------
 
 Every row of the specification and the project's own rows, with its limit and
-its figure at each corner. Figures come from the CI runs of ``.ci/run`` on
-two clean clones of commit 0e8418c, on two and on six cores, which printed
-the same figures (recorded in the README). The model rows use the model's
-parameters from block simulations of the same run at each corner.
+its figure at each corner. Figures come from the CI run of ``.ci/run`` on a
+clean clone of commit cfdc465 on two cores (recorded in the README), but
+``decode_strong``, whose figures come from the last CI run named in the
+README. The model rows use the model's parameters from block simulations of
+the same run at each corner.
 
 =========================================  =================  ============  ==========  ==========  ==========  ==========
 Row (figure)                               Limit              tt            ss          ff          Netlist     Status
 =========================================  =================  ============  ==========  ==========  ==========  ==========
-sensitivity (sens.sens_dbm)                -38 dBm or better  -53.2         -53.4       -52.0       extracted   met
-sensitivity_stretch (tt)                   -44 dBm or better  -53.2                                 extracted   met
+sensitivity (sens.sens_dbm)                -38 dBm or better  -54.7         -54.9       -53.4       extracted   met
+sensitivity_stretch (tt)                   -44 dBm or better  -54.7                                 extracted   met
 decode_tt, decode_corners                  1                  1             1           1           extracted   met
 decode_mismatch (4 samples a corner)       1                  4 of 4        4 of 4      4 of 4      extracted   met
 decode_strong (-10 dBm)                    1                  1             1           1           extracted   met
 pattern_model (bit errors)                 0                  0             0           0           model       met
 baseband_rejection (dB)                    10 or more         16.6          21.6        14.1        extracted   met
-loop_phase_margin (deg)                    55 or more         89.6          89.6        90.1        extracted   met
+loop_phase_margin (deg)                    55 or more         89.6          89.5        90.1        extracted   met
 supply_power (uW)                          4 or less          1.92                                  extracted   met
-startup (ms)                               20 or less         5.66          6.29        3.79        extracted   met
-biquad_stability (deg)                     45 or more         89.6          89.7        89.9        schematic   met
-model_agreement (dB)                       1.5 or less        0.17          0.28        0.64        model       met
-biquad_hd3 (stretch, dBc)                  -35 or less        -36.9         -36.9       -36.0       schematic   met
-model_timing (own, us)                     0.5 or less        0.080         0.092       0.090       model       met
-id_spread (own, 40 samples)                3 % or less        2.79 %        2.87 %      2.69 %      extracted   met
-supply_step (own, mV)                      10 or less         3.81          4.39        3.65        extracted   met
+startup (ms)                               20 or less         5.88          6.67        3.97        extracted   met
+biquad_stability (deg)                     45 or more         89.5          89.6        89.9        schematic   met
+model_agreement (dB)                       1.5 or less        0.01          0.43        0.15        model       met
+biquad_hd3 (stretch, dBc)                  -35 or less        -37.9         -38.0       -36.8       schematic   met
+model_timing (own, us)                     0.5 or less        0.037         0.035       0.030       model       met
+model_noise_band (own, 1 to 90 kHz)        0.8 to 1.25        0.99          0.98        1.00        model       met
+model_noise_mid (own, 90 kHz to 1 MHz)     0.8 to 1.25        0.99          1.01        0.97        model       met
+model_noise_high (own, 1 to 10 MHz)        0.8 to 1.25        1.07          1.04        1.08        model       met
+id_spread (own, 40 samples)                3 % or less        1.56 %        1.60 %      1.54 %      extracted   met
+step_spread (own, 40 samples)              5 % or less        2.61 %        2.76 %      2.64 %      extracted   met
+noise_pair_share (own, tt)                 50 % or more       55.1 %                                extracted   met
+supply_step (own, mV)                      10 or less         5.67          6.02        5.39        extracted   met
 supply_step_wake (own)                     0                  0             0           0           extracted   met
-gm_headroom (own, mV)                      150 or more        614           269         992         schematic   met
+gm_headroom (own, mV)                      150 or more        606           262         983         schematic   met
 pattern_baseband (own, bit errors)         0                  0             0           0           schematic   met
-baseband_strong_fall (own, us)             4.5 or less        3.81          4.46        3.06        schematic   met
-bq_clamp (own, times the rising tap)       2 to 3             4.11          3.75        4.21        schematic   not met
+baseband_strong_fall (own, us)             4.5 or less        3.76          4.46        3.21        schematic   met
+bq_clamp (own, times the rising tap)       2 to 3             4.64          4.15        4.72        schematic   not met
 idle_margin (own, mV, 4 samples)           10.8 or more       42.1 to 51.1                          schematic   met
-offset_sigma (own, mV, 100 samples, tt)    14.6 or less       4.73                                  schematic   met
+offset_sigma (own, mV, 100 samples, tt)    14.6 or less       4.30                                  schematic   met
 comparator_delay_rise (own, us)            2 or less          1.20          1.03        1.49        schematic   met
 comparator_delay_fall (own, us)            2 or less          0.48          0.52        0.44        schematic   met
 =========================================  =================  ============  ==========  ==========  ==========  ==========
@@ -156,13 +166,19 @@ lower edge move more than its upper edge: 4.4 dB at code 00 to 10.3 dB at code
 schematic, from the second cut recorded in the design notes). Code 01 is
 nominal and every figure on this page is at code 01. The trim crossings are
 recorded by ``make crossings`` in doc/crossings.rst, where codes 00 and 11
-meet every row run at the four crossings (code 10 is not run).
+meet every row run at the four crossings and at the sign-off corners, except
+the headroom at code 11 and ss below (code 10 is not run).
 The OTA's trim units are weighted 1.3, 0.7 and 2, so that at code 00 the
-detector still rejects 100 Hz by 10.86 dB at ff, 70 C and 1.62 V, the least
-of the crossings (``detector_ac``, detector and OTA extracted, ``make
-crossings`` on dd86e49). At code 11 on the biquad, gm_q's tail keeps
-160.0 mV at ss with the ladder's VREF (0.645 V), against the 150 mV of the
-headroom row (``headroom``, schematic, same run).
+detector still rejects 100 Hz by 10.80 dB at ff, 70 C and 1.62 V, the least
+of the crossings (``detector_ac``, detector and OTA extracted, block part of
+``make crossings`` on cfdc465). At code 11 on the biquad, gm_q's tail keeps
+only 144.8 mV at ss with the ladder's VREF (0.645 V) while BQ_OUT sits at
+its clamp 435 mV above VREF, against the 150 mV that the headroom row asks
+at code 01 (``headroom``, schematic, same run; 160.0 mV on dd86e49, before
+gm_q's mirror was degenerated). The tail's PMOS, in weak inversion, stays
+saturated above about four thermal voltages (94 mV at 0 C), but the row's
+margin is not kept at that code and corner (design notes, "gm_q's tail at
+code 11").
 
 Detector
 --------
@@ -177,18 +193,21 @@ current is near its weak-inversion limit.
 =======================================  ===========  ===========  ===========
 Figure                                   tt           ss           ff
 =======================================  ===========  ===========  ===========
-MN1 current                              192.7 nA     192.6 nA     192.8 nA
+MN1 current                              192.1 nA     192.1 nA     192.0 nA
 gm/ID, share of plateau                  26.1, 92 %   28.5, 91 %   23.0, 93 %
 (d2ID/dVS2)/ID, share of plateau         948, 74 %    1115, 72 %   745, 77 %
 U = sqrt(ID / gm2) at the carrier        32.6 mV      30.1 mV      36.8 mV
-Output resistance at DET_OUT             3.49 Mohm    3.80 Mohm    3.15 Mohm
-DET_OUT with 1 uA drawn                  0.172 V      0.177 V      0.168 V
+Output resistance at DET_OUT             3.48 Mohm    3.78 Mohm    3.14 Mohm
+DET_OUT with 1 uA drawn                  0.173 V      0.172 V      0.181 V
 DET_OUT during a -10 dBm mark            0.010 V      0.023 V      0.004 V
 =======================================  ===========  ===========  ===========
 
-The first three rows come from ``make datasheet-runs`` on 664f3a4 (doc/datasheet_runs.rst,
-MN1's current from its idle transient, extracted) and ``make fom``, the others
-from the model's block simulations of ``make model-sweep`` (extracted). The
+The first three rows come from ``make datasheet-runs`` on cfdc465 (doc/datasheet_runs.rst,
+MN1's current from its idle transient, extracted) and ``make fom``. The output
+resistance and DET_OUT with 1 uA drawn come from the load sweep of the
+model's block simulations in ``make model-sweep`` on cfdc465 (extracted), U
+and DET_OUT during a -10 dBm mark from those of 6beeff2, whose detector had
+the same MN1, MN2 and clamp but not yet the poly at MP1's and MPD's sources. The
 DET_OUT clamp (an nfet_01v8_lvt from VDD with its gate on VREF) holds DET_OUT
 near 0.17 V for a microampere drawn, but at -10 dBm MN1 draws tens of
 microamperes on the source's negative peaks and DET_OUT falls near ground. The
@@ -196,6 +215,8 @@ recovery after such a mark is budgeted in the design notes.
 
 .. image:: detector_inversion.png
    :alt: gm/ID and (d2ID/dVS2)/ID of nfet_01v8_lvt against current per square, MN1 marked
+
+*Drawn by* ``make datasheet-runs`` *on cfdc465.*
 
 Input match
 -----------
@@ -206,7 +227,7 @@ because the kit has no inductor model. At resonance MN1's source conductance
 the match works by its resonant voltage gain, and nearly all of the available
 power is lost in the coil.
 
-From ``match_ac`` (``make datasheet-runs`` on 664f3a4, an AC run of the whole front end
+From ``match_ac`` (``make datasheet-runs`` on cfdc465, an AC run of the whole front end
 through 50 ohm and the pad, extracted):
 
 ==============================================  ======  ======  ======
@@ -227,9 +248,9 @@ move with the passive corner, and the gain at 2.45 GHz still stays within
 Baseband and thresholds
 -----------------------
 
-Band edges from ``baseband_response`` (``make datasheet-runs`` on 664f3a4, extracted),
+Band edges from ``baseband_response`` (``make datasheet-runs`` on cfdc465, extracted),
 thresholds from the ladder's operating point and the comparator's slow-ramp
-trip points (``model_pattern`` block simulations in the CI run of 0e8418c,
+trip points (``model_pattern`` block simulations in the CI run of cfdc465,
 extracted; the falling tap from the ladder's ratio), the comparator's delay
 from ``comparator_delay`` and the BQ_OUT clamp from ``mark_baseband`` (a
 0.3 V DET_OUT step, same run, schematic):
@@ -237,18 +258,18 @@ from ``comparator_delay`` and the BQ_OUT clamp from ``mark_baseband`` (a
 ==============================================  ==========  ==========  ==========
 Figure                                          tt          ss          ff
 ==============================================  ==========  ==========  ==========
-DET_OUT lower and upper edge (kHz)              0.68, 303   1.22, 253   0.50, 371
-BQ_OUT lower and upper edge (kHz)               1.11, 175   1.47, 152   1.12, 200
-Peak gain, coil return to BQ_OUT (dB)           33.0        34.6        30.6
+DET_OUT lower and upper edge (kHz)              0.67, 312   1.21, 259   0.50, 384
+BQ_OUT lower and upper edge (kHz)               1.60, 147   1.92, 131   1.53, 164
+Peak gain, coil return to BQ_OUT (dB)           34.4        35.9        31.8
 VREF (V)                                        0.594       0.645       0.538
 Rising tap VTHR - VREF (mV)                     56.0        60.8        50.7
 Falling tap VTHF - VREF (mV)                    44.0        47.8        39.8
 Rising trip above VREF (mV)                     61.5        65.5        57.4
-Falling trip above VREF (mV)                    48.4        52.1        45.4
-Hysteresis (mV)                                 13.1        13.5        12.0
+Falling trip above VREF (mV)                    48.4        51.5        45.4
+Hysteresis (mV)                                 13.1        14.0        12.0
 Comparator delay at 20 mV, rise and fall (us)   1.20, 0.48  1.03, 0.52  1.49, 0.44
-BQ_OUT clamp above VREF (mV)                    230         228         213
-Offset sigma, biquad, comparator and ladder     4.24        4.24        4.26
+BQ_OUT clamp above VREF (mV)                    260         252         239
+Offset sigma, biquad, comparator and ladder     4.33        4.33        4.32
 (mV, 100 samples)
 ==============================================  ==========  ==========  ==========
 
@@ -261,32 +282,46 @@ comparator at each corner.
 .. image:: baseband_response.png
    :alt: baseband response to DET_OUT and BQ_OUT at tt, ss and ff
 
+*Drawn by* ``make datasheet-runs`` *on cfdc465 (extracted).*
+
 Noise at BQ_OUT
 ---------------
 
 An estimate from ``.noise`` (``noise_breakdown``, ``make datasheet-runs`` on
-664f3a4, extracted), integrated from 1 to 90 kHz with no carrier, with each device
+cfdc465, extracted), integrated from 1 to 90 kHz with no carrier, with each device
 assigned to its block:
 
 =====================================  ==============  ==============  ==============
 Block                                  tt              ss              ff
 =====================================  ==============  ==============  ==============
-MN1 and MN2                            677 uV, 32 %    742 uV, 34 %    572 uV, 28 %
-Rd                                     150 uV, 2 %     152 uV, 1 %     140 uV, 2 %
-Detector load, clamp and filters       588 uV, 24 %    638 uV, 25 %    503 uV, 22 %
-OTA                                    87 uV, 0.5 %    114 uV, 0.8 %   68 uV, 0.4 %
-Bias block                             242 uV, 4 %     223 uV, 3 %     235 uV, 5 %
-Biquad                                 738 uV, 38 %    749 uV, 35 %    705 uV, 43 %
-Comparator input                       16 uV           16 uV           17 uV
-Total at BQ_OUT                        1199 uV         1267 uV         1076 uV
+MN1 and MN2                            752 uV, 55 %    824 uV, 60 %    631 uV, 48 %
+Rd                                     168 uV, 3 %     170 uV, 3 %     156 uV, 3 %
+Detector load, clamp and filters       397 uV, 15 %    412 uV, 15 %    356 uV, 15 %
+OTA                                    88 uV, 0.8 %    117 uV, 1.2 %   71 uV, 0.6 %
+Bias block                             238 uV, 6 %     221 uV, 4 %     234 uV, 7 %
+Biquad                                 460 uV, 21 %    442 uV, 17 %    467 uV, 26 %
+Comparator input                       20 uV           20 uV           20 uV
+Total at BQ_OUT                        1014 uV         1066 uV         909 uV
 =====================================  ==============  ==============  ==============
 
 Percentages are shares of the noise power. The biquad's largest devices are
-the NMOS mirrors of gm_in and gm_q, and the load's are MP1's fingers. The
-sensitivity bench reads -53.2, -53.4 and -52.1 dBm on the same commit. The
-model splits the total into a white and a flicker part of one
-current at MN1's drain: about 0.43 pA/sqrt(Hz) white (tt), against 0.25
-pA/sqrt(Hz) of MN1's own shot noise, with a flicker corner near 30 kHz.
+the NMOS mirrors of gm_in and gm_q (next table). The model fits BQ_OUT's
+density from 1 Hz to 10 MHz with a white and a flicker part of each of three
+sources: a current at DET_OUT shaped by the whole chain, a current at BQ_OUT
+shaped by the biquad's output impedance, and a voltage at the integrator's
+reference; its own rows hold its noise power to that of ``.noise`` in three
+bands (``model_noise_band``, ``_mid`` and ``_high``, below).
+
+The comparator sees the whole of BQ_OUT's band, not only the
+specification's. From 1 Hz to 10 MHz the noise at BQ_OUT is 1499, 1478 and
+1443 uV rms at tt, ss and ff, against 1014, 1066 and 909 uV from 1 to 90 kHz
+(``sens``, ``noise_wide_uv`` and ``noise_uv``, CI run of cfdc465,
+extracted). How much of the band above 90 kHz the comparator's own speed
+filters is recorded by ``make noise-record`` (doc/noise_record.rst, on
+7e45f59, schematic comparator on a seeded record of the whole band at tt):
+with the rising reference 2 sigma of the whole band above idle and no
+hysteresis, an ideal slicer crosses 157 times in 4 ms and the comparator
+wakes 24 times; with the ladder's hysteresis it wakes at most once.
 
 Noise by device group
 ---------------------
@@ -297,8 +332,7 @@ sources, and MP1 with all its fingers. The post script of
 ``noise_breakdown`` finds the mirrors by instance path inside each cell's
 subcircuit and MP1 by connectivity in the extracted detector, and stops on
 any noise device that it cannot place. From ``make datasheet-runs`` on
-cc6f402 with the detector, the bias block and the biquad's mirrors changed
-in the working tree (doc/datasheet_runs.rst, extracted), as shares of the
+cfdc465 (doc/datasheet_runs.rst, extracted), as shares of the
 noise power at BQ_OUT from 1 to 90 kHz:
 
 =====================================  ============  ============  ============
@@ -320,8 +354,7 @@ Supply rejection
 ----------------
 
 The gain from VDD to BQ_OUT comes from ``supply_rejection``
-(``make datasheet-runs`` on cc6f402 with the detector, the bias block and
-the biquad's mirrors changed in the working tree, extracted), an AC run of
+(``make datasheet-runs`` on cfdc465, extracted), an AC run of
 the whole front end idle as the supply step bench builds it, with 1 V on VDD
 and the TRIM pins following it:
 
@@ -346,14 +379,15 @@ the noise.
 .. image:: supply_rejection.png
    :alt: gain from VDD to BQ_OUT against frequency at tt, ss and ff
 
+*Drawn by* ``make datasheet-runs`` *on cfdc465 (extracted).*
+
 Drift after calibration
 -----------------------
 
 A calibrated threshold is a code set against BQ_OUT's idle level, so it
 holds only as long as the idle level keeps its place against the
-comparator's trip. The ``drift`` bench (``make datasheet-runs`` on cc6f402
-with the detector, the bias block and the biquad's mirrors changed in the
-working tree, extracted, mismatch seeds 1 to 20 at every corner) reads
+comparator's trip. The ``drift`` bench (``make datasheet-runs`` on cfdc465,
+extracted, mismatch seeds 1 to 20 at every corner) reads
 BQ_OUT's idle level against VREF with the front end idle and no carrier, and
 the comparator's static rising trip against VTHR, at the corner's own
 temperature and supply and at 0 C, 70 C, 1.62 V and 1.98 V. The figure is
@@ -386,25 +420,25 @@ Power and start-up
 ------------------
 
 Idle supply current by block (``block_power``, ``make datasheet-runs`` on
-664f3a4, an idle transient, extracted). The bias block's figure includes the mirrored currents
+cfdc465, an idle transient, extracted). The bias block's figure includes the mirrored currents
 that it sinks from the other blocks.
 
 =========================  ============  ============  ============
 Block                      tt            ss            ff
 =========================  ============  ============  ============
 Reference current (IREF)   100.0 nA      100.0 nA      100.0 nA
-Bias block                 224.4 nA      223.4 nA      225.0 nA
-Detector with its load     478.9 nA      478.4 nA      479.2 nA
+Bias block                 223.8 nA      222.9 nA      224.2 nA
+Detector with its load     479.0 nA      478.6 nA      479.2 nA
 OTA                        1.1 nA        1.8 nA        1.0 nA
-Biquad                     142.3 nA      138.6 nA      145.5 nA
+Biquad                     139.8 nA      136.6 nA      142.6 nA
 Comparator                 122.0 nA      128.5 nA      117.2 nA
-Total                      1069 nA       1071 nA       1068 nA
+Total                      1066 nA       1068 nA       1064 nA
 Power                      1.92 uW       1.73 uW       2.11 uW
 =========================  ============  ============  ============
 
 From a supply ramp the detector loop holds its output and WAKE is low and
-stays low after 5.66, 6.29 and 3.79 ms at tt, ss and ff (``startup``, CI run
-of 0e8418c, extracted).
+stays low after 5.88, 6.67 and 3.97 ms at tt, ss and ff (``startup``, CI run
+of cfdc465, extracted).
 
 Decode threshold
 ----------------
@@ -413,15 +447,15 @@ WAKE decodes from well above the sensitivity, because the comparator slices
 at fixed taps 44 and 56 mV above VREF (tt), which must clear 3 sigma of
 offset. The lowest input power from which one mark and a space, and the
 pattern 10011101, decode at every power up to -30 dBm, from the model in
-1 dB steps (``make model-sweep`` on 6beeff2, doc/model_sweep.rst):
+1 dB steps (``make model-sweep`` on cfdc465, doc/model_sweep.rst):
 
 =======================================  ==========  ==========  ==========
 Case (model)                             tt          ss          ff
 =======================================  ==========  ==========  ==========
-One mark, no offset                      -40 dBm     -41 dBm     -38 dBm
-One mark, worst of 0 and 3 sigma         -39 dBm     -40 dBm     -38 dBm
-Pattern, no offset                       -39 dBm     -39 dBm     -37 dBm
-Pattern, worst of 0 and 3 sigma          -38 dBm     -38 dBm     -37 dBm
+One mark, no offset                      -41 dBm     -41 dBm     -39 dBm
+One mark, worst of 0 and 3 sigma         -40 dBm     -40 dBm     -38 dBm
+Pattern, no offset                       -40 dBm     -40 dBm     -38 dBm
+Pattern, worst of 0 and 3 sigma          -39 dBm     -39 dBm     -37 dBm
 =======================================  ==========  ==========  ==========
 
 On the transistors at tt (``decode_weak`` with nominal devices, detector and
@@ -445,5 +479,9 @@ below about 10 kHz and the comparator's delay at 100 kHz.
 .. image:: model_gain.png
    :alt: conversion gain against input power from the model, with transistor points
 
+*Drawn by* ``make model-sweep`` *on cfdc465 (model, with transistor points of its agreement run, extracted).*
+
 .. image:: model_frequency.png
    :alt: smallest window margin against modulating frequency from the model
+
+*Drawn by* ``make model-sweep`` *on cfdc465 (model).*

@@ -645,14 +645,14 @@ Failures met in the second cut
    change each (``mark_baseband`` and ``pattern_baseband``, ``signoff sim``
    at tt, ss and ff, schematic, neither kept):
 
-   =================================  ==================  ===================  ===================
+   =================================  ==================  ====================  ====================
    attempt                            clamp over VTHR     62 mV peak over VTHR  strong fall, pattern
-   =================================  ==================  ===================  ===================
-   as committed                       3.79, 3.54, 4.08    2.06, 2.01, 2.11     4.01, 4.46, 3.46 us
-   gm_in tail and source 0.8 times    4.01, 4.05, 4.06    2.16, 2.25, 2.10     4.01, 4.61, 3.46 us
-   rising tap 69 mV (RTHR L 250)      3.05, 2.85, 3.28    1.65, 1.62, 1.70     latest rise 4.48,
-                                                                               4.34, 4.76 us
-   =================================  ==================  ===================  ===================
+   =================================  ==================  ====================  ====================
+   as committed                       3.79, 3.54, 4.08    2.06, 2.01, 2.11      4.01, 4.46, 3.46 us
+   gm_in tail and source 0.8 times    4.01, 4.05, 4.06    2.16, 2.25, 2.10      4.01, 4.61, 3.46 us
+   rising tap 69 mV (RTHR L 250)      3.05, 2.85, 3.28    1.65, 1.62, 1.70      latest rise 4.48,
+                                                                                4.34, 4.76 us
+   =================================  ==================  ====================  ====================
 
    A smaller gm_in lowers gm_q's share of the swing as well and raises the
    ratio, and a higher rising tap brings the clamp near 3 times only by
@@ -931,7 +931,7 @@ Three-sigma step and offset together
 
 Datasheet runs
    ``make datasheet-runs`` (doc/datasheet_runs.rst, extracted) found the
-   match detuned at ss and ff: |S11| at 2.45 GHz is -19.0, -9.4 and
+   match detuned at ss and ff: \|S11| at 2.45 GHz is -19.0, -9.4 and
    -11.0 dB, with peak gain at 2.508, 2.378 and 2.656 GHz, since Cs and the
    pad-side capacitance move with the passive corner. The gain at 2.45 GHz
    stays within 0.5 dB of tt, so nothing was changed; centring tt at
@@ -1496,3 +1496,64 @@ A pole ahead of the slicer in the calibrated mode
    should build it with the candidate comparator and check the fall at
    ss, where the chain is slowest. The specification's mode keeps no pole,
    so every row of the specification stands as signed off.
+
+gm_q's tail at code 11
+   The block part of ``make crossings`` on cfdc465 (doc/crossings.rst) found
+   gm_q's tail at 144.8 mV at ss with TRIM[3:2] at 11 and the ladder's
+   VREF, against the 150 mV that ``gm_headroom`` asks at code 01 (160.0 mV
+   on dd86e49). The tail node follows BQ_OUT's highest level plus the
+   pair's source-gate voltage, and BQ_OUT's DC clamp at that code now sits
+   435 mV above VREF, against 403 mV on dd86e49. It rose with the biquad's
+   changes of 0057512 (the degenerated mirrors and the longer diodes and
+   tails), as ``bq_clamp`` did; which of them moved it was not traced. Every other
+   corner and crossing keeps at least 392 mV at code 11. The tail's PMOS
+   is in weak inversion and stays saturated above about four thermal
+   voltages, 94 mV at 0 C, so the biquad still works at its clamp, but the
+   row's margin is not kept at that code and corner. Not mended in this
+   step: a lower clamp, which ``bq_clamp`` also asks for, is the fix, and
+   a wider gm_q pair (a smaller source-gate voltage) the other lever. The
+   sign-off row covers code 01 and stays met; the datasheet states the
+   code-11 figure.
+
+The CI budget after the quieter chain
+   The two-core run of ``.ci/run`` on cfdc465 took 74 min 6 s and 147.1 CPU
+   minutes (time(1)), 148.1 minutes of run times under build/signoff,
+   against 139.8 CPU minutes on 0e8418c and the 140 of the plan. The RF
+   transients grew: ``decode_weak`` from 67.6 to 74.5 minutes for its 15
+   runs, ``decode_strong`` from 22.4 to 23.2 and ``sens`` from 16.9 to 17.8,
+   since the chain has more devices (the poly at MP1's and MPD's sources in
+   18 segments, the degenerated mirrors). Two savings followed, neither of
+   which changes a deck that a figure of the weak decode or the sensitivity
+   comes from.
+
+The strong decode's truncation tolerance
+   At -10 dBm BQ_OUT sits at its clamp through the mark, and the decode
+   reads only WAKE's level in its windows. The ``decode_strong`` decks of
+   the CI run of cfdc465 were run again outside signoff with trtol 800 and
+   2000 in place of 200, reltol 1e-5 and the 1 ns cap kept:
+
+   =====  =======================  =======================  ======================
+   trtol  WAKE rise tt/ss/ff (us)  WAKE fall tt/ss/ff (us)  swing tt/ss/ff (mV)
+   =====  =======================  =======================  ======================
+   200    1.395 1.382 1.496        3.055 3.478 2.580        308.9 310.7 282.3
+   800    1.395 1.383 1.495        3.021 3.463 2.567        312.4 312.0 283.5
+   2000   1.402 1.391 1.498        3.017 3.464 2.562        312.9 312.3 284.2
+   =====  =======================  =======================  ======================
+
+   trtol 800 moves the rise by about 0.001 us, the fall by at most 0.034
+   us (earlier) and the swing by at most 1.2 %, while the fall keeps 1.5 us
+   to the mid-bit at which the space is read. Run side by side on an idle
+   machine at tt, trtol 200 took 7 min 42 s and trtol 800 4 min 11 s. The
+   strong decode now runs at trtol 800; the weak decode and the sensitivity
+   bench, whose figures rest on the small step, stay at 200.
+
+Shared block simulations of the model
+   ``model_pattern`` and ``model_gain`` ran the same block simulations at
+   each corner, about 2 CPU minutes each. Within one signoff run the first
+   of the two to take a lock keyed by a hash of the corner's header, the
+   cell netlist and the model's deck templates now runs them into the run's
+   own folder (build/signoff/NAME/model_blocks, emptied by signoff at every
+   run), and the other reads the result; the offset samples run only for
+   ``model_pattern``, and ``model_gain`` never sees them, so its figures do
+   not depend on which ran first. ``signoff sim`` of both at tt gave the
+   same parameters and the same figures as the CI run of cfdc465.

@@ -361,3 +361,122 @@ answer and the run that now covers it. Figures name their commit.
        -36 dBm and tt the edges come 0.03 to 0.09 us early (2ca3f46). The
        square wave was not run again on the transistors.
      - ``model_timing``; ``make pattern-compare``
+
+Review of the margins step
+--------------------------
+
+The margins step as landed was run again from a clean clone of cc6f402,
+where every recorded figure came out the same. The changed netlists were
+read with their operating points and short runs of their own, and the model
+was run on cases it had not been run on before. Two findings bear on the
+address step, which sets its threshold in sigmas of the slicer's noise and
+its address sensitivity at three sigma of gain. The table gives each
+finding, the project's answer and the run that now covers it. Figures name
+their commit; the CI run is that of cfdc465 recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The weak mark's step at BQ_OUT (MN1's idle current times the
+       transimpedance from DET_OUT to BQ_OUT at 20 kHz) spread by 11.8,
+       12.3 and 11.5 % (sigma over mean, 40 samples, tt, ss and ff), the
+       biquad's gain alone by 11.1 to 11.6 %, while ``id_spread``,
+       ``pattern_baseband`` and the model's step scales (0.91 to 1.09)
+       assumed that the step scales with MN1's current alone. gm_in's
+       mirror was W 1 L 2 in weak inversion and gm_q's W 1 L 4.
+     - serious
+     - gm_in's mirror keeps W 1 L 2 with 3.0 Mohm of poly at each source
+       (gm R about 2.3, 6.9 degrees at 200 kHz where W 4 L 8 gave 31.5),
+       gm_q's mirror is W 4 L 16 with 4.35 Mohm at each source, and the
+       biquad's bias pair MPQ/MPQO and the cells' diodes and tails are at
+       L 16 (0057512; design notes, "The step's spread and a quieter
+       chain"). The step spreads by 2.61, 2.76 and 2.64 % in the
+       CI run of cfdc465, detector and OTA extracted. ``pattern_baseband``
+       covers 0.85 times the ff step to 1.15 times the ss step, and the
+       model's pattern takes step scales 0.85, 1 and 1.15, each with 0 and
+       3 sigma of offset of either sign.
+     - own row ``step_spread`` (40 samples at every corner);
+       ``pattern_baseband``; ``pattern_model``
+   * - 2
+     - The comparator sees 1.81, 1.80 and 1.75 mV rms of noise from 1 Hz to
+       10 MHz, against the 1.20, 1.26 and 1.07 mV of the specification's
+       band that the documents and the plan's margin used.
+     - serious
+     - The whole band is printed beside the band at every corner:
+       1499, 1478 and 1443 uV rms from 1 Hz to 10 MHz against
+       1014, 1066 and 909 uV from 1 to 90 kHz (``sens``, CI run
+       of cfdc465). The model's noise is fitted from 1 Hz to 10 MHz at
+       three sources (b9f296e) and held to ``.noise`` in three bands: its
+       power is 0.98 to 1.00, 0.97 to 1.01 and 1.04 to 1.08 times that of
+       ``.noise`` from 1 to 90 kHz, 90 kHz to 1 MHz and 1 to 10 MHz over the
+       corners (CI run of cfdc465).
+       ``make noise-record`` (doc/noise_record.rst, 7e45f59) feeds the
+       comparator a seeded record of the whole band: the model's comparator
+       woke 0 times where the transistors woke 24 (rising reference 2 sigma
+       above idle, no hysteresis), so it is optimistic on noise, and a
+       candidate with a first-stage state (21 wakes) is named for the
+       address step. The design notes recommend a pole near 150 kHz that
+       only the calibrated mode switches in (1.1 to 2.1 dB).
+     - ``sens`` (``noise_wide_uv``) at every corner; own rows
+       ``model_noise_band``, ``model_noise_mid`` and ``model_noise_high``;
+       ``make noise-record``
+   * - 3
+     - MN1 and MN2 made 32 % of the in-band noise power; gm_in's mirror
+       23.6 %, gm_q's 9.5 % and MP1's channel 24 %.
+     - moderate
+     - The mirrors of finding 1, then 0.44 Mohm of poly at MP1's source
+       and 3.5 times as much at MPD's (VSD at ss still 0.33 V), and gm_q's
+       mirror degenerated (0057512). The pair makes 55.1 % at tt
+       (``noise_breakdown``, CI run of cfdc465, extracted); gm_in's mirror
+       7.8 %, gm_q's 3.8 % and MP1's fingers 3.7 % (``make
+       datasheet-runs`` on cfdc465). The power is 1.918 uW. The detector
+       is drawn again with the two resistors.
+     - own row ``noise_pair_share``; breakdown by device group in ``make
+       datasheet-runs``; ``sens``
+   * - 4
+     - BQ_OUT's idle level less the comparator's trip moved about 1.4 mV
+       from 0 to 70 C at tt, which a calibrated code must hold.
+     - moderate
+     - Recorded at every corner over mismatch seeds 1 to 20: from 0 to
+       70 C the difference moves -1.30, -1.29 and -1.82 mV on average
+       (-2.10 mV in the worst sample, ff), and from 1.62 to 1.98 V at most
+       0.37 mV (``make datasheet-runs`` on cfdc465, extracted). The
+       address step's margin takes it.
+     - ``drift`` in ``make datasheet-runs``; datasheet, "Drift after
+       calibration"
+   * - 5
+     - BQ_OUT over VDD peaked at -27.9, -27.2 and -29.5 dB in the band, and
+       no document stated it.
+     - moderate
+     - The datasheet plots BQ_OUT over VDD from 10 Hz to 1 MHz at each
+       corner and states the ripple that equals the band's noise: 19.3,
+       22.7 and 18.6 mV rms at 89 kHz. The degenerated gm_q mirror made it
+       worse, to -25.6, -26.6 and -26.2 dB (``make datasheet-runs`` on
+       cfdc465; design notes, "The supply's path after the mirrors"), and
+       ``supply_step`` rose to 5.67, 6.02 and 5.39 mV against
+       its 10 mV limit; the mirror was kept for its noise and spread.
+     - ``supply_rejection`` in ``make datasheet-runs``; ``supply_step``
+   * - 6
+     - The OTA's mirror was drawn ABAB, and the n-well strip under MP1's
+       gate line ended under its last finger.
+     - moderate
+     - The mirror is drawn common-centroid, ABBA, and the well runs past
+       MP1's last finger (0057512, doc/core_layout.png). The core passes
+       DRC, LVS and its phase-margin row, and SRC carries 2.6 fF of drawn
+       wiring (CI run of cfdc465).
+     - ``signoff run signoff/core.toml``
+   * - 7
+     - ``id_spread`` read 2.79 % against 3 % over 40 samples, within its
+       own sampling uncertainty of the limit.
+     - minor
+     - The degenerated load mirror brings it to 1.56, 1.60 and
+       1.54 % (CI run of cfdc465), and ``step_spread`` holds the step
+       that MN1's current enters.
+     - ``id_spread``; ``step_spread``

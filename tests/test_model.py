@@ -379,3 +379,47 @@ def test_pole_ahead_of_the_slicer_settles_as_its_time_constant():
     tau = 1 / (2 * np.pi * 100e3)
     assert filtered[10 + int(round(tau / step))] == pytest.approx(1 - np.exp(-1), abs=0.01)
     assert np.array_equal(noise_record.lowpass(values, step, None), values)
+
+
+def shared_setup(tmp_path, netlist_text, bench="model_gain"):
+    from biowur.model.spice import Setup
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=0\n")
+    folder = tmp_path / "run" / "spec" / bench / "tt"
+    netlist = tmp_path / f"{bench}.spice"
+    netlist.write_text(netlist_text)
+    return Setup(header, netlist, folder)
+
+
+def test_block_simulations_key_ignores_the_bench_comment_only(tmp_path):
+    from biowur.model import characterise
+    pattern = shared_setup(tmp_path, "* The cells of bench model_pattern\nR1 a b 1k\n", "model_pattern")
+    gain = shared_setup(tmp_path, "* The cells of bench model_gain\nR1 a b 1k\n", "model_gain")
+    other = shared_setup(tmp_path, "* The cells of bench model_gain\nR1 a b 2k\n", "other")
+    assert characterise.inputs_key(pattern) == characterise.inputs_key(gain)
+    assert characterise.inputs_key(gain) != characterise.inputs_key(other)
+    assert characterise.shared_folder(gain) == tmp_path / "run" / "model_blocks"
+
+
+def test_shared_block_simulations_hide_the_offsets_from_a_bench_without_them(tmp_path):
+    import json
+    from biowur.model import characterise
+    gain = shared_setup(tmp_path, "R1 a b 1k\n")
+    shared = characterise.shared_folder(gain)
+    shared.mkdir(parents=True)
+    stored = {"corner": "tt", "vdd": 1.8, "id": 1.9e-7, "offset_samples": 100,
+              "offset_mean": 0.05, "offset_sigma": 0.0043}
+    (shared / f"{characterise.inputs_key(gain)}.json").write_text(json.dumps(stored))
+    parameters = characterise.characterise(gain, offsets=False)
+    assert parameters == {"corner": "tt", "vdd": 1.8, "id": 1.9e-7}
+    assert json.loads((gain.folder / "parameters.json").read_text()) == parameters
+
+
+def test_block_simulations_outside_a_signoff_run_are_not_shared(tmp_path):
+    from biowur.model import characterise
+    from biowur.model.spice import Setup
+    header = tmp_path / "header.spice"
+    header.write_text("\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n")
+    assert characterise.shared_folder(Setup(header, netlist, tmp_path / "anywhere")) is None

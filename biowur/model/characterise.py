@@ -4,7 +4,10 @@ Every deck runs on the corner's header and cell netlist from signoff, so the
 detector and OTA are their extracted layout where sign-off simulates them so.
 """
 
+import fcntl
+import hashlib
 import json
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -434,13 +437,72 @@ def offset_sigma(setup, parameters, seeds=OFFSET_SEEDS):
                       offset_sigma=float(gaps.std(ddof=1)) * 1e-3)
 
 
+OFFSET_KEYS = ("offset_samples", "offset_mean", "offset_sigma")
+
+
+def inputs_key(setup):
+    """A hash of everything the block simulations read: the corner's header,
+    the cell netlist without its comment lines (signoff names the bench in
+    the first), the corner and supply, and this package's deck templates."""
+    digest = hashlib.sha256()
+    netlist = "".join(line for line in setup.netlist.read_text().splitlines(keepends=True)
+                      if not line.startswith("*"))
+    for text in (setup.header.read_text(), netlist, f"{setup.corner} {setup.vdd!r}",
+                 Path(__file__).read_text(), Path(spice.__file__).read_text()):
+        digest.update(text.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:24]
+
+
+def shared_folder(setup):
+    """The folder that the model's benches of one signoff run share: signoff
+    runs a bench in RUN/spec/BENCH/CORNER and empties RUN at every run, so
+    nothing is shared between runs."""
+    spec = setup.folder.parent.parent
+    if spec.name != "spec":
+        return None
+    return spec.parent / "model_blocks"
+
+
 def characterise(setup, offsets=True):
-    parameters = {"corner": setup.corner, "vdd": setup.vdd}
-    detector(setup, parameters)
-    cells(setup, parameters)
-    comparator(setup, parameters)
-    if offsets:
+    """The model's parameters at the setup's corner. model_pattern and
+    model_gain run the same block simulations at each corner; within one
+    signoff run the first of the two to take the inputs' lock runs them and
+    the other reads the result, so each block simulation runs once a corner
+    (the offset samples only for a bench that asks for them). The result
+    does not depend on which bench ran first: a bench that does not ask for
+    the offsets never sees them."""
+    shared = shared_folder(setup)
+    if shared is None:
+        return write_parameters(setup, simulate(setup, {}, offsets), offsets)
+    shared.mkdir(parents=True, exist_ok=True)
+    key = inputs_key(setup)
+    store = shared / f"{key}.json"
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        parameters = json.loads(store.read_text()) if store.is_file() else {}
+        if parameters:
+            print(f"block simulations read from {store}", file=sys.stderr)
+        parameters = simulate(setup, parameters, offsets)
+        store.write_text(json.dumps(parameters, indent=1))
+    return write_parameters(setup, parameters, offsets)
+
+
+def simulate(setup, parameters, offsets):
+    """Run whatever part of the block simulations parameters does not hold yet."""
+    if not parameters:
+        parameters = {"corner": setup.corner, "vdd": setup.vdd}
+        detector(setup, parameters)
+        cells(setup, parameters)
+        comparator(setup, parameters)
+    if offsets and "offset_sigma" not in parameters:
         offset_sigma(setup, parameters)
+    return parameters
+
+
+def write_parameters(setup, parameters, offsets):
+    if not offsets:
+        parameters = {name: value for name, value in parameters.items() if name not in OFFSET_KEYS}
     (setup.folder / "parameters.json").write_text(json.dumps(parameters, indent=1))
     return parameters
 

@@ -29,9 +29,10 @@ IREF --> bias: cascode mirrors, ladder (VREF, VTHF, VTHR), TRIM[3:0] --> every b
 
 ## Results
 
-Figures come from the CI run of `.ci/run` on a clean clone of commit 0e8418c
-on 6 cores, which a second clean clone restricted to two cores repeated
-(both recorded below). *Extracted* rows simulate the detector and the OTA
+Figures come from the CI run of `.ci/run` on a clean clone of commit cfdc465
+restricted to two cores, but the -10 dBm decode (`decode_strong`), which the
+last CI run (recorded below) took with a coarser truncation tolerance, and
+whose figures come from that run. *Extracted* rows simulate the detector and the OTA
 from their drawn layout (capacitance only)
 and every other block from its schematic, with junction areas and estimated
 wire loads, on the kit's models; signoff's tables label such a mixed netlist
@@ -42,79 +43,109 @@ its results with the same table.
 
 | Row (figure) | Limit | tt | ss | ff | Netlist | Status |
 |---|---|---|---|---|---|---|
-| sensitivity (sens.sens_dbm) | -38 dBm or better | -53.2 | -53.4 | -52.0 | extracted | met |
-| sensitivity_stretch (tt) | -44 dBm or better | -53.2 | | | extracted | met |
+| sensitivity (sens.sens_dbm) | -38 dBm or better | -54.7 | -54.9 | -53.4 | extracted | met |
+| sensitivity_stretch (tt) | -44 dBm or better | -54.7 | | | extracted | met |
 | decode_tt, decode_corners | 1 | 1 | 1 | 1 | extracted | met |
 | decode_mismatch (4 samples a corner) | 1 | 4 of 4 | 4 of 4 | 4 of 4 | extracted | met |
 | decode_strong (-10 dBm) | 1 | 1 | 1 | 1 | extracted | met |
 | pattern_model (bit errors) | 0 | 0 | 0 | 0 | model | met |
 | baseband_rejection (dB) | 10 or more | 16.6 | 21.6 | 14.1 | extracted | met |
-| loop_phase_margin (deg) | 55 or more | 89.6 | 89.6 | 90.1 | extracted | met |
+| loop_phase_margin (deg) | 55 or more | 89.6 | 89.5 | 90.1 | extracted | met |
 | supply_power (uW) | 4 or less | 1.92 | | | extracted | met |
-| startup (ms) | 20 or less | 5.66 | 6.29 | 3.79 | extracted | met |
-| biquad_stability (deg) | 45 or more | 89.6 | 89.7 | 89.9 | schematic | met |
-| model_agreement (dB) | 1.5 or less | 0.17 | 0.28 | 0.64 | model | met |
-| biquad_hd3 (stretch, dBc) | -35 or less | -36.9 | -36.9 | -36.0 | schematic | met |
-| model_timing (own, us) | 0.5 or less | 0.080 | 0.092 | 0.090 | model | met |
-| id_spread (own, sigma/mean of MN1's current, 40 samples) | 3 % or less | 2.79 % | 2.87 % | 2.69 % | extracted | met |
-| supply_step (own, mV) | 10 or less | 3.81 | 4.39 | 3.65 | extracted | met |
+| startup (ms) | 20 or less | 5.88 | 6.67 | 3.97 | extracted | met |
+| biquad_stability (deg) | 45 or more | 89.5 | 89.6 | 89.9 | schematic | met |
+| model_agreement (dB) | 1.5 or less | 0.01 | 0.43 | 0.15 | model | met |
+| biquad_hd3 (stretch, dBc) | -35 or less | -37.9 | -38.0 | -36.8 | schematic | met |
+| model_timing (own, us) | 0.5 or less | 0.037 | 0.035 | 0.030 | model | met |
+| model_noise_band (own, model over `.noise`, 1 to 90 kHz) | 0.8 to 1.25 | 0.99 | 0.98 | 1.00 | model | met |
+| model_noise_mid (own, 90 kHz to 1 MHz) | 0.8 to 1.25 | 0.99 | 1.01 | 0.97 | model | met |
+| model_noise_high (own, 1 to 10 MHz) | 0.8 to 1.25 | 1.07 | 1.04 | 1.08 | model | met |
+| id_spread (own, sigma/mean of MN1's current, 40 samples) | 3 % or less | 1.56 % | 1.60 % | 1.54 % | extracted | met |
+| step_spread (own, sigma/mean of the weak mark's step at BQ_OUT, 40 samples) | 5 % or less | 2.61 % | 2.76 % | 2.64 % | extracted | met |
+| noise_pair_share (own, MN1 and MN2's share of BQ_OUT's noise power, 1 to 90 kHz) | 50 % or more | 55.1 % | | | extracted | met |
+| supply_step (own, mV) | 10 or less | 5.67 | 6.02 | 5.39 | extracted | met |
 | supply_step_wake (own) | 0 | 0 | 0 | 0 | extracted | met |
-| gm_headroom (own, mV) | 150 or more | 614 | 269 | 992 | schematic | met |
+| gm_headroom (own, mV) | 150 or more | 606 | 262 | 983 | schematic | met |
 | pattern_baseband (own, bit errors) | 0 | 0 | 0 | 0 | schematic | met |
-| baseband_strong_fall (own, us) | 4.5 or less | 3.81 | 4.46 | 3.06 | schematic | met |
-| bq_clamp (own, times the rising tap) | 2 to 3 | 4.11 | 3.75 | 4.21 | schematic | not met, pending |
+| baseband_strong_fall (own, us) | 4.5 or less | 3.76 | 4.46 | 3.21 | schematic | met |
+| bq_clamp (own, times the rising tap) | 2 to 3 | 4.64 | 4.15 | 4.72 | schematic | not met, pending |
 | idle_margin (own, mV, 4 samples) | 10.8 or more | 42.1 to 51.1 | | | schematic | met |
-| offset_sigma (own, mV, 100 samples, tt) | 14.6 or less | 4.73 | | | schematic | met |
+| offset_sigma (own, mV, 100 samples, tt) | 14.6 or less | 4.30 | | | schematic | met |
 | comparator_delay_rise (own, us) | 2 or less | 1.20 | 1.03 | 1.49 | schematic | met |
 | comparator_delay_fall (own, us) | 2 or less | 0.48 | 0.52 | 0.44 | schematic | met |
 
-In the model's pattern (`model_pattern`) the smallest window margin is 60.0 /
-68.2 / 18.0 mV over steps of 0.91, 1 and 1.09 times the -36 dBm step, each
-with offsets of 0 and 3 sigma of either sign (sigma 4.24 / 4.24 / 4.26 mV over
-100 mismatch samples of the bias block, biquad and comparator). The model's
-conversion gain at -40 dBm is 28.9 / 29.7 / 25.5 dB against the transistors'
-29.1 / 29.5 / 26.1 dB, and its WAKE edges lie within 0.092 us of the
-transistors' (`model_gain`, detector and OTA extracted). On the whole pattern
-(`make pattern-compare`, doc/pattern_compare.rst, at 2ca3f46 and 8fc7d27) the
-model's BQ_OUT window margins lie within 3.7 mV of the transistors' and its
-WAKE edges within 0.09 us at -36 dBm and tt, and its mid-bit BQ_OUT within
-3.6 mV at -20 dBm and ff, where BQ_OUT sits at its clamp.
+The noise that the comparator sees runs over the whole of BQ_OUT's band:
+from 1 Hz to 10 MHz it is 1499 / 1478 / 1443 uV rms, against 1014 / 1066 /
+909 uV in the specification's band of 1 to 90 kHz (`sens`, which prints both,
+extracted). The sensitivity row keeps the specification's band; every margin
+or error rate at the slicer takes the whole band.
+
+In the model's pattern (`model_pattern`) the smallest window margin is 56.7 /
+66.4 / 18.6 mV over steps of 0.85, 1 and 1.15 times the -36 dBm step (three
+times `step_spread`'s 5 % limit either way), each with offsets of 0 and 3
+sigma of either sign (sigma 4.33 / 4.33 / 4.32 mV over 100 mismatch samples
+of the bias block, biquad and comparator). The model's conversion gain at
+-40 dBm is 30.2 / 30.8 / 27.2 dB against the transistors' 30.2 / 30.4 /
+27.4 dB, its WAKE edges lie within 0.037 us of the transistors', and its
+noise from 1 Hz to 10 MHz is 1497 / 1477 / 1435 uV against `.noise`'s 1501
+/ 1480 / 1446 uV (`model_gain`, detector and OTA extracted). On the whole
+pattern (`make pattern-compare`, doc/pattern_compare.rst, at 2ca3f46 and
+8fc7d27, before the chain's mirrors changed) the model's BQ_OUT window
+margins lay within 3.7 mV of the transistors' and its WAKE edges within
+0.09 us at -36 dBm and tt, and its mid-bit BQ_OUT within 3.6 mV at -20 dBm
+and ff, where BQ_OUT sits at its clamp.
 
 Own rows of the same run, in detail: `id_spread` (sigma over mean of MN1's
-idle current over 40 mismatch samples, at most 3 %) 2.79 / 2.87 / 2.69 %;
-`supply_step` (BQ_OUT's largest excursion when VDD steps 100 mV with 100 ns
-edges, at most 10 mV, WAKE low) 3.81 / 4.39 / 3.65 mV; `gm_headroom` (least
-gm tail voltage with VREF held at 0.75 V, above the ladder's highest of
-0.717 V at any crossing, at least 150 mV) 614 / 269 / 992 mV;
-`pattern_baseband` (10011101 through the biquad and comparator, steps of 60
-to 136 mV, the references at their value and 3 sigma of 4.8 mV either side)
-0 bit errors at every corner; `baseband_strong_fall` (WAKE's fall after a
-0.3 V DET_OUT mark, at most 4.5 us) 3.81 / 4.46 / 3.06 us; `idle_margin`
-(falling trip above VREF, at least 10.8 mV, 4 samples a corner) 42.1 to
-51.1 mV; `offset_sigma` (100 samples at tt, at most 14.6 mV) 4.73 mV;
-`comparator_delay_rise` and `_fall` (at most 2 us) 1.20 / 1.03 / 1.49 and
-0.48 / 0.52 / 0.44 us; `bq_clamp` (2 to 3 times the rising tap) 4.11 / 3.75
-/ 4.21, not met and pending.
+idle current over 40 mismatch samples, at most 3 %) 1.56 / 1.60 / 1.54 %;
+`step_spread` (sigma over mean of MN1's idle current times the small-signal
+transimpedance from DET_OUT to BQ_OUT at 20 kHz, the same 40 samples, at
+most 5 %) 2.61 / 2.76 / 2.64 %; `noise_pair_share` (MN1 and MN2's share of
+the noise power at BQ_OUT from 1 to 90 kHz at tt, at least 50 %) 55.1 %;
+the model's noise power over that of `.noise` (0.8 to 1.25) 0.98 to 1.00
+from 1 to 90 kHz, 0.97 to 1.01 from 90 kHz to 1 MHz and 1.04 to 1.08 from 1
+to 10 MHz over the corners; `supply_step` (BQ_OUT's largest excursion when
+VDD steps 100 mV with 100 ns edges, at most 10 mV, WAKE low) 5.67 / 6.02 /
+5.39 mV; `gm_headroom` (least gm tail voltage with VREF held at 0.75 V,
+above the ladder's highest of 0.717 V at any crossing, at least 150 mV) 606
+/ 262 / 983 mV; `pattern_baseband` (10011101 through the biquad and
+comparator, steps of 60 to 136 mV, which cover 0.85 times the ff step and
+1.15 times the ss step, the references at their value and 3 sigma of 4.8 mV
+either side) 0 bit errors at every corner; `baseband_strong_fall` (WAKE's
+fall after a 0.3 V DET_OUT mark, at most 4.5 us) 3.76 / 4.46 / 3.21 us;
+`idle_margin` (falling trip above VREF, at least 10.8 mV, 4 samples a
+corner) 42.1 to 51.1 mV; `offset_sigma` (100 samples at tt, at most 14.6
+mV) 4.30 mV; `comparator_delay_rise` and `_fall` (at most 2 us) 1.20 / 1.03
+/ 1.49 and 0.48 / 0.52 / 0.44 us; `bq_clamp` (2 to 3 times the rising tap)
+4.64 / 4.15 / 4.72, not met and pending.
 
-Other figures of the same run: after its bit starts WAKE rises 1.96 / 1.96 /
-2.30 us and falls 2.31 / 2.60 / 1.75 us at -36 dBm (1.84 to 2.51 us and 1.61
-to 2.97 us over the twelve mismatch samples), and rises 1.33 / 1.31 / 1.42 us
-and falls 3.00 / 3.37 / 2.42 us at -10 dBm; the BQ_OUT swing at -36 dBm is
-193 / 205 / 146 mV (135 to 250 mV over the samples) and VREF moves by at most
-0.74 mV during a decode; `sens` prints a -52 dBm signal of 6.29 / 6.97 / 4.31
-mV against 1.20 / 1.26 / 1.07 mV rms of noise from 1 to 90 kHz at BQ_OUT;
-the detector's lower edge is 0.67 / 1.21 / 0.50 kHz and its upper edge 311 /
-259 / 382 kHz (`detector_ac`); the biquad's edges are 0.75 / 0.63 / 0.91 kHz
-and 205 / 186 / 224 kHz with a gain of 6.8 / 7.0 / 6.2 dB (`biquad_stb`); all
-tt / ss / ff. The recorded solver check (`make sens-check`, doc/sens_check.rst)
-finds the square law within 0.01 dB per dB, but halving the step moves the
--52 dBm signal by -0.39 / -0.06 / -1.16 dB, so the sensitivity figures may
-read up to 0.6 dB optimistic (pending entry `sens_step`). The drawn core
-passes DRC, LVS and its phase-margin row (`signoff run signoff/core.toml`,
-SIGNOFF PASS, 89.6 to 90.1 deg), and SRC carries 2.6 fF of drawn wiring.
-MN1 and MN2 make 32 % of the noise power at BQ_OUT at tt, against the 50 %
-aimed at (`make datasheet-runs` on 664f3a4, pending entry
-`noise_pair_share`).
+Other figures of the same run: after its bit starts WAKE rises 2.04 / 2.05 /
+2.38 us and falls 2.38 / 2.72 / 1.89 us at -36 dBm (1.90 to 2.43 us and 1.77
+to 2.86 us over the twelve mismatch samples), and rises 1.40 / 1.38 / 1.50 us and falls
+3.02 / 3.46 / 2.57 us at -10 dBm (last CI run); the BQ_OUT swing at -36 dBm is 230 /
+241 / 169 mV (181 to 277 mV over the samples) and VREF moves by at most
+0.77 mV during a decode; `sens` prints a -52 dBm signal of 7.56 / 8.31 /
+5.04 mV against the noise above; the detector's lower edge is 0.67 / 1.21 /
+0.50 kHz and its upper edge 312 / 259 / 384 kHz (`detector_ac`); the
+biquad's edges are 1.19 / 0.90 / 1.26 kHz and 163 / 149 / 178 kHz with a
+gain of 8.3 / 8.4 / 7.6 dB (`biquad_stb`); all tt / ss / ff. The recorded
+solver check (`make sens-check` on 7e45f59, doc/sens_check.rst) finds the
+square law within 0.011 dB per dB, but halving the step moves the -52 dBm
+signal by -0.29 / +0.04 / -0.85 dB, so the sensitivity figures may read up
+to 0.42 dB optimistic (pending entry `sens_step`). The drawn core passes
+DRC, LVS and its phase-margin row (`signoff run signoff/core.toml`, SIGNOFF
+PASS, 89.5 to 90.1 deg), with the OTA's mirror drawn common-centroid (ABBA)
+and MP1's n-well carried past its last finger, and SRC carries 2.6 fF of
+drawn wiring. `make datasheet-runs` on cfdc465 (doc/datasheet_runs.rst,
+extracted) gives the breakdown by device group at tt: MN1 and MN2 55.1 %,
+gm_in's NMOS mirror 7.8 %, gm_q's 3.8 % and MP1's fingers 3.7 % of the
+noise power from 1 to 90 kHz; from 0 to 70 C BQ_OUT's idle level less the
+comparator's trip moves -1.30 / -1.29 / -1.82 mV on average over 20 samples
+(-2.10 mV at worst), and over the supply range at most 0.37 mV; BQ_OUT over
+VDD peaks at -25.6 / -26.6 / -26.2 dB in the band, so 19.3 / 22.7 / 18.6 mV
+rms of supply ripple at 89 kHz equals the band's noise. At TRIM[3:2] = 11
+and ss gm_q's tail keeps only 144.8 mV (block part of `make crossings` on
+cfdc465, schematic), short of the 150 mV that `gm_headroom` asks at code
+01 (design notes, "gm_q's tail at code 11").
 
 ## Ports
 
@@ -138,15 +169,15 @@ bit edge in the CI run above.
 
 The longest continuous mark and the lowest bit rate that WAKE supports come
 from the model at the worst corner (ff) and offset (`make model-sweep`,
-doc/model_sweep.rst on 6beeff2, parameters from the extracted core):
+doc/model_sweep.rst on cfdc465, parameters from the extracted core):
 
 | Limit of use (model) | tt | ss | ff |
 |---|---|---|---|
-| Longest continuous mark at -36 dBm | 0.159 ms | 0.137 ms | 0.100 ms |
+| Longest continuous mark at -36 dBm | 0.160 ms | 0.138 ms | 0.121 ms |
 | Lowest bit rate tried at which 10011101 decodes | 50 kb/s | 50 kb/s | 50 kb/s |
 | First bit rate tried that fails | 20 kb/s | 20 kb/s | 20 kb/s |
 
-A mark longer than 0.10 ms, or marks at a rate below 50 kb/s, can let WAKE
+A mark longer than 0.12 ms, or marks at a rate below 50 kb/s, can let WAKE
 fall before the mark ends, since both high-pass edges droop the comparator
 input through a long mark. The datasheet (doc/datasheet.rst) gives every
 characteristic with its run.
@@ -164,8 +195,8 @@ corner, with the detector and OTA drawn and extracted and no mismatch samples:
     make && signoff sim signoff/biowur.toml decode_weak --corner tt --samples 0
 
 `make` builds the netlists and the drawn core (about 3 s), and the decode is
-one RF transient of 4 min 40 s on one core (280 s, measured at 0e8418c on
-the CI machine). Without `--samples 0` the bench also runs its four mismatch samples,
+one RF transient of about 5 min on one core (292 s at tt in the two-core CI
+run of cfdc465). Without `--samples 0` the bench also runs its four mismatch samples,
 five transients in all.
 
 Tests, the whole sign-off run and the pending list, as CI runs them:
@@ -205,14 +236,24 @@ plot into `build/fom`; `make netlists` writes the leaf netlists into
 block's shortest bench at the crossings of the specification's ranges and at
 trim codes 00 and 11 and the whole chain's decode benches at four crossings
 into `doc/crossings.rst` (`make crossings-chain` runs the chain's 16 RF
-transients alone, `CROSSINGS_PART=blocks` the rest), and `make sens-check` holds the
+transients alone, `CROSSINGS_PART=blocks` the rest; the block part was last run on cfdc465,
+the chain part on dd86e49), `make sens-check` holds the
 sensitivity bench's solver settings to a step-halving run and its square law
-to a run 6 dB higher, into `doc/sens_check.rst`. Four more recorded runs feed
-the datasheet (doc/datasheet.rst): `make datasheet-runs` runs the match, the
-noise by block, the baseband response and the power by block into
-`doc/datasheet_runs.rst`; `make model-sweep` runs the Python model over input
+to a run 6 dB higher, into `doc/sens_check.rst` (on 7e45f59, about 60 CPU
+minutes), and `make noise-record` feeds the comparator (schematic), the
+model's comparator and an ideal slicer one seeded 4 ms record shaped like
+BQ_OUT's whole-band noise at tt, with the rising reference 2, 3 and 4 sigma
+above idle, with the ladder's hysteresis and with none, and counts WAKE's
+rising edges into `doc/noise_record.rst` (on 7e45f59, about 5 CPU minutes).
+Four more recorded runs feed the datasheet (doc/datasheet.rst): `make
+datasheet-runs` runs the match, the noise by block and by device group (gm_in's
+mirror, gm_q's mirror, MP1), the baseband response, the supply rejection
+from 10 Hz to 1 MHz, the drift of BQ_OUT's idle level against the
+comparator's trip over temperature and supply (20 mismatch samples a
+corner) and the power by block into `doc/datasheet_runs.rst` and three
+plots (on cfdc465, 13 min 25 s on two cores); `make model-sweep` runs the Python model over input
 power and modulating frequency at the three corners into `doc/model_sweep.rst`
-and two plots; `make pattern-transistors` runs 10011101 through the whole
+and two plots (on cfdc465); `make pattern-transistors` runs 10011101 through the whole
 chain (a 92 us RF transient, about 20 CPU minutes at -36 dBm and tt, 46 at
 -20 dBm and ff), at -36 dBm and tt unless `CORNER` and `POWER` say otherwise,
 and `make pattern-compare` with the same two compares it with the model bit
@@ -221,10 +262,14 @@ by bit into its own section of `doc/pattern_compare.rst`.
 The Python model (`biowur/model`) is two command benches of sign-off.
 `model_pattern` takes the model's parameters from block simulations at the
 corner (`python3 -m biowur.model pattern`) and decodes 10011101 at 100 kb/s and
--36 dBm with an offset of 0 and 3 sigma of either sign; `model_gain` runs the
-same block simulations and a whole-chain transient (3.5 us marks at -40 dBm
-and then -36 dBm, about 6 CPU minutes a corner) and compares the two on
-conversion gain and WAKE's timing.
+-36 dBm with the step at BQ_OUT scaled by 0.85, 1 and 1.15 (three times the
+5 % limit of `step_spread` either way), each with an offset of 0 and 3 sigma
+of either sign; `model_gain` runs the same block simulations, a whole-chain
+transient (3.5 us marks at -40 dBm and then -36 dBm, about 6 CPU minutes a
+corner) and `.noise` on the whole front end from 1 Hz to 10 MHz, and compares
+the model with the transistors on conversion gain, WAKE's timing and the
+noise power at BQ_OUT in three bands (1 to 90 kHz, 90 kHz to 1 MHz, 1 to
+10 MHz).
 
 The detector and the OTA are drawn. `make layout` runs `layout/core.tcl` in
 Magic and writes their GDS and .mag files into `build/layout`, and `make
