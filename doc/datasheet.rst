@@ -110,8 +110,8 @@ Results
 Every row of the specification and the project's own rows, with its limit and
 its figure at each corner. Figures come from the CI run of ``.ci/run`` on a
 clean clone of commit cfdc465 on two cores (recorded in the README), but
-``decode_strong``, whose figures come from the last CI run named in the
-README. The model rows use the model's parameters from block simulations of
+``decode_strong``, whose figures come from the CI runs of 4ca8da8, which
+repeated every other figure. The model rows use the model's parameters from block simulations of
 the same run at each corner.
 
 =========================================  =================  ============  ==========  ==========  ==========  ==========

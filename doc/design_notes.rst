@@ -1557,3 +1557,10 @@ Shared block simulations of the model
    ``model_pattern``, and ``model_gain`` never sees them, so its figures do
    not depend on which ran first. ``signoff sim`` of both at tt gave the
    same parameters and the same figures as the CI run of cfdc465.
+
+   With both savings the CI runs of 4ca8da8 took 124.7 CPU minutes on two
+   cores (62 min 50 s wall, 125.9 minutes of run times) and 126.1 on six
+   (21 min 58 s), and printed the figures of cfdc465 for every row but
+   ``decode_strong``, whose figures are those of the trtol 800 column
+   above. ``decode_strong`` fell from 23.2 to 13.8 minutes of run times and
+   the two model benches from 25.1 to 20.1.

@@ -306,8 +306,10 @@ answer and the run that now covers it. Figures name their commit.
        at tt and the bias block 4.1 % (047479b, extracted). The biquad's
        mirrors (37.9 %) and the load (24.1 %) remain. MP1's note now gives
        its gm/ID of 12.7. Three attempts are recorded in the design notes.
+       Met in the next step (55.1 %, finding 3 of the review of the margins
+       step).
      - noise breakdown in ``make datasheet-runs``; ``sens`` at every
-       corner; pending entry ``noise_pair_share``
+       corner; own row ``noise_pair_share``
    * - 4
      - On a pattern at -30 dBm at ff the model's BQ_OUT at mid-bit read up
        to 37 mV high. The transistor biquad compresses about 200 mV above

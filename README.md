@@ -30,9 +30,9 @@ IREF --> bias: cascode mirrors, ladder (VREF, VTHF, VTHR), TRIM[3:0] --> every b
 ## Results
 
 Figures come from the CI run of `.ci/run` on a clean clone of commit cfdc465
-restricted to two cores, but the -10 dBm decode (`decode_strong`), which the
-last CI run (recorded below) took with a coarser truncation tolerance, and
-whose figures come from that run. *Extracted* rows simulate the detector and the OTA
+restricted to two cores, whose figures the two CI runs of 4ca8da8 (recorded
+below) repeated, but for the -10 dBm decode (`decode_strong`), which 4ca8da8
+runs with a coarser truncation tolerance and whose figures come from it. *Extracted* rows simulate the detector and the OTA
 from their drawn layout (capacitance only)
 and every other block from its schematic, with junction areas and estimated
 wire loads, on the kit's models; signoff's tables label such a mixed netlist
@@ -121,7 +121,7 @@ mV) 4.30 mV; `comparator_delay_rise` and `_fall` (at most 2 us) 1.20 / 1.03
 Other figures of the same run: after its bit starts WAKE rises 2.04 / 2.05 /
 2.38 us and falls 2.38 / 2.72 / 1.89 us at -36 dBm (1.90 to 2.43 us and 1.77
 to 2.86 us over the twelve mismatch samples), and rises 1.40 / 1.38 / 1.50 us and falls
-3.02 / 3.46 / 2.57 us at -10 dBm (last CI run); the BQ_OUT swing at -36 dBm is 230 /
+3.02 / 3.46 / 2.57 us at -10 dBm (CI runs of 4ca8da8); the BQ_OUT swing at -36 dBm is 230 /
 241 / 169 mV (181 to 277 mV over the samples) and VREF moves by at most
 0.77 mV during a decode; `sens` prints a -52 dBm signal of 7.56 / 8.31 /
 5.04 mV against the noise above; the detector's lower edge is 0.67 / 1.21 /
@@ -203,30 +203,31 @@ Tests, the whole sign-off run and the pending list, as CI runs them:
 
     .ci/run
 
-The last recorded runs of `.ci/run` were made on two clean clones of commit
-0e8418c, each with an empty HOME and a read-only copy of the shared folder
-beside it, started together on one 8-core machine:
+The last recorded runs of `.ci/run` were made on clean clones, each with an
+empty HOME and a read-only copy of the shared folder beside it, on one
+8-core machine. The 6-core run of 4ca8da8 ran wholly beside the 2-core
+one: it was started 21 minutes after it, since its first start stopped at
+once on apt-get's lock, which the 2-core run's apt-get held:
 
 | Run | Cores | Wall time | CPU minutes (time of .ci/run) | Sum of run times under build/signoff/*/spec |
 |---|---|---|---|---|
-| `taskset -c 0,1 bash .ci/run` | 2 | 70 min 26 s | 139.8 | 137.7 min |
-| `taskset -c 2-7 bash .ci/run` | 6 | 26 min 6 s | 141.0 | 149.7 min |
-| `bash .ci/run` on 73d3523 (documents only since 0e8418c), machine otherwise idle | 8 | 18 min 47 s | 135.3 | 133.4 min |
-| `bash .ci/run` on 0fb7c7b (one dead layout bar dropped since), machine otherwise idle, the last run | 8 | 19 min 33 s | 140.1 | 137.6 min |
+| `taskset -c 0,1 bash .ci/run` on cfdc465, beside recorded runs on the other cores | 2 | 74 min 6 s | 147.1 | 148.1 min |
+| `taskset -c 0,1 bash .ci/run` on 4ca8da8 | 2 | 62 min 50 s | 124.7 | 125.9 min |
+| `taskset -c 2-7 bash .ci/run` on 4ca8da8 | 6 | 21 min 58 s | 126.1 | 126.2 min |
 
-During its first 20 minutes the 6-core run shared two of its cores with a
-recorded crossings run, which is why its run times add up to more. A third
-clean clone, of 73d3523 on all 8 cores with nothing else running, gives the
-budget's cleanest figure, and a fourth, of 0fb7c7b, is the last whole run.
-All four printed the same figures, ended SIGNOFF OPEN for signoff/biowur.toml (every
-row that failed is on the pending list) and SIGNOFF PASS for
-signoff/core.toml, and pytest passed 73 tests. The RF transients carry
-nearly all of the cost: in the 2-core run `decode_weak` took 67.6 minutes
-(15 runs), `decode_strong` 22.4, `sens` 16.9, `model_gain` 16.7 (its two
-marks now last 3.5 us) and `model_pattern` 9.3; the planted faults rerun
-short benches. The run times add up to 133 to 138 minutes on an unshared machine, just under the 140-minute budget, and the CPU time that time(1) reports reaches 140.1,
-so the next step's runs with the logic need their own savings (pending entry
-`ci_budget`).
+All three ended SIGNOFF OPEN for signoff/biowur.toml (the one row that
+failed, `bq_clamp`, is on the pending list) and SIGNOFF PASS for
+signoff/core.toml, and printed the same figures but for `decode_strong`,
+which 4ca8da8 runs with a coarser truncation tolerance; pytest passed 102
+tests on cfdc465 and 105 on 4ca8da8. The run of cfdc465 went over the
+140-minute budget, because the quieter chain's RF transients took longer.
+4ca8da8 runs the -10 dBm decode at trtol 800 and shares the model's block
+simulations between its two benches (design notes, "The CI budget after
+the quieter chain"), which brings a run to 125 to 126 CPU minutes. The RF
+transients carry nearly all of the cost: in the 2-core run of 4ca8da8
+`decode_weak` took 70.0 minutes (15 runs), `sens` 14.3, `decode_strong`
+13.8, `model_gain` 11.6 and `model_pattern` 8.5; the planted faults rerun
+short benches.
 
 Other targets: `make fom DEV=nfet_01v8_lvt L=0.5 W=5` sweeps the kit device
 (CORNER, TEMP and DENSITY select a corner and read values at a current per
