@@ -1564,3 +1564,9 @@ Shared block simulations of the model
    ``decode_strong``, whose figures are those of the trtol 800 column
    above. ``decode_strong`` fell from 23.2 to 13.8 minutes of run times and
    the two model benches from 25.1 to 20.1.
+   The documents-only commit after it (974cfc4), run on all 8 cores with
+   nothing else on the machine, printed the same figures but took 147.5
+   CPU minutes (147.6 minutes of run times, 20 min 13 s wall): with every
+   core busy each transient ran about 17 % slower (``decode_weak`` 85.1
+   minutes against 70.0). So the budget holds on two and six cores and not
+   on eight; the entry ``ci_budget`` stays open with its three attempts.

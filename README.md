@@ -214,16 +214,20 @@ once on apt-get's lock, which the 2-core run's apt-get held:
 | `taskset -c 0,1 bash .ci/run` on cfdc465, beside recorded runs on the other cores | 2 | 74 min 6 s | 147.1 | 148.1 min |
 | `taskset -c 0,1 bash .ci/run` on 4ca8da8 | 2 | 62 min 50 s | 124.7 | 125.9 min |
 | `taskset -c 2-7 bash .ci/run` on 4ca8da8 | 6 | 21 min 58 s | 126.1 | 126.2 min |
+| `bash .ci/run` on 974cfc4 (documents only since 4ca8da8), machine otherwise idle, the last run | 8 | 20 min 13 s | 147.5 | 147.6 min |
 
-All three ended SIGNOFF OPEN for signoff/biowur.toml (the one row that
+All four ended SIGNOFF OPEN for signoff/biowur.toml (the one row that
 failed, `bq_clamp`, is on the pending list) and SIGNOFF PASS for
 signoff/core.toml, and printed the same figures but for `decode_strong`,
-which 4ca8da8 runs with a coarser truncation tolerance; pytest passed 102
-tests on cfdc465 and 105 on 4ca8da8. The run of cfdc465 went over the
+which 4ca8da8 and 974cfc4 run with a coarser truncation tolerance; pytest passed 102
+tests on cfdc465 and 105 on 4ca8da8 and 974cfc4. The run of cfdc465 went over the
 140-minute budget, because the quieter chain's RF transients took longer.
 4ca8da8 runs the -10 dBm decode at trtol 800 and shares the model's block
 simulations between its two benches (design notes, "The CI budget after
-the quieter chain"), which brings a run to 125 to 126 CPU minutes. The RF
+the quieter chain"), which brings a run on two or six cores to 125 to 126
+CPU minutes. On all 8 cores of the same machine every transient ran about
+17 % slower, and the run of 974cfc4 took 147.5 CPU minutes, over the
+budget (pending entry `ci_budget`). The RF
 transients carry nearly all of the cost: in the 2-core run of 4ca8da8
 `decode_weak` took 70.0 minutes (15 runs), `sens` 14.3, `decode_strong`
 13.8, `model_gain` 11.6 and `model_pattern` 8.5; the planted faults rerun
