@@ -61,32 +61,44 @@ RFIN       input      50 ohm                      antenna, 2.45 GHz on-off keyin
 IREF       input      100 nA sunk, about 0.56 V   reference current from a source tied to VDD
 TRIM[1:0]  input      CMOS                        OTA tail current, 0.65, 1, 1.65 or 2 times nominal
                                                   for codes 00 to 11 (01 nominal)
-TRIM[3:2]  input      CMOS                        biquad currents, scaled the same way (01 nominal)
+TRIM[3:2]  input      CMOS                        biquad currents, 0.5, 1, 1.5 or 2 times nominal
+                                                  for codes 00 to 11 (01 nominal), in equal legs
 WAKE       output     CMOS, 50 fF load            high during a mark, low at idle
 =========  =========  ==========================  ==================================================
 
 WAKE is defined bit by bit. At 100 kb/s a bit lasts 10 us, and WAKE holds the
 bit's value from mid-bit (5 us after the bit starts) to the bit's end, where a
-decoder samples it. WAKE crosses mid-supply once per change of bit and is low
-through any idle time before the first mark.
+decoder samples it. WAKE crosses mid-supply once per change of bit. WAKE is
+low through any idle time before the first mark once the start-up time has
+passed. During start-up it can pulse high.
 
-The longest continuous mark that WAKE holds and the lowest bit rate at which
-10011101 decodes, from the model at the worst corner (ff) and offset (``make
-model-sweep`` on cfdc465, doc/model_sweep.rst, parameters from the extracted core):
+The lowest bit rate at which 10011101 decodes comes from the model at each
+corner and the worst offset (``make model-sweep`` on cfdc465,
+doc/model_sweep.rst, parameters from the extracted core):
 
 =======================================  ==========  ==========  ==========
 Limit of use (model)                     tt          ss          ff
 =======================================  ==========  ==========  ==========
-Longest continuous mark at -36 dBm       0.160 ms    0.138 ms    0.121 ms
 Lowest bit rate tried that decodes       50 kb/s     50 kb/s     50 kb/s
 First bit rate tried that fails          20 kb/s     20 kb/s     20 kb/s
 =======================================  ==========  ==========  ==========
 
-A mark longer than 0.12 ms, or a run of marks at a rate below 50 kb/s, can let
-WAKE fall before the mark ends, because both high-pass edges (the detector's
-loop near 0.5 to 1.2 kHz and the biquad's near 0.9 to 1.3 kHz in the CI run of cfdc465) droop the
-comparator input through a long mark. At 200 kb/s (a 100 kHz square wave)
-WAKE's delay of 1.3 to 2.5 us after a bit edge no longer fits in half a bit.
+A run of marks at a rate below 50 kb/s can let WAKE fall before the mark ends,
+and so can a long continuous mark, because both high-pass edges (the
+detector's loop near 0.5 to 1.2 kHz and the biquad's near 0.9 to 1.3 kHz in
+the CI run of cfdc465) droop the comparator input through a long mark. The
+model holds MN1's rectified current while the loop lowers its bias, so it
+overstates how long WAKE holds (the longest mark in doc/model_sweep.rst is
+the model's), and a continuous mark of 0.11 ms fails at ff with 3 sigma of
+offset. In that transistor run, outside CI and repeated by no bench, the
+whole front end runs at ff with the detector and OTA extracted, 100 nA into
+IREF, TRIM 01 on both halves, WAKE into 50 fF and both comparator references
+raised by 13 mV. The carrier is replaced by the current that it draws from
+DET_OUT, fitted from a 40 ns carrier burst through 50 ohm and the pad, and
+follows MN1's weak-inversion current as the loop moves its gate. WAKE falls
+0.103 ms into the mark. Eight bits at 100 kb/s make a mark of at most 80 us.
+At 200 kb/s (a 100 kHz square wave) WAKE's delay of 1.3 to 2.5 us after a bit
+edge no longer fits in half a bit.
 
 Operating conditions
 --------------------
@@ -160,14 +172,20 @@ Trim codes
 
 TRIM[1:0] sets the OTA's tail current and so the detector's lower band edge,
 which moves with the loop's gain. TRIM[3:2] scales the three biquad currents
-together. Because gm_q is set mostly by its poly legs, the biquad's gain and
-lower edge move more than its upper edge: 4.4 dB at code 00 to 10.3 dB at code
-11, the lower edge 0.46 to 1.19 kHz and the upper edge 133 to 188 kHz (tt,
-schematic, from the second cut recorded in the design notes). Code 01 is
-nominal and every figure on this page is at code 01. The trim crossings are
-recorded by ``make crossings`` in doc/crossings.rst, where codes 00 and 11
-meet every row run at the four crossings and at the sign-off corners, except
-the headroom at code 11 and ss below (code 10 is not run).
+together to 0.5, 1, 1.5 or 2 times nominal for codes 00 to 11, because the
+bias block builds them from equal 14 nA legs. Because gm_q is set mostly by
+its poly legs, the biquad's gain and lower edge move more than its upper
+edge: 4.4 dB at code 00 to 10.3 dB at code 11, the lower edge 0.46 to 1.19
+kHz and the upper edge 133 to 188 kHz (tt, schematic, from the second cut
+recorded in the design notes). Code 01 is nominal and every figure on this
+page is at code 01.
+
+The trim crossings are recorded by ``make crossings`` in doc/crossings.rst.
+Each half's codes 00 and 11 were run with the other half at 01 on the block
+benches, at the four crossings and, for the headroom, at the sign-off
+corners. They meet every row run there except the headroom at code 11 and ss
+below (code 10 is not run). Start-up runs with both halves at 00 at the
+sign-off corners and the crossings, and meets its row.
 The OTA's trim units are weighted 1.3, 0.7 and 2, so that at code 00 the
 detector still rejects 100 Hz by 10.80 dB at ff, 70 C and 1.62 V, the least
 of the crossings (``detector_ac``, detector and OTA extracted, block part of
@@ -179,6 +197,14 @@ gm_q's mirror was degenerated). The tail's PMOS, in weak inversion, stays
 saturated above about four thermal voltages (94 mV at 0 C), but the row's
 margin is not kept at that code and corner (design notes, "gm_q's tail at
 code 11").
+
+The whole chain's decode benches run at code 01 alone. TRIM[1:0] = 11 with
+TRIM[3:2] = 00 fails the eight-bit pattern at ff with 3 sigma of offset. At
+-36 dBm and 100 kb/s, with both comparator references 3 sigma high, 10011101
+loses the third mark of its run of three and its last mark, which are not
+held from mid-bit (a run of the chain on transistors outside CI, repeated by
+no bench, with the carrier replaced by the current that it draws at that
+code).
 
 Detector
 --------
@@ -438,7 +464,8 @@ Power                      1.92 uW       1.73 uW       2.11 uW
 
 From a supply ramp the detector loop holds its output and WAKE is low and
 stays low after 5.88, 6.67 and 3.97 ms at tt, ss and ff (``startup``, CI run
-of cfdc465, extracted).
+of cfdc465, extracted). Before that time WAKE can be high, so a host should
+not act on WAKE until the start-up time has passed.
 
 Decode threshold
 ----------------

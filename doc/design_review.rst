@@ -140,7 +140,9 @@ Second review
      - The port table states 100 kb/s and runs of at most three marks as what
        is covered. The longest mark and lowest rate are to be stated from the
        model at the worst corner and offset.
-     - not built yet (pending entry ``long_marks``)
+     - ``make model-sweep`` for the lowest rate (50 kb/s at every corner,
+       model); the longest mark is not stated, since the model overstates
+       it (finding 8 of the margins step's review)
 
 Review of the first cut
 -----------------------
@@ -482,3 +484,10 @@ their commit; the CI run is that of cfdc465 recorded in the README.
        1.54 % (CI run of cfdc465), and ``step_spread`` holds the step
        that MN1's current enters.
      - ``id_spread``; ``step_spread``
+   * - 8
+     - Transistor runs contradicted the documents on the biquad's trim
+       scaling, the longest mark at ff, WAKE during start-up and paired
+       trim codes.
+     - moderate
+     - README and datasheet corrected, longest mark withdrawn.
+     - runs outside CI, repeated by no bench

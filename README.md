@@ -156,31 +156,34 @@ cfdc465, schematic), short of the 150 mV that `gm_headroom` asks at code
 | RFIN | input | 50 ohm | antenna, 2.45 GHz on-off keying at 100 kb/s |
 | IREF | input | 100 nA sunk, about 0.56 V | reference current from a source tied to VDD |
 | TRIM[1:0] | input | CMOS | OTA tail current: 0.65, 1, 1.65 or 2 times nominal for codes 00 to 11 (01 nominal), which sets the detector's lower band edge |
-| TRIM[3:2] | input | CMOS | biquad currents, scaled the same way (01 nominal); they move its gain (4.4 dB at 00 to 10.3 dB at 11, tt) and lower edge (0.46 to 1.19 kHz) more than its upper edge (133 to 188 kHz) |
+| TRIM[3:2] | input | CMOS | biquad currents: 0.5, 1, 1.5 or 2 times nominal for codes 00 to 11 (01 nominal), in equal legs; they move its gain (4.4 dB at 00 to 10.3 dB at 11, tt) and lower edge (0.46 to 1.19 kHz) more than its upper edge (133 to 188 kHz) |
 | WAKE | output | CMOS, 50 fF load | high during a mark, low at idle |
 
 WAKE is defined bit by bit. At 100 kb/s a bit lasts 10 us, and WAKE holds the
 bit's value from mid-bit (5 us after the bit starts) to the bit's end, where a
-decoder samples it; WAKE crosses mid-supply once per change of bit and is low
-through any idle time before the first mark. The decode benches hold exactly
-this. It is met at -36 and -10 dBm at every corner, and at -36 dBm over the
-mismatch samples, with WAKE rising and falling 1.3 to 3.5 us after each
-bit edge in the CI run above.
+decoder samples it. WAKE crosses mid-supply once per change of bit. WAKE is
+low through any idle time before the first mark once the start-up time has
+passed. During start-up it can pulse high. The decode benches, which start
+from the settled operating point, hold exactly this. It is met at -36 and
+-10 dBm at every corner, and at -36 dBm over the mismatch samples, with WAKE
+rising and falling 1.3 to 3.5 us after each bit edge in the CI run above.
 
-The longest continuous mark and the lowest bit rate that WAKE supports come
-from the model at the worst corner (ff) and offset (`make model-sweep`,
-doc/model_sweep.rst on cfdc465, parameters from the extracted core):
+The lowest bit rate that WAKE supports comes from the model at each corner
+and the worst offset (`make model-sweep`, doc/model_sweep.rst on cfdc465,
+parameters from the extracted core):
 
 | Limit of use (model) | tt | ss | ff |
 |---|---|---|---|
-| Longest continuous mark at -36 dBm | 0.160 ms | 0.138 ms | 0.121 ms |
 | Lowest bit rate tried at which 10011101 decodes | 50 kb/s | 50 kb/s | 50 kb/s |
 | First bit rate tried that fails | 20 kb/s | 20 kb/s | 20 kb/s |
 
-A mark longer than 0.12 ms, or marks at a rate below 50 kb/s, can let WAKE
-fall before the mark ends, since both high-pass edges droop the comparator
-input through a long mark. The datasheet (doc/datasheet.rst) gives every
-characteristic with its run.
+A run of marks at a rate below 50 kb/s can let WAKE fall before the mark
+ends, and so can a long continuous mark, since both high-pass edges droop the
+comparator input through a long mark. The model holds MN1's rectified current
+while the loop lowers its bias, so it overstates how long WAKE holds, and a
+continuous mark of 0.11 ms fails at ff with 3 sigma of offset (a transistor
+run outside CI, extracted, whose conditions the datasheet gives). The
+datasheet (doc/datasheet.rst) gives every characteristic with its run.
 
 ## Running it
 
