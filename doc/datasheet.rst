@@ -178,7 +178,7 @@ its poly legs, the biquad's gain and lower edge move more than its upper
 edge: 4.4 dB at code 00 to 10.3 dB at code 11, the lower edge 0.46 to 1.19
 kHz and the upper edge 133 to 188 kHz (tt, schematic, from the second cut
 recorded in the design notes). Code 01 is nominal and every figure on this
-page is at code 01.
+page outside this section is at code 01.
 
 The trim crossings are recorded by ``make crossings`` in doc/crossings.rst.
 Each half's codes 00 and 11 were run with the other half at 01 on the block
