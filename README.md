@@ -208,8 +208,8 @@ Tests, the whole sign-off run and the pending list, as CI runs them:
 
 The last recorded runs of `.ci/run` were made on clean clones, each with an
 empty HOME and a read-only copy of the shared folder beside it, on 8-core
-machines of one kind (the runs of f604be2 perhaps on another host than the
-rest). The 6-core run of 4ca8da8 ran wholly beside the 2-core
+machines of one kind (the runs of f604be2 and c7a276f perhaps on another
+host than the rest). The 6-core run of 4ca8da8 ran wholly beside the 2-core
 one: it was started 21 minutes after it, since its first start stopped at
 once on apt-get's lock, which the 2-core run's apt-get held:
 
@@ -220,15 +220,16 @@ once on apt-get's lock, which the 2-core run's apt-get held:
 | `taskset -c 2-7 bash .ci/run` on 4ca8da8 | 6 | 21 min 58 s | 126.1 | 126.2 min |
 | `bash .ci/run` on 974cfc4 (documents only since 4ca8da8), machine otherwise idle | 8 | 20 min 13 s | 147.5 | 147.6 min |
 | `bash .ci/run` on f604be2 (documents only since 4ca8da8), machine otherwise idle | 8 | 24 min 48 s | 178.0 | 175.7 min |
-| `taskset -c 0,1 bash .ci/run` on f604be2, machine otherwise idle, the last run | 2 | 74 min 24 s | 147.6 | 144.8 min |
+| `taskset -c 0,1 bash .ci/run` on f604be2, machine otherwise idle | 2 | 74 min 24 s | 147.6 | 144.8 min |
+| `bash .ci/run` on c7a276f (documents only since 4ca8da8), machine otherwise idle, the last run | 8 | 21 min 5 s | 151.4 | 149.5 min |
 
-All six ended SIGNOFF OPEN for signoff/biowur.toml (the one row that
+All seven ended SIGNOFF OPEN for signoff/biowur.toml (the one row that
 failed, `bq_clamp`, is on the pending list) and SIGNOFF PASS for
 signoff/core.toml; pytest passed 102 tests on cfdc465 and 105 on the later
 commits. The first four printed the same figures but for `decode_strong`,
-which the later commits run with a coarser truncation tolerance. The two
-runs of f604be2 printed the same figures as each other, and each row's
-extremes equal those of the datasheet's table. The run of cfdc465 went over the
+which the later commits run with a coarser truncation tolerance. The runs
+of f604be2 and c7a276f printed the same figures as each other, and each
+row's extremes equal those of the datasheet's table. The run of cfdc465 went over the
 140-minute budget, because the quieter chain's RF transients took longer.
 4ca8da8 runs the -10 dBm decode at trtol 800 and shares the model's block
 simulations between its two benches (design notes, "The CI budget after
@@ -239,7 +240,8 @@ budget (pending entry `ci_budget`). The two runs of f604be2, with the same
 decks as 4ca8da8, took 18 % (two cores) and 21 % (eight cores) more CPU
 time than the runs of 4ca8da8 and 974cfc4, each of the five costliest
 benches slower (`decode_weak` 83.5 and 100.7 minutes), so the host's speed
-moves the budget by about a fifth. The RF
+moves the budget by about a fifth. The 8-core run of c7a276f took 151.4
+CPU minutes. The RF
 transients carry nearly all of the cost: in the 2-core run of 4ca8da8
 `decode_weak` took 70.0 minutes (15 runs), `sens` 14.3, `decode_strong`
 13.8, `model_gain` 11.6 and `model_pattern` 8.5; the planted faults rerun
