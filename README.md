@@ -240,8 +240,8 @@ budget (pending entry `ci_budget`). The two runs of f604be2, with the same
 decks as 4ca8da8, took 18 % (two cores) and 21 % (eight cores) more CPU
 time than the runs of 4ca8da8 and 974cfc4, each of the five costliest
 benches slower (`decode_weak` 83.5 and 100.7 minutes), so the host's speed
-moves the budget by about a fifth. The 8-core run of c7a276f, later the
-same day, took 151.4 CPU minutes, 3 % above that of 974cfc4. The RF
+moves the budget by about a fifth. The 8-core run of c7a276f, started just
+after them, took 151.4 CPU minutes, 3 % above that of 974cfc4. The RF
 transients carry nearly all of the cost: in the 2-core run of 4ca8da8
 `decode_weak` took 70.0 minutes (15 runs), `sens` 14.3, `decode_strong`
 13.8, `model_gain` 11.6 and `model_pattern` 8.5; the planted faults rerun
